@@ -1,0 +1,75 @@
+* jonbuf loop gain across the input range
+.include cells/jonbuf.spice
+.csparam supply = {vdd}
+
+X1 vdd 0 ib inp inn out jonbuf
+
+* SUPPLY AND BIAS
+VDD vdd 0 {vdd}
+IB vdd ib 10u
+
+* INPUT
+VIN src 0 {vdd/2}
+RS src inp 1k
+
+* LOOP BREAK
+* The inductor closes the loop for the operating point, and the capacitor
+* takes the test signal to INN above a few microhertz.
+LB out inn 1G
+CB probe inn 1
+VAC probe 0 dc 0 ac 1
+
+* LOAD
+VMID mid 0 {vdd/2}
+RL out mid 2k
+CL out mid 20p
+
+.control
+save out inn
+
+* SWEEP STATE
+* Vectors made in the const plot live across the analyses of the loop.
+setplot const
+let high = supply - 0.2
+let level = supply/2
+let index = -1
+let done = 0
+let out_dc = 0
+let gain_step = 0
+let phase_low = 0
+echo "supply $&supply" > ac_steps.txt
+
+* INPUT SWEEP
+* The mid-supply point runs first, then 0.2 V to VDD - 0.2 V in 50 mV steps.
+while done = 0
+  if index >= 0
+    let level = 0.2 + 0.05*index
+    if level > high - 1e-6
+      let level = high
+      let done = 1
+    end
+  end
+
+  alter vin dc = level
+  op
+  let out_dc = v(out)
+
+  ac dec 20 1 1g
+  let loop = -v(out)/v(inn)
+  let loop_db = db(loop)
+  let loop_deg = 180/pi*cph(loop)
+  let gain_step = loop_db[0]
+  let phase_low = loop_deg[0]
+  meas ac ugf_step when loop_db=0 fall=1
+  meas ac phase_step find loop_deg when loop_db=0 fall=1
+
+  if index < 0
+    echo "mid $&level $&out_dc $&gain_step $&phase_low $&ugf_step $&phase_step" >> ac_steps.txt
+  else
+    echo "step $&level $&out_dc $&gain_step $&phase_low $&ugf_step $&phase_step" >> ac_steps.txt
+  end
+  let index = index + 1
+end
+.endc
+
+.end

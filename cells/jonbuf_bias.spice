@@ -1,0 +1,41 @@
+* jonbuf_bias
+.subckt jonbuf_bias VDD VSS IBIAS PTAIL PFOLD PCAS NCAS VSW IRN IRP
+
+* MASTER DIODE
+XMNB IBIAS IBIAS VSS VSS sg13_lv_nmos w=6u l=2u ng=1         ; gm/ID 12 at 10 uA, long for matching
+* Keeps every branch conducting before IBIAS arrives, so no bias node starts stuck at a rail.
+XMFL IBIAS VSS VDD VDD sg13_lv_pmos w=0.15u l=20u ng=1        ; floor current, a few hundred nA
+
+* NMOS MIRRORS, 10 UA EACH
+XMN1 PTAIL IBIAS VSS VSS sg13_lv_nmos w=6u l=2u ng=1
+XMN2 PFOLD IBIAS VSS VSS sg13_lv_nmos w=6u l=2u ng=1
+XMN3 PCAS IBIAS VSS VSS sg13_lv_nmos w=6u l=2u ng=1
+XMN4 IRP IBIAS VSS VSS sg13_lv_nmos w=5.4u l=2u ng=1            ; replica sink for the P stack
+
+* PMOS REFERENCE DIODES
+XMPT PTAIL PTAIL VDD VDD sg13_lv_pmos w=30u l=0.5u ng=2       ; tail density, weak inversion
+XMPF PFOLD PFOLD VDD VDD sg13_lv_pmos w=14u l=1u ng=1         ; fold-source density, gm/ID 12
+XMPC PCAS PCAS VDD VDD sg13_lv_pmos w=2u l=1u ng=1          ; strong inversion, sets fold VSD near 0.25 V
+
+* PMOS MIRRORS, 10 UA EACH
+XMP4 NCAS PFOLD VDD VDD sg13_lv_pmos w=14u l=1u ng=1
+XMP6 IRN PFOLD VDD VDD sg13_lv_pmos w=12.5u l=1u ng=1         ; replica source for the N stack
+
+* NMOS CASCODE BIAS
+XMNC NCAS NCAS VSS VSS sg13_lv_nmos w=0.62u l=1u ng=1          ; strong inversion, sets sink VDS near 0.26 V
+
+* SWITCH REFERENCE
+* VSW sits one pair VSG plus the tail's saturation drop below VDD, so the switch
+* takes the tail before the P tail runs out of headroom at the low supply.
+XMPW VSWA VSWA VDD VDD sg13_lv_pmos w=30u l=0.5u ng=3          ; pair-device density at the full tail
+XRW VSWA VSW VSS rppd w=1u l=44u                               ; 10 uA x 12 kOhm, tail VSDsat plus margin
+XMN5 VSW IBIAS VSS VSS sg13_lv_nmos w=6u l=2u ng=1
+
+* WIRE LOAD ESTIMATES
+CW1 PTAIL VSS 20f
+CW2 PFOLD VSS 40f
+CW3 PCAS VSS 20f
+CW4 NCAS VSS 20f
+CW5 VSW VSS 10f
+CW6 VSWA VSS 10f
+.ends

@@ -1,0 +1,105 @@
+import math
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+STEP = 0.5
+LOW, HIGH = 0.35, 0.85
+RISE_AT, FALL_AT, END = 1e-6, 6e-6, 11e-6
+EDGE = 1e-9
+REFERENCE = 8e-4  # A
+INPUT = 1.0  # V
+
+
+def times(end, marks):
+    """1 ns steps for 400 ns after each mark, 5 ns for the next 1.6 us, 50 ns elsewhere."""
+    found, time = [], 0.0
+    while time < end:
+        found.append(time)
+        since = min((time - mark for mark in marks if time >= mark), default=math.inf)
+        time += 1e-9 if since < 400e-9 else 5e-9 if since < 2e-6 else 50e-9
+        nxt = min((mark for mark in marks if mark > found[-1] + 1e-15), default=math.inf)
+        if time > nxt:
+            time = nxt
+    return found + [end]
+
+
+def write(path, header, rows):
+    lines = [" ".join(header)] + [" ".join(f"{value:.10e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def step_input(time):
+    def edge(start):
+        return min(1.0, max(0.0, (time - start) / EDGE))
+    return LOW + STEP * (edge(RISE_AT) - edge(FALL_AT))
+
+
+def tailed(since, tail):
+    """A 20 ns settling with a 3 mV tail of time constant tail, starting from the old level."""
+    fast = math.exp(-since / 20e-9)
+    return STEP * fast + 3e-3 * (math.exp(-since / tail) - fast)
+
+
+def settle_case(name, response, finals=(HIGH, LOW), end=END):
+    """response(seconds since the edge, 'rise' or 'fall') is the distance from the final value."""
+    folder = HERE / name
+    folder.mkdir(exist_ok=True)
+    rows = []
+    for time in times(end, [RISE_AT, FALL_AT]):
+        if time < RISE_AT:
+            out = LOW
+        elif time < FALL_AT:
+            out = HIGH - response(time - RISE_AT, "rise")
+        else:
+            out = LOW + response(time - FALL_AT, "fall")
+        rows.append((time, out, step_input(time)))
+    write(folder / "settle_wave.txt", ["time", "v(out)", "v(src)"], rows)
+    (folder / "settle_final.txt").write_text(f"final_high {finals[0]}\nfinal_low {finals[1]}\n")
+
+
+def startup_case(time, start, tau_out, tau_current):
+    """(time, out, inp, supply current) that settle exponentially from start."""
+    if time < start:
+        return time, 0.0, INPUT, 0.0
+    since = time - start
+    return time, INPUT - 0.5 * math.exp(-since / tau_out), INPUT, REFERENCE * (1 - math.exp(-since / tau_current))
+
+
+def startup_set(name, cases):
+    """cases: {case: (start, ramp end, record end, tau of the output, tau of the current)}."""
+    folder = HERE / name
+    folder.mkdir(exist_ok=True)
+    listing = [f"reference {REFERENCE}"]
+    for case, (start, ramp_end, end, tau_out, tau_current) in cases.items():
+        rows = [startup_case(time, start, tau_out, tau_current) for time in times(end, [start, ramp_end])]
+        write(folder / f"startup_{case}.txt", ["time", "v(out)", "v(inp)", "supply_current"], rows)
+        listing.append(f"{case} {ramp_end}")
+    (folder / "startup_cases.txt").write_text("\n".join(listing) + "\n")
+
+
+def main():
+    # Rise with a 20 ns and fall with a 30 ns time constant.
+    settle_case("settle_exponential", lambda since, kind: STEP * math.exp(-since / (20e-9 if kind == "rise" else 30e-9)))
+
+    # A 3 mV tail of 1 us stays outside 1 mV until 1 us * ln 3.
+    settle_case("settle_doublet", lambda since, _: tailed(since, 1e-6))
+
+    # A 3 mV tail of 10 us is still 1.8 mV off at the end of each hold, so only
+    # the operating point shows that it never settles.
+    settle_case("settle_slow_tail", lambda since, _: tailed(since, 10e-6))
+
+    settle_case("settle_one_edge", lambda since, _: STEP * math.exp(-since / 20e-9), end=5e-6)
+
+    startup_set("startup_ramp_worst", {"ramp": (1e-6, 1e-6, 11e-6, 200e-9, 300e-9),
+                                       "late_bias": (7e-6, 7e-6, 17e-6, 100e-9, 300e-9)})
+    startup_set("startup_late_worst", {"ramp": (1e-6, 1e-6, 11e-6, 100e-9, 300e-9),
+                                       "late_bias": (7e-6, 7e-6, 17e-6, 400e-9, 300e-9)})
+    startup_set("startup_current_last", {"ramp": (1e-6, 1e-6, 11e-6, 100e-9, 1e-6)})
+    startup_set("startup_never", {"ramp": (1e-6, 1e-6, 3e-6, 1e-6, 300e-9)})
+
+    # Settled 0.7 us after it starts, long before its ramp ends at 5 us.
+    startup_set("startup_early", {"slow": (0.0, 5e-6, 8e-6, 100e-9, 300e-9)})
+
+
+if __name__ == "__main__":
+    main()

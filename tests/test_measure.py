@@ -1,0 +1,217 @@
+import math
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from scripts.measure import MeasureError, last_exit, read_wave
+from scripts.measure import ac, settle, startup, thd
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "measure"
+LN500 = math.log(500)  # 0.5 V step into a 1 mV band
+LN10 = math.log(10)  # into a 10 % band
+
+
+def run(module, folder):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    return subprocess.run([sys.executable, "-m", f"scripts.measure.{module}"], cwd=ROOT, env=environment,
+                          capture_output=True, text=True)
+
+
+def figures(text):
+    return {name.strip(): float(value) for name, value in (line.split("=") for line in text.splitlines())}
+
+
+# SHARED
+
+def test_last_exit_interpolates_the_final_crossing():
+    assert last_exit([0, 1, 2, 3, 4], [1, -1, 1, -1, -1]) == pytest.approx(2.5)
+
+
+def test_last_exit_is_none_while_still_outside():
+    assert last_exit([0, 1, 2], [1, -1, 0.5]) is None
+
+
+def test_last_exit_refuses_a_record_without_an_event():
+    with pytest.raises(MeasureError):
+        last_exit([0, 1, 2], [-1, -0.5, -1])
+
+
+def test_wave_with_a_missing_column_fails(tmp_path):
+    (tmp_path / "wave.txt").write_text("time v(out)\n0 1\n1 2\n2 3\n")
+    with pytest.raises(MeasureError):
+        read_wave(tmp_path / "wave.txt", ["v(out)", "v(src)"])
+
+
+def test_wave_with_time_going_back_fails(tmp_path):
+    (tmp_path / "wave.txt").write_text("time v(out)\n0 1\n2 2\n1 3\n")
+    with pytest.raises(MeasureError):
+        read_wave(tmp_path / "wave.txt", ["v(out)"])
+
+
+# AC
+
+def test_ac_worst_at_the_low_end():
+    found = ac.measure(CASES / "ac_low_end_worst")
+    assert found["gain_db"] == pytest.approx(70.3644)
+    assert found["ugf_mhz"] == pytest.approx(9.0)
+    assert found["pm_deg"] == pytest.approx(55.0)
+    assert found["gain_low_db"] == pytest.approx(62.4265)
+    assert found["gain_high_db"] == pytest.approx(69.6358)
+    assert found["ugf_low_mhz"] == pytest.approx(9.0)
+    assert found["ugf_high_mhz"] == pytest.approx(14.3147)
+    assert found["pm_low_deg"] == pytest.approx(80.0)
+    assert found["pm_high_deg"] == pytest.approx(55.0)
+
+
+def test_ac_worst_at_the_high_end():
+    found = ac.measure(CASES / "ac_high_end_worst")
+    assert found["ugf_mhz"] == pytest.approx(8.5)
+    assert found["pm_deg"] == pytest.approx(58.0)
+    assert found["pm_low_deg"] == pytest.approx(58.0)
+    assert found["ugf_high_mhz"] == pytest.approx(8.5)
+
+
+def test_ac_worst_inside_the_sweep():
+    found = ac.measure(CASES / "ac_inner_worst")
+    assert found["gain_db"] == pytest.approx(71.7393)
+    assert found["ugf_mhz"] == pytest.approx(2.63224)
+    assert found["pm_deg"] == pytest.approx(180 - 101.517)
+
+
+@pytest.mark.parametrize("case", ["ac_positive_feedback", "ac_no_mid", "ac_garbled", "ac_short_sweep"])
+def test_ac_bad_sweep_fails(case):
+    with pytest.raises(MeasureError):
+        ac.measure(CASES / case)
+
+
+# THD
+
+def test_thd_of_one_analysis():
+    assert thd.measure(CASES / "thd_single")["thd_db"] == pytest.approx(-60.0)
+
+
+@pytest.mark.parametrize("case", ["thd_worst_first", "thd_worst_last"])
+def test_thd_takes_the_worst_period(case):
+    assert thd.measure(CASES / case)["thd_db"] == pytest.approx(20 * math.log10(0.003))
+
+
+@pytest.mark.parametrize("case", ["thd_nan", "thd_missing", "thd_other_signal"])
+def test_thd_bad_log_fails(case):
+    with pytest.raises(MeasureError):
+        thd.measure(CASES / case)
+
+
+# SETTLING
+
+def test_settle_exponential_rise_and_fall():
+    found = settle.measure(CASES / "settle_exponential")
+    assert found["settle_rise_ns"] == pytest.approx(20 * LN500, abs=0.5)
+    assert found["settle_fall_ns"] == pytest.approx(30 * LN500, abs=0.5)
+
+
+def test_settle_doublet_tail_does_not_pass():
+    found = settle.measure(CASES / "settle_doublet")
+    assert found["settle_rise_ns"] == pytest.approx(1e3 * math.log(3), abs=3)
+    assert found["settle_fall_ns"] == pytest.approx(1e3 * math.log(3), abs=3)
+
+
+def test_settle_final_value_is_not_the_last_sample():
+    found = settle.measure(CASES / "settle_slow_tail")
+    assert found["settle_rise_ns"] > 4900
+    assert found["settle_fall_ns"] > 4900
+
+
+def test_settle_needs_both_edges():
+    with pytest.raises(MeasureError):
+        settle.measure(CASES / "settle_one_edge")
+
+
+def test_settle_swapped_final_values_never_settle(tmp_path):
+    shutil.copytree(CASES / "settle_exponential", tmp_path, dirs_exist_ok=True)
+    (tmp_path / "settle_final.txt").write_text("final_high 0.35\nfinal_low 0.85\n")
+    found = settle.measure(tmp_path)
+    assert found["settle_rise_ns"] > 4900
+
+
+def test_settle_without_final_values_fails(tmp_path):
+    shutil.copy(CASES / "settle_exponential" / "settle_wave.txt", tmp_path)
+    with pytest.raises(MeasureError):
+        settle.measure(tmp_path)
+
+
+def test_settle_truncated_wave_fails(tmp_path):
+    shutil.copytree(CASES / "settle_exponential", tmp_path, dirs_exist_ok=True)
+    wave = tmp_path / "settle_wave.txt"
+    wave.write_text(wave.read_text()[:-40])
+    with pytest.raises(MeasureError):
+        settle.measure(tmp_path)
+
+
+# START-UP
+
+def test_startup_worst_is_the_ramp_case():
+    found = startup.measure(CASES / "startup_ramp_worst")
+    assert found["startup_ramp_us"] == pytest.approx(0.2 * LN500, abs=0.01)
+    assert found["startup_late_bias_us"] == pytest.approx(0.3 * LN10, abs=0.01)
+    assert found["startup_us"] == found["startup_ramp_us"]
+
+
+def test_startup_worst_is_the_late_bias_case():
+    found = startup.measure(CASES / "startup_late_worst")
+    assert found["startup_ramp_us"] == pytest.approx(0.3 * LN10, abs=0.01)
+    assert found["startup_late_bias_us"] == pytest.approx(0.4 * LN500, abs=0.01)
+    assert found["startup_us"] == found["startup_late_bias_us"]
+
+
+def test_startup_waits_for_the_supply_current():
+    found = startup.measure(CASES / "startup_current_last")
+    assert found["startup_us"] == pytest.approx(1.0 * LN10, abs=0.01)
+
+
+def test_startup_in_band_before_the_ramp_ends():
+    assert startup.measure(CASES / "startup_early")["startup_slow_us"] == 0
+
+
+def test_startup_not_reached_reports_the_whole_record():
+    assert startup.measure(CASES / "startup_never")["startup_us"] == pytest.approx(2.0)
+
+
+def test_startup_missing_case_file_fails(tmp_path):
+    shutil.copytree(CASES / "startup_ramp_worst", tmp_path, dirs_exist_ok=True)
+    (tmp_path / "startup_late_bias.txt").unlink()
+    with pytest.raises(MeasureError):
+        startup.measure(tmp_path)
+
+
+def test_startup_garbled_reference_fails(tmp_path):
+    shutil.copytree(CASES / "startup_ramp_worst", tmp_path, dirs_exist_ok=True)
+    (tmp_path / "startup_cases.txt").write_text("reference 8e-4 9e-4\nramp 1e-6\n")
+    with pytest.raises(MeasureError):
+        startup.measure(tmp_path)
+
+
+# COMMAND LINE
+
+def test_command_prints_figures():
+    done = run("settle", CASES / "settle_exponential")
+    assert done.returncode == 0
+    assert figures(done.stdout)["settle_rise_ns"] == pytest.approx(20 * LN500, abs=0.5)
+
+
+def test_command_on_bad_input_exits_non_zero_and_prints_no_figure():
+    done = run("ac", CASES / "ac_garbled")
+    assert done.returncode != 0
+    assert done.stdout == ""
+
+
+def test_command_without_a_run_folder_fails():
+    environment = {name: value for name, value in os.environ.items() if name != "SIGNOFF_DIR"}
+    done = subprocess.run([sys.executable, "-m", "scripts.measure.thd"], cwd=ROOT, env=environment,
+                          capture_output=True, text=True)
+    assert done.returncode != 0
+    assert done.stdout == ""
