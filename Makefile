@@ -4,7 +4,7 @@ BENCH ?= ac
 CORNER ?= tt_1v20_27c
 PYTHON ?= python3
 
-.PHONY: all tables bench typical review signoff test unit clean
+.PHONY: all tables bench typical offset300 review signoff test unit clean
 
 all: tables
 
@@ -20,9 +20,16 @@ bench:
 
 # EVERY BENCH AT THE TYPICAL CORNER
 typical:
-	@set -e; for bench in $(BENCHES); do \
-		signoff sim signoff/jonbuf.toml $$bench --corner tt_1v20_27c | tee build/typical.$$bench.log; \
+	@set -e; mkdir -p build; for bench in $(BENCHES); do \
+		signoff sim signoff/jonbuf.toml $$bench --corner tt_1v20_27c > build/typical.$$bench.log; \
 	done
+	@head -n 2 build/signoff/jonbuf.sim.ac/spec/table.md
+	@for bench in $(BENCHES); do tail -n +3 build/signoff/jonbuf.sim.$$bench/spec/table.md; done
+
+# 300 MISMATCH SAMPLES OF THE OFFSET BENCH
+offset300:
+	@mkdir -p build
+	signoff sim signoff/jonbuf.toml offset --corner tt_1v20_27c --samples 300 | tee build/offset300.log
 
 # DESIGN REVIEW RUNS
 review: tables

@@ -1,6 +1,7 @@
 * jonbuf loop gain across the input range
 .include cells/jonbuf.spice
 .csparam supply = {vdd}
+.param rline=1m
 
 X1 vdd 0 ib inp inn out jonbuf
 
@@ -12,20 +13,25 @@ IB vdd ib 10u
 VIN src 0 {vdd/2}
 RS src inp 1k
 
+* SENSE LINE
+* A row may set rline to the resistance of a sense line, with the load and
+* the feedback tap at its far end.
+RLINE out far {rline}
+
 * LOOP BREAK
 * The inductor closes the loop for the operating point, and the capacitor
 * takes the test signal to INN above a few microhertz.
-LB out inn 1G
+LB far inn 1G
 CB probe inn 1
 VAC probe 0 dc 0 ac 1
 
 * LOAD
 VMID mid 0 {vdd/2}
-RL out mid 2k
-CL out mid 20p
+RL far mid 2k
+CL far mid 20p
 
 .control
-save out inn
+save out far inn
 
 * SWEEP STATE
 * Vectors made in the const plot live across the analyses of the loop.
@@ -52,10 +58,10 @@ while done = 0
 
   alter vin dc = level
   op
-  let out_dc = v(out)
+  let out_dc = v(far)
 
   ac dec 20 1 1g
-  let loop = -v(out)/v(inn)
+  let loop = -v(far)/v(inn)
   let loop_db = db(loop)
   let loop_deg = 180/pi*cph(loop)
   let gain_step = loop_db[0]
