@@ -15,14 +15,18 @@ XMN4 IRP IBIAS VSS VSS sg13_lv_nmos w=5.4u l=2u ng=1            ; replica sink f
 * PMOS REFERENCE DIODES
 XMPT PTAIL PTAIL VDD VDD sg13_lv_pmos w=30u l=0.5u ng=2       ; tail density, weak inversion
 XMPF PFOLD PFOLD VDD VDD sg13_lv_pmos w=14u l=1u ng=1         ; fold-source density, gm/ID 12
-XMPC PCAS PCAS VDD VDD sg13_lv_pmos w=2u l=1u ng=1          ; strong inversion, sets fold VSD near 0.25 V
 
 * PMOS MIRRORS, 10 UA EACH
 XMP4 NCAS PFOLD VDD VDD sg13_lv_pmos w=14u l=1u ng=1
 XMP6 IRN PFOLD VDD VDD sg13_lv_pmos w=12.5u l=1u ng=1         ; replica source for the N stack
 
-* NMOS CASCODE BIAS
-XMNC NCAS NCAS VSS VSS sg13_lv_nmos w=0.62u l=1u ng=1          ; strong inversion, sets sink VDS near 0.26 V
+* CASCODE BIASES
+* Each cascode gate is a replica cascode VGS plus a resistor drop, so the fold
+* devices keep a fixed VDS while the cascode VGS moves with temperature.
+XRPC VDD PCASS VSS rppd w=1u l=80u                             ; 10 uA x 21 kOhm, fold-source VSD
+XMPCR PCAS PCAS PCASS VDD sg13_lv_pmos w=17u l=0.5u ng=1       ; one finger of MPC, same density
+XMNCR NCAS NCAS NCASS VSS sg13_lv_nmos w=12u l=0.5u ng=1       ; one finger of MNC, same density
+XRNC NCASS VSS VSS rppd w=1u l=95u                             ; 10 uA x 25 kOhm, sink VDS
 
 * SWITCH REFERENCE
 * VSW sits one pair VSG plus the tail's saturation drop below VDD, so the switch
@@ -36,6 +40,8 @@ CW1 PTAIL VSS 20f
 CW2 PFOLD VSS 40f
 CW3 PCAS VSS 20f
 CW4 NCAS VSS 20f
+CW7 PCASS VSS 10f
+CW8 NCASS VSS 10f
 CW5 VSW VSS 10f
 CW6 VSWA VSS 10f
 .ends

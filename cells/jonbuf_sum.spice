@@ -2,8 +2,8 @@
 .subckt jonbuf_sum VDD VSS PFOLD PCAS NCAS DPA DPB DNA DNB GP GN ISW
 
 * PMOS FOLD SOURCES
-XMPS1 DNA PFOLD VDD VDD sg13_lv_pmos w=80u l=1u ng=8         ; 65 uA, gm/ID 12, area for offset
-XMPS2 DNB PFOLD VDD VDD sg13_lv_pmos w=80u l=1u ng=8
+XMPS1 DNA PFOLD VDD VDD sg13_lv_pmos w=50u l=1u ng=5         ; 40 uA, gm/ID 12, area for offset
+XMPS2 DNB PFOLD VDD VDD sg13_lv_pmos w=50u l=1u ng=5
 
 * SWITCH COMPENSATION
 * Each fold node gets back the half of the N tail that its N pair device draws.
@@ -12,7 +12,7 @@ XMPK1 DNA ISW VDD VDD sg13_lv_pmos w=40u l=2u ng=4             ; I_N/2, 80 um2 f
 XMPK2 DNB ISW VDD VDD sg13_lv_pmos w=40u l=2u ng=4
 
 * PMOS CASCODES
-XMPC1 XL PCAS DNA VDD sg13_lv_pmos w=68u l=0.5u ng=4         ; gm/ID 16 at 50 uA
+XMPC1 XL PCAS DNA VDD sg13_lv_pmos w=68u l=0.5u ng=4         ; gm/ID 16 at 40 uA
 XMPC2 GP PCAS DNB VDD sg13_lv_pmos w=68u l=0.5u ng=4
 
 * NMOS CASCODES
@@ -21,7 +21,7 @@ XMNC2 GN NCAS DPB VSS sg13_lv_nmos w=48u l=0.5u ng=4
 
 * LOW-VOLTAGE CASCODE MIRROR
 XMNS1 DPA XL VSS VSS sg13_lv_nmos w=24u l=3u ng=2            ; gm/ID 8, 72 um2 for offset
-XMNS2 DPB XL VSS VSS sg13_lv_nmos w=24u l=3u ng=2  
+XMNS2 DPB XL VSS VSS sg13_lv_nmos w=24u l=3u ng=2
 
 * WIRE LOAD ESTIMATES
 CW1 DNA VSS 40f
