@@ -14,25 +14,25 @@ XMN4 IRP IBIAS VSS VSS sg13_lv_nmos w=5.4u l=2u ng=1            ; replica sink f
 
 * PMOS REFERENCE DIODES
 XMPT PTAIL PTAIL VDD VDD sg13_lv_pmos w=30u l=0.5u ng=2       ; tail density, weak inversion
-XMPF PFOLD PFOLD VDD VDD sg13_lv_pmos w=14u l=1u ng=1         ; fold-source density, gm/ID 12
+XMPF PFOLD PFOLD VDD VDD sg13_lv_pmos w=28u l=1u ng=3         ; fold-source density, gm/ID 16
 
 * PMOS MIRRORS, 10 UA EACH
-XMP4 NCAS PFOLD VDD VDD sg13_lv_pmos w=14u l=1u ng=1
-XMP6 IRN PFOLD VDD VDD sg13_lv_pmos w=12.5u l=1u ng=1         ; replica source for the N stack
+XMP4 NCAS PFOLD VDD VDD sg13_lv_pmos w=28u l=1u ng=3
+XMP6 IRN PFOLD VDD VDD sg13_lv_pmos w=25u l=1u ng=3           ; replica source for the N stack
 
 * CASCODE BIASES
 * Each cascode gate is a replica cascode VGS plus a resistor drop, so the fold
 * devices keep a fixed VDS while the cascode VGS moves with temperature.
-XRPC VDD PCASS VSS rppd w=1u l=80u                             ; 10 uA x 21 kOhm, fold-source VSD
+XRPC VDD PCASS VSS rppd w=1u l=58u                             ; 11 uA x 15 kOhm, fold-source VSD
 XMPCR PCAS PCAS PCASS VDD sg13_lv_pmos w=17u l=0.5u ng=1       ; one finger of MPC, same density
-XMNCR NCAS NCAS NCASS VSS sg13_lv_nmos w=12u l=0.5u ng=1       ; one finger of MNC, same density
-XRNC NCASS VSS VSS rppd w=1u l=95u                             ; 10 uA x 25 kOhm, sink VDS
+XMNCR NCAS NCAS NCASS VSS sg13_lv_nmos w=24u l=0.5u ng=2       ; two fingers of MNC, same density
+XRNC NCASS VSS VSS rppd w=1u l=95u                             ; 11 uA x 25 kOhm, sink VDS
 
 * SWITCH REFERENCE
 * VSW sits one pair VSG plus the tail's saturation drop below VDD, so the switch
 * takes the tail before the P tail runs out of headroom at the low supply.
 XMPW VSWA VSWA VDD VDD sg13_lv_pmos w=30u l=0.5u ng=3          ; pair-device density at the full tail
-XRW VSWA VSW VSS rppd w=1u l=44u                               ; 10 uA x 12 kOhm, tail VSDsat plus margin
+XRW VSWA VSW VSS rppd w=1u l=44u                               ; 11 uA x 11 kOhm, tail VSDsat plus margin
 XMN5 VSW IBIAS VSS VSS sg13_lv_nmos w=6u l=2u ng=1
 
 * WIRE LOAD ESTIMATES

@@ -8,4 +8,4 @@ VSW came from two NMOS diodes, so it rose with the NMOS threshold to 0.75 V at s
 
 ## Fix
 
-VSW is now referred to VDD: a PMOS diode at the pair's current density (XMPW) and a 12 kOhm rppd carrying 10 uA (XRW) put it one pair VSG plus 0.12 V below VDD. It is 0.67 V at tt_1v20_27c, 0.56 V at ss_1v14_0c and 0.82 V at ff_1v26_105c, and the total input gm over 0.2 V to VDD - 0.2 V now stays within 624 to 808 uS at tt_1v20_27c and 636 to 761 uS at ss_1v14_0c, with no dip below the low-input value.
+VSW is now referred to VDD: a PMOS diode at the pair's current density (XMPW) and an 11 kOhm rppd carrying 11 uA (XRW) put it one pair VSG plus 0.12 V below VDD. It is 0.67 V at tt_1v20_27c, 0.56 V at ss_1v14_0c and 0.82 V at ff_1v26_105c, and the total input gm over 0.2 V to VDD - 0.2 V now stays within 624 to 808 uS at tt_1v20_27c and 636 to 761 uS at ss_1v14_0c, with no dip below the low-input value.

@@ -1,6 +1,6 @@
 # Input sweep at tt_1v20_27c
 
-Made by `python3 scripts/review.py sweep --corner tt_1v20_27c` from the schematic netlists in cells/ (SHA-256 of the six files 0cfacf995393) with the kit's ngspice models (mos_tt, res_typ, cap_typ) at 27 C and VDD = 1.2 V, ngspice-45.
+Made by `python3 scripts/review.py sweep --corner tt_1v20_27c` from the schematic netlists in cells/ (SHA-256 of the six files 0ff3a4bda4fa) with the kit's ngspice models (mos_tt, res_typ, cap_typ) at 27 C and VDD = 1.2 V, ngspice-45.
 The testbench sources 10 uA into IBIAS, drives INP from a DC source through 1 kOhm, ties INN to OUT and loads OUT with 2 kOhm to VDD/2 in parallel with 20 pF.
 
 The input runs from 0 V to VDD in 10 mV steps. The gm of a pair is half the sum of its two devices' gm (MP1 and MP2, MN1 and MN2), which is the transconductance of the pair. The summary is taken over every step from 0.2 V to 1 V, and the table below shows every 50 mV.
@@ -9,39 +9,39 @@ The input runs from 0 V to VDD in 10 mV steps. The gm of a pair is half the sum 
 
 | Figure | Value |
 | --- | --- |
-| Minimum total gm, 0.2 to 1 V (uS) | 623.4 |
+| Minimum total gm, 0.2 to 1 V (uS) | 623.2 |
 | Input at the minimum (V) | 0.48 |
-| Mean total gm over the range (uS) | 678.3 |
-| Dip below the mean (%) | 8.1 |
-| Largest abs(OUT - INP) over the range (mV) | 0.50 |
-| Input at the largest error (V) | 0.88 |
+| Mean total gm over the range (uS) | 678.8 |
+| Dip below the mean (%) | 8.2 |
+| Largest abs(OUT - INP) over the range (mV) | 0.67 |
+| Input at the largest error (V) | 0.86 |
 
 ## Sweep
 
 | INP (V) | gm P pair (uS) | gm N pair (uS) | gm total (uS) | OUT - INP (mV) |
 | --- | --- | --- | --- | --- |
-| 0.00 | 598.0 | 0.2 | 598.2 | 10.03 |
-| 0.05 | 620.2 | 0.2 | 620.3 | 0.73 |
-| 0.10 | 625.2 | 0.2 | 625.4 | 0.47 |
-| 0.15 | 627.6 | 0.2 | 627.8 | 0.39 |
-| 0.20 | 628.6 | 0.2 | 628.9 | 0.35 |
-| 0.25 | 628.8 | 0.3 | 629.1 | 0.33 |
-| 0.30 | 628.3 | 0.3 | 628.6 | 0.30 |
-| 0.35 | 627.1 | 0.3 | 627.5 | 0.28 |
-| 0.40 | 625.3 | 0.6 | 625.8 | 0.27 |
-| 0.45 | 622.5 | 1.5 | 624.0 | 0.26 |
-| 0.50 | 617.8 | 6.0 | 623.7 | 0.24 |
-| 0.55 | 606.9 | 24.4 | 631.4 | 0.23 |
-| 0.60 | 575.1 | 88.4 | 663.5 | 0.23 |
-| 0.65 | 491.6 | 232.7 | 724.3 | 0.24 |
-| 0.70 | 342.4 | 419.4 | 761.8 | 0.30 |
-| 0.75 | 169.8 | 573.2 | 743.0 | 0.39 |
-| 0.80 | 54.5 | 659.0 | 713.5 | 0.47 |
-| 0.85 | 13.1 | 696.9 | 710.0 | 0.49 |
-| 0.90 | 2.8 | 718.0 | 720.9 | 0.50 |
-| 0.95 | 0.6 | 734.7 | 735.3 | 0.49 |
-| 1.00 | 0.1 | 750.5 | 750.6 | 0.49 |
-| 1.05 | 0.0 | 765.9 | 765.9 | 0.49 |
-| 1.10 | 0.0 | 781.1 | 781.1 | 0.47 |
-| 1.15 | 0.0 | 795.6 | 795.6 | 0.42 |
-| 1.20 | 0.0 | 805.0 | 805.0 | -4.16 |
+| 0.00 | 592.9 | 0.2 | 593.1 | 9.82 |
+| 0.05 | 618.7 | 0.2 | 618.9 | 0.75 |
+| 0.10 | 624.4 | 0.2 | 624.6 | 0.48 |
+| 0.15 | 627.0 | 0.2 | 627.2 | 0.40 |
+| 0.20 | 628.2 | 0.2 | 628.4 | 0.36 |
+| 0.25 | 628.4 | 0.3 | 628.7 | 0.33 |
+| 0.30 | 628.0 | 0.3 | 628.2 | 0.31 |
+| 0.35 | 626.8 | 0.3 | 627.2 | 0.29 |
+| 0.40 | 625.0 | 0.6 | 625.5 | 0.28 |
+| 0.45 | 622.2 | 1.5 | 623.8 | 0.27 |
+| 0.50 | 617.5 | 6.0 | 623.5 | 0.26 |
+| 0.55 | 606.7 | 24.5 | 631.2 | 0.25 |
+| 0.60 | 574.9 | 88.8 | 663.6 | 0.24 |
+| 0.65 | 491.4 | 233.8 | 725.2 | 0.26 |
+| 0.70 | 342.1 | 421.4 | 763.5 | 0.35 |
+| 0.75 | 169.5 | 575.4 | 744.9 | 0.51 |
+| 0.80 | 54.4 | 660.8 | 715.2 | 0.63 |
+| 0.85 | 13.0 | 698.4 | 711.5 | 0.67 |
+| 0.90 | 2.8 | 719.2 | 722.0 | 0.66 |
+| 0.95 | 0.6 | 735.5 | 736.1 | 0.65 |
+| 1.00 | 0.1 | 750.8 | 750.9 | 0.63 |
+| 1.05 | 0.0 | 765.9 | 766.0 | 0.61 |
+| 1.10 | 0.0 | 781.0 | 781.0 | 0.59 |
+| 1.15 | 0.0 | 795.9 | 795.9 | 0.52 |
+| 1.20 | 0.0 | 809.4 | 809.4 | -4.14 |
