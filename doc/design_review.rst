@@ -23,55 +23,55 @@ First review
      - Fails PM, settling, THD, tracking
      - GP and GN are driven from their own rails by the summing stage, and the floating battery (MBN, MBP) carries the summing branch between them. Replica stacks (MBNR over MNOR, MPOR over MBPR) set Iq.
      - ``review.py op`` at ss_1v14_0c and ff_1v26_105c, ``review.py iq``
-     - Output devices keep 439 mV or more above VDSsat at mid-supply at both corners. The battery keeps 37 to 39 mV at ss_1v14_0c mid-supply and 3 mV (MBN) at 0.94 V, under the 50 mV target. Iq 187 to 364 uA over the five corners, supply 442 to 606 uA. Open: battery margin at ss_1v14_0c.
+     - Output devices keep 438 mV or more above VDSsat at mid-supply at both corners. The battery keeps 34 to 36 mV at ss_1v14_0c mid-supply and 0 mV (MBN) at 0.94 V, under the 50 mV target. Iq 192 to 373 uA over the five corners, supply 487 to 617 uA. Open: battery margin at ss_1v14_0c.
    * - R2
      - With p2 at 2.2 UGF and other poles at 5 UGF the lags sum to 41 to 45 deg of margin.
      - Fails phase_margin
      - Output pole budgeted at 3.5 UGF, other poles at 10 UGF, margin checked at three input levels.
      - ac bench at every corner, ``review.py poles`` at tt_1v20_27c and ss_1v14_105c
-     - PM 70.3 deg worst (ff_1v26_105c), 76.5 deg at tt_1v20_27c. Output pole 3.1 to 4.6 times the UGF estimate. The replica gates VBN and VBP, the mirror node XL and the battery with the Miller capacitors counted to ground lie under the 10 UGF budget (1.8 to 6 times), and the measured margin still exceeds the 62 deg target. Open for the corner work.
+     - PM 71.4 deg worst (ff_1v26_105c), 78.2 deg at tt_1v20_27c. Output pole 3.1 to 4.7 times the UGF estimate, fold nodes 19 to 41 times. The replica gates VBN and VBP, the mirror node XL and the battery with the Miller capacitors counted to ground lie under the 10 UGF budget (1.8 to 6 times), and the measured margin still exceeds the 62 deg target. Open for the corner work.
    * - R3
      - The worst gain of the sweep (45 to 60 dB at 0.2 V) would be judged against a mid-supply row.
      - Fails dc_gain through the bench
      - gain_db is taken at mid-supply only, and gain_low_db and gain_high_db are printed beside it.
      - ac bench output
-     - At tt_1v20_27c: gain_db 75.5 dB, and 66.8 dB and 73.3 dB at the sweep ends (``review.py poles``). The bench follows the row.
+     - At tt_1v20_27c: gain_db 75.6 dB, and 67.3 dB and 72.4 dB at the sweep ends (``review.py poles``). The bench follows the row.
    * - R4
      - Tails at gm/ID 5 leave no input overlap, and a dead zone at mid-supply.
      - Fails tracking, UGF, THD
      - Weak-inversion tails (VSDsat near 0.1 V). VSW is referred to VDD (pair VSG plus 0.12 V below it), so the switch takes the P tail before the tail loses headroom.
      - ``review.py sweep`` at ss_1v14_0c, tt_1v20_27c, ff_1v26_105c, track and ac at every corner
-     - Total gm dip 4.0 %, 8.1 % and 8.6 % (budget 15 %). Largest tracking error 1.21 mV at ff_1v26_105c. The first switch reference failed here (doc/failures/switch-reference-low-supply.md).
+     - Total gm dip 4.2 %, 8.2 % and 8.7 % (budget 15 %). Largest tracking error 0.79 mV at ff_1v26_105c. The first switch reference failed here (doc/failures/switch-reference-low-supply.md).
    * - R5
      - Fold devices at gm/ID 5 do not fit 1.14 V, leaving GN 40 mV of range.
      - Fails gain and tracking at ss_1v14_0c
-     - Fold sinks, sources and mirror at gm/ID 7 to 12 with area for offset.
+     - Sinks at gm/ID 8 (72 um2), fold sources at gm/ID 16 (100 um2), cascodes at gm/ID 16 to 23, and each cascode bias a replica VGS over a resistor drop.
      - ``review.py op`` at ss_1v14_0c at 0.2 V and 0.94 V
-     - dc_gain at ss_1v14_0c is 75.7 dB. The sinks and fold sources now clear 50 mV at ss_1v14_0c. Under 50 mV are the left cascode MNC1 (3 to 48 mV), the switch compensation sources (38 to 41 mV) and the P tail (6 mV) at 0.94 V, and MPC2 (19 mV) at 0.2 V at tt_1v20_27c. At ff_1v26_105c the cascodes and sinks of the output branch leave saturation and dc_gain is 61.5 dB, after one recorded attempt (doc/failures/hot-corner-gain.md). Open and listed in signoff/pending.
+     - dc_gain 74.5 dB at ss_1v14_0c and 65.1 dB at ff_1v26_105c, the worst corner, after three recorded attempts (doc/failures/hot-corner-gain.md). At tt_1v20_27c and ss_1v14_0c the sinks clear 50 mV and the fold sources keep 29 to 48 mV. At ff_1v26_105c the fold sources, the sinks and the output-branch cascodes sit between -44 and +5 mV. The gain row is met with 0.1 dB to spare there, so this stays open for the corner work.
    * - R6
      - Long input devices put 28 pF on OUT and INP.
      - Fails a budget, PM and settling
      - Input length set by capacitance (P pair 0.5 um, N pair 1 um).
      - ``review.py op``, gate capacitance on INN
-     - 424 to 446 fF over the op runs, under the 1 pF budget.
+     - 421 to 442 fF over the op runs, under the 1 pF budget.
    * - R7
      - 20 uA cannot give 0.5 mS at 105 C, and UGF at ss_1v14_105c falls to 6.6 to 8.6 MHz.
      - Fails unity_gain_frequency, dc_gain at risk
      - gm/ID tables at 27 C and 105 C, 60 uA tail in weak inversion.
      - ``python3 scripts/gmid.py``, ac bench at ss_1v14_105c
-     - UGF 10.2 MHz at ss_1v14_105c (worst input), 28 % above the row. dc_gain there is 68.3 dB, which keeps the 3 dB margin.
+     - UGF 10.3 MHz at ss_1v14_105c (worst input), 28 % above the row. dc_gain there is 68.6 dB, which keeps the 3 dB margin.
    * - R8
      - The summing mirror current follows the tail switch, so headroom at one end is short.
      - Fails a budget, gain and offset at risk
-     - Mirror on the NMOS side, headroom sized at the largest current (71 uA at 0.2 V).
+     - Mirror on the NMOS side. Two copies of half the N tail (XMPJ1, XMPJ2) feed the sink nodes, so the mirror carries 70 to 84 uA at every input level and its headroom and pole no longer follow the switch.
      - ``review.py op`` at both ends, offset bench
-     - Sinks clear 50 mV at tt_1v20_27c and ss_1v14_0c at both ends, while the left cascode MNC1 of the mirror keeps only 3 to 48 mV. Systematic offset 0.35, 0.23 and 0.49 mV at 0.2 V, mid-supply and 1.0 V (target 0.5 mV). Open for MNC1.
+     - Sinks and the left cascode MNC1 stay saturated at tt_1v20_27c and ss_1v14_0c at both ends (MNC1 7 to 45 mV). Mirror pole 4 to 5 times the UGF estimate. Systematic offset 0.36, 0.23 and 0.36 mV at 0.2 V, mid-supply and 1.0 V (target 0.5 mV). The first version failed here at high inputs (doc/failures/mirror-window-high-input.md).
    * - R9
      - The battery and replica can rest at zero current, and a start-up with the input at mid-supply cannot see it.
      - Silent stuck state
      - A floor current (XMFL, about 0.3 uA into the IBIAS diode) keeps every bias branch, the replicas and the fold sources on before IBIAS arrives. The start-up input sits at VDD - 0.2 V and the supply current must reach its operating-point value.
      - start_up at every corner
-     - Supply current reaches its operating-point value at every corner. The row is met at four corners (0.012 to 0.035 us) and missed at ff_1v26_105c, where the static error at 1.06 V stays above the 1 mV band. This is the gain loss of R5, not a stuck state.
+     - Supply current reaches its operating-point value at every corner, and the row is met at every corner (0.012 to 0.033 us after the ramp).
 
 Second review
 -------------
@@ -91,22 +91,22 @@ Second review
      - Possible stuck state
      - The startup bench also runs a 1 ms supply ramp and a case where IBIAS arrives 5 us after the supply. startup_us is the worst case. The two cases are also project rows (start_up_slow_supply, start_up_late_bias).
      - startup bench at every corner
-     - Both cases are in band as soon as their ramp ends at tt_1v20_27c (0 us) and at three other corners. Both miss at ff_1v26_105c for the static error of R9.
+     - Both cases are in band as soon as their ramp ends (0 us) at every corner. With IBIAS absent the floor current alone keeps the buffer following its input.
    * - C2
      - A settling figure taken against the last sample passes a 3 mV tail with a 1 us time constant.
      - Fails settling silently
      - The final value is the operating point at the stepped level, and each step is held 5 us.
      - settle bench, tests/test_measure.py (a 3 mV, 1 us doublet must fail and a 10 us tail must never settle)
-     - Settling 105 ns rising and 99 ns falling at tt_1v20_27c, 130 ns worst (ss_1v14_105c). The measurement tests pass.
+     - Settling 102 ns rising and 103 ns falling at tt_1v20_27c, 133 ns worst (ss_1v14_105c). The measurement tests pass.
    * - C3
      - Feedback from the far end of a 150 Ohm sense line adds about 13 deg of lag, which no bench includes.
      - Fails phase_margin in use
      - The sense line is limited to 150 Ohm, and the ac bench takes a line resistance as a parameter. A project row holds the margin with 150 Ohm at every corner.
      - phase_margin_sense_line (ac bench with rline = 150)
-     - 66.2 deg at tt_1v20_27c, 60.3 deg worst (ff_1v26_105c), limit 55 deg.
+     - 67.9 deg at tt_1v20_27c, 61.5 deg worst (ff_1v26_105c), limit 55 deg.
    * - C4
      - With a 120 uA budget the N pair takes 30 uA from each fold source at VDD - 0.2 V, so the cascode branches starve.
      - No gain at high inputs
-     - The switch compensation (XMNK, XMPK1, XMPK2) returns half of the N tail to each fold node, so the fold sources need carry only the branch, which is 40 uA at every input level. The mirror carries 42 to 71 uA and its headroom is sized at 71 uA.
+     - The switch compensation (XMNK, XMPK1, XMPK2) returns half of the N tail to each fold node, so the fold sources need carry only the branch, which is 40 uA at every input level. XMPJ1 and XMPJ2 do the same for the sink nodes, so the mirror carries 70 to 84 uA.
      - ``review.py sweep`` and ``review.py op``, iq bench
-     - Loop gain 73.3 dB at VDD - 0.2 V at tt_1v20_27c. Supply current 508 uA at tt_1v20_27c with the input at mid-supply (limit 600 uA).
+     - Loop gain 72.4 dB at VDD - 0.2 V at tt_1v20_27c. Supply current 524 uA at tt_1v20_27c with the input at mid-supply (limit 600 uA).

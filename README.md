@@ -18,7 +18,7 @@ jonbuf is a rail-to-rail class-AB unity-gain buffer built from the 1.2 V core de
                                       (Miller, OUT to GP and GN)
 ```
 
-Both input pairs run in weak inversion, and a tail switch hands one 60 uA tail from the P pair to the N pair as the input rises. A quarter-size copy of the switched current returns half of the N tail to each fold node, so the summing branch and the floating battery carry the same current at every input level. Each output gate is driven from its own rail, and the battery between GP and GN, set by replica stacks of the output devices, holds the quiescent current near 27 times a 10 uA reference (270 uA). The design notes are in doc/ (offset budget, gm/ID method, design review, failure notes).
+Both input pairs run in weak inversion, and a tail switch hands one 60 uA tail from the P pair to the N pair as the input rises. A quarter-size copy of the switched current returns half of the N tail to each fold node and to each sink node, so the 40 uA summing branch, the floating battery and the summing mirror carry the same current at every input level. Each output gate is driven from its own rail, and the battery between GP and GN, set by replica stacks of the output devices, holds the quiescent current near 27 times a 10 uA reference (270 uA). The design notes are in doc/ (offset budget, gm/ID method, design review, failure notes).
 
 ## Ports
 
@@ -37,26 +37,26 @@ Every figure below is from `signoff run signoff/jonbuf.toml` (the CI run) on the
 
 | Row | Limit | tt_1v20_27c | Worst | Where | Status |
 |---|---|---|---|---|---|
-| dc_gain | at least 65 dB | 75.5 dB | 61.5 dB | ff_1v26_105c | missed at ff_1v26_105c |
-| unity_gain_frequency | at least 8 MHz | 14.6 MHz | 10.2 MHz | ss_1v14_105c | met |
-| phase_margin | at least 55 deg | 76.5 deg | 70.3 deg | ff_1v26_105c | met |
-| offset_sigma_low | at most 3 mV | 0.91 mV | | | met |
-| offset_sigma_mid | at most 3 mV | 0.82 mV | | | met |
-| offset_sigma_high | at most 3 mV | 0.95 mV | | | met |
-| thd | at most -55 dB | -64.7 dB | -58.1 dB | ff_1v26_105c | met |
-| settling_rise | at most 300 ns | 105 ns | 130 ns | ss_1v14_105c | met |
-| settling_fall | at most 300 ns | 99 ns | 128 ns | ss_1v14_105c | met |
-| quiescent_current | at most 600 uA | 508 uA | | | met |
+| dc_gain | at least 65 dB | 75.6 dB | 65.1 dB | ff_1v26_105c | met |
+| unity_gain_frequency | at least 8 MHz | 14.7 MHz | 10.3 MHz | ss_1v14_105c | met |
+| phase_margin | at least 55 deg | 78.2 deg | 71.4 deg | ff_1v26_105c | met |
+| offset_sigma_low | at most 3 mV | 0.85 mV | | | met |
+| offset_sigma_mid | at most 3 mV | 0.81 mV | | | met |
+| offset_sigma_high | at most 3 mV | 1.08 mV | | | met |
+| thd | at most -55 dB | -67.9 dB | -65.4 dB | ff_1v26_105c | met |
+| settling_rise | at most 300 ns | 102 ns | 130 ns | ss_1v14_105c | met |
+| settling_fall | at most 300 ns | 103 ns | 133 ns | ss_1v14_105c | met |
+| quiescent_current | at most 600 uA | 524 uA | | | met |
 | model_ugf_agreement | at most 15 % | | | | not built |
-| tracking_typical | at most 5 mV | 0.35 mV | | | met |
-| tracking | at most 5 mV | 0.35 mV | 1.21 mV | ff_1v26_105c | met |
-| start_up | at most 5 us | 0.017 us | 11 us | ff_1v26_105c | missed at ff_1v26_105c |
-| psrr (stretch) | at least 50 dB | 89.6 dB | | | met |
-| start_up_slow_supply (project) | at most 5 us | 0 us | 11 us | ff_1v26_105c | missed at ff_1v26_105c |
-| start_up_late_bias (project) | at most 5 us | 0 us | 10 us | ff_1v26_105c | missed at ff_1v26_105c |
-| phase_margin_sense_line (project) | at least 55 deg | 66.2 deg | 60.3 deg | ff_1v26_105c | met |
+| tracking_typical | at most 5 mV | 0.36 mV | | | met |
+| tracking | at most 5 mV | 0.36 mV | 0.79 mV | ff_1v26_105c | met |
+| start_up | at most 5 us | 0.018 us | 0.033 us | ss_1v14_105c | met |
+| psrr (stretch) | at least 50 dB | 72.8 dB | | | met |
+| start_up_slow_supply (project) | at most 5 us | 0 us | 0 us | | met |
+| start_up_late_bias (project) | at most 5 us | 0 us | 0 us | | met |
+| phase_margin_sense_line (project) | at least 55 deg | 67.9 deg | 61.5 deg | ff_1v26_105c | met |
 
-The misses share one cause. At ff_1v26_105c the output devices need so little gate drive that GN sits at 0.38 V and VDD - GP at 0.32 V, which is too little for the summing-stage sinks, sources and cascodes of the output branch (doc/failures/hot-corner-gain.md). The loop gain falls, and the static error at VDD - 0.2 V stays above the 1 mV band of the start-up rows, although the supply current reaches its operating-point value. A start-up figure of 10 or 11 us is the length of the record after the ramp, because the band is never reached. Everything not met or not built is listed in signoff/pending, which CI prints.
+Every transistor row is met at every corner on the schematic. dc_gain at ff_1v26_105c has only 0.1 dB to spare (doc/failures/hot-corner-gain.md). A start-up figure of 0 us means that the output and the supply current were already in band when the ramp ended. The model row and the parts not built yet (model, layout, planted faults) are listed in signoff/pending, which CI prints. The 300-sample offset run (`make offset300`) gives 0.86, 0.82 and 1.10 mV (doc/offset_budget.md).
 
 ## Commands
 

@@ -18,8 +18,8 @@ A fold or mirror device whose threshold is off by dVT adds a current error gm_s 
 | Contributor | Budget (mV) |
 |---|---|
 | Active input pair | 0.8 |
-| NMOS fold sinks (the summing mirror) | 0.6 |
-| PMOS fold sources and switch compensation sources | 0.6 |
+| NMOS fold sinks (the summing mirror) and their compensation sources | 0.6 |
+| PMOS fold sources and their compensation sources | 0.6 |
 | Cascodes, tail switch, output stage | 0.3 |
 | Total, root sum square | 1.2 |
 | Systematic, nominal devices | 0.5 |
@@ -36,29 +36,32 @@ The gm values come from the operating point of the schematic at tt_1v20_27c with
 | N pair XMN1, XMN2 | 56 / 1 | 56 | 0.74 |
 | Sinks XMNS1, XMNS2 | 24 / 3 | 72 | 0.65 |
 | Fold sources XMPS1, XMPS2 | 100 / 1 | 100 | 0.31 |
-| Compensation XMPK1, XMPK2 | 40 / 2 | 80 | 0.35 |
+| Compensation XMPK1, XMPK2 | 40 / 1 | 40 | 0.49 |
+| Compensation XMPJ1, XMPJ2 | 40 / 1 | 40 | 0.49 |
 
 | Input level | 0.2 V | 0.6 V | 1.0 V |
 |---|---|---|---|
-| gm, P pair device (mS) | 0.627 | 0.574 | 0.000 |
-| gm, N pair device (mS) | 0.000 | 0.089 | 0.752 |
-| gm1 (mS) | 0.627 | 0.663 | 0.752 |
-| gm, sink (mS) | 0.581 | 0.573 | 0.421 |
+| gm, P pair device (mS) | 0.627 | 0.575 | 0.000 |
+| gm, N pair device (mS) | 0.000 | 0.089 | 0.751 |
+| gm1 (mS) | 0.627 | 0.664 | 0.751 |
+| gm, sink (mS) | 0.582 | 0.595 | 0.648 |
 | gm, fold source (mS) | 0.612 | 0.612 | 0.612 |
-| gm, compensation source (mS) | 0.001 | 0.087 | 0.283 |
+| gm, compensation source XMPK1 (mS) | 0.001 | 0.104 | 0.417 |
+| gm, compensation source XMPJ1 (mS) | 0.001 | 0.113 | 0.468 |
 | Input pair (mV) | 0.44 | 0.39 | 0.74 |
-| Sinks (mV) | 0.60 | 0.56 | 0.36 |
+| Sinks (mV) | 0.60 | 0.58 | 0.56 |
 | Fold sources (mV) | 0.30 | 0.29 | 0.25 |
-| Compensation sources (mV) | 0.00 | 0.05 | 0.13 |
-| Current factors, all (mV) | 0.10 | 0.09 | 0.06 |
+| Compensation XMPK1, XMPK2 (mV) | 0.00 | 0.08 | 0.27 |
+| Compensation XMPJ1, XMPJ2 (mV) | 0.00 | 0.08 | 0.31 |
+| Current factors, all (mV) | 0.10 | 0.10 | 0.11 |
 | Cascodes, switch, output stage (mV) | 0.10 | 0.10 | 0.10 |
-| Total, root sum square (mV) | 0.82 | 0.76 | 0.88 |
+| Total, root sum square (mV) | 0.82 | 0.78 | 1.06 |
 
-At mid-supply the two pairs share the input, so their thresholds are weighted by their gm. The sinks reach their 0.6 mV share at 0.2 V, where they carry the most current (70 uA), and the total stays under 1.2 mV at every level. The last row is an estimate: a cascode's error is divided by its intrinsic gain (20 to 100), and an output-stage offset by the first-stage gain (about 55 dB).
+At mid-supply the two pairs share the input, so their thresholds are weighted by their gm. The compensation sources only matter where the N pair carries the tail, and at 1.0 V the sinks with XMPJ1 and XMPJ2 come to 0.64 mV, just over their 0.6 mV share. The total stays under 1.2 mV at every level. The last row is an estimate: a cascode's error is divided by its intrinsic gain (20 to 100), and an output-stage offset by the first-stage gain (about 55 dB).
 
 ## Systematic offset
 
-With nominal devices the offset is 0.36 mV at 0.2 V, 0.24 mV at mid-supply and 0.63 mV at 1.0 V (the same operating points, doc/review/op_tt_1v20_27c_*.md). It exceeds the 0.5 mV target at 1.0 V, where the sinks carry only the 40 uA branch and the left cascode XMNC1 of the mirror is out of saturation. The likely source is the unequal drain voltages of the two PMOS cascodes (XL near 0.42 V, GP near 0.8 V), which no run has isolated yet.
+With nominal devices the offset is 0.36 mV at 0.2 V, 0.23 mV at mid-supply and 0.36 mV at 1.0 V (the same operating points, doc/review/op_tt_1v20_27c_*.md), inside the 0.5 mV target.
 
 ## Against the mismatch run
 
@@ -66,8 +69,8 @@ The offset bench on the schematic at tt_1v20_27c gives these sigmas. The 30-samp
 
 | Input level | Budget estimate (mV) | 30 samples (mV) | 300 samples (mV) | Limit (mV) |
 |---|---|---|---|---|
-| 0.2 V | 0.82 | 0.91 | 0.83 | 3 |
-| Mid-supply | 0.76 | 0.83 | 0.77 | 3 |
-| VDD - 0.2 V | 0.88 | 0.96 | 0.92 | 3 |
+| 0.2 V | 0.82 | 0.85 | 0.86 | 3 |
+| Mid-supply | 0.78 | 0.81 | 0.82 | 3 |
+| VDD - 0.2 V | 1.06 | 1.08 | 1.10 | 3 |
 
-The 300-sample sigmas lie within 5 % of the estimate, and every level is inside the 1.2 mV budget. The extremes of the 300 samples are -2.0 mV and +3.3 mV.
+The 300-sample sigmas lie within 5 % of the estimate, and every level is inside the 1.2 mV budget. The extremes of the 300 samples are -3.3 mV and +4.6 mV.

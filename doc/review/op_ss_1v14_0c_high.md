@@ -1,6 +1,6 @@
 # Operating point at ss_1v14_0c, input at VDD - 0.2 V (0.940 V)
 
-Made by `python3 scripts/review.py op --corner ss_1v14_0c --vin high` from the schematic netlists in cells/ (SHA-256 of the six files 0ff3a4bda4fa) with the kit's ngspice models (mos_ss, res_wcs, cap_wcs) at 0 C and VDD = 1.14 V, ngspice-45.
+Made by `python3 scripts/review.py op --corner ss_1v14_0c --vin high` from the schematic netlists in cells/ (SHA-256 of the six files 16c9b6a45788) with the kit's ngspice models (mos_ss, res_wcs, cap_wcs) at 0 C and VDD = 1.14 V, ngspice-45.
 The testbench sources 10 uA into IBIAS, drives INP from a DC source through 1 kOhm, ties INN to OUT and loads OUT with 2 kOhm to VDD/2 in parallel with 20 pF.
 
 PMOS voltages are magnitudes, and Cgg includes the overlap capacitance.
@@ -23,29 +23,31 @@ Devices with VDS - VDSsat under 50 mV are marked LOW.
 | jonbuf_bias | MPW | 10.80 | 0.458 | 0.422 | 0.458 | 0.114 | 345 | 21.4 | 100.1 |  |
 | jonbuf_bias | MN5 | 10.80 | 0.394 | 0.268 | 0.547 | 0.153 | 395 | 12.7 | 82.7 |  |
 | jonbuf_input | MPT | 50.09 | 0.463 | 0.425 | 0.120 | 0.114 | 6 | 20.6 | 511.7 | LOW |
-| jonbuf_input | MP1 | 0.00 | 0.080 | 0.420 | 0.727 | 0.094 | 633 | 33.9 | 169.5 |  |
-| jonbuf_input | MP2 | 0.00 | 0.080 | 0.420 | 0.721 | 0.094 | 627 | 33.9 | 169.6 |  |
+| jonbuf_input | MP1 | 0.00 | 0.080 | 0.420 | 0.725 | 0.094 | 630 | 33.9 | 169.6 |  |
+| jonbuf_input | MP2 | 0.00 | 0.080 | 0.420 | 0.722 | 0.094 | 628 | 33.9 | 169.6 |  |
 | jonbuf_input | MSW | 50.09 | 0.473 | 0.422 | 0.682 | 0.119 | 563 | 19.5 | 343.6 |  |
 | jonbuf_input | MNM | 50.09 | 0.338 | 0.317 | 0.338 | 0.111 | 228 | 23.1 | 130.1 |  |
-| jonbuf_input | MNK | 17.09 | 0.338 | 0.311 | 0.542 | 0.112 | 430 | 21.5 | 37.3 |  |
+| jonbuf_input | MNK | 17.79 | 0.338 | 0.311 | 0.596 | 0.112 | 484 | 21.3 | 37.2 |  |
 | jonbuf_input | MNT | 61.57 | 0.338 | 0.317 | 0.568 | 0.111 | 457 | 22.1 | 129.2 |  |
-| jonbuf_input | MN1 | 30.88 | 0.373 | 0.348 | 0.397 | 0.110 | 288 | 23.2 | 251.3 |  |
-| jonbuf_input | MN2 | 30.69 | 0.372 | 0.348 | 0.400 | 0.109 | 290 | 23.2 | 250.6 |  |
-| jonbuf_sum | MPS1 | 37.57 | 0.488 | 0.412 | 0.175 | 0.128 | 47 | 16.7 | 711.8 | LOW |
-| jonbuf_sum | MPS2 | 37.53 | 0.488 | 0.412 | 0.173 | 0.128 | 45 | 16.7 | 712.2 | LOW |
-| jonbuf_sum | MPK | 17.09 | 0.598 | 0.407 | 0.598 | 0.189 | 409 | 9.5 | 323.5 |  |
-| jonbuf_sum | MPK1 | 32.03 | 0.598 | 0.407 | 0.175 | 0.189 | -14 | 9.0 | 695.5 | LOW |
-| jonbuf_sum | MPK2 | 31.96 | 0.598 | 0.407 | 0.173 | 0.189 | -17 | 9.0 | 698.1 | LOW |
-| jonbuf_sum | MPC1 | 38.72 | 0.521 | 0.460 | 0.570 | 0.123 | 448 | 18.4 | 243.1 |  |
-| jonbuf_sum | MPC2 | 38.80 | 0.523 | 0.460 | 0.333 | 0.124 | 209 | 18.1 | 246.6 |  |
-| jonbuf_sum | MNC1 | 38.72 | 0.344 | 0.342 | 0.103 | 0.106 | -3 | 27.9 | 213.5 | LOW |
-| jonbuf_sum | MNC2 | 38.80 | 0.338 | 0.343 | 0.217 | 0.105 | 112 | 28.1 | 200.9 |  |
-| jonbuf_sum | MNS1 | 38.72 | 0.395 | 0.237 | 0.292 | 0.170 | 123 | 11.5 | 505.9 |  |
-| jonbuf_sum | MNS2 | 38.80 | 0.395 | 0.237 | 0.299 | 0.170 | 129 | 11.5 | 505.9 |  |
-| jonbuf_out | MPO | 392.60 | 0.505 | 0.437 | 0.200 | 0.128 | 71 | 17.1 | 933.7 |  |
-| jonbuf_out | MNO | 207.42 | 0.515 | 0.449 | 0.940 | 0.128 | 813 | 14.5 | 44.3 |  |
-| jonbuf_out | MBN | 32.25 | 0.396 | 0.335 | 0.120 | 0.121 | -1 | 20.1 | 207.3 | LOW |
-| jonbuf_out | MBP | 6.55 | 0.429 | 0.422 | 0.120 | 0.105 | 14 | 24.9 | 118.6 | LOW |
+| jonbuf_input | MN1 | 30.85 | 0.372 | 0.348 | 0.399 | 0.110 | 290 | 23.2 | 251.1 |  |
+| jonbuf_input | MN2 | 30.72 | 0.372 | 0.348 | 0.401 | 0.109 | 292 | 23.2 | 250.6 |  |
+| jonbuf_sum | MPS1 | 37.54 | 0.488 | 0.412 | 0.173 | 0.128 | 45 | 16.7 | 712.1 | LOW |
+| jonbuf_sum | MPS2 | 37.51 | 0.488 | 0.412 | 0.171 | 0.128 | 44 | 16.7 | 712.4 | LOW |
+| jonbuf_sum | MPK | 17.79 | 0.544 | 0.412 | 0.544 | 0.155 | 388 | 12.4 | 156.9 |  |
+| jonbuf_sum | MPK1 | 33.17 | 0.544 | 0.412 | 0.173 | 0.155 | 18 | 12.2 | 321.8 | LOW |
+| jonbuf_sum | MPK2 | 33.14 | 0.544 | 0.412 | 0.171 | 0.155 | 16 | 12.2 | 322.2 | LOW |
+| jonbuf_sum | MPJ1 | 36.34 | 0.544 | 0.412 | 0.845 | 0.155 | 690 | 12.3 | 310.4 |  |
+| jonbuf_sum | MPJ2 | 36.33 | 0.544 | 0.412 | 0.842 | 0.155 | 687 | 12.3 | 310.4 |  |
+| jonbuf_sum | MPC1 | 39.87 | 0.522 | 0.460 | 0.504 | 0.124 | 381 | 18.2 | 245.0 |  |
+| jonbuf_sum | MPC2 | 39.93 | 0.524 | 0.459 | 0.333 | 0.124 | 209 | 17.9 | 247.6 |  |
+| jonbuf_sum | MNC1 | 39.87 | 0.341 | 0.342 | 0.168 | 0.105 | 63 | 27.9 | 206.8 |  |
+| jonbuf_sum | MNC2 | 39.93 | 0.338 | 0.343 | 0.216 | 0.105 | 112 | 28.0 | 202.4 |  |
+| jonbuf_sum | MNS1 | 76.20 | 0.463 | 0.237 | 0.295 | 0.211 | 84 | 8.7 | 543.7 |  |
+| jonbuf_sum | MNS2 | 76.26 | 0.463 | 0.237 | 0.298 | 0.211 | 86 | 8.7 | 543.6 |  |
+| jonbuf_out | MPO | 388.65 | 0.505 | 0.437 | 0.200 | 0.128 | 72 | 17.2 | 932.5 |  |
+| jonbuf_out | MNO | 203.53 | 0.514 | 0.449 | 0.940 | 0.127 | 813 | 14.6 | 44.1 |  |
+| jonbuf_out | MBN | 33.27 | 0.397 | 0.335 | 0.122 | 0.121 | 0 | 19.9 | 208.5 | LOW |
+| jonbuf_out | MBP | 6.66 | 0.430 | 0.422 | 0.122 | 0.105 | 16 | 24.9 | 118.9 | LOW |
 | jonbuf_out | MBNR | 9.61 | 0.363 | 0.338 | 0.363 | 0.110 | 254 | 23.5 | 83.3 |  |
 | jonbuf_out | MNOR | 9.61 | 0.548 | 0.449 | 0.548 | 0.142 | 406 | 13.5 | 2.2 |  |
 | jonbuf_out | MPOR | 8.17 | 0.470 | 0.436 | 0.470 | 0.116 | 354 | 21.5 | 32.4 |  |
@@ -55,8 +57,8 @@ Devices with VDS - VDSsat under 50 mV are marked LOW.
 
 | Figure | Value |
 | --- | --- |
-| Supply current, bias included (uA) | 681.7 |
-| OUT - INP (mV) | 0.36 |
-| Devices under 50 mV | jonbuf_input MPT, jonbuf_sum MPS1, jonbuf_sum MPS2, jonbuf_sum MPK1, jonbuf_sum MPK2, jonbuf_sum MNC1, jonbuf_out MBN, jonbuf_out MBP |
-| Gate capacitance on INN, MP1, MN1 (fF) | 420.8 |
+| Supply current, bias included (uA) | 753.4 |
+| OUT - INP (mV) | 0.24 |
+| Devices under 50 mV | jonbuf_input MPT, jonbuf_sum MPS1, jonbuf_sum MPS2, jonbuf_sum MPK1, jonbuf_sum MPK2, jonbuf_out MBN, jonbuf_out MBP |
+| Gate capacitance on INN, MP1, MN1 (fF) | 420.6 |
 | Gate capacitance on INP, MP2, MN2 (fF) | 420.2 |

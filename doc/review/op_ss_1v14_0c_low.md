@@ -1,6 +1,6 @@
 # Operating point at ss_1v14_0c, input at 0.2 V
 
-Made by `python3 scripts/review.py op --corner ss_1v14_0c --vin low` from the schematic netlists in cells/ (SHA-256 of the six files 0ff3a4bda4fa) with the kit's ngspice models (mos_ss, res_wcs, cap_wcs) at 0 C and VDD = 1.14 V, ngspice-45.
+Made by `python3 scripts/review.py op --corner ss_1v14_0c --vin low` from the schematic netlists in cells/ (SHA-256 of the six files 16c9b6a45788) with the kit's ngspice models (mos_ss, res_wcs, cap_wcs) at 0 C and VDD = 1.14 V, ngspice-45.
 The testbench sources 10 uA into IBIAS, drives INP from a DC source through 1 kOhm, ties INN to OUT and loads OUT with 2 kOhm to VDD/2 in parallel with 20 pF.
 
 PMOS voltages are magnitudes, and Cgg includes the overlap capacitance.
@@ -27,21 +27,23 @@ Devices with VDS - VDSsat under 50 mV are marked LOW.
 | jonbuf_input | MP2 | 28.32 | 0.448 | 0.422 | 0.346 | 0.110 | 236 | 22.7 | 317.3 |  |
 | jonbuf_input | MSW | 0.00 | 0.101 | 0.420 | 0.634 | 0.094 | 540 | 34.0 | 169.8 |  |
 | jonbuf_input | MNM | 0.00 | 0.014 | 0.317 | 0.014 | 0.099 | -85 | 34.3 | 74.2 | LOW |
-| jonbuf_input | MNK | 0.00 | 0.014 | 0.311 | 0.948 | 0.099 | 849 | 34.9 | 21.7 |  |
+| jonbuf_input | MNK | 0.00 | 0.014 | 0.311 | 0.963 | 0.099 | 864 | 34.9 | 21.7 |  |
 | jonbuf_input | MNT | 0.00 | 0.014 | 0.317 | 0.204 | 0.099 | 105 | 34.4 | 73.6 |  |
 | jonbuf_input | MN1 | 0.00 | -0.003 | 0.312 | 0.761 | 0.098 | 662 | 35.3 | 114.0 |  |
 | jonbuf_input | MN2 | 0.00 | -0.004 | 0.312 | 0.763 | 0.098 | 665 | 35.3 | 114.0 |  |
 | jonbuf_sum | MPS1 | 37.58 | 0.488 | 0.412 | 0.176 | 0.128 | 48 | 16.7 | 711.7 | LOW |
 | jonbuf_sum | MPS2 | 37.54 | 0.488 | 0.412 | 0.173 | 0.128 | 45 | 16.7 | 712.1 | LOW |
-| jonbuf_sum | MPK | 0.00 | 0.192 | 0.405 | 0.192 | 0.092 | 99 | 35.2 | 98.7 |  |
-| jonbuf_sum | MPK1 | 0.00 | 0.192 | 0.405 | 0.176 | 0.092 | 83 | 35.2 | 195.4 |  |
-| jonbuf_sum | MPK2 | 0.00 | 0.192 | 0.405 | 0.173 | 0.092 | 81 | 35.2 | 195.4 |  |
+| jonbuf_sum | MPK | 0.00 | 0.177 | 0.410 | 0.177 | 0.093 | 84 | 34.9 | 57.1 |  |
+| jonbuf_sum | MPK1 | 0.00 | 0.177 | 0.410 | 0.176 | 0.093 | 83 | 34.9 | 112.2 |  |
+| jonbuf_sum | MPK2 | 0.00 | 0.177 | 0.410 | 0.173 | 0.093 | 80 | 34.9 | 112.3 |  |
+| jonbuf_sum | MPJ1 | 0.00 | 0.177 | 0.410 | 0.844 | 0.093 | 751 | 34.9 | 110.1 |  |
+| jonbuf_sum | MPJ2 | 0.00 | 0.177 | 0.410 | 0.838 | 0.093 | 745 | 34.9 | 110.1 |  |
 | jonbuf_sum | MPC1 | 37.58 | 0.520 | 0.460 | 0.518 | 0.122 | 396 | 18.6 | 242.7 |  |
 | jonbuf_sum | MPC2 | 37.54 | 0.522 | 0.460 | 0.256 | 0.123 | 132 | 18.1 | 247.0 |  |
 | jonbuf_sum | MNC1 | 37.58 | 0.340 | 0.342 | 0.150 | 0.105 | 45 | 28.2 | 205.5 | LOW |
 | jonbuf_sum | MNC2 | 37.54 | 0.334 | 0.343 | 0.271 | 0.104 | 167 | 28.4 | 194.6 |  |
 | jonbuf_sum | MNS1 | 65.74 | 0.446 | 0.237 | 0.296 | 0.201 | 95 | 9.2 | 535.8 |  |
-| jonbuf_sum | MNS2 | 65.86 | 0.446 | 0.237 | 0.302 | 0.201 | 101 | 9.2 | 535.6 |  |
+| jonbuf_sum | MNS2 | 65.87 | 0.446 | 0.237 | 0.302 | 0.201 | 101 | 9.2 | 535.6 |  |
 | jonbuf_out | MPO | 89.56 | 0.429 | 0.434 | 0.940 | 0.105 | 834 | 27.6 | 701.5 |  |
 | jonbuf_out | MNO | 274.41 | 0.574 | 0.450 | 0.200 | 0.154 | 46 | 13.0 | 52.2 | LOW |
 | jonbuf_out | MBN | 6.90 | 0.338 | 0.340 | 0.138 | 0.104 | 34 | 29.0 | 128.7 | LOW |

@@ -1,6 +1,6 @@
 # Operating point at ss_1v14_0c, input at mid-supply (0.570 V)
 
-Made by `python3 scripts/review.py op --corner ss_1v14_0c --vin mid` from the schematic netlists in cells/ (SHA-256 of the six files 0ff3a4bda4fa) with the kit's ngspice models (mos_ss, res_wcs, cap_wcs) at 0 C and VDD = 1.14 V, ngspice-45.
+Made by `python3 scripts/review.py op --corner ss_1v14_0c --vin mid` from the schematic netlists in cells/ (SHA-256 of the six files 16c9b6a45788) with the kit's ngspice models (mos_ss, res_wcs, cap_wcs) at 0 C and VDD = 1.14 V, ngspice-45.
 The testbench sources 10 uA into IBIAS, drives INP from a DC source through 1 kOhm, ties INN to OUT and loads OUT with 2 kOhm to VDD/2 in parallel with 20 pF.
 
 PMOS voltages are magnitudes, and Cgg includes the overlap capacitance.
@@ -23,29 +23,31 @@ Devices with VDS - VDSsat under 50 mV are marked LOW.
 | jonbuf_bias | MPW | 10.80 | 0.458 | 0.422 | 0.458 | 0.114 | 345 | 21.4 | 100.1 |  |
 | jonbuf_bias | MN5 | 10.80 | 0.394 | 0.268 | 0.547 | 0.153 | 395 | 12.7 | 82.7 |  |
 | jonbuf_input | MPT | 51.35 | 0.463 | 0.425 | 0.153 | 0.114 | 39 | 20.7 | 506.3 | LOW |
-| jonbuf_input | MP1 | 13.42 | 0.417 | 0.422 | 0.696 | 0.103 | 594 | 27.6 | 267.7 |  |
+| jonbuf_input | MP1 | 13.43 | 0.417 | 0.422 | 0.695 | 0.103 | 592 | 27.6 | 267.7 |  |
 | jonbuf_input | MP2 | 13.51 | 0.417 | 0.422 | 0.692 | 0.103 | 589 | 27.6 | 268.1 |  |
-| jonbuf_input | MSW | 24.42 | 0.440 | 0.422 | 0.676 | 0.108 | 568 | 24.1 | 302.5 |  |
-| jonbuf_input | MNM | 24.42 | 0.311 | 0.317 | 0.311 | 0.105 | 206 | 27.1 | 110.0 |  |
-| jonbuf_input | MNK | 9.41 | 0.311 | 0.311 | 0.598 | 0.106 | 492 | 25.3 | 32.2 |  |
+| jonbuf_input | MSW | 24.41 | 0.440 | 0.422 | 0.676 | 0.108 | 568 | 24.1 | 302.5 |  |
+| jonbuf_input | MNM | 24.41 | 0.311 | 0.317 | 0.311 | 0.105 | 206 | 27.1 | 110.0 |  |
+| jonbuf_input | MNK | 9.72 | 0.311 | 0.311 | 0.640 | 0.106 | 534 | 25.2 | 32.1 |  |
 | jonbuf_input | MNT | 23.30 | 0.311 | 0.317 | 0.274 | 0.105 | 169 | 27.2 | 110.1 |  |
-| jonbuf_input | MN1 | 11.68 | 0.296 | 0.320 | 0.697 | 0.102 | 596 | 29.2 | 170.9 |  |
+| jonbuf_input | MN1 | 11.67 | 0.296 | 0.320 | 0.698 | 0.102 | 596 | 29.2 | 170.8 |  |
 | jonbuf_input | MN2 | 11.62 | 0.296 | 0.320 | 0.700 | 0.102 | 598 | 29.3 | 170.5 |  |
-| jonbuf_sum | MPS1 | 37.48 | 0.488 | 0.412 | 0.169 | 0.128 | 41 | 16.7 | 712.7 | LOW |
-| jonbuf_sum | MPS2 | 37.43 | 0.488 | 0.412 | 0.166 | 0.128 | 39 | 16.7 | 713.2 | LOW |
-| jonbuf_sum | MPK | 9.41 | 0.542 | 0.407 | 0.542 | 0.157 | 385 | 12.2 | 307.3 |  |
-| jonbuf_sum | MPK1 | 17.92 | 0.542 | 0.407 | 0.169 | 0.157 | 12 | 12.0 | 631.7 | LOW |
-| jonbuf_sum | MPK2 | 17.90 | 0.542 | 0.407 | 0.166 | 0.157 | 9 | 11.9 | 633.1 | LOW |
-| jonbuf_sum | MPC1 | 43.71 | 0.527 | 0.459 | 0.539 | 0.126 | 414 | 17.7 | 247.8 |  |
-| jonbuf_sum | MPC2 | 43.71 | 0.529 | 0.459 | 0.296 | 0.127 | 169 | 17.3 | 251.6 |  |
-| jonbuf_sum | MNC1 | 43.71 | 0.345 | 0.342 | 0.141 | 0.106 | 35 | 27.4 | 214.6 | LOW |
-| jonbuf_sum | MNC2 | 43.71 | 0.341 | 0.342 | 0.230 | 0.105 | 125 | 27.6 | 205.9 |  |
-| jonbuf_sum | MNS1 | 57.14 | 0.432 | 0.237 | 0.291 | 0.192 | 99 | 9.8 | 528.5 |  |
-| jonbuf_sum | MNS2 | 57.22 | 0.432 | 0.237 | 0.295 | 0.192 | 104 | 9.8 | 528.4 |  |
-| jonbuf_out | MPO | 193.02 | 0.462 | 0.435 | 0.570 | 0.113 | 456 | 22.5 | 814.3 |  |
-| jonbuf_out | MNO | 192.90 | 0.526 | 0.449 | 0.570 | 0.132 | 438 | 14.9 | 46.2 |  |
-| jonbuf_out | MBN | 26.48 | 0.386 | 0.336 | 0.152 | 0.117 | 35 | 21.4 | 192.5 | LOW |
-| jonbuf_out | MBP | 17.23 | 0.472 | 0.422 | 0.152 | 0.118 | 34 | 19.4 | 141.5 | LOW |
+| jonbuf_sum | MPS1 | 37.46 | 0.488 | 0.412 | 0.168 | 0.128 | 41 | 16.7 | 712.8 | LOW |
+| jonbuf_sum | MPS2 | 37.43 | 0.488 | 0.412 | 0.166 | 0.128 | 38 | 16.7 | 713.2 | LOW |
+| jonbuf_sum | MPK | 9.72 | 0.500 | 0.412 | 0.500 | 0.133 | 367 | 15.6 | 146.3 |  |
+| jonbuf_sum | MPK1 | 18.27 | 0.500 | 0.412 | 0.168 | 0.133 | 35 | 15.5 | 295.4 | LOW |
+| jonbuf_sum | MPK2 | 18.25 | 0.500 | 0.412 | 0.166 | 0.133 | 33 | 15.5 | 295.7 | LOW |
+| jonbuf_sum | MPJ1 | 19.96 | 0.500 | 0.412 | 0.848 | 0.133 | 715 | 15.6 | 289.1 |  |
+| jonbuf_sum | MPJ2 | 19.96 | 0.500 | 0.412 | 0.845 | 0.133 | 712 | 15.6 | 289.1 |  |
+| jonbuf_sum | MPC1 | 44.06 | 0.527 | 0.459 | 0.507 | 0.126 | 381 | 17.6 | 248.5 |  |
+| jonbuf_sum | MPC2 | 44.06 | 0.530 | 0.459 | 0.296 | 0.127 | 169 | 17.3 | 251.8 |  |
+| jonbuf_sum | MNC1 | 44.06 | 0.344 | 0.342 | 0.173 | 0.106 | 67 | 27.4 | 211.6 |  |
+| jonbuf_sum | MNC2 | 44.06 | 0.341 | 0.342 | 0.230 | 0.105 | 125 | 27.5 | 206.3 |  |
+| jonbuf_sum | MNS1 | 77.46 | 0.465 | 0.237 | 0.292 | 0.213 | 80 | 8.6 | 544.8 |  |
+| jonbuf_sum | MNS2 | 77.52 | 0.465 | 0.237 | 0.295 | 0.213 | 83 | 8.6 | 544.6 |  |
+| jonbuf_out | MPO | 191.93 | 0.462 | 0.435 | 0.570 | 0.113 | 457 | 22.6 | 813.6 |  |
+| jonbuf_out | MNO | 191.82 | 0.525 | 0.449 | 0.570 | 0.132 | 438 | 14.9 | 46.2 |  |
+| jonbuf_out | MBN | 26.74 | 0.386 | 0.336 | 0.153 | 0.117 | 36 | 21.4 | 192.9 | LOW |
+| jonbuf_out | MBP | 17.32 | 0.472 | 0.422 | 0.153 | 0.118 | 34 | 19.4 | 141.6 | LOW |
 | jonbuf_out | MBNR | 9.61 | 0.363 | 0.338 | 0.363 | 0.110 | 254 | 23.5 | 83.3 |  |
 | jonbuf_out | MNOR | 9.61 | 0.548 | 0.449 | 0.548 | 0.142 | 406 | 13.5 | 2.2 |  |
 | jonbuf_out | MPOR | 8.17 | 0.470 | 0.436 | 0.470 | 0.116 | 354 | 21.5 | 32.4 |  |
@@ -55,8 +57,8 @@ Devices with VDS - VDSsat under 50 mV are marked LOW.
 
 | Figure | Value |
 | --- | --- |
-| Supply current, bias included (uA) | 447.3 |
-| OUT - INP (mV) | 0.25 |
-| Devices under 50 mV | jonbuf_input MPT, jonbuf_sum MPS1, jonbuf_sum MPS2, jonbuf_sum MPK1, jonbuf_sum MPK2, jonbuf_sum MNC1, jonbuf_out MBN, jonbuf_out MBP |
+| Supply current, bias included (uA) | 487.2 |
+| OUT - INP (mV) | 0.21 |
+| Devices under 50 mV | jonbuf_input MPT, jonbuf_sum MPS1, jonbuf_sum MPS2, jonbuf_sum MPK1, jonbuf_sum MPK2, jonbuf_out MBN, jonbuf_out MBP |
 | Gate capacitance on INN, MP1, MN1 (fF) | 438.5 |
-| Gate capacitance on INP, MP2, MN2 (fF) | 438.6 |
+| Gate capacitance on INP, MP2, MN2 (fF) | 438.5 |

@@ -1,6 +1,6 @@
 # Operating point at tt_1v20_27c, input at VDD - 0.2 V (1.000 V)
 
-Made by `python3 scripts/review.py op --corner tt_1v20_27c --vin high` from the schematic netlists in cells/ (SHA-256 of the six files 0ff3a4bda4fa) with the kit's ngspice models (mos_tt, res_typ, cap_typ) at 27 C and VDD = 1.2 V, ngspice-45.
+Made by `python3 scripts/review.py op --corner tt_1v20_27c --vin high` from the schematic netlists in cells/ (SHA-256 of the six files 16c9b6a45788) with the kit's ngspice models (mos_tt, res_typ, cap_typ) at 27 C and VDD = 1.2 V, ngspice-45.
 The testbench sources 10 uA into IBIAS, drives INP from a DC source through 1 kOhm, ties INN to OUT and loads OUT with 2 kOhm to VDD/2 in parallel with 20 pF.
 
 PMOS voltages are magnitudes, and Cgg includes the overlap capacitance.
@@ -23,29 +23,31 @@ Devices with VDS - VDSsat under 50 mV are marked LOW.
 | jonbuf_bias | MPW | 11.43 | 0.400 | 0.364 | 0.400 | 0.125 | 276 | 19.6 | 101.6 |  |
 | jonbuf_bias | MN5 | 11.43 | 0.346 | 0.211 | 0.670 | 0.166 | 504 | 11.6 | 84.5 |  |
 | jonbuf_input | MPT | 53.08 | 0.404 | 0.367 | 0.115 | 0.125 | -10 | 18.8 | 522.2 | LOW |
-| jonbuf_input | MP1 | 0.00 | 0.084 | 0.362 | 0.800 | 0.105 | 695 | 30.6 | 172.8 |  |
-| jonbuf_input | MP2 | 0.00 | 0.085 | 0.362 | 0.792 | 0.105 | 687 | 30.7 | 172.9 |  |
+| jonbuf_input | MP1 | 0.00 | 0.084 | 0.362 | 0.795 | 0.105 | 690 | 30.7 | 172.9 |  |
+| jonbuf_input | MP2 | 0.00 | 0.085 | 0.362 | 0.793 | 0.105 | 689 | 30.7 | 172.9 |  |
 | jonbuf_input | MSW | 53.08 | 0.415 | 0.364 | 0.808 | 0.130 | 678 | 18.1 | 346.1 |  |
 | jonbuf_input | MNM | 53.08 | 0.277 | 0.254 | 0.277 | 0.123 | 154 | 20.9 | 134.1 |  |
-| jonbuf_input | MNK | 19.95 | 0.277 | 0.248 | 0.637 | 0.125 | 513 | 19.1 | 37.9 |  |
+| jonbuf_input | MNK | 20.73 | 0.277 | 0.248 | 0.699 | 0.125 | 574 | 18.9 | 37.9 |  |
 | jonbuf_input | MNT | 73.40 | 0.277 | 0.254 | 0.669 | 0.123 | 546 | 19.5 | 132.3 |  |
-| jonbuf_input | MN1 | 36.88 | 0.331 | 0.296 | 0.357 | 0.123 | 235 | 20.4 | 269.2 |  |
-| jonbuf_input | MN2 | 36.52 | 0.331 | 0.296 | 0.361 | 0.122 | 238 | 20.5 | 268.0 |  |
-| jonbuf_sum | MPS1 | 39.76 | 0.432 | 0.354 | 0.173 | 0.138 | 35 | 15.4 | 725.0 | LOW |
-| jonbuf_sum | MPS2 | 39.70 | 0.432 | 0.354 | 0.170 | 0.138 | 31 | 15.4 | 725.7 | LOW |
-| jonbuf_sum | MPK | 19.95 | 0.563 | 0.348 | 0.563 | 0.211 | 352 | 8.4 | 333.3 |  |
-| jonbuf_sum | MPK1 | 36.78 | 0.563 | 0.348 | 0.173 | 0.211 | -37 | 7.7 | 743.7 | LOW |
-| jonbuf_sum | MPK2 | 36.60 | 0.563 | 0.348 | 0.170 | 0.211 | -41 | 7.7 | 748.6 | LOW |
-| jonbuf_sum | MPC1 | 39.66 | 0.462 | 0.402 | 0.674 | 0.133 | 541 | 17.3 | 244.2 |  |
-| jonbuf_sum | MPC2 | 39.77 | 0.465 | 0.401 | 0.288 | 0.134 | 154 | 16.9 | 249.9 |  |
-| jonbuf_sum | MNC1 | 39.66 | 0.280 | 0.279 | 0.068 | 0.118 | -49 | 24.7 | 228.0 | LOW |
-| jonbuf_sum | MNC2 | 39.77 | 0.272 | 0.280 | 0.170 | 0.116 | 53 | 25.6 | 205.6 |  |
-| jonbuf_sum | MNS1 | 39.67 | 0.353 | 0.183 | 0.285 | 0.185 | 100 | 10.6 | 518.7 |  |
-| jonbuf_sum | MNS2 | 39.78 | 0.353 | 0.183 | 0.293 | 0.185 | 108 | 10.5 | 518.6 |  |
-| jonbuf_out | MPO | 490.05 | 0.458 | 0.378 | 0.199 | 0.145 | 55 | 15.0 | 969.9 |  |
-| jonbuf_out | MNO | 289.73 | 0.463 | 0.382 | 1.001 | 0.149 | 852 | 12.2 | 45.8 |  |
-| jonbuf_out | MBN | 32.91 | 0.325 | 0.270 | 0.279 | 0.129 | 150 | 18.7 | 197.1 |  |
-| jonbuf_out | MBP | 6.86 | 0.364 | 0.364 | 0.279 | 0.115 | 165 | 23.6 | 116.3 |  |
+| jonbuf_input | MN1 | 36.79 | 0.331 | 0.296 | 0.360 | 0.123 | 238 | 20.4 | 268.7 |  |
+| jonbuf_input | MN2 | 36.61 | 0.331 | 0.296 | 0.363 | 0.122 | 241 | 20.5 | 268.1 |  |
+| jonbuf_sum | MPS1 | 39.71 | 0.432 | 0.354 | 0.170 | 0.138 | 32 | 15.4 | 725.6 | LOW |
+| jonbuf_sum | MPS2 | 39.66 | 0.432 | 0.354 | 0.167 | 0.138 | 29 | 15.4 | 726.3 | LOW |
+| jonbuf_sum | MPK | 20.73 | 0.501 | 0.354 | 0.501 | 0.172 | 329 | 11.1 | 161.7 |  |
+| jonbuf_sum | MPK1 | 38.64 | 0.501 | 0.354 | 0.170 | 0.172 | -2 | 10.8 | 337.5 | LOW |
+| jonbuf_sum | MPK2 | 38.55 | 0.501 | 0.354 | 0.167 | 0.172 | -5 | 10.7 | 338.5 | LOW |
+| jonbuf_sum | MPJ1 | 42.56 | 0.501 | 0.354 | 0.910 | 0.172 | 738 | 11.0 | 319.3 |  |
+| jonbuf_sum | MPJ2 | 42.56 | 0.501 | 0.354 | 0.909 | 0.172 | 736 | 11.0 | 319.3 |  |
+| jonbuf_sum | MPC1 | 41.56 | 0.465 | 0.401 | 0.593 | 0.134 | 459 | 17.0 | 246.9 |  |
+| jonbuf_sum | MPC2 | 41.59 | 0.467 | 0.401 | 0.289 | 0.135 | 154 | 16.6 | 251.6 |  |
+| jonbuf_sum | MNC1 | 41.56 | 0.275 | 0.279 | 0.146 | 0.117 | 30 | 25.3 | 210.3 | LOW |
+| jonbuf_sum | MNC2 | 41.60 | 0.274 | 0.279 | 0.169 | 0.117 | 52 | 25.4 | 208.0 |  |
+| jonbuf_sum | MNS1 | 84.12 | 0.437 | 0.183 | 0.290 | 0.236 | 55 | 7.7 | 565.1 |  |
+| jonbuf_sum | MNS2 | 84.15 | 0.437 | 0.183 | 0.291 | 0.236 | 56 | 7.7 | 564.9 |  |
+| jonbuf_out | MPO | 482.03 | 0.457 | 0.378 | 0.200 | 0.144 | 55 | 15.1 | 967.7 |  |
+| jonbuf_out | MNO | 281.85 | 0.460 | 0.382 | 1.000 | 0.148 | 852 | 12.4 | 45.6 |  |
+| jonbuf_out | MBN | 34.55 | 0.327 | 0.270 | 0.283 | 0.130 | 153 | 18.4 | 199.5 |  |
+| jonbuf_out | MBP | 7.05 | 0.365 | 0.364 | 0.283 | 0.115 | 168 | 23.5 | 116.9 |  |
 | jonbuf_out | MBNR | 10.48 | 0.303 | 0.272 | 0.303 | 0.122 | 181 | 21.2 | 87.7 |  |
 | jonbuf_out | MNOR | 10.48 | 0.484 | 0.382 | 0.484 | 0.158 | 326 | 12.4 | 2.2 |  |
 | jonbuf_out | MPOR | 9.12 | 0.413 | 0.377 | 0.413 | 0.128 | 285 | 19.3 | 33.1 |  |
@@ -55,8 +57,8 @@ Devices with VDS - VDSsat under 50 mV are marked LOW.
 
 | Figure | Value |
 | --- | --- |
-| Supply current, bias included (uA) | 803.8 |
-| OUT - INP (mV) | 0.63 |
+| Supply current, bias included (uA) | 885.4 |
+| OUT - INP (mV) | 0.36 |
 | Devices under 50 mV | jonbuf_input MPT, jonbuf_sum MPS1, jonbuf_sum MPS2, jonbuf_sum MPK1, jonbuf_sum MPK2, jonbuf_sum MNC1 |
-| Gate capacitance on INN, MP1, MN1 (fF) | 442.0 |
+| Gate capacitance on INN, MP1, MN1 (fF) | 441.6 |
 | Gate capacitance on INP, MP2, MN2 (fF) | 440.9 |

@@ -1,6 +1,6 @@
 # Operating point at tt_1v20_27c, input at 0.2 V
 
-Made by `python3 scripts/review.py op --corner tt_1v20_27c --vin low` from the schematic netlists in cells/ (SHA-256 of the six files 0ff3a4bda4fa) with the kit's ngspice models (mos_tt, res_typ, cap_typ) at 27 C and VDD = 1.2 V, ngspice-45.
+Made by `python3 scripts/review.py op --corner tt_1v20_27c --vin low` from the schematic netlists in cells/ (SHA-256 of the six files 16c9b6a45788) with the kit's ngspice models (mos_tt, res_typ, cap_typ) at 27 C and VDD = 1.2 V, ngspice-45.
 The testbench sources 10 uA into IBIAS, drives INP from a DC source through 1 kOhm, ties INN to OUT and loads OUT with 2 kOhm to VDD/2 in parallel with 20 pF.
 
 PMOS voltages are magnitudes, and Cgg includes the overlap capacitance.
@@ -27,21 +27,23 @@ Devices with VDS - VDSsat under 50 mV are marked LOW.
 | jonbuf_input | MP2 | 30.49 | 0.390 | 0.364 | 0.294 | 0.121 | 173 | 20.6 | 322.8 |  |
 | jonbuf_input | MSW | 0.00 | 0.080 | 0.362 | 0.590 | 0.105 | 485 | 27.5 | 179.6 |  |
 | jonbuf_input | MNM | 0.00 | 0.000 | 0.254 | 0.000 | 0.110 | -110 | 30.7 | 76.4 | LOW |
-| jonbuf_input | MNK | 0.01 | 0.000 | 0.248 | 1.007 | 0.110 | 897 | 31.3 | 22.1 |  |
+| jonbuf_input | MNK | 0.01 | 0.000 | 0.248 | 1.024 | 0.110 | 913 | 31.3 | 22.1 |  |
 | jonbuf_input | MNT | 0.02 | 0.000 | 0.254 | 0.213 | 0.110 | 102 | 30.8 | 75.7 |  |
 | jonbuf_input | MN1 | 0.01 | -0.012 | 0.253 | 0.815 | 0.109 | 706 | 32.1 | 116.2 |  |
 | jonbuf_input | MN2 | 0.01 | -0.013 | 0.253 | 0.819 | 0.109 | 710 | 32.1 | 116.2 |  |
 | jonbuf_sum | MPS1 | 39.75 | 0.432 | 0.354 | 0.173 | 0.138 | 34 | 15.4 | 725.1 | LOW |
 | jonbuf_sum | MPS2 | 39.68 | 0.432 | 0.354 | 0.169 | 0.138 | 30 | 15.4 | 726.0 | LOW |
-| jonbuf_sum | MPK | 0.01 | 0.193 | 0.347 | 0.193 | 0.102 | 91 | 31.8 | 102.2 |  |
-| jonbuf_sum | MPK1 | 0.02 | 0.193 | 0.347 | 0.173 | 0.102 | 71 | 31.8 | 202.5 |  |
-| jonbuf_sum | MPK2 | 0.02 | 0.193 | 0.347 | 0.169 | 0.102 | 67 | 31.8 | 202.5 |  |
+| jonbuf_sum | MPK | 0.01 | 0.176 | 0.352 | 0.176 | 0.103 | 74 | 31.6 | 58.7 |  |
+| jonbuf_sum | MPK1 | 0.02 | 0.176 | 0.352 | 0.173 | 0.103 | 70 | 31.6 | 115.5 |  |
+| jonbuf_sum | MPK2 | 0.02 | 0.176 | 0.352 | 0.169 | 0.103 | 66 | 31.6 | 115.5 |  |
+| jonbuf_sum | MPJ1 | 0.02 | 0.176 | 0.352 | 0.910 | 0.103 | 807 | 31.6 | 113.0 |  |
+| jonbuf_sum | MPJ2 | 0.02 | 0.176 | 0.352 | 0.904 | 0.103 | 801 | 31.6 | 113.0 |  |
 | jonbuf_sum | MPC1 | 39.76 | 0.462 | 0.402 | 0.614 | 0.133 | 480 | 17.3 | 245.0 |  |
 | jonbuf_sum | MPC2 | 39.69 | 0.466 | 0.401 | 0.211 | 0.135 | 76 | 16.7 | 252.3 |  |
 | jonbuf_sum | MNC1 | 39.76 | 0.275 | 0.279 | 0.123 | 0.117 | 7 | 25.5 | 210.9 | LOW |
 | jonbuf_sum | MNC2 | 39.69 | 0.269 | 0.280 | 0.223 | 0.116 | 107 | 25.6 | 200.7 |  |
-| jonbuf_sum | MNS1 | 70.06 | 0.414 | 0.183 | 0.290 | 0.221 | 69 | 8.3 | 553.5 |  |
-| jonbuf_sum | MNS2 | 70.18 | 0.414 | 0.183 | 0.296 | 0.221 | 75 | 8.3 | 553.1 |  |
+| jonbuf_sum | MNS1 | 70.08 | 0.414 | 0.183 | 0.290 | 0.221 | 69 | 8.3 | 553.5 |  |
+| jonbuf_sum | MNS2 | 70.20 | 0.414 | 0.183 | 0.296 | 0.221 | 75 | 8.3 | 553.1 |  |
 | jonbuf_out | MPO | 137.15 | 0.380 | 0.375 | 1.000 | 0.120 | 880 | 23.2 | 749.3 |  |
 | jonbuf_out | MNO | 336.97 | 0.519 | 0.382 | 0.200 | 0.174 | 26 | 11.4 | 53.9 | LOW |
 | jonbuf_out | MBN | 8.53 | 0.268 | 0.275 | 0.301 | 0.114 | 187 | 25.8 | 128.0 |  |

@@ -1,6 +1,6 @@
 # Input sweep at ss_1v14_0c
 
-Made by `python3 scripts/review.py sweep --corner ss_1v14_0c` from the schematic netlists in cells/ (SHA-256 of the six files 0ff3a4bda4fa) with the kit's ngspice models (mos_ss, res_wcs, cap_wcs) at 0 C and VDD = 1.14 V, ngspice-45.
+Made by `python3 scripts/review.py sweep --corner ss_1v14_0c` from the schematic netlists in cells/ (SHA-256 of the six files 16c9b6a45788) with the kit's ngspice models (mos_ss, res_wcs, cap_wcs) at 0 C and VDD = 1.14 V, ngspice-45.
 The testbench sources 10 uA into IBIAS, drives INP from a DC source through 1 kOhm, ties INN to OUT and loads OUT with 2 kOhm to VDD/2 in parallel with 20 pF.
 
 The input runs from 0 V to VDD in 10 mV steps. The gm of a pair is half the sum of its two devices' gm (MP1 and MP2, MN1 and MN2), which is the transconductance of the pair. The summary is taken over every step from 0.2 V to 0.94 V, and the table below shows every 50 mV.
@@ -13,8 +13,8 @@ The input runs from 0 V to VDD in 10 mV steps. The gm of a pair is half the sum 
 | Input at the minimum (V) | 0.40 |
 | Mean total gm over the range (uS) | 662.7 |
 | Dip below the mean (%) | 4.2 |
-| Largest abs(OUT - INP) over the range (mV) | 0.41 |
-| Input at the largest error (V) | 0.71 |
+| Largest abs(OUT - INP) over the range (mV) | 0.31 |
+| Input at the largest error (V) | 0.20 |
 
 ## Sweep
 
@@ -30,17 +30,17 @@ The input runs from 0 V to VDD in 10 mV steps. The gm of a pair is half the sum 
 | 0.35 | 635.2 | 1.1 | 636.3 | 0.26 |
 | 0.40 | 629.6 | 5.4 | 635.1 | 0.24 |
 | 0.45 | 614.6 | 26.2 | 640.9 | 0.23 |
-| 0.50 | 565.2 | 103.2 | 668.5 | 0.22 |
-| 0.55 | 442.2 | 265.0 | 707.2 | 0.23 |
-| 0.60 | 254.0 | 446.3 | 700.3 | 0.29 |
-| 0.65 | 88.9 | 567.6 | 656.5 | 0.38 |
-| 0.70 | 19.6 | 621.6 | 641.3 | 0.41 |
-| 0.75 | 3.6 | 647.8 | 651.5 | 0.41 |
-| 0.80 | 0.6 | 667.0 | 667.6 | 0.39 |
-| 0.85 | 0.1 | 684.5 | 684.6 | 0.38 |
-| 0.90 | 0.0 | 701.4 | 701.5 | 0.36 |
-| 0.95 | 0.0 | 718.1 | 718.1 | 0.35 |
-| 1.00 | 0.0 | 734.5 | 734.5 | 0.34 |
-| 1.05 | 0.0 | 750.8 | 750.8 | 0.33 |
-| 1.10 | 0.0 | 767.1 | 767.1 | 0.27 |
-| 1.14 | 0.0 | 779.0 | 779.0 | -4.36 |
+| 0.50 | 565.2 | 103.2 | 668.5 | 0.21 |
+| 0.55 | 442.3 | 264.9 | 707.2 | 0.21 |
+| 0.60 | 254.1 | 446.2 | 700.3 | 0.23 |
+| 0.65 | 89.0 | 567.6 | 656.6 | 0.26 |
+| 0.70 | 19.7 | 621.7 | 641.3 | 0.27 |
+| 0.75 | 3.6 | 647.9 | 651.5 | 0.27 |
+| 0.80 | 0.6 | 667.0 | 667.7 | 0.26 |
+| 0.85 | 0.1 | 684.5 | 684.7 | 0.25 |
+| 0.90 | 0.0 | 701.5 | 701.5 | 0.25 |
+| 0.95 | 0.0 | 718.1 | 718.1 | 0.24 |
+| 1.00 | 0.0 | 734.5 | 734.5 | 0.23 |
+| 1.05 | 0.0 | 750.8 | 750.8 | 0.22 |
+| 1.10 | 0.0 | 767.1 | 767.1 | 0.17 |
+| 1.14 | 0.0 | 778.9 | 778.9 | -4.83 |

@@ -1,6 +1,6 @@
 # Input sweep at tt_1v20_27c
 
-Made by `python3 scripts/review.py sweep --corner tt_1v20_27c` from the schematic netlists in cells/ (SHA-256 of the six files 0ff3a4bda4fa) with the kit's ngspice models (mos_tt, res_typ, cap_typ) at 27 C and VDD = 1.2 V, ngspice-45.
+Made by `python3 scripts/review.py sweep --corner tt_1v20_27c` from the schematic netlists in cells/ (SHA-256 of the six files 16c9b6a45788) with the kit's ngspice models (mos_tt, res_typ, cap_typ) at 27 C and VDD = 1.2 V, ngspice-45.
 The testbench sources 10 uA into IBIAS, drives INP from a DC source through 1 kOhm, ties INN to OUT and loads OUT with 2 kOhm to VDD/2 in parallel with 20 pF.
 
 The input runs from 0 V to VDD in 10 mV steps. The gm of a pair is half the sum of its two devices' gm (MP1 and MP2, MN1 and MN2), which is the transconductance of the pair. The summary is taken over every step from 0.2 V to 1 V, and the table below shows every 50 mV.
@@ -13,8 +13,8 @@ The input runs from 0 V to VDD in 10 mV steps. The gm of a pair is half the sum 
 | Input at the minimum (V) | 0.48 |
 | Mean total gm over the range (uS) | 678.8 |
 | Dip below the mean (%) | 8.2 |
-| Largest abs(OUT - INP) over the range (mV) | 0.67 |
-| Input at the largest error (V) | 0.86 |
+| Largest abs(OUT - INP) over the range (mV) | 0.39 |
+| Input at the largest error (V) | 0.85 |
 
 ## Sweep
 
@@ -31,17 +31,17 @@ The input runs from 0 V to VDD in 10 mV steps. The gm of a pair is half the sum 
 | 0.40 | 625.0 | 0.6 | 625.5 | 0.28 |
 | 0.45 | 622.2 | 1.5 | 623.8 | 0.27 |
 | 0.50 | 617.5 | 6.0 | 623.5 | 0.26 |
-| 0.55 | 606.7 | 24.5 | 631.2 | 0.25 |
-| 0.60 | 574.9 | 88.8 | 663.6 | 0.24 |
-| 0.65 | 491.4 | 233.8 | 725.2 | 0.26 |
-| 0.70 | 342.1 | 421.4 | 763.5 | 0.35 |
-| 0.75 | 169.5 | 575.4 | 744.9 | 0.51 |
-| 0.80 | 54.4 | 660.8 | 715.2 | 0.63 |
-| 0.85 | 13.0 | 698.4 | 711.5 | 0.67 |
-| 0.90 | 2.8 | 719.2 | 722.0 | 0.66 |
-| 0.95 | 0.6 | 735.5 | 736.1 | 0.65 |
-| 1.00 | 0.1 | 750.8 | 750.9 | 0.63 |
-| 1.05 | 0.0 | 765.9 | 766.0 | 0.61 |
-| 1.10 | 0.0 | 781.0 | 781.0 | 0.59 |
-| 1.15 | 0.0 | 795.9 | 795.9 | 0.52 |
-| 1.20 | 0.0 | 809.4 | 809.4 | -4.14 |
+| 0.55 | 606.7 | 24.5 | 631.2 | 0.24 |
+| 0.60 | 574.9 | 88.8 | 663.6 | 0.23 |
+| 0.65 | 491.4 | 233.8 | 725.2 | 0.23 |
+| 0.70 | 342.2 | 421.3 | 763.5 | 0.26 |
+| 0.75 | 169.8 | 575.3 | 745.0 | 0.32 |
+| 0.80 | 54.6 | 660.8 | 715.4 | 0.37 |
+| 0.85 | 13.1 | 698.4 | 711.5 | 0.39 |
+| 0.90 | 2.8 | 719.2 | 722.0 | 0.38 |
+| 0.95 | 0.6 | 735.5 | 736.1 | 0.37 |
+| 1.00 | 0.1 | 750.8 | 750.9 | 0.36 |
+| 1.05 | 0.0 | 765.9 | 765.9 | 0.35 |
+| 1.10 | 0.0 | 780.9 | 780.9 | 0.34 |
+| 1.15 | 0.0 | 795.8 | 795.8 | 0.28 |
+| 1.20 | 0.0 | 809.3 | 809.3 | -4.56 |
