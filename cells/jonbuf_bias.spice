@@ -7,9 +7,9 @@ XMNB IBIAS IBIAS VSS VSS sg13_lv_nmos w=6u l=2u ng=1         ; gm/ID 12 at 10 uA
 XMFL IBIAS VSS VDD VDD sg13_lv_pmos w=0.15u l=20u ng=1        ; floor current, a few hundred nA
 
 * NMOS MIRRORS, 10 UA EACH
-XMN1 PTAIL IBIAS VSS VSS sg13_lv_nmos w=6u l=2u ng=1
-XMN2 PFOLD IBIAS VSS VSS sg13_lv_nmos w=6u l=2u ng=1
-XMN3 PCAS IBIAS VSS VSS sg13_lv_nmos w=6u l=2u ng=1
+XMN1 PTAIL IBIAS VSS VSS sg13_lv_nmos w=6u l=2u ng=1          ; tail reference branch
+XMN2 PFOLD IBIAS VSS VSS sg13_lv_nmos w=6u l=2u ng=1          ; fold-source reference branch
+XMN3 PCAS IBIAS VSS VSS sg13_lv_nmos w=6u l=2u ng=1           ; PMOS cascode bias branch
 XMN4 IRP IBIAS VSS VSS sg13_lv_nmos w=5.4u l=2u ng=1            ; replica sink for the P stack
 
 * PMOS REFERENCE DIODES
@@ -17,7 +17,7 @@ XMPT PTAIL PTAIL VDD VDD sg13_lv_pmos w=30u l=0.5u ng=2       ; tail density, we
 XMPF PFOLD PFOLD VDD VDD sg13_lv_pmos w=28u l=1u ng=3         ; fold-source density, gm/ID 16
 
 * PMOS MIRRORS, 10 UA EACH
-XMP4 NCAS PFOLD VDD VDD sg13_lv_pmos w=28u l=1u ng=3
+XMP4 NCAS PFOLD VDD VDD sg13_lv_pmos w=28u l=1u ng=3          ; NMOS cascode bias branch
 XMP6 IRN PFOLD VDD VDD sg13_lv_pmos w=25u l=1u ng=3           ; replica source for the N stack
 
 * CASCODE BIASES
@@ -33,7 +33,7 @@ XRNC NCASS VSS VSS rppd w=1u l=95u                             ; 11 uA x 25 kOhm
 * takes the tail before the P tail runs out of headroom at the low supply.
 XMPW VSWA VSWA VDD VDD sg13_lv_pmos w=30u l=0.5u ng=3          ; pair-device density at the full tail
 XRW VSWA VSW VSS rppd w=1u l=44u                               ; 11 uA x 11 kOhm, tail VSDsat plus margin
-XMN5 VSW IBIAS VSS VSS sg13_lv_nmos w=6u l=2u ng=1
+XMN5 VSW IBIAS VSS VSS sg13_lv_nmos w=6u l=2u ng=1            ; switch reference branch
 
 * WIRE LOAD ESTIMATES
 CW1 PTAIL VSS 20f

@@ -12,7 +12,7 @@ XMSW SWD VSW SP SP sg13_lv_pmos w=100u l=0.5u ng=10           ; same density as 
 XMNM SWD SWD VSS VSS sg13_lv_nmos w=50u l=0.5u ng=5           ; N tail mirror input
 
 * SWITCH COMPENSATION COPY
-* Returns a quarter of the switched current to the fold sources, so the summing
+* Returns a quarter of the switched current to the summing stage, so the summing
 * branch and the class-AB bias stay constant while the N pair takes its share.
 XMNK ISW SWD VSS VSS sg13_lv_nmos w=12.5u l=0.5u ng=1          ; 1/4 of the N tail
 

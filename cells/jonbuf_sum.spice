@@ -12,7 +12,7 @@ XMPK1 DNA ISW VDD VDD sg13_lv_pmos w=40u l=1u ng=4             ; I_N/2, low VDSs
 XMPK2 DNB ISW VDD VDD sg13_lv_pmos w=40u l=1u ng=4
 * The same half of the N tail goes into each sink node, so the sinks carry the
 * branch plus half the tail at every input level and the mirror keeps its headroom.
-XMPJ1 DPA ISW VDD VDD sg13_lv_pmos w=40u l=1u ng=4             ; I_N/2 into the sink node
+XMPJ1 DPA ISW VDD VDD sg13_lv_pmos w=40u l=1u ng=4             ; I_N/2 into the sink node, sized like XMPK1
 XMPJ2 DPB ISW VDD VDD sg13_lv_pmos w=40u l=1u ng=4
 
 * PMOS CASCODES
