@@ -32,8 +32,10 @@ offset300:
 	signoff sim signoff/jonbuf.toml offset --corner tt_1v20_27c --samples 300 | tee build/offset300.log
 
 # DESIGN REVIEW RUNS
-review: tables
+review:
 	$(PYTHON) scripts/review.py all
+	$(PYTHON) scripts/review.py op --corner tt_1v20_27c --vin low
+	$(PYTHON) scripts/review.py op --corner tt_1v20_27c --vin high
 
 # SIGN-OFF
 signoff:
