@@ -6,7 +6,7 @@ XMNB IBIAS IBIAS VSS VSS sg13_lv_nmos w=6u l=2u ng=1         ; gm/ID 12 at 10 uA
 * Keeps every branch conducting before IBIAS arrives, so no bias node starts stuck at a rail.
 XMFL IBIAS VSS VDD VDD sg13_lv_pmos w=0.15u l=20u ng=1        ; floor current, a few hundred nA
 
-* NMOS MIRRORS, 10 UA EACH
+* NMOS MIRRORS, ONE IBIAS EACH
 XMN1 PTAIL IBIAS VSS VSS sg13_lv_nmos w=6u l=2u ng=1          ; tail reference branch
 XMN2 PFOLD IBIAS VSS VSS sg13_lv_nmos w=6u l=2u ng=1          ; fold-source reference branch
 XMN3 PCAS IBIAS VSS VSS sg13_lv_nmos w=6u l=2u ng=1           ; PMOS cascode bias branch
@@ -16,7 +16,7 @@ XMN4 IRP IBIAS VSS VSS sg13_lv_nmos w=5.4u l=2u ng=1            ; replica sink f
 XMPT PTAIL PTAIL VDD VDD sg13_lv_pmos w=30u l=0.5u ng=2       ; tail density, weak inversion
 XMPF PFOLD PFOLD VDD VDD sg13_lv_pmos w=28u l=1u ng=3         ; fold-source density, gm/ID 16
 
-* PMOS MIRRORS, 10 UA EACH
+* PMOS MIRRORS, ONE IBIAS EACH
 XMP4 NCAS PFOLD VDD VDD sg13_lv_pmos w=28u l=1u ng=3          ; NMOS cascode bias branch
 XMP6 IRN PFOLD VDD VDD sg13_lv_pmos w=25u l=1u ng=3           ; replica source for the N stack
 

@@ -10,7 +10,7 @@ At 105 C the output devices need less gate drive, so GN falls to 0.38 V and VDD 
 
 - The summing branch was lowered from 64 uA to 40 uA (fold sources 50 um / 1 um), so the sinks carry 40 to 70 uA and their VDSsat falls. The battery devices were narrowed in proportion. With the switch compensation the branch no longer has to cover the N tail.
 - Each cascode bias is now a one-finger replica of its cascode over a 21 to 25 kOhm rppd (XMPCR, XRPC, XMNCR, XRNC), so the fold VDS follows a resistor drop instead of a strong-inversion diode.
-- The supply current at tt_1v20_27c fell from 517 uA to 459 uA, and the lower cascode gm cost 2 to 3 deg of phase margin. The nulling resistors went from 2 to 5 squares (about 1.3 kOhm), which gave the margin back with room to spare.
+- The supply current at tt_1v20_27c fell from 517 uA to 459 uA, and the lower cascode gm cost 2 to 3 deg of phase margin, which took phase_margin_sense_line to 54.3 deg at ff_1v26_0c, under its 55 deg limit. The nulling resistors went from 2 to 5 squares (about 1.3 kOhm), which gave the margin back with room to spare.
 
 After attempt 1, dc_gain was 74.5 dB at tt_1v20_27c, 66.3 dB at ss_1v14_105c and 58.2 dB at ff_1v26_105c, and THD -56.4 dB at ff_1v26_105c. Narrowing the battery devices to half the branch each brought Iq back to 270 uA and dc_gain at ff_1v26_105c to 61.5 dB.
 

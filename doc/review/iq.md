@@ -1,6 +1,6 @@
 # Supply current and output-stage current at every corner
 
-Made by `python3 scripts/review.py iq` from the schematic netlists in cells/ (SHA-256 of the six files 435c807e0ca7) with the kit's ngspice models at the five corners of signoff/jonbuf.limits.toml, ngspice-45.
+Made by `python3 scripts/review.py iq` from the schematic netlists in cells/ (SHA-256 of the six files 7c2cc68aa8b4) with the kit's ngspice models at the five corners of signoff/jonbuf.limits.toml, ngspice-45.
 The testbench sources 10 uA into IBIAS, drives INP from a DC source through 1 kOhm, ties INN to OUT and loads OUT with 2 kOhm to VDD/2 in parallel with 20 pF. The input is at VDD/2.
 
 Each transient figure is the average over the last 5 us of a 20 us transient that starts from the operating point, and the operating-point figure is given beside it. The supply current includes the 10 uA bias current.

@@ -1,6 +1,6 @@
 # Operating point at ff_1v26_105c, input at mid-supply (0.630 V)
 
-Made by `python3 scripts/review.py op --corner ff_1v26_105c --vin mid` from the schematic netlists in cells/ (SHA-256 of the six files 435c807e0ca7) with the kit's ngspice models (mos_ff, res_bcs, cap_bcs) at 105 C and VDD = 1.26 V, ngspice-45.
+Made by `python3 scripts/review.py op --corner ff_1v26_105c --vin mid` from the schematic netlists in cells/ (SHA-256 of the six files 7c2cc68aa8b4) with the kit's ngspice models (mos_ff, res_bcs, cap_bcs) at 105 C and VDD = 1.26 V, ngspice-45.
 The testbench sources 10 uA into IBIAS, drives INP from a DC source through 1 kOhm, ties INN to OUT and loads OUT with 2 kOhm to VDD/2 in parallel with 20 pF.
 
 PMOS voltages are magnitudes, and Cgg includes the overlap capacitance.

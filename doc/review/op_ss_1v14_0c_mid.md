@@ -1,6 +1,6 @@
 # Operating point at ss_1v14_0c, input at mid-supply (0.570 V)
 
-Made by `python3 scripts/review.py op --corner ss_1v14_0c --vin mid` from the schematic netlists in cells/ (SHA-256 of the six files 435c807e0ca7) with the kit's ngspice models (mos_ss, res_wcs, cap_wcs) at 0 C and VDD = 1.14 V, ngspice-45.
+Made by `python3 scripts/review.py op --corner ss_1v14_0c --vin mid` from the schematic netlists in cells/ (SHA-256 of the six files 7c2cc68aa8b4) with the kit's ngspice models (mos_ss, res_wcs, cap_wcs) at 0 C and VDD = 1.14 V, ngspice-45.
 The testbench sources 10 uA into IBIAS, drives INP from a DC source through 1 kOhm, ties INN to OUT and loads OUT with 2 kOhm to VDD/2 in parallel with 20 pF.
 
 PMOS voltages are magnitudes, and Cgg includes the overlap capacitance.

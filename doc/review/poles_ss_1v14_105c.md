@@ -1,6 +1,6 @@
 # Poles and loop gain at ss_1v14_105c
 
-Made by `python3 scripts/review.py poles --corner ss_1v14_105c --vin low mid high` from the schematic netlists in cells/ (SHA-256 of the six files 435c807e0ca7) with the kit's ngspice models (mos_ss, res_wcs, cap_wcs) at 105 C and VDD = 1.14 V, ngspice-45.
+Made by `python3 scripts/review.py poles --corner ss_1v14_105c --vin low mid high` from the schematic netlists in cells/ (SHA-256 of the six files 7c2cc68aa8b4) with the kit's ngspice models (mos_ss, res_wcs, cap_wcs) at 105 C and VDD = 1.14 V, ngspice-45.
 The testbench is that of the other runs, except that the loop is broken at INN by 1 GH from OUT and INN is driven through 1 F from the AC source, so the loop gain is -v(OUT)/v(INN).
 
 The UGF estimate is the input gm over the Miller capacitance of 6.40 pF (2 MIM capacitors at 1.65 fF/um2 from cap_wcs). Every other pole is a conductance from the operating point over the node capacitance, which is the sum of the wire-load estimates and the PSP capacitances of the devices on the node (gate cgg + cgsol + cgdol, drain cdd + cgdol + cjd, source css + cgsol + cjs, junctions left out where the well sits on that terminal), with every other node taken as AC ground. The output node also carries the 20 pF load and the INN gates.

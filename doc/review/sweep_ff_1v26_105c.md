@@ -1,6 +1,6 @@
 # Input sweep at ff_1v26_105c
 
-Made by `python3 scripts/review.py sweep --corner ff_1v26_105c` from the schematic netlists in cells/ (SHA-256 of the six files 435c807e0ca7) with the kit's ngspice models (mos_ff, res_bcs, cap_bcs) at 105 C and VDD = 1.26 V, ngspice-45.
+Made by `python3 scripts/review.py sweep --corner ff_1v26_105c` from the schematic netlists in cells/ (SHA-256 of the six files 7c2cc68aa8b4) with the kit's ngspice models (mos_ff, res_bcs, cap_bcs) at 105 C and VDD = 1.26 V, ngspice-45.
 The testbench sources 10 uA into IBIAS, drives INP from a DC source through 1 kOhm, ties INN to OUT and loads OUT with 2 kOhm to VDD/2 in parallel with 20 pF.
 
 The input runs from 0 V to VDD in 10 mV steps. The gm of a pair is half the sum of its two devices' gm (MP1 and MP2, MN1 and MN2), which is the transconductance of the pair. The summary is taken over every step from 0.2 V to 1.06 V, and the table below shows every 50 mV.
