@@ -1,5 +1,5 @@
 * jonbuf_bias
-.subckt jonbuf_bias VDD VSS IBIAS PTAIL PFOLD PCAS NCAS VSW IRN IRP
+.subckt jonbuf_bias VDD VSS IBIAS PTAIL PFOLD PCAS NCAS VSW
 
 * MASTER DIODE
 XMNB IBIAS IBIAS VSS VSS sg13_lv_nmos w=6u l=2u ng=1         ; gm/ID 12 at 10 uA, long for matching
@@ -10,7 +10,6 @@ XMFL IBIAS VSS VDD VDD sg13_lv_pmos w=0.15u l=20u ng=1        ; floor current, a
 XMN1 PTAIL IBIAS VSS VSS sg13_lv_nmos w=6u l=2u ng=1          ; tail reference branch
 XMN2 PFOLD IBIAS VSS VSS sg13_lv_nmos w=6u l=2u ng=1          ; fold-source reference branch
 XMN3 PCAS IBIAS VSS VSS sg13_lv_nmos w=6u l=2u ng=1           ; PMOS cascode bias branch
-XMN4 IRP IBIAS VSS VSS sg13_lv_nmos w=5.4u l=2u ng=1            ; replica sink for the P stack
 
 * PMOS REFERENCE DIODES
 XMPT PTAIL PTAIL VDD VDD sg13_lv_pmos w=30u l=0.5u ng=2       ; tail density, weak inversion
@@ -18,7 +17,6 @@ XMPF PFOLD PFOLD VDD VDD sg13_lv_pmos w=28u l=1u ng=3         ; fold-source dens
 
 * PMOS MIRRORS, ONE IBIAS EACH
 XMP4 NCAS PFOLD VDD VDD sg13_lv_pmos w=28u l=1u ng=3          ; NMOS cascode bias branch
-XMP6 IRN PFOLD VDD VDD sg13_lv_pmos w=25u l=1u ng=3           ; replica source for the N stack
 
 * CASCODE BIASES
 * Each cascode gate is a replica cascode VGS plus a resistor drop, so the fold

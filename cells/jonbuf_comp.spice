@@ -1,13 +1,12 @@
 * jonbuf_comp
-.subckt jonbuf_comp VSS OUT GP GN
+.subckt jonbuf_comp VSS OUT GP
 
-* MILLER CAPACITORS WITH NULLING RESISTORS
-XCP OUT CPR cap_cmim w=44u l=44u                               ; 2.9 pF, half of the Miller total
-XRP CPR GP VSS rppd w=1u l=5u                                  ; 1.35 kOhm, puts the zero in the left half plane, near 45 MHz by hand
-XCN OUT CNR cap_cmim w=44u l=44u
-XRN CNR GN VSS rppd w=1u l=5u
+* MILLER CAPACITOR WITH NULLING RESISTOR
+* GN follows GP through the battery's CB, so the whole Miller capacitance
+* goes to GP.
+XCC OUT CZ cap_cmim w=62u l=62u                                ; 5.8 pF, UGF near 14 MHz with 0.65 mS input gm
+XRZ CZ GP VSS rppd w=1u l=5u                                   ; 1.35 kOhm, left-half-plane zero
 
 * WIRE LOAD ESTIMATES
-CW1 CPR VSS 20f
-CW2 CNR VSS 20f
+CW1 CZ VSS 30f
 .ends

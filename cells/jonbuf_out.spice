@@ -1,27 +1,85 @@
 * jonbuf_out
-.subckt jonbuf_out VDD VSS GP GN OUT VBN VBP
+.subckt jonbuf_out VDD VSS VDDO VSSO GP OUT NBIAS PBIAS PCAS
 
 * OUTPUT DEVICES
-XMPO OUT GP VDD VDD sg13_lv_pmos w=400u l=0.3u ng=54          ; 270 uA at gm/ID 19, VSG near 0.42 V
-XMNO OUT GN VSS VSS sg13_lv_nmos w=30u l=0.2u ng=27           ; 270 uA at gm/ID 13, VGS near 0.44 V
+* Short channels keep VSG(MPO) and VGS(MNO) high at the fast hot corner, where
+* the IB source above GP and the sink below GN need their headroom.
+XMPO OUT GP VDDO VDDO sg13_lv_pmos w=135u l=0.3u ng=27        ; 27 fingers of 5 um, 270 uA near gm/ID 13
+XMNO OUT GN VSSO VSSO sg13_lv_nmos w=40.5u l=0.26u ng=27      ; 27 fingers of 1.5 um, 270 uA near gm/ID 12
 
 * FLOATING BATTERY
-* Carries the summing branch between GP and GN; each side follows its replica gate.
-XMBN GP VBN GN VSS sg13_lv_nmos w=36u l=1u ng=4               ; 20 uA, half the branch, weak inversion
-XMBP GN VBP GP GP sg13_lv_pmos w=40u l=0.5u ng=4              ; 20 uA, weak inversion, well on source
+* GP - GN = IB * RB. CB holds the charge for fast signals, so MNO is driven
+* from GP in push-pull while RB sets the DC value.
+XRB GP GN VSS rppd w=1u l=210u                                ; 54 kOhm, 0.27 V at IB = 5 uA
+XCB GP GN cap_cmim w=26u l=26u                                ; 1 pF, keeps the RB pole off GN
 
-* N REPLICA STACK, 10 UA SOURCED INTO VBN
-XMBNR VBN VBN RN VSS sg13_lv_nmos w=18u l=1u ng=2              ; two fingers of MBN, 1/2
-XMNOR RN RN VSS VSS sg13_lv_nmos w=1.11u l=0.2u ng=1           ; one finger of MNO, 1/27
+* IB SOURCE INTO GP, FVF SUPER-CASCODE
+XMSP SP PQ VDD VDD sg13_lv_pmos w=90u l=1u ng=9               ; nine IB/8 units
+XMCP GP ZP SP VDD sg13_lv_pmos w=20u l=0.5u ng=2              ; shunt device, passes IB less the follower's bias
+XMFP YP PCAS SP VDD sg13_lv_pmos w=2u l=0.5u ng=1             ; follower, one PMOS cascode unit, holds SP
+XMIP ZP YP VDD VDD sg13_lv_pmos w=4u l=0.5u ng=1              ; inverting gain stage of the FVF loop
+XMBP1 BP1 NB VSS VSS sg13_lv_nmos w=3u l=1u ng=1              ; follower bias, one IB/8 unit
+XMBP1C YP GNB BP1 VSS sg13_lv_nmos w=2u l=1u ng=1             ; one NMOS cascode unit
+XMBP2 ZP NBIAS VSS VSS sg13_lv_nmos w=1.2u l=2u ng=1          ; inverter bias, IBIAS/5
+XCFP YP ZP cap_cmim w=18u l=18u                               ; 0.5 pF Miller, YP dominant
 
-* P REPLICA STACK, 10 UA SUNK FROM VBP
-XMPOR RP RP VDD VDD sg13_lv_pmos w=14.8u l=0.3u ng=2           ; two fingers of MPO, 1/27
-XMBPR VBP VBP RP RP sg13_lv_pmos w=20u l=0.5u ng=2             ; two fingers of MBP, 1/2
+* IB SINK FROM GN, FVF SUPER-CASCODE
+XMSN SN NB VSS VSS sg13_lv_nmos w=27u l=1u ng=9               ; nine IB/8 units
+XMCN GN ZN SN VSS sg13_lv_nmos w=16u l=0.5u ng=2              ; shunt device, low VDSsat for GN's range
+XMFN YN GNB SN VSS sg13_lv_nmos w=2u l=1u ng=1                ; follower, one NMOS cascode unit, holds SN
+XMIN ZN YN VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1              ; inverting gain stage of the FVF loop
+XMBN1 BN1 PQ VDD VDD sg13_lv_pmos w=10u l=1u ng=1             ; follower bias, one IB/8 unit
+XMBN1C YN PCAS BN1 VDD sg13_lv_pmos w=2u l=0.5u ng=1          ; one PMOS cascode unit
+XMBN2 ZN PBIAS VDD VDD sg13_lv_pmos w=5.6u l=1u ng=1          ; inverter bias, IBIAS/5
+XCFN YN ZN cap_cmim w=18u l=18u                               ; 0.5 pF Miller, YN dominant
+
+* SINK HOLD LEVEL
+* GS is the VGS of one NMOS unit at one unit's current, as NB is, and GNB is one
+* cascode-unit VGS above it, so every NMOS IB copy sits at VDS = VGS. A
+* low-voltage hold left the copies up to 75 mV apart at the fast hot corner,
+* where the units' threshold is near 0.15 V.
+XMGI GIS PQ VDD VDD sg13_lv_pmos w=10u l=1u ng=1              ; one IB/8 unit
+XMGIC GNB PCAS GIS VDD sg13_lv_pmos w=2u l=0.5u ng=1          ; one PMOS cascode unit
+XMGF GNB PBIAS VDD VDD sg13_lv_pmos w=0.5u l=1u ng=1          ; 0.2 uA floor, so the cascodes conduct before IB does
+XMGB GNB GNB GS VSS sg13_lv_nmos w=2u l=1u ng=1               ; one NMOS cascode unit
+XMGS GS GS VSS VSS sg13_lv_nmos w=3u l=1u ng=1                ; one IB/8 unit
+
+* REPLICA LOOP
+* MPR and MNR are one finger each of MPO and MNO at Iref. RR carries IB/2
+* from A = VDD - VSG(MPR) to the gate B of MNR, whose drain D is loaded by
+* Iref. The loop settles with MNR at Iref, so IB * RB = VDD - VSG(MPR) -
+* VGS(MNR) and the output devices carry 27 Iref.
+XMPR A A VDD VDD sg13_lv_pmos w=5u l=0.3u ng=1                ; one finger of MPO
+XMNR D B VSS VSS sg13_lv_nmos w=1.5u l=0.26u ng=1             ; one finger of MNO
+XRR A B VSS rppd w=1u l=420u                                  ; two RB, IB/2
+XMRA A NBIAS VSS VSS sg13_lv_nmos w=5.4u l=2u ng=1            ; Iref out of A, 10 uA at VDS near 0.65 V
+XMRD D PBIAS VDD VDD sg13_lv_pmos w=25u l=1u ng=3             ; Iref into D, 10 uA
+* D is the loop's dominant node. The gain round the loop is about 40 dB and
+* the NB and B poles sit near 10 MHz, so D carries about 19 pF.
+XMCD VSS D VSS VSS sg13_lv_nmos w=160u l=10u ng=16            ; 19 pF gate capacitance, D near 0.7 V
+XMX NB D VDD VDD sg13_lv_pmos w=10u l=2u ng=2                 ; feeds the NB diode, needs no match
+
+* IB COPIES
+* Every copy takes its gate from NB or from PQ, the PMOS diode of an NB copy,
+* and sits under a cascode unit at one VDS, so the source into GP and the sink
+* from GN carry one current. Each battery copy has nine units because its follower
+* takes one.
+XMY NB NB VSS VSS sg13_lv_nmos w=12u l=1u ng=4                ; four IB/8 units, diode
+XMRN RNS NB VSS VSS sg13_lv_nmos w=12u l=1u ng=4              ; IB/2 out of B
+XMRNC B GNB RNS VSS sg13_lv_nmos w=8u l=1u ng=4
+XMRQ RQS NB VSS VSS sg13_lv_nmos w=12u l=1u ng=4              ; IB/2 into the PMOS diode
+XMRQC PQ PCAS RQD VDD sg13_lv_pmos w=8u l=0.5u ng=4           ; low-voltage cascode diode
+XMRQB RQD PQ VDD VDD sg13_lv_pmos w=40u l=1u ng=4             ; four IB/8 units
+XMRQN PQ GNB RQS VSS sg13_lv_nmos w=8u l=1u ng=4
+XMRP RPS PQ VDD VDD sg13_lv_pmos w=40u l=1u ng=4              ; IB/2 into A, replaces what RR takes from MPR
+XMRPC A PCAS RPS VDD sg13_lv_pmos w=8u l=0.5u ng=4
 
 * WIRE LOAD ESTIMATES
 CW1 OUT VSS 100f
-CW2 VBN VSS 20f
-CW3 VBP VSS 20f
-CW4 GP VSS 50f
-CW5 GN VSS 30f
+CW2 GP VSS 50f
+CW3 GN VSS 30f
+CW4 D VSS 20f
+CW5 NB VSS 20f
+CW6 A VSS 10f
+CW7 B VSS 10f
 .ends

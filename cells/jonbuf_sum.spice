@@ -1,5 +1,5 @@
 * jonbuf_sum
-.subckt jonbuf_sum VDD VSS PFOLD PCAS NCAS DPA DPB DNA DNB GP GN ISW
+.subckt jonbuf_sum VDD VSS PFOLD PCAS NCAS DPA DPB DNA DNB GP ISW
 
 * PMOS FOLD SOURCES
 XMPS1 DNA PFOLD VDD VDD sg13_lv_pmos w=100u l=1u ng=10       ; 40 uA, gm/ID 16, low VDSsat, area for offset
@@ -20,8 +20,8 @@ XMPC1 XL PCAS DNA VDD sg13_lv_pmos w=68u l=0.5u ng=4         ; gm/ID 16 at 40 uA
 XMPC2 GP PCAS DNB VDD sg13_lv_pmos w=68u l=0.5u ng=4
 
 * NMOS CASCODES
-XMNC1 XL NCAS DPA VSS sg13_lv_nmos w=96u l=0.5u ng=8         ; gm/ID 23, low VDSsat for the mirror and GN
-XMNC2 GN NCAS DPB VSS sg13_lv_nmos w=96u l=0.5u ng=8
+XMNC1 XL NCAS DPA VSS sg13_lv_nmos w=96u l=0.5u ng=8         ; gm/ID 23, low VDSsat for the mirror
+XMNC2 GP NCAS DPB VSS sg13_lv_nmos w=96u l=0.5u ng=8
 
 * LOW-VOLTAGE CASCODE MIRROR
 XMNS1 DPA XL VSS VSS sg13_lv_nmos w=24u l=3u ng=2            ; gm/ID 8, 72 um2 for offset
@@ -34,6 +34,5 @@ CW3 DPA VSS 40f
 CW4 DPB VSS 40f
 CW5 XL VSS 30f
 CW6 GP VSS 30f
-CW7 GN VSS 30f
 CW8 ISW VSS 20f
 .ends
