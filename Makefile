@@ -32,10 +32,25 @@ offset300:
 	signoff sim signoff/jonbuf.toml offset --corner tt_1v20_27c --samples 300 | tee build/offset300.log
 
 # DESIGN REVIEW RUNS
+# Each entry is one signoff sim of a review bench, and its result files name
+# the whole command. The runs go one after another, two cores each.
+REVIEW_RUNS := \
+	"review_op --corner ss_1v14_0c --at level=0,0.5,1 --out build/review/op_ss_1v14_0c" \
+	"review_op --corner ff_1v26_105c --at level=0.5 --out build/review/op_ff_1v26_105c" \
+	"review_op --corner tt_1v20_27c --at level=0,0.5,1 --out build/review/op_tt_1v20_27c" \
+	"review_iq --out build/review/iq" \
+	"review_sweep --corner ss_1v14_0c,tt_1v20_27c,ff_1v26_105c --out build/review/sweep" \
+	"review_poles --corner tt_1v20_27c,ss_1v14_105c --at level=0,0.5,1 --out build/review/poles"
+
 review:
-	$(PYTHON) scripts/review.py all
-	$(PYTHON) scripts/review.py op --corner tt_1v20_27c --vin low
-	$(PYTHON) scripts/review.py op --corner tt_1v20_27c --vin high
+	rm -f doc/review/*.md
+	@set -e; for run in $(REVIEW_RUNS); do \
+		command="signoff sim signoff/jonbuf.toml $$run --schematic -j 2"; \
+		echo "$$command"; \
+		$$command; \
+		$(PYTHON) -m scripts.review report "$$command"; \
+	done
+	$(PYTHON) -m scripts.review index
 
 # SIGN-OFF
 signoff:

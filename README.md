@@ -72,7 +72,7 @@ Pass the tests (gm/ID tables, the measurement and review unit tests, and `signof
 make test
 ```
 
-Other targets: `make tables` (gm/ID tables), `make bench BENCH=settle CORNER=ss_1v14_105c` (one bench at one corner), `make offset300` (300 mismatch samples), `make review` (the design-review runs, results in doc/review/) and `make signoff`. The whole sign-off run takes about 20 s of wall time on 8 cores.
+Other targets: `make tables` (gm/ID tables), `make bench BENCH=settle CORNER=ss_1v14_105c` (one bench at one corner), `make offset300` (300 mismatch samples), `make review` (the design-review benches through `signoff sim`, results in doc/review/) and `make signoff`. The whole sign-off run takes about 20 s of wall time on 8 cores.
 
 ## Tools
 
@@ -85,8 +85,8 @@ The gm/ID look-up is our own (scripts/gmid_lookup.py). pygmid, from PyPI, was tr
 | Folder | Contents |
 |---|---|
 | cells/ | hand-written SPICE subcircuits, one block a file, and the top cell jonbuf |
-| benches/ | ngspice testbenches, one for each bench of the sign-off configuration |
-| scripts/ | gm/ID tables, measurements run after the benches, design-review runs |
+| benches/ | ngspice testbenches, one for each bench of the sign-off configuration, and the design-review decks in benches/review/ |
+| scripts/ | gm/ID tables, measurements run after the benches, design-review result tables |
 | signoff/ | sign-off configuration, the copy of the locked limits, the pending list |
 | doc/ | offset budget, gm/ID method, design review, review results, failure notes |
 | tests/ | unit tests, with their inputs in tests/cases/ |

@@ -28,7 +28,7 @@ The allocation fixes the areas before the inversion level is chosen. The input p
 
 ## Devices and their share
 
-The gm values come from the operating point of the schematic at tt_1v20_27c with nominal devices, at each input level (`python3 scripts/review.py op --corner tt_1v20_27c --vin V`). The input-referred sigma of each contributor is computed from them and from the constants above.
+The gm values come from the operating point of the schematic at tt_1v20_27c with nominal devices, at each input level (`signoff sim signoff/jonbuf.toml review_op --corner tt_1v20_27c --at level=0,0.5,1 --schematic`). The input-referred sigma of each contributor is computed from them and from the constants above.
 
 | Device | W/L (um) | WL (um2) | sigma(VT), pair (mV) |
 |---|---|---|---|

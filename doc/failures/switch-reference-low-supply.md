@@ -1,6 +1,6 @@
 # P tail starved at the slow cold corner
 
-The first input sweep at ss_1v14_0c (`python3 scripts/review.py sweep --corner ss_1v14_0c`) showed the total input gm falling from 640 uS to 144 uS above 0.8 V, a dip of 70 %, and the loop UGF at VDD - 0.2 V fell to 3 MHz.
+The first input sweep at ss_1v14_0c (the review sweep, now `signoff sim signoff/jonbuf.toml review_sweep --corner ss_1v14_0c --schematic`) showed the total input gm falling from 640 uS to 144 uS above 0.8 V, a dip of 70 %, and the loop UGF at VDD - 0.2 V fell to 3 MHz.
 
 ## Cause
 

@@ -1,30 +1,36 @@
 # Design-review runs
 
-These results are simulations of the jonbuf schematic in cells/ with the SG13G2 ngspice models, at the corners of signoff/jonbuf.limits.toml. They are design runs and not sign-off gates. Each run builds its own deck under build/review/ and runs one ngspice process on one thread.
+These results are simulations of the jonbuf schematic in cells/ with the SG13G2 ngspice models, at the corners of signoff/jonbuf.limits.toml. They are design runs and not sign-off gates.
 
-The testbench sources 10 uA into IBIAS, drives INP through 1 kOhm and loads OUT with 2 kOhm to VDD/2 in parallel with 20 pF. INN is tied to OUT, except in the AC run, where the loop is broken at INN. Every file below is made again by `make review`, which runs `python3 scripts/review.py all`.
+Each run is a plain ngspice deck in benches/review/, registered as a bench of signoff/jonbuf.toml (review_op, review_iq, review_sweep, review_poles) and run by `signoff sim` with --schematic. No [[spec]] row uses these benches, so `signoff run` leaves them out and notes their names. scripts/review.py reads what the decks printed and writes the files below. `make review` runs every command in the table and remakes this folder.
+
+The testbench sources 10 uA into IBIAS, drives INP through 1 kOhm and loads OUT with 2 kOhm to VDD/2 in parallel with 20 pF. INN is tied to OUT, except in review_op and review_poles, where the loop is broken at INN by an inductor that closes it for DC. The deck parameter level places the input at 0.2 V (0), mid-supply (0.5) or VDD - 0.2 V (1), and `--at vdd=1.14,1.26` moves the supply at any corner.
+
+review_op takes its devices from ngspice's own listing (`show all`), so a device added to the cells appears with no change to the deck. The other decks name devices and nets: review_iq the output devices XOUT.XMPO and XOUT.XMNO, review_sweep the input pairs of jonbuf_input, and review_poles the cascodes, the mirror and the fold nodes of jonbuf_sum. They must follow any renaming there.
 
 | File | Shows | Command |
 | --- | --- | --- |
-| [op_ss_1v14_0c_mid.md](op_ss_1v14_0c_mid.md) | Every device's operating point at ss_1v14_0c with the input at mid-supply (0.570 V), with the input gate capacitance | `python3 scripts/review.py op --corner ss_1v14_0c --vin mid` |
-| [op_ff_1v26_105c_mid.md](op_ff_1v26_105c_mid.md) | Every device's operating point at ff_1v26_105c with the input at mid-supply (0.630 V), with the input gate capacitance | `python3 scripts/review.py op --corner ff_1v26_105c --vin mid` |
-| [op_ss_1v14_0c_low.md](op_ss_1v14_0c_low.md) | Every device's operating point at ss_1v14_0c with the input at 0.2 V, with the input gate capacitance | `python3 scripts/review.py op --corner ss_1v14_0c --vin low` |
-| [op_ss_1v14_0c_high.md](op_ss_1v14_0c_high.md) | Every device's operating point at ss_1v14_0c with the input at VDD - 0.2 V (0.940 V), with the input gate capacitance | `python3 scripts/review.py op --corner ss_1v14_0c --vin high` |
-| [op_tt_1v20_27c_mid.md](op_tt_1v20_27c_mid.md) | Every device's operating point at tt_1v20_27c with the input at mid-supply (0.600 V), with the input gate capacitance | `python3 scripts/review.py op --corner tt_1v20_27c --vin mid` |
-| [iq.md](iq.md) | Supply current and MPO, MNO currents at mid-supply at every corner, from a transient and from the operating point | `python3 scripts/review.py iq` |
-| [sweep_ss_1v14_0c.md](sweep_ss_1v14_0c.md) | Gm of each input pair and OUT - INP from 0 V to VDD at ss_1v14_0c, with the gm dip | `python3 scripts/review.py sweep --corner ss_1v14_0c` |
-| [sweep_tt_1v20_27c.md](sweep_tt_1v20_27c.md) | Gm of each input pair and OUT - INP from 0 V to VDD at tt_1v20_27c, with the gm dip | `python3 scripts/review.py sweep --corner tt_1v20_27c` |
-| [sweep_ff_1v26_105c.md](sweep_ff_1v26_105c.md) | Gm of each input pair and OUT - INP from 0 V to VDD at ff_1v26_105c, with the gm dip | `python3 scripts/review.py sweep --corner ff_1v26_105c` |
-| [poles_tt_1v20_27c.md](poles_tt_1v20_27c.md) | Pole positions from the operating point and the loop gain's UGF and phase margin at tt_1v20_27c, at each input level | `python3 scripts/review.py poles --corner tt_1v20_27c --vin low mid high` |
-| [poles_ss_1v14_105c.md](poles_ss_1v14_105c.md) | Pole positions from the operating point and the loop gain's UGF and phase margin at ss_1v14_105c, at each input level | `python3 scripts/review.py poles --corner ss_1v14_105c --vin low mid high` |
+| [op_ff_1v26_105c_mid.md](op_ff_1v26_105c_mid.md) | Operating point at ff_1v26_105c, input at mid-supply (0.630 V) | `signoff sim signoff/jonbuf.toml review_op --corner ff_1v26_105c --at level=0.5 --out build/review/op_ff_1v26_105c --schematic -j 2` |
+| [op_ss_1v14_0c_high.md](op_ss_1v14_0c_high.md) | Operating point at ss_1v14_0c, input at VDD - 0.2 V (0.940 V) | `signoff sim signoff/jonbuf.toml review_op --corner ss_1v14_0c --at level=0,0.5,1 --out build/review/op_ss_1v14_0c --schematic -j 2` |
+| [op_ss_1v14_0c_low.md](op_ss_1v14_0c_low.md) | Operating point at ss_1v14_0c, input at 0.2 V | `signoff sim signoff/jonbuf.toml review_op --corner ss_1v14_0c --at level=0,0.5,1 --out build/review/op_ss_1v14_0c --schematic -j 2` |
+| [op_ss_1v14_0c_mid.md](op_ss_1v14_0c_mid.md) | Operating point at ss_1v14_0c, input at mid-supply (0.570 V) | `signoff sim signoff/jonbuf.toml review_op --corner ss_1v14_0c --at level=0,0.5,1 --out build/review/op_ss_1v14_0c --schematic -j 2` |
+| [op_tt_1v20_27c_high.md](op_tt_1v20_27c_high.md) | Operating point at tt_1v20_27c, input at VDD - 0.2 V (1.000 V) | `signoff sim signoff/jonbuf.toml review_op --corner tt_1v20_27c --at level=0,0.5,1 --out build/review/op_tt_1v20_27c --schematic -j 2` |
+| [op_tt_1v20_27c_low.md](op_tt_1v20_27c_low.md) | Operating point at tt_1v20_27c, input at 0.2 V | `signoff sim signoff/jonbuf.toml review_op --corner tt_1v20_27c --at level=0,0.5,1 --out build/review/op_tt_1v20_27c --schematic -j 2` |
+| [op_tt_1v20_27c_mid.md](op_tt_1v20_27c_mid.md) | Operating point at tt_1v20_27c, input at mid-supply (0.600 V) | `signoff sim signoff/jonbuf.toml review_op --corner tt_1v20_27c --at level=0,0.5,1 --out build/review/op_tt_1v20_27c --schematic -j 2` |
+| [iq.md](iq.md) | Supply current and output-stage current | `signoff sim signoff/jonbuf.toml review_iq --out build/review/iq --schematic -j 2` |
+| [sweep_ff_1v26_105c.md](sweep_ff_1v26_105c.md) | Input sweep at ff_1v26_105c | `signoff sim signoff/jonbuf.toml review_sweep --corner ss_1v14_0c,tt_1v20_27c,ff_1v26_105c --out build/review/sweep --schematic -j 2` |
+| [sweep_ss_1v14_0c.md](sweep_ss_1v14_0c.md) | Input sweep at ss_1v14_0c | `signoff sim signoff/jonbuf.toml review_sweep --corner ss_1v14_0c,tt_1v20_27c,ff_1v26_105c --out build/review/sweep --schematic -j 2` |
+| [sweep_tt_1v20_27c.md](sweep_tt_1v20_27c.md) | Input sweep at tt_1v20_27c | `signoff sim signoff/jonbuf.toml review_sweep --corner ss_1v14_0c,tt_1v20_27c,ff_1v26_105c --out build/review/sweep --schematic -j 2` |
+| [poles_ss_1v14_105c.md](poles_ss_1v14_105c.md) | Loop gain and summing-stage poles at ss_1v14_105c | `signoff sim signoff/jonbuf.toml review_poles --corner tt_1v20_27c,ss_1v14_105c --at level=0,0.5,1 --out build/review/poles --schematic -j 2` |
+| [poles_tt_1v20_27c.md](poles_tt_1v20_27c.md) | Loop gain and summing-stage poles at tt_1v20_27c | `signoff sim signoff/jonbuf.toml review_poles --corner tt_1v20_27c,ss_1v14_105c --at level=0,0.5,1 --out build/review/poles --schematic -j 2` |
 
 ## Reading the results
 
-- PMOS voltages are magnitudes, and a device is marked LOW when VDS - VDSsat is under 50 mV. A diode-connected device that carries almost no current (the N tail mirror with the input low) is marked too, with no harm to the circuit.
-- Cgg is PSP's cgg plus both overlap capacitances, as in the gm/ID tables.
-- The gm dip is how far the minimum total gm from 0.2 V to VDD - 0.2 V lies below the mean over the same range.
-- A pole ratio is the pole's frequency over the UGF estimate from the input gm and the Miller capacitance.
-- A run whose operating point fails, or whose ngspice output is missing a value, stops with an error and writes no result file.
+- PMOS voltages and currents are magnitudes, and a device is marked LOW when VDS - VDSsat is under 50 mV. A diode-connected device that carries almost no current (the N tail mirror with the input low) is marked too, with no harm to the circuit.
+- The input capacitance on INN is measured with the loop broken and INP held through 1 kOhm, so the gate-source capacitance of the pair is partly bootstrapped by its tail node.
+- The gm dip is how far the smallest total gm from 0.2 V to VDD - 0.2 V lies below the mean over the same range.
+- A pole ratio is the node pole over the measured UGF of the loop gain at the same input level.
+- A run whose ngspice output is missing a value, or whose operating point fell back to a transient, stops with an error and writes no result file.
 
 ## Budgets
 

@@ -1,64 +1,63 @@
 # Operating point at tt_1v20_27c, input at 0.2 V
 
-Made by `python3 scripts/review.py op --corner tt_1v20_27c --vin low` from the schematic netlists in cells/ (SHA-256 of the six files 7c2cc68aa8b4) with the kit's ngspice models (mos_tt, res_typ, cap_typ) at 27 C and VDD = 1.2 V, ngspice-45.
-The testbench sources 10 uA into IBIAS, drives INP from a DC source through 1 kOhm, ties INN to OUT and loads OUT with 2 kOhm to VDD/2 in parallel with 20 pF.
+Made by `signoff sim signoff/jonbuf.toml review_op --corner tt_1v20_27c --at level=0,0.5,1 --out build/review/op_tt_1v20_27c --schematic -j 2` on the schematic netlists with the kit's models, at tt_1v20_27c with VDD = 1.2 V. The deck is benches/review/op.sp, and the run folder is build/review/op_tt_1v20_27c/spec/review_op/tt_1v20_27c_level_0.0.
 
-PMOS voltages are magnitudes, and Cgg includes the overlap capacitance.
-Devices with VDS - VDSsat under 50 mV are marked LOW.
+Every MOS device that ngspice holds is listed, sorted by instance. PMOS values are magnitudes, and a device with VDS - VDSsat under 50 mV is marked LOW.
 
-| Block | Device | ID (uA) | VGS (V) | VT (V) | abs VDS (V) | VDSsat (V) | VDS - VDSsat (mV) | gm/ID (1/V) | Cgg (fF) | Flag |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| jonbuf_bias | MNB | 10.29 | 0.346 | 0.211 | 0.346 | 0.166 | 180 | 12.0 | 84.8 |  |
-| jonbuf_bias | MFL | 0.29 | 1.200 | 0.349 | 0.854 | 0.664 | 190 | 2.2 | 24.2 |  |
-| jonbuf_bias | MN1 | 11.80 | 0.346 | 0.211 | 0.796 | 0.166 | 630 | 11.5 | 84.4 |  |
-| jonbuf_bias | MN2 | 11.72 | 0.346 | 0.211 | 0.768 | 0.166 | 602 | 11.5 | 84.4 |  |
-| jonbuf_bias | MN3 | 11.09 | 0.346 | 0.211 | 0.565 | 0.166 | 399 | 11.7 | 84.5 |  |
-| jonbuf_bias | MN4 | 9.12 | 0.346 | 0.213 | 0.378 | 0.165 | 213 | 12.1 | 76.0 |  |
-| jonbuf_bias | MPT | 11.80 | 0.404 | 0.366 | 0.404 | 0.125 | 279 | 19.4 | 103.4 |  |
-| jonbuf_bias | MPF | 11.72 | 0.432 | 0.354 | 0.432 | 0.138 | 294 | 15.6 | 201.5 |  |
-| jonbuf_bias | MP4 | 11.93 | 0.432 | 0.354 | 0.635 | 0.138 | 496 | 15.6 | 200.7 |  |
-| jonbuf_bias | MP6 | 10.48 | 0.432 | 0.353 | 0.413 | 0.138 | 274 | 15.6 | 179.9 |  |
-| jonbuf_bias | MPCR | 11.09 | 0.469 | 0.401 | 0.469 | 0.136 | 333 | 16.5 | 65.3 |  |
-| jonbuf_bias | MNCR | 11.93 | 0.273 | 0.280 | 0.273 | 0.116 | 157 | 24.9 | 55.1 |  |
-| jonbuf_bias | MPW | 11.43 | 0.400 | 0.364 | 0.400 | 0.125 | 276 | 19.6 | 101.6 |  |
-| jonbuf_bias | MN5 | 11.43 | 0.346 | 0.211 | 0.670 | 0.166 | 504 | 11.6 | 84.5 |  |
-| jonbuf_input | MPT | 60.79 | 0.404 | 0.366 | 0.610 | 0.125 | 485 | 19.5 | 501.9 |  |
-| jonbuf_input | MP1 | 30.30 | 0.390 | 0.364 | 0.300 | 0.121 | 178 | 20.7 | 322.3 |  |
-| jonbuf_input | MP2 | 30.49 | 0.390 | 0.364 | 0.294 | 0.121 | 173 | 20.6 | 322.8 |  |
-| jonbuf_input | MSW | 0.00 | 0.080 | 0.362 | 0.590 | 0.105 | 485 | 27.5 | 179.6 |  |
-| jonbuf_input | MNM | 0.00 | 0.000 | 0.254 | 0.000 | 0.110 | -110 | 30.7 | 76.4 | LOW |
-| jonbuf_input | MNK | 0.01 | 0.000 | 0.248 | 1.024 | 0.110 | 913 | 31.3 | 22.1 |  |
-| jonbuf_input | MNT | 0.02 | 0.000 | 0.254 | 0.213 | 0.110 | 102 | 30.8 | 75.7 |  |
-| jonbuf_input | MN1 | 0.01 | -0.012 | 0.253 | 0.815 | 0.109 | 706 | 32.1 | 116.2 |  |
-| jonbuf_input | MN2 | 0.01 | -0.013 | 0.253 | 0.819 | 0.109 | 710 | 32.1 | 116.2 |  |
-| jonbuf_sum | MPS1 | 39.75 | 0.432 | 0.354 | 0.173 | 0.138 | 34 | 15.4 | 725.1 | LOW |
-| jonbuf_sum | MPS2 | 39.68 | 0.432 | 0.354 | 0.169 | 0.138 | 30 | 15.4 | 726.0 | LOW |
-| jonbuf_sum | MPK | 0.01 | 0.176 | 0.352 | 0.176 | 0.103 | 74 | 31.6 | 58.7 |  |
-| jonbuf_sum | MPK1 | 0.02 | 0.176 | 0.352 | 0.173 | 0.103 | 70 | 31.6 | 115.5 |  |
-| jonbuf_sum | MPK2 | 0.02 | 0.176 | 0.352 | 0.169 | 0.103 | 66 | 31.6 | 115.5 |  |
-| jonbuf_sum | MPJ1 | 0.02 | 0.176 | 0.352 | 0.910 | 0.103 | 807 | 31.6 | 113.0 |  |
-| jonbuf_sum | MPJ2 | 0.02 | 0.176 | 0.352 | 0.904 | 0.103 | 801 | 31.6 | 113.0 |  |
-| jonbuf_sum | MPC1 | 39.76 | 0.462 | 0.402 | 0.614 | 0.133 | 480 | 17.3 | 245.0 |  |
-| jonbuf_sum | MPC2 | 39.69 | 0.466 | 0.401 | 0.211 | 0.135 | 76 | 16.7 | 252.3 |  |
-| jonbuf_sum | MNC1 | 39.76 | 0.275 | 0.279 | 0.123 | 0.117 | 7 | 25.5 | 210.9 | LOW |
-| jonbuf_sum | MNC2 | 39.69 | 0.269 | 0.280 | 0.223 | 0.116 | 107 | 25.6 | 200.7 |  |
-| jonbuf_sum | MNS1 | 70.08 | 0.414 | 0.183 | 0.290 | 0.221 | 69 | 8.3 | 553.5 |  |
-| jonbuf_sum | MNS2 | 70.20 | 0.414 | 0.183 | 0.296 | 0.221 | 75 | 8.3 | 553.1 |  |
-| jonbuf_out | MPO | 137.15 | 0.380 | 0.375 | 1.000 | 0.120 | 880 | 23.2 | 749.3 |  |
-| jonbuf_out | MNO | 336.97 | 0.519 | 0.382 | 0.200 | 0.174 | 26 | 11.4 | 53.9 | LOW |
-| jonbuf_out | MBN | 8.53 | 0.268 | 0.275 | 0.301 | 0.114 | 187 | 25.8 | 128.0 |  |
-| jonbuf_out | MBP | 31.16 | 0.442 | 0.364 | 0.301 | 0.140 | 161 | 15.5 | 152.1 |  |
-| jonbuf_out | MBNR | 10.48 | 0.303 | 0.272 | 0.303 | 0.122 | 181 | 21.2 | 87.7 |  |
-| jonbuf_out | MNOR | 10.48 | 0.484 | 0.382 | 0.484 | 0.158 | 326 | 12.4 | 2.2 |  |
-| jonbuf_out | MPOR | 9.12 | 0.413 | 0.377 | 0.413 | 0.128 | 285 | 19.3 | 33.1 |  |
-| jonbuf_out | MBPR | 9.12 | 0.409 | 0.364 | 0.409 | 0.128 | 282 | 18.6 | 70.5 |  |
+| Device | Type | ID (uA) | VGS (V) | VT (V) | VDS (V) | VDSsat (V) | VDS - VDSsat (mV) | gm (uS) | gds (uS) | gm/ID (1/V) | Flag |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| XBIAS.XMFL | PMOS | 0.29 | 1.200 | 0.349 | 0.854 | 0.664 | 190 | 0.6 | 0.01 | 2.2 |  |
+| XBIAS.XMN1 | NMOS | 11.80 | 0.346 | 0.211 | 0.796 | 0.166 | 630 | 135.4 | 2.82 | 11.5 |  |
+| XBIAS.XMN2 | NMOS | 11.72 | 0.346 | 0.211 | 0.768 | 0.166 | 602 | 134.8 | 2.87 | 11.5 |  |
+| XBIAS.XMN3 | NMOS | 11.09 | 0.346 | 0.211 | 0.565 | 0.166 | 399 | 130.2 | 3.34 | 11.7 |  |
+| XBIAS.XMN4 | NMOS | 9.12 | 0.346 | 0.213 | 0.378 | 0.165 | 213 | 110.4 | 3.49 | 12.1 |  |
+| XBIAS.XMN5 | NMOS | 11.43 | 0.346 | 0.211 | 0.670 | 0.166 | 504 | 132.7 | 3.08 | 11.6 |  |
+| XBIAS.XMNB | NMOS | 10.29 | 0.346 | 0.211 | 0.346 | 0.166 | 180 | 123.9 | 4.07 | 12.0 |  |
+| XBIAS.XMNCR | NMOS | 11.93 | 0.273 | 0.280 | 0.273 | 0.116 | 157 | 296.5 | 16.29 | 24.9 |  |
+| XBIAS.XMP4 | PMOS | 11.93 | 0.432 | 0.354 | 0.635 | 0.138 | 496 | 186.0 | 0.86 | 15.6 |  |
+| XBIAS.XMP6 | PMOS | 10.48 | 0.432 | 0.353 | 0.413 | 0.138 | 274 | 163.2 | 1.20 | 15.6 |  |
+| XBIAS.XMPCR | PMOS | 11.09 | 0.469 | 0.401 | 0.469 | 0.136 | 333 | 183.1 | 1.85 | 16.5 |  |
+| XBIAS.XMPF | PMOS | 11.72 | 0.432 | 0.354 | 0.432 | 0.138 | 294 | 182.6 | 1.28 | 15.6 |  |
+| XBIAS.XMPT | PMOS | 11.80 | 0.404 | 0.366 | 0.404 | 0.125 | 279 | 228.7 | 2.11 | 19.4 |  |
+| XBIAS.XMPW | PMOS | 11.43 | 0.400 | 0.364 | 0.400 | 0.124 | 276 | 224.2 | 2.05 | 19.6 |  |
+| XINPUT.XMN1 | NMOS | 0.01 | -0.012 | 0.253 | 0.815 | 0.109 | 706 | 0.2 | 0.00 | 32.1 |  |
+| XINPUT.XMN2 | NMOS | 0.01 | -0.013 | 0.253 | 0.819 | 0.109 | 710 | 0.2 | 0.00 | 32.1 |  |
+| XINPUT.XMNK | NMOS | 0.01 | 0.000 | 0.248 | 1.024 | 0.110 | 913 | 0.3 | 0.00 | 31.3 |  |
+| XINPUT.XMNM | NMOS | 0.00 | 0.000 | 0.254 | 0.000 | 0.110 | -110 | 0.0 | 0.44 | 30.7 | LOW |
+| XINPUT.XMNT | NMOS | 0.02 | 0.000 | 0.254 | 0.213 | 0.110 | 102 | 0.5 | 0.02 | 30.8 |  |
+| XINPUT.XMP1 | PMOS | 30.30 | 0.390 | 0.364 | 0.300 | 0.121 | 178 | 626.9 | 6.96 | 20.7 |  |
+| XINPUT.XMP2 | PMOS | 30.49 | 0.390 | 0.364 | 0.294 | 0.121 | 173 | 629.4 | 7.15 | 20.6 |  |
+| XINPUT.XMPT | PMOS | 60.79 | 0.404 | 0.366 | 0.610 | 0.125 | 485 | 1182.7 | 7.40 | 19.5 |  |
+| XINPUT.XMSW | PMOS | 0.00 | 0.080 | 0.362 | 0.590 | 0.105 | 485 | 0.0 | 0.00 | 27.5 |  |
+| XOUT.XMBN | NMOS | 8.53 | 0.268 | 0.275 | 0.301 | 0.114 | 187 | 219.9 | 10.14 | 25.8 |  |
+| XOUT.XMBNR | NMOS | 10.48 | 0.303 | 0.272 | 0.303 | 0.122 | 181 | 221.9 | 10.26 | 21.2 |  |
+| XOUT.XMBP | PMOS | 31.16 | 0.442 | 0.364 | 0.301 | 0.140 | 161 | 482.7 | 8.20 | 15.5 |  |
+| XOUT.XMBPR | PMOS | 9.12 | 0.409 | 0.364 | 0.409 | 0.128 | 282 | 169.8 | 1.64 | 18.6 |  |
+| XOUT.XMNO | NMOS | 336.97 | 0.519 | 0.382 | 0.200 | 0.174 | 26 | 3844.5 | 421.99 | 11.4 | LOW |
+| XOUT.XMNOR | NMOS | 10.48 | 0.484 | 0.382 | 0.484 | 0.158 | 326 | 130.3 | 7.41 | 12.4 |  |
+| XOUT.XMPO | PMOS | 137.15 | 0.380 | 0.375 | 1.000 | 0.120 | 880 | 3178.4 | 20.37 | 23.2 |  |
+| XOUT.XMPOR | PMOS | 9.12 | 0.413 | 0.377 | 0.413 | 0.128 | 285 | 176.1 | 2.51 | 19.3 |  |
+| XSUM.XMNC1 | NMOS | 39.76 | 0.275 | 0.279 | 0.123 | 0.117 | 7 | 1012.4 | 72.18 | 25.5 | LOW |
+| XSUM.XMNC2 | NMOS | 39.69 | 0.269 | 0.280 | 0.223 | 0.116 | 107 | 1016.8 | 58.98 | 25.6 |  |
+| XSUM.XMNS1 | NMOS | 70.08 | 0.414 | 0.183 | 0.290 | 0.221 | 69 | 584.1 | 21.08 | 8.3 |  |
+| XSUM.XMNS2 | NMOS | 70.20 | 0.414 | 0.183 | 0.296 | 0.221 | 75 | 585.0 | 20.70 | 8.3 |  |
+| XSUM.XMPC1 | PMOS | 39.76 | 0.462 | 0.402 | 0.614 | 0.133 | 480 | 686.3 | 5.09 | 17.3 |  |
+| XSUM.XMPC2 | PMOS | 39.69 | 0.466 | 0.401 | 0.211 | 0.135 | 76 | 661.1 | 16.05 | 16.7 |  |
+| XSUM.XMPJ1 | PMOS | 0.02 | 0.176 | 0.352 | 0.910 | 0.103 | 807 | 0.6 | 0.00 | 31.6 |  |
+| XSUM.XMPJ2 | PMOS | 0.02 | 0.176 | 0.352 | 0.904 | 0.103 | 801 | 0.6 | 0.00 | 31.6 |  |
+| XSUM.XMPK | PMOS | 0.01 | 0.176 | 0.352 | 0.176 | 0.103 | 74 | 0.3 | 0.00 | 31.6 |  |
+| XSUM.XMPK1 | PMOS | 0.02 | 0.176 | 0.352 | 0.173 | 0.103 | 70 | 0.6 | 0.00 | 31.6 |  |
+| XSUM.XMPK2 | PMOS | 0.02 | 0.176 | 0.352 | 0.169 | 0.103 | 66 | 0.6 | 0.00 | 31.6 |  |
+| XSUM.XMPS1 | PMOS | 39.75 | 0.432 | 0.354 | 0.173 | 0.138 | 34 | 613.9 | 16.41 | 15.4 | LOW |
+| XSUM.XMPS2 | PMOS | 39.68 | 0.432 | 0.354 | 0.169 | 0.138 | 30 | 612.4 | 17.40 | 15.4 | LOW |
 
 ## Summary
 
 | Figure | Value |
 | --- | --- |
+| MOS devices | 44 |
 | Supply current, bias included (uA) | 365.3 |
 | OUT - INP (mV) | 0.36 |
-| Devices under 50 mV | jonbuf_input MNM, jonbuf_sum MPS1, jonbuf_sum MPS2, jonbuf_sum MNC1, jonbuf_out MNO |
-| Gate capacitance on INN, MP1, MN1 (fF) | 438.5 |
-| Gate capacitance on INP, MP2, MN2 (fF) | 439.0 |
+| Input capacitance on INN at 100 kHz (fF) | 290.0 |
+| Smallest VDS - VDSsat (mV) | -110 (XINPUT.XMNM) |
+| Devices under 50 mV | XINPUT.XMNM -110, XSUM.XMNC1 7, XOUT.XMNO 26, XSUM.XMPS2 30, XSUM.XMPS1 34 |

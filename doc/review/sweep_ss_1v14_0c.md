@@ -1,16 +1,15 @@
 # Input sweep at ss_1v14_0c
 
-Made by `python3 scripts/review.py sweep --corner ss_1v14_0c` from the schematic netlists in cells/ (SHA-256 of the six files 7c2cc68aa8b4) with the kit's ngspice models (mos_ss, res_wcs, cap_wcs) at 0 C and VDD = 1.14 V, ngspice-45.
-The testbench sources 10 uA into IBIAS, drives INP from a DC source through 1 kOhm, ties INN to OUT and loads OUT with 2 kOhm to VDD/2 in parallel with 20 pF.
+Made by `signoff sim signoff/jonbuf.toml review_sweep --corner ss_1v14_0c,tt_1v20_27c,ff_1v26_105c --out build/review/sweep --schematic -j 2` on the schematic netlists with the kit's models, at ss_1v14_0c with VDD = 1.14 V. The deck is benches/review/sweep.sp, and the run folder is build/review/sweep/spec/review_sweep/ss_1v14_0c.
 
-The input runs from 0 V to VDD in 10 mV steps. The gm of a pair is half the sum of its two devices' gm (MP1 and MP2, MN1 and MN2), which is the transconductance of the pair. The summary is taken over every step from 0.2 V to 0.94 V, and the table below shows every 50 mV.
+The input runs from 0 V to VDD in 10 mV steps. The gm of a pair is half the sum of its two devices' gm (XINPUT.XMP1 and XINPUT.XMP2, XINPUT.XMN1 and XINPUT.XMN2). The summary covers every step from 0.2 V to 0.94 V, and the table shows every 50 mV.
 
 ## Summary
 
 | Figure | Value |
 | --- | --- |
-| Minimum total gm, 0.2 to 0.94 V (uS) | 635.1 |
-| Input at the minimum (V) | 0.40 |
+| Smallest total gm, 0.2 to 0.94 V (uS) | 635.1 |
+| Input at the smallest total gm (V) | 0.40 |
 | Mean total gm over the range (uS) | 662.7 |
 | Dip below the mean (%) | 4.2 |
 | Largest abs(OUT - INP) over the range (mV) | 0.31 |

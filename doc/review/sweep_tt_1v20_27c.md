@@ -1,16 +1,15 @@
 # Input sweep at tt_1v20_27c
 
-Made by `python3 scripts/review.py sweep --corner tt_1v20_27c` from the schematic netlists in cells/ (SHA-256 of the six files 7c2cc68aa8b4) with the kit's ngspice models (mos_tt, res_typ, cap_typ) at 27 C and VDD = 1.2 V, ngspice-45.
-The testbench sources 10 uA into IBIAS, drives INP from a DC source through 1 kOhm, ties INN to OUT and loads OUT with 2 kOhm to VDD/2 in parallel with 20 pF.
+Made by `signoff sim signoff/jonbuf.toml review_sweep --corner ss_1v14_0c,tt_1v20_27c,ff_1v26_105c --out build/review/sweep --schematic -j 2` on the schematic netlists with the kit's models, at tt_1v20_27c with VDD = 1.2 V. The deck is benches/review/sweep.sp, and the run folder is build/review/sweep/spec/review_sweep/tt_1v20_27c.
 
-The input runs from 0 V to VDD in 10 mV steps. The gm of a pair is half the sum of its two devices' gm (MP1 and MP2, MN1 and MN2), which is the transconductance of the pair. The summary is taken over every step from 0.2 V to 1 V, and the table below shows every 50 mV.
+The input runs from 0 V to VDD in 10 mV steps. The gm of a pair is half the sum of its two devices' gm (XINPUT.XMP1 and XINPUT.XMP2, XINPUT.XMN1 and XINPUT.XMN2). The summary covers every step from 0.2 V to 1 V, and the table shows every 50 mV.
 
 ## Summary
 
 | Figure | Value |
 | --- | --- |
-| Minimum total gm, 0.2 to 1 V (uS) | 623.2 |
-| Input at the minimum (V) | 0.48 |
+| Smallest total gm, 0.2 to 1 V (uS) | 623.2 |
+| Input at the smallest total gm (V) | 0.48 |
 | Mean total gm over the range (uS) | 678.8 |
 | Dip below the mean (%) | 8.2 |
 | Largest abs(OUT - INP) over the range (mV) | 0.39 |
