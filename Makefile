@@ -4,7 +4,7 @@ BENCH ?= ac
 CORNER ?= tt_1v20_27c
 PYTHON ?= python3
 
-.PHONY: all tables bench typical offset300 review signoff test unit clean
+.PHONY: all tables bench typical offset300 review signoff layout-rules test unit clean
 
 all: tables
 
@@ -40,6 +40,12 @@ review:
 # SIGN-OFF
 signoff:
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
+
+# PROJECT CHECK OF LU.b AND WIDE-METAL SPACING
+layout-rules:
+	@gds=$$(ls build/gds/*.gds 2>/dev/null); \
+	if [ -z "$$gds" ]; then echo "layout-rules: no GDS in build/gds" >&2; exit 1; fi; \
+	$(PYTHON) scripts/layout_rules.py $$gds
 
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -72,11 +72,11 @@ Pass the tests (gm/ID tables, the measurement and review unit tests, and `signof
 make test
 ```
 
-Other targets: `make tables` (gm/ID tables), `make bench BENCH=settle CORNER=ss_1v14_105c` (one bench at one corner), `make offset300` (300 mismatch samples), `make review` (the design-review runs, results in doc/review/) and `make signoff`. The whole sign-off run takes about 20 s of wall time on 8 cores.
+Other targets: `make tables` (gm/ID tables), `make bench BENCH=settle CORNER=ss_1v14_105c` (one bench at one corner), `make offset300` (300 mismatch samples), `make review` (the design-review runs, results in doc/review/), `make signoff` and `make layout-rules` (the project's own measurement of LU.b and wide-metal spacing on every GDS in build/gds/). The whole sign-off run takes about 20 s of wall time on 8 cores.
 
 ## Tools
 
-The project needs `signoff`, the installed sign-off command, and only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that fails is listed in signoff/pending. It also needs ngspice 45 with the PSP OSDI models, the IHP SG13G2 PDK under $PDK_ROOT, and Python 3.11 with numpy and pytest (requirements.txt). `.ci/run` installs the Python packages and any missing system tools and then runs `make test`.
+The project needs `signoff`, the installed sign-off command, and only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that fails is listed in signoff/pending. It also needs ngspice 45 with the PSP OSDI models, the IHP SG13G2 PDK under $PDK_ROOT, and Python 3.11 with numpy, pytest and the klayout module (requirements.txt). `.ci/run` installs the Python packages and any missing system tools and then runs `make test`.
 
 The gm/ID look-up is our own (scripts/gmid_lookup.py). pygmid, from PyPI, was tried and its look-up agreed with ours, but its sweep scripts drive Spectre only, so it is not used (doc/gmid.md).
 
