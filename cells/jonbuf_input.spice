@@ -2,27 +2,41 @@
 .subckt jonbuf_input VDD VSS INP INN PTAIL VSW DPA DPB DNA DNB ISW
 
 * P PAIR AND TAIL
+* Each pair device is four common-centroid units in the layout.
 XMPT SP PTAIL VDD VDD sg13_lv_pmos w=150u l=0.5u ng=10        ; 60 uA, weak inversion, VSDsat near 0.1 V
-XMP1 DPA INN SP SP sg13_lv_pmos w=100u l=0.5u ng=10           ; IC 0.25, well tied to source
-XMP2 DPB INP SP SP sg13_lv_pmos w=100u l=0.5u ng=10
+XMP1A DPA INN SP SP sg13_lv_pmos w=25u l=0.5u ng=2            ; 100u in all, IC 0.25, well tied to source
+XMP1B DPA INN SP SP sg13_lv_pmos w=25u l=0.5u ng=2
+XMP1C DPA INN SP SP sg13_lv_pmos w=25u l=0.5u ng=2
+XMP1D DPA INN SP SP sg13_lv_pmos w=25u l=0.5u ng=2
+XMP2A DPB INP SP SP sg13_lv_pmos w=25u l=0.5u ng=2
+XMP2B DPB INP SP SP sg13_lv_pmos w=25u l=0.5u ng=2
+XMP2C DPB INP SP SP sg13_lv_pmos w=25u l=0.5u ng=2
+XMP2D DPB INP SP SP sg13_lv_pmos w=25u l=0.5u ng=2
 
 * TAIL SWITCH
 * Steals the P tail into the N tail mirror once the common mode is above VSW.
-XMSW SWD VSW SP SP sg13_lv_pmos w=100u l=0.5u ng=10           ; same density as the pair
-XMNM SWD SWD VSS VSS sg13_lv_nmos w=50u l=0.5u ng=5           ; N tail mirror input
+XMSW SWD VSW SP SP sg13_lv_pmos w=100u l=0.5u ng=8            ; same density as the pair
+XMNMA SWD SWD VSS VSS sg13_lv_nmos w=12.5u l=0.5u ng=1        ; N tail mirror input, 50u in all
+XMNMB SWD SWD VSS VSS sg13_lv_nmos w=12.5u l=0.5u ng=1
+XMNMC SWD SWD VSS VSS sg13_lv_nmos w=12.5u l=0.5u ng=1
+XMNMD SWD SWD VSS VSS sg13_lv_nmos w=12.5u l=0.5u ng=1
 
 * SWITCH COMPENSATION COPY
 * Returns a quarter of the switched current to the summing stage, so the summing
 * branch and the class-AB bias stay constant while the N pair takes its share.
-XMNK ISW SWD VSS VSS sg13_lv_nmos w=12.5u l=0.5u ng=1          ; 1/4 of the N tail
+XMNK ISW SWD VSS VSS sg13_lv_nmos w=12.5u l=0.5u ng=1         ; 1/4 of the N tail
 
 * N PAIR AND TAIL
-XMNT SN SWD VSS VSS sg13_lv_nmos w=50u l=0.5u ng=5            ; 1:1 copy of the switched current
-XMN1 DNA INN SN VSS sg13_lv_nmos w=56u l=1u ng=8              ; IC 0.25, area for offset
-XMN2 DNB INP SN VSS sg13_lv_nmos w=56u l=1u ng=8
-
-* WIRE LOAD ESTIMATES
-CW1 SP VSS 30f
-CW2 SN VSS 30f
-CW3 SWD VSS 20f
+XMNTA SN SWD VSS VSS sg13_lv_nmos w=12.5u l=0.5u ng=1         ; 1:1 copy of the switched current, 50u in all
+XMNTB SN SWD VSS VSS sg13_lv_nmos w=12.5u l=0.5u ng=1
+XMNTC SN SWD VSS VSS sg13_lv_nmos w=12.5u l=0.5u ng=1
+XMNTD SN SWD VSS VSS sg13_lv_nmos w=12.5u l=0.5u ng=1
+XMN1A DNA INN SN VSS sg13_lv_nmos w=14u l=1u ng=2             ; 56u in all, IC 0.25, area for offset
+XMN1B DNA INN SN VSS sg13_lv_nmos w=14u l=1u ng=2
+XMN1C DNA INN SN VSS sg13_lv_nmos w=14u l=1u ng=2
+XMN1D DNA INN SN VSS sg13_lv_nmos w=14u l=1u ng=2
+XMN2A DNB INP SN VSS sg13_lv_nmos w=14u l=1u ng=2
+XMN2B DNB INP SN VSS sg13_lv_nmos w=14u l=1u ng=2
+XMN2C DNB INP SN VSS sg13_lv_nmos w=14u l=1u ng=2
+XMN2D DNB INP SN VSS sg13_lv_nmos w=14u l=1u ng=2
 .ends

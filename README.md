@@ -33,30 +33,46 @@ Both input pairs run in weak inversion, and a tail switch hands one 60 uA tail f
 
 ## Results
 
-Every figure below is from `signoff run signoff/jonbuf.toml` (the CI run) on the schematic netlists with the kit's models, estimated wire loads and the kit's junction areas. No layout is drawn yet, so no figure is extracted. The worst value is over the five corners of signoff/jonbuf.limits.toml, and rows that the specification sets at the typical corner are judged there alone. Offset sigmas are over 30 fixed-seed mismatch samples at tt_1v20_27c.
+Every figure below is from `signoff run signoff/jonbuf.toml` (the CI run) with the kit's models. jonbuf_input is simulated from its extracted layout (devices and wiring capacitance), and the other four blocks and the top cell from their schematics with estimated wire loads and the kit's junction areas, so signoff still reports each row as met on the schematic. The worst value is over the five corners of signoff/jonbuf.limits.toml, and rows that the specification sets at the typical corner are judged there alone. Offset sigmas are over 30 fixed-seed mismatch samples at tt_1v20_27c.
 
 | Row | Limit | tt_1v20_27c | Worst | Where | Status |
 |---|---|---|---|---|---|
-| dc_gain | at least 65 dB | 75.6 dB | 65.1 dB | ff_1v26_105c | met |
+| dc_gain | at least 65 dB | 75.8 dB | 65.2 dB | ff_1v26_105c | met |
 | unity_gain_frequency | at least 8 MHz | 14.7 MHz | 10.3 MHz | ss_1v14_105c | met |
-| phase_margin | at least 55 deg | 78.2 deg | 71.4 deg | ff_1v26_105c | met |
-| offset_sigma_low | at most 3 mV | 0.85 mV | | | met |
-| offset_sigma_mid | at most 3 mV | 0.81 mV | | | met |
-| offset_sigma_high | at most 3 mV | 1.08 mV | | | met |
-| thd | at most -55 dB | -67.9 dB | -65.4 dB | ff_1v26_105c | met |
-| settling_rise | at most 300 ns | 102 ns | 130 ns | ss_1v14_105c | met |
-| settling_fall | at most 300 ns | 103 ns | 133 ns | ss_1v14_105c | met |
+| phase_margin | at least 55 deg | 78.0 deg | 71.2 deg | ff_1v26_105c | met |
+| offset_sigma_low | at most 3 mV | 0.84 mV | | | met |
+| offset_sigma_mid | at most 3 mV | 0.80 mV | | | met |
+| offset_sigma_high | at most 3 mV | 1.12 mV | | | met |
+| thd | at most -55 dB | -67.3 dB | -64.6 dB | ff_1v26_105c | met |
+| settling_rise | at most 300 ns | 102 ns | 129 ns | ss_1v14_105c | met |
+| settling_fall | at most 300 ns | 104 ns | 133 ns | ss_1v14_105c | met |
 | quiescent_current | at most 600 uA | 524 uA | | | met |
 | model_ugf_agreement | at most 15 % | | | | not built |
 | tracking_typical | at most 5 mV | 0.36 mV | | | met |
 | tracking | at most 5 mV | 0.36 mV | 0.79 mV | ff_1v26_105c | met |
-| start_up | at most 5 us | 0.018 us | 0.033 us | ss_1v14_105c | met |
-| psrr (stretch) | at least 50 dB | 72.8 dB | | | met |
+| start_up | at most 5 us | 0.017 us | 0.033 us | ss_1v14_105c | met |
+| psrr (stretch) | at least 50 dB | 73.6 dB | | | met |
 | start_up_slow_supply (project) | at most 5 us | 0 us | 0 us | | met |
 | start_up_late_bias (project) | at most 5 us | 0 us | 0 us | | met |
-| phase_margin_sense_line (project) | at least 55 deg | 67.9 deg | 61.5 deg | ff_1v26_105c | met |
+| phase_margin_sense_line (project) | at least 55 deg | 67.5 deg | 61.3 deg | ff_1v26_105c | met |
 
-Every transistor row is met at every corner on the schematic. dc_gain at ff_1v26_105c has only 0.1 dB to spare (doc/failures/hot-corner-gain.md). A start-up figure of 0 us means that the output and the supply current were already in band when the ramp ended. The model row and the parts not built yet (model, layout, planted faults) are listed in signoff/pending, which CI prints. The 300-sample offset run (`make offset300`) gives 0.86, 0.82 and 1.10 mV (doc/offset_budget.md).
+Every transistor row is met at every corner. dc_gain at ff_1v26_105c has only 0.2 dB to spare (doc/failures/hot-corner-gain.md). A start-up figure of 0 us means that the output and the supply current were already in band when the ramp ended. The model row and the parts not built yet (model, the other layouts, planted circuit faults) are listed in signoff/pending, which CI prints. The 300-sample offset run (`make offset300`) gave 0.86, 0.82 and 1.10 mV with every block as a schematic (doc/offset_budget.md), and has not been repeated with jonbuf_input extracted.
+
+## Layout
+
+Each drawn block is a short KLayout script in layout/ that places the kit's device cells (SG13_dev) and wires them by hand, and `make gds` writes its GDS to build/gds/. jonbuf_input has both input pairs in common-centroid rows (ABBA over BAAB, four units a device, dummies at the row ends), the P pair in its own n-well tied to SP, and the tail mirror XMNM, XMNT and XMNK as one interdigitated row of equal units. Its configuration signoff/jonbuf_input.toml checks DRC and LVS, extracts it and runs the tracking bench on it with the other blocks as schematics.
+
+| Check of jonbuf_input | Result |
+|---|---|
+| DRC, kit deck | no violation |
+| LVS | 27 devices and 11 ports match (shorted dummies dropped) |
+| Wiring capacitance | 229 fF |
+| tracking_drawn, tt_1v20_27c | 0.36 mV |
+| tracking_drawn, ss_1v14_0c | 0.31 mV |
+| tracking_drawn, ff_1v26_105c | 0.79 mV |
+| Planted fault input_pair_unit_swapped | caught by LVS |
+
+![jonbuf_input](doc/layout/jonbuf_input.png)
 
 ## Commands
 
@@ -72,11 +88,11 @@ Pass the tests (gm/ID tables, the measurement and review unit tests, and `signof
 make test
 ```
 
-Other targets: `make tables` (gm/ID tables), `make bench BENCH=settle CORNER=ss_1v14_105c` (one bench at one corner), `make offset300` (300 mismatch samples), `make review` (the design-review runs, results in doc/review/) and `make signoff`. The whole sign-off run takes about 20 s of wall time on 8 cores.
+Other targets: `make tables` (gm/ID tables), `make gds` (every drawn block), `make layout-png` (the pictures in doc/layout/), `make bench BENCH=settle CORNER=ss_1v14_105c` (one bench at one corner), `make offset300` (300 mismatch samples), `make review` (the design-review runs, results in doc/review/) and `make signoff`. The whole sign-off run takes about 20 s of wall time on 8 cores.
 
 ## Tools
 
-The project needs `signoff`, the installed sign-off command, and only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that fails is listed in signoff/pending. It also needs ngspice 45 with the PSP OSDI models, the IHP SG13G2 PDK under $PDK_ROOT, and Python 3.11 with numpy and pytest (requirements.txt). `.ci/run` installs the Python packages and any missing system tools and then runs `make test`.
+The project needs `signoff`, the installed sign-off command, and only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that fails is listed in signoff/pending. It also needs ngspice 45 with the PSP OSDI models, KLayout 0.30 (run as `klayout -zz`), the IHP SG13G2 PDK under $PDK_ROOT, and Python 3.11 with numpy and pytest (requirements.txt). `.ci/run` installs the Python packages and any missing system tools and then runs `make test`.
 
 The gm/ID look-up is our own (scripts/gmid_lookup.py). pygmid, from PyPI, was tried and its look-up agreed with ours, but its sweep scripts drive Spectre only, so it is not used (doc/gmid.md).
 
@@ -85,8 +101,9 @@ The gm/ID look-up is our own (scripts/gmid_lookup.py). pygmid, from PyPI, was tr
 | Folder | Contents |
 |---|---|
 | cells/ | hand-written SPICE subcircuits, one block a file, and the top cell jonbuf |
+| layout/ | KLayout scripts of the drawn blocks |
 | benches/ | ngspice testbenches, one for each bench of the sign-off configuration |
 | scripts/ | gm/ID tables, measurements run after the benches, design-review runs |
 | signoff/ | sign-off configuration, the copy of the locked limits, the pending list |
 | doc/ | offset budget, gm/ID method, design review, review results, failure notes |
-| tests/ | unit tests, with their inputs in tests/cases/ |
+| tests/ | unit tests, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
