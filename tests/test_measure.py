@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from scripts.measure import MeasureError, last_exit, read_wave
-from scripts.measure import ac, settle, startup, thd
+from scripts.measure import ac, loops, settle, startup, thd
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "measure"
@@ -215,3 +215,39 @@ def test_command_without_a_run_folder_fails():
                           capture_output=True, text=True)
     assert done.returncode != 0
     assert done.stdout == ""
+
+
+# LOOPS
+
+DAMPING_HALF = 100 * math.exp(-math.pi / math.sqrt(3))  # 16.30 %
+DAMPING_08 = 100 * math.exp(-math.pi * 0.8 / 0.6)  # 1.52 %
+
+
+def test_loops_rising_and_falling_overshoot():
+    found = loops.measure(CASES / "loops_two_dampings")
+    assert found["first_overshoot_pct"] == pytest.approx(DAMPING_HALF, abs=0.05)
+    assert found["second_overshoot_pct"] == pytest.approx(DAMPING_08, abs=0.05)
+    assert found["first_change_uv"] == pytest.approx(2000, rel=1e-3)
+    assert found["second_change_uv"] == pytest.approx(-1000, rel=1e-3)
+
+
+def test_loops_swapped_directions_swap_the_figures():
+    found = loops.measure(CASES / "loops_two_dampings_swapped")
+    assert found["first_overshoot_pct"] == pytest.approx(DAMPING_08, abs=0.05)
+    assert found["second_overshoot_pct"] == pytest.approx(DAMPING_HALF, abs=0.05)
+
+
+def test_loops_step_without_response_fails():
+    with pytest.raises(MeasureError):
+        loops.measure(CASES / "loops_no_response")
+
+
+def test_loops_garbled_step_list_fails():
+    with pytest.raises(MeasureError):
+        loops.measure(CASES / "loops_garbled")
+
+
+def test_loops_missing_wave_fails(tmp_path):
+    shutil.copy(CASES / "loops_two_dampings" / "loops_steps.txt", tmp_path)
+    result = run("loops", tmp_path)
+    assert result.returncode == 1 and result.stdout == ""

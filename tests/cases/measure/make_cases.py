@@ -77,6 +77,36 @@ def startup_set(name, cases):
     (folder / "startup_cases.txt").write_text("\n".join(listing) + "\n")
 
 
+def second_order(since, damping, period=1e-6):
+    """Unit step response of a second-order loop with the given damping and natural period."""
+    if since <= 0:
+        return 0.0
+    omega = 2 * math.pi / period
+    damped = omega * math.sqrt(1 - damping**2)
+    return 1 - math.exp(-damping * omega * since) * (math.cos(damped * since)
+                                                    + damping * omega / damped * math.sin(damped * since))
+
+
+def loops_case(name, responses, lines=None):
+    """responses: [(name, vector, step time, start level, change, damping)], one after another."""
+    folder = HERE / name
+    folder.mkdir(exist_ok=True)
+    vectors = sorted({vector for _, vector, *_ in responses})
+    rows = []
+    for time in [index * 20e-9 for index in range(int(40e-6 / 20e-9) + 1)]:
+        row = [time]
+        for vector in vectors:
+            level = None
+            for _, own, step, start, change, damping in responses:
+                if own == vector:
+                    level = (start if level is None else level) + change * second_order(time - step, damping)
+            row.append(level)
+        rows.append(row)
+    write(folder / "loops_wave.txt", ["time"] + vectors, rows)
+    listing = lines or [f"{name} {step} {vector}" for name, vector, step, *_ in responses]
+    (folder / "loops_steps.txt").write_text("\n".join(listing) + "\n")
+
+
 def main():
     # Rise with a 20 ns and fall with a 30 ns time constant.
     settle_case("settle_exponential", lambda since, kind: STEP * math.exp(-since / (20e-9 if kind == "rise" else 30e-9)))
@@ -99,6 +129,15 @@ def main():
 
     # Settled 0.7 us after it starts, long before its ramp ends at 5 us.
     startup_set("startup_early", {"slow": (0.0, 5e-6, 8e-6, 100e-9, 300e-9)})
+
+    # Damping 0.5 overshoots by exp(-pi/sqrt(3)) = 16.30 %, and 0.8 by 1.52 %.
+    # The first response rises and the second falls.
+    loops_case("loops_two_dampings", [("first", "v(a)", 10e-6, 0.5, 2e-3, 0.5),
+                                      ("second", "v(b)", 20e-6, 0.3, -1e-3, 0.8)])
+    loops_case("loops_two_dampings_swapped", [("first", "v(a)", 10e-6, 0.5, -2e-3, 0.8),
+                                              ("second", "v(b)", 20e-6, 0.3, 1e-3, 0.5)])
+    loops_case("loops_no_response", [("first", "v(a)", 10e-6, 0.5, 1e-7, 0.5)])
+    loops_case("loops_garbled", [("first", "v(a)", 10e-6, 0.5, 2e-3, 0.5)], lines=["first 10e-6"])
 
 
 if __name__ == "__main__":
