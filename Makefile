@@ -7,7 +7,7 @@ KIT ?= ihp-sg13g2
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/$(KIT)/libs.tech/klayout klayout -zz
 LAYOUTS := $(patsubst layout/%.py,%,$(wildcard layout/*.py))
 
-.PHONY: all tables gds layout-png bench typical offset300 review signoff layout-rules test unit clean
+.PHONY: all tables gds layout-png plots crossings bench typical offset300 review signoff layout-rules op-check test unit clean
 
 all: tables
 
@@ -45,6 +45,27 @@ offset300: gds
 	@mkdir -p build
 	signoff sim signoff/jonbuf.toml offset --corner tt_1v20_27c --samples 300 | tee build/offset300.log
 
+# PLOTS
+# The settle tail at the slow hot corner, with the fitted time constant of the
+# RB*CB doublet (75 ns on the schematic).
+plots: gds
+	signoff sim signoff/jonbuf.toml settle --corner ss_1v14_105c
+	$(PYTHON) -m scripts.plot_settle_tail build/signoff/jonbuf.sim.settle/spec/settle/ss_1v14_105c doc/plots/settle_tail.png 75
+
+# CROSSINGS
+# The shortest benches at the corners beyond the sign-off five, outside CI.
+# Results are recorded in doc/crossings.md.
+CROSSINGS := ss_1v26_0c,ff_1v14_105c,ss_1v14_0c_bcs,ss_1v14_105c_bcs,ff_1v26_105c_wcs,ff_1v26_0c_wcs
+CROSSING_BENCHES := offset iqout loops track startup ac
+
+crossings: gds
+	@mkdir -p build/crossings
+	@set -e; for bench in $(CROSSING_BENCHES); do \
+		echo "signoff sim signoff/crossings/jonbuf_crossings.toml $$bench --corner $(CROSSINGS) -j 2"; \
+		signoff sim signoff/crossings/jonbuf_crossings.toml $$bench --corner $(CROSSINGS) -j 2 > build/crossings/$$bench.log; \
+		cp build/signoff/jonbuf.sim.$$bench/spec/table.md build/crossings/$$bench.md; \
+	done
+
 # DESIGN REVIEW RUNS
 # Each entry is one signoff sim of a review bench, and its result files name
 # the whole command. The runs go one after another, two cores each.
@@ -52,6 +73,7 @@ REVIEW_RUNS := \
 	"review_op --corner ss_1v14_0c --at level=0,0.5,1 --out build/review/op_ss_1v14_0c" \
 	"review_op --corner ff_1v26_105c --at level=0.5 --out build/review/op_ff_1v26_105c" \
 	"review_op --corner tt_1v20_27c --at level=0,0.5,1 --out build/review/op_tt_1v20_27c" \
+	"review_op --corner ss_1v14_0c,ff_1v26_105c --at vdd=1.14,1.26 --at level=0,1 --out build/review/op_battery" \
 	"review_iq --out build/review/iq" \
 	"review_sweep --corner ss_1v14_0c,tt_1v20_27c,ff_1v26_105c --out build/review/sweep" \
 	"review_poles --corner tt_1v20_27c,ss_1v14_105c --at level=0,0.5,1 --out build/review/poles"
@@ -76,10 +98,16 @@ layout-rules:
 	if [ -z "$$gds" ]; then echo "layout-rules: no GDS in build/gds" >&2; exit 1; fi; \
 	$(PYTHON) scripts/layout_rules.py $$gds
 
+# OPERATING POINTS
+# A failed ngspice operating point falls back to a transient without an error,
+# so every run log of the sign-off run is read for that fallback.
+op-check:
+	$(PYTHON) -m scripts.check_op $(patsubst signoff/%.toml,build/signoff/%,$(CONFIGS))
+
 unit:
 	$(PYTHON) -m pytest -q tests
 
-test: tables unit signoff
+test: tables unit signoff op-check
 
 clean:
 	rm -rf build spec

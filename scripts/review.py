@@ -12,6 +12,8 @@ ROOT = Path(__file__).resolve().parent.parent
 RESULTS = ROOT / "doc" / "review"
 KINDS = ("op", "iq", "sweep", "poles")
 EDGE = 0.2  # V, input levels kept from each rail
+CAPACITOR_VDS = 1e-6  # V
+CAPACITOR_IDS = 1e-12  # A
 MARGIN_MV = 50.0  # VDS - VDSsat flag
 ROW_STEP = 0.05  # V, spacing of the printed sweep rows
 LEVEL_TOLERANCE = 1e-3  # V
@@ -222,12 +224,18 @@ def device_row(device):
     }
 
 
+def is_capacitor(row):
+    """A device whose drain and source sit together and which carries no current (XMCD, dummies)."""
+    return abs(row["vds"]) < CAPACITOR_VDS and abs(row["ids"]) < CAPACITOR_IDS
+
+
 def smallest_margin(rows):
-    return min(rows, key=lambda row: row["margin_mv"])
+    return min((row for row in rows if not is_capacitor(row)), key=lambda row: row["margin_mv"])
 
 
 def low_margins(rows, limit=MARGIN_MV):
-    return sorted((row for row in rows if row["margin_mv"] < limit), key=lambda row: row["margin_mv"])
+    return sorted((row for row in rows if row["margin_mv"] < limit and not is_capacitor(row)),
+                  key=lambda row: row["margin_mv"])
 
 
 # INPUT SWEEP
@@ -316,7 +324,7 @@ def report_op(command, runs):
                  "gm (uS)", "gds (uS)", "gm/ID (1/V)", "Flag"),
                 [(row["label"], row["type"], fixed(row["ids"] * 1e6, 2), fixed(row["vgs"], 3), fixed(row["vth"], 3),
                   fixed(row["vds"], 3), fixed(row["vdss"], 3), fixed(row["margin_mv"], 0), fixed(row["gm"] * 1e6, 1),
-                  fixed(row["gds"] * 1e6, 2), fixed(row["gm_id"], 1), "LOW" if row in low else "") for row in rows],
+                  fixed(row["gds"] * 1e6, 2), fixed(row["gm_id"], 1), "LOW" if row in low else "capacitor" if is_capacitor(row) else "") for row in rows],
             ),
             "",
             "## Summary",

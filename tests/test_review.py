@@ -50,6 +50,14 @@ def test_smallest_margin_in_either_order(case):
     assert [row["label"] for row in review.low_margins(found)] == ["XSUM.XMPK2", "XINPUT.XMPT"]
 
 
+def test_capacitor_is_not_the_smallest_margin():
+    found = rows("devices_capacitor.txt")
+    assert review.is_capacitor({row["label"]: row for row in found}["XOUT.XMCD"])
+    worst = review.smallest_margin(found)
+    assert (worst["label"], worst["margin_mv"]) == ("XSUM.XMPK2", pytest.approx(33))
+    assert [row["label"] for row in review.low_margins(found)] == ["XSUM.XMPK2", "XINPUT.XMPT"]
+
+
 @pytest.mark.parametrize("case", ["devices_garbled.txt", "devices_missing.txt", "devices_unknown.txt",
                                   "devices_none.txt", "devices_absent.txt"])
 def test_bad_device_listing_fails(case):

@@ -3,7 +3,11 @@
 .param level=0.5
 .csparam supply = {vdd}
 
-X1 vdd 0 ib inp out out jonbuf
+* The core takes the top cell's place so that the output devices' supplies
+* VDDO and VSSO run through the ammeters VPO and VNO.
+X1 vdd 0 vddo vsso ib inp out out jonbuf_core
+VPO vdd vddo 0
+VNO vsso 0 0
 
 * SUPPLY AND BIAS
 VDD vdd 0 {vdd}
@@ -20,15 +24,16 @@ RL out mid 2k
 CL out mid 20p
 
 .control
-save inp out vdd#branch @n.x1.xout.xmpo.nsg13_lv_pmos[ids] @n.x1.xout.xmno.nsg13_lv_nmos[ids]
+save inp out vdd#branch vpo#branch vno#branch
 
 * SETTLED TRANSIENT
 * Currents are averaged over a settled transient, because a failed operating
-* point falls back to a transient of its own without an error.
+* point falls back to a transient of its own without an error. VPO hangs
+* from vdd, so VDD's current includes VDDO's.
 tran 10n 10u 0 50n
 meas tran supply_avg avg i(vdd) from=5u to=10u
-meas tran mpo_avg avg @n.x1.xout.xmpo.nsg13_lv_pmos[ids] from=5u to=10u
-meas tran mno_avg avg @n.x1.xout.xmno.nsg13_lv_nmos[ids] from=5u to=10u
+meas tran mpo_avg avg i(vpo) from=5u to=10u
+meas tran mno_avg avg i(vno) from=5u to=10u
 meas tran out_avg avg v(out) from=5u to=10u
 meas tran inp_avg avg v(inp) from=5u to=10u
 let vin = inp_avg

@@ -22,16 +22,16 @@ VAC probe 0 dc 0 ac 1
 * TEST CURRENTS
 * Each injects 1 A of AC current into one net of the summing stage in a run of
 * its own, and each buffer copies that net's voltage to a top-level node.
-IDNA 0 x1.dna dc 0 ac 0
-IDNB 0 x1.dnb dc 0 ac 0
-IDPA 0 x1.dpa dc 0 ac 0
-IDPB 0 x1.dpb dc 0 ac 0
-IXL 0 x1.xsum.xl dc 0 ac 0
-EDNA dna 0 x1.dna 0 1
-EDNB dnb 0 x1.dnb 0 1
-EDPA dpa 0 x1.dpa 0 1
-EDPB dpb 0 x1.dpb 0 1
-EXL xl 0 x1.xsum.xl 0 1
+IDNA 0 x1.xcore.dna dc 0 ac 0
+IDNB 0 x1.xcore.dnb dc 0 ac 0
+IDPA 0 x1.xcore.dpa dc 0 ac 0
+IDPB 0 x1.xcore.dpb dc 0 ac 0
+IXL 0 x1.xcore.xsum.xl dc 0 ac 0
+EDNA dna 0 x1.xcore.dna 0 1
+EDNB dnb 0 x1.xcore.dnb 0 1
+EDPA dpa 0 x1.xcore.dpa 0 1
+EDPB dpb 0 x1.xcore.dpb 0 1
+EXL xl 0 x1.xcore.xsum.xl 0 1
 
 * LOAD
 VMID mid 0 {vdd/2}
@@ -61,11 +61,11 @@ set ugf = "$&ugf_mhz"
 * NODE CONDUCTANCE
 * Vectors made in the const plot stay visible from the AC plots below.
 setplot const
-let dna_g_us = 1e6*(@n.x1.xsum.xmpc1.nsg13_lv_pmos[gm] + @n.x1.xsum.xmpc1.nsg13_lv_pmos[gmb])
-let dnb_g_us = 1e6*(@n.x1.xsum.xmpc2.nsg13_lv_pmos[gm] + @n.x1.xsum.xmpc2.nsg13_lv_pmos[gmb])
-let dpa_g_us = 1e6*(@n.x1.xsum.xmnc1.nsg13_lv_nmos[gm] + @n.x1.xsum.xmnc1.nsg13_lv_nmos[gmb])
-let dpb_g_us = 1e6*(@n.x1.xsum.xmnc2.nsg13_lv_nmos[gm] + @n.x1.xsum.xmnc2.nsg13_lv_nmos[gmb])
-let xl_g_us = 1e6*@n.x1.xsum.xmns1.nsg13_lv_nmos[gm]
+let dna_g_us = 1e6*(@n.x1.xcore.xsum.xmpc1.nsg13_lv_pmos[gm] + @n.x1.xcore.xsum.xmpc1.nsg13_lv_pmos[gmb])
+let dnb_g_us = 1e6*(@n.x1.xcore.xsum.xmpc2.nsg13_lv_pmos[gm] + @n.x1.xcore.xsum.xmpc2.nsg13_lv_pmos[gmb])
+let dpa_g_us = 1e6*(@n.x1.xcore.xsum.xmnc1.nsg13_lv_nmos[gm] + @n.x1.xcore.xsum.xmnc1.nsg13_lv_nmos[gmb])
+let dpb_g_us = 1e6*(@n.x1.xcore.xsum.xmnc2.nsg13_lv_nmos[gm] + @n.x1.xcore.xsum.xmnc2.nsg13_lv_nmos[gmb])
+let xl_g_us = 1e6*@n.x1.xcore.xsum.xmns1.nsg13_lv_nmos[gm]
 print dna_g_us dnb_g_us dpa_g_us dpb_g_us xl_g_us
 
 * NODE CAPACITANCE

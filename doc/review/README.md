@@ -10,9 +10,17 @@ review_op takes its devices from ngspice's own listing (`show all`), so a device
 
 | File | Shows | Command |
 | --- | --- | --- |
+| [op_ff_1v26_105c_high_1v14.md](op_ff_1v26_105c_high_1v14.md) | Operating point at ff_1v26_105c, input at VDD - 0.2 V (0.940 V) | `signoff sim signoff/jonbuf.toml review_op --corner ss_1v14_0c,ff_1v26_105c --at vdd=1.14,1.26 --at level=0,1 --out build/review/op_battery --schematic -j 2` |
+| [op_ff_1v26_105c_high_1v26.md](op_ff_1v26_105c_high_1v26.md) | Operating point at ff_1v26_105c, input at VDD - 0.2 V (1.060 V) | `signoff sim signoff/jonbuf.toml review_op --corner ss_1v14_0c,ff_1v26_105c --at vdd=1.14,1.26 --at level=0,1 --out build/review/op_battery --schematic -j 2` |
+| [op_ff_1v26_105c_low_1v14.md](op_ff_1v26_105c_low_1v14.md) | Operating point at ff_1v26_105c, input at 0.2 V | `signoff sim signoff/jonbuf.toml review_op --corner ss_1v14_0c,ff_1v26_105c --at vdd=1.14,1.26 --at level=0,1 --out build/review/op_battery --schematic -j 2` |
+| [op_ff_1v26_105c_low_1v26.md](op_ff_1v26_105c_low_1v26.md) | Operating point at ff_1v26_105c, input at 0.2 V | `signoff sim signoff/jonbuf.toml review_op --corner ss_1v14_0c,ff_1v26_105c --at vdd=1.14,1.26 --at level=0,1 --out build/review/op_battery --schematic -j 2` |
 | [op_ff_1v26_105c_mid.md](op_ff_1v26_105c_mid.md) | Operating point at ff_1v26_105c, input at mid-supply (0.630 V) | `signoff sim signoff/jonbuf.toml review_op --corner ff_1v26_105c --at level=0.5 --out build/review/op_ff_1v26_105c --schematic -j 2` |
 | [op_ss_1v14_0c_high.md](op_ss_1v14_0c_high.md) | Operating point at ss_1v14_0c, input at VDD - 0.2 V (0.940 V) | `signoff sim signoff/jonbuf.toml review_op --corner ss_1v14_0c --at level=0,0.5,1 --out build/review/op_ss_1v14_0c --schematic -j 2` |
+| [op_ss_1v14_0c_high_1v14.md](op_ss_1v14_0c_high_1v14.md) | Operating point at ss_1v14_0c, input at VDD - 0.2 V (0.940 V) | `signoff sim signoff/jonbuf.toml review_op --corner ss_1v14_0c,ff_1v26_105c --at vdd=1.14,1.26 --at level=0,1 --out build/review/op_battery --schematic -j 2` |
+| [op_ss_1v14_0c_high_1v26.md](op_ss_1v14_0c_high_1v26.md) | Operating point at ss_1v14_0c, input at VDD - 0.2 V (1.060 V) | `signoff sim signoff/jonbuf.toml review_op --corner ss_1v14_0c,ff_1v26_105c --at vdd=1.14,1.26 --at level=0,1 --out build/review/op_battery --schematic -j 2` |
 | [op_ss_1v14_0c_low.md](op_ss_1v14_0c_low.md) | Operating point at ss_1v14_0c, input at 0.2 V | `signoff sim signoff/jonbuf.toml review_op --corner ss_1v14_0c --at level=0,0.5,1 --out build/review/op_ss_1v14_0c --schematic -j 2` |
+| [op_ss_1v14_0c_low_1v14.md](op_ss_1v14_0c_low_1v14.md) | Operating point at ss_1v14_0c, input at 0.2 V | `signoff sim signoff/jonbuf.toml review_op --corner ss_1v14_0c,ff_1v26_105c --at vdd=1.14,1.26 --at level=0,1 --out build/review/op_battery --schematic -j 2` |
+| [op_ss_1v14_0c_low_1v26.md](op_ss_1v14_0c_low_1v26.md) | Operating point at ss_1v14_0c, input at 0.2 V | `signoff sim signoff/jonbuf.toml review_op --corner ss_1v14_0c,ff_1v26_105c --at vdd=1.14,1.26 --at level=0,1 --out build/review/op_battery --schematic -j 2` |
 | [op_ss_1v14_0c_mid.md](op_ss_1v14_0c_mid.md) | Operating point at ss_1v14_0c, input at mid-supply (0.570 V) | `signoff sim signoff/jonbuf.toml review_op --corner ss_1v14_0c --at level=0,0.5,1 --out build/review/op_ss_1v14_0c --schematic -j 2` |
 | [op_tt_1v20_27c_high.md](op_tt_1v20_27c_high.md) | Operating point at tt_1v20_27c, input at VDD - 0.2 V (1.000 V) | `signoff sim signoff/jonbuf.toml review_op --corner tt_1v20_27c --at level=0,0.5,1 --out build/review/op_tt_1v20_27c --schematic -j 2` |
 | [op_tt_1v20_27c_low.md](op_tt_1v20_27c_low.md) | Operating point at tt_1v20_27c, input at 0.2 V | `signoff sim signoff/jonbuf.toml review_op --corner tt_1v20_27c --at level=0,0.5,1 --out build/review/op_tt_1v20_27c --schematic -j 2` |

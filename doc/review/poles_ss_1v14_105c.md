@@ -8,36 +8,36 @@ The loop is broken at INN by 1 GH from OUT, INN is driven through 1 F, and the l
 
 | Input | A0 (dB) | UGF (MHz) | PM (deg) |
 | --- | --- | --- | --- |
-| 0.2 V | 61.8 | 10.25 | 85.4 |
-| mid-supply (0.570 V) | 68.6 | 11.97 | 79.5 |
-| VDD - 0.2 V (0.940 V) | 67.1 | 11.25 | 85.9 |
+| 0.2 V | 65.4 | 11.26 | 95.8 |
+| mid-supply (0.570 V) | 69.6 | 14.44 | 95.1 |
+| VDD - 0.2 V (0.940 V) | 64.5 | 12.05 | 96.7 |
 
 ## Input at 0.2 V
 
 | Net | Conductance | g (uS) | C (fF) | Pole (MHz) | Pole / UGF |
 | --- | --- | --- | --- | --- | --- |
-| Fold node DNA | gm + gmb of XSUM.XMPC1 | 666.8 | 263.2 | 403.2 | 39.33 |
-| Fold node DNB | gm + gmb of XSUM.XMPC2 | 642.9 | 264.2 | 387.3 | 37.78 |
-| Fold node DPA | gm + gmb of XSUM.XMNC1 | 890.6 | 233.1 | 608.2 | 59.32 |
-| Fold node DPB | gm + gmb of XSUM.XMNC2 | 891.5 | 232.5 | 610.3 | 59.53 |
-| Mirror node XL | gm of XSUM.XMNS1 | 438.8 | 1122.6 | 62.2 | 6.07 |
+| Fold node DNA | gm + gmb of XSUM.XMPC1 | 667.3 | 272.1 | 390.3 | 34.68 |
+| Fold node DNB | gm + gmb of XSUM.XMPC2 | 653.6 | 272.4 | 381.8 | 33.93 |
+| Fold node DPA | gm + gmb of XSUM.XMNC1 | 891.4 | 237.1 | 598.5 | 53.18 |
+| Fold node DPB | gm + gmb of XSUM.XMNC2 | 897.7 | 228.1 | 626.5 | 55.66 |
+| Mirror node XL | gm of XSUM.XMNS1 | 439.4 | 1124.9 | 62.2 | 5.52 |
 
 ## Input at mid-supply (0.570 V)
 
 | Net | Conductance | g (uS) | C (fF) | Pole (MHz) | Pole / UGF |
 | --- | --- | --- | --- | --- | --- |
-| Fold node DNA | gm + gmb of XSUM.XMPC1 | 702.3 | 268.2 | 416.8 | 34.82 |
-| Fold node DNB | gm + gmb of XSUM.XMPC2 | 684.8 | 268.8 | 405.4 | 33.87 |
-| Fold node DPA | gm + gmb of XSUM.XMNC1 | 949.5 | 231.0 | 654.1 | 54.65 |
-| Fold node DPB | gm + gmb of XSUM.XMNC2 | 949.4 | 234.7 | 643.8 | 53.79 |
-| Mirror node XL | gm of XSUM.XMNS1 | 459.5 | 1126.4 | 64.9 | 5.42 |
+| Fold node DNA | gm + gmb of XSUM.XMPC1 | 685.2 | 275.6 | 395.6 | 27.40 |
+| Fold node DNB | gm + gmb of XSUM.XMPC2 | 675.9 | 275.5 | 390.4 | 27.04 |
+| Fold node DPA | gm + gmb of XSUM.XMNC1 | 921.1 | 233.0 | 629.1 | 43.58 |
+| Fold node DPB | gm + gmb of XSUM.XMNC2 | 926.2 | 226.6 | 650.4 | 45.05 |
+| Mirror node XL | gm of XSUM.XMNS1 | 449.6 | 1125.7 | 63.6 | 4.40 |
 
 ## Input at VDD - 0.2 V (0.940 V)
 
 | Net | Conductance | g (uS) | C (fF) | Pole (MHz) | Pole / UGF |
 | --- | --- | --- | --- | --- | --- |
-| Fold node DNA | gm + gmb of XSUM.XMPC1 | 677.9 | 282.8 | 381.5 | 33.92 |
-| Fold node DNB | gm + gmb of XSUM.XMPC2 | 666.4 | 282.5 | 375.5 | 33.39 |
-| Fold node DPA | gm + gmb of XSUM.XMNC1 | 911.2 | 226.1 | 641.4 | 57.03 |
-| Fold node DPB | gm + gmb of XSUM.XMNC2 | 911.1 | 231.9 | 625.2 | 55.59 |
-| Mirror node XL | gm of XSUM.XMNS1 | 472.9 | 1129.2 | 66.7 | 5.93 |
+| Fold node DNA | gm + gmb of XSUM.XMPC1 | 646.4 | 286.1 | 359.6 | 29.85 |
+| Fold node DNB | gm + gmb of XSUM.XMPC2 | 641.2 | 284.7 | 358.5 | 29.76 |
+| Fold node DPA | gm + gmb of XSUM.XMNC1 | 859.3 | 226.0 | 605.0 | 50.23 |
+| Fold node DPB | gm + gmb of XSUM.XMNC2 | 865.6 | 222.2 | 620.0 | 51.47 |
+| Mirror node XL | gm of XSUM.XMNS1 | 452.4 | 1125.5 | 64.0 | 5.31 |

@@ -8,36 +8,36 @@ The loop is broken at INN by 1 GH from OUT, INN is driven through 1 F, and the l
 
 | Input | A0 (dB) | UGF (MHz) | PM (deg) |
 | --- | --- | --- | --- |
-| 0.2 V | 67.3 | 14.74 | 84.3 |
-| mid-supply (0.600 V) | 75.6 | 15.90 | 79.7 |
-| VDD - 0.2 V (1.000 V) | 72.4 | 17.32 | 85.4 |
+| 0.2 V | 71.1 | 16.93 | 95.7 |
+| mid-supply (0.600 V) | 75.0 | 19.69 | 95.2 |
+| VDD - 0.2 V (1.000 V) | 69.9 | 20.04 | 95.8 |
 
 ## Input at 0.2 V
 
 | Net | Conductance | g (uS) | C (fF) | Pole (MHz) | Pole / UGF |
 | --- | --- | --- | --- | --- | --- |
-| Fold node DNA | gm + gmb of XSUM.XMPC1 | 806.0 | 260.5 | 492.5 | 33.42 |
-| Fold node DNB | gm + gmb of XSUM.XMPC2 | 777.1 | 261.4 | 473.1 | 32.10 |
-| Fold node DPA | gm + gmb of XSUM.XMNC1 | 1123.5 | 223.8 | 799.0 | 54.22 |
-| Fold node DPB | gm + gmb of XSUM.XMNC2 | 1126.1 | 230.4 | 777.7 | 52.77 |
-| Mirror node XL | gm of XSUM.XMNS1 | 584.1 | 1134.4 | 82.0 | 5.56 |
+| Fold node DNA | gm + gmb of XSUM.XMPC1 | 806.1 | 270.4 | 474.5 | 28.03 |
+| Fold node DNB | gm + gmb of XSUM.XMPC2 | 785.0 | 270.9 | 461.1 | 27.24 |
+| Fold node DPA | gm + gmb of XSUM.XMNC1 | 1123.7 | 227.5 | 786.2 | 46.45 |
+| Fold node DPB | gm + gmb of XSUM.XMNC2 | 1141.3 | 224.7 | 808.5 | 47.76 |
+| Mirror node XL | gm of XSUM.XMNS1 | 584.2 | 1136.0 | 81.9 | 4.84 |
 
 ## Input at mid-supply (0.600 V)
 
 | Net | Conductance | g (uS) | C (fF) | Pole (MHz) | Pole / UGF |
 | --- | --- | --- | --- | --- | --- |
-| Fold node DNA | gm + gmb of XSUM.XMPC1 | 829.7 | 263.1 | 502.0 | 31.57 |
-| Fold node DNB | gm + gmb of XSUM.XMPC2 | 805.7 | 263.7 | 486.3 | 30.59 |
-| Fold node DPA | gm + gmb of XSUM.XMNC1 | 1165.4 | 218.5 | 848.9 | 53.39 |
-| Fold node DPB | gm + gmb of XSUM.XMNC2 | 1167.0 | 227.7 | 815.6 | 51.30 |
-| Mirror node XL | gm of XSUM.XMNS1 | 595.5 | 1132.5 | 83.7 | 5.26 |
+| Fold node DNA | gm + gmb of XSUM.XMPC1 | 817.9 | 272.4 | 477.9 | 24.28 |
+| Fold node DNB | gm + gmb of XSUM.XMPC2 | 801.2 | 272.6 | 467.7 | 23.76 |
+| Fold node DPA | gm + gmb of XSUM.XMNC1 | 1144.3 | 221.8 | 821.1 | 41.71 |
+| Fold node DPB | gm + gmb of XSUM.XMNC2 | 1159.9 | 221.3 | 834.2 | 42.38 |
+| Mirror node XL | gm of XSUM.XMNS1 | 586.6 | 1132.7 | 82.4 | 4.19 |
 
 ## Input at VDD - 0.2 V (1.000 V)
 
 | Net | Conductance | g (uS) | C (fF) | Pole (MHz) | Pole / UGF |
 | --- | --- | --- | --- | --- | --- |
-| Fold node DNA | gm + gmb of XSUM.XMPC1 | 829.5 | 279.1 | 473.0 | 27.30 |
-| Fold node DNB | gm + gmb of XSUM.XMPC2 | 811.8 | 279.6 | 462.1 | 26.67 |
-| Fold node DPA | gm + gmb of XSUM.XMNC1 | 1168.0 | 212.7 | 873.8 | 50.44 |
-| Fold node DPB | gm + gmb of XSUM.XMNC2 | 1169.7 | 224.9 | 827.7 | 47.78 |
-| Mirror node XL | gm of XSUM.XMNS1 | 646.7 | 1141.6 | 90.2 | 5.20 |
+| Fold node DNA | gm + gmb of XSUM.XMPC1 | 783.8 | 283.3 | 440.3 | 21.97 |
+| Fold node DNB | gm + gmb of XSUM.XMPC2 | 772.8 | 282.8 | 435.0 | 21.70 |
+| Fold node DPA | gm + gmb of XSUM.XMNC1 | 1086.9 | 214.9 | 804.9 | 40.16 |
+| Fold node DPB | gm + gmb of XSUM.XMNC2 | 1102.3 | 216.2 | 811.5 | 40.49 |
+| Mirror node XL | gm of XSUM.XMNS1 | 609.9 | 1138.1 | 85.3 | 4.26 |
