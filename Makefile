@@ -61,8 +61,8 @@ CROSSING_BENCHES := offset iqout loops track startup ac
 crossings: gds
 	@mkdir -p build/crossings
 	@set -e; for bench in $(CROSSING_BENCHES); do \
-		echo "signoff sim signoff/crossings/jonbuf_crossings.toml $$bench --corner $(CROSSINGS) -j 2"; \
-		signoff sim signoff/crossings/jonbuf_crossings.toml $$bench --corner $(CROSSINGS) -j 2 > build/crossings/$$bench.log; \
+		echo "signoff sim signoff/crossings/jonbuf_crossings.toml $$bench --corner $(CROSSINGS) --samples 0 -j 2"; \
+		signoff sim signoff/crossings/jonbuf_crossings.toml $$bench --corner $(CROSSINGS) --samples 0 -j 2 > build/crossings/$$bench.log; \
 		cp build/signoff/jonbuf.sim.$$bench/spec/table.md build/crossings/$$bench.md; \
 	done
 
