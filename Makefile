@@ -93,7 +93,7 @@ signoff: gds
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 # PROJECT CHECK OF LU.b AND WIDE-METAL SPACING
-layout-rules:
+layout-rules: gds
 	@gds=$$(ls build/gds/*.gds 2>/dev/null); \
 	if [ -z "$$gds" ]; then echo "layout-rules: no GDS in build/gds" >&2; exit 1; fi; \
 	$(PYTHON) scripts/layout_rules.py $$gds
@@ -107,7 +107,7 @@ op-check:
 unit:
 	$(PYTHON) -m pytest -q tests
 
-test: tables unit signoff op-check
+test: tables unit gds layout-rules signoff op-check
 
 clean:
 	rm -rf build spec
