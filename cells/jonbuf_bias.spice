@@ -2,21 +2,31 @@
 .subckt jonbuf_bias VDD VSS IBIAS PTAIL PFOLD PCAS NCAS VSW
 
 * MASTER DIODE
-XMNB IBIAS IBIAS VSS VSS sg13_lv_nmos w=6u l=2u ng=1         ; gm/ID 12 at 10 uA, long for matching
+* The diode and each copy are two units, common-centroid in one row.
+XMNBA IBIAS IBIAS VSS VSS sg13_lv_nmos w=3u l=2u ng=1        ; 6u in all, gm/ID 12 at 10 uA, long for matching
+XMNBB IBIAS IBIAS VSS VSS sg13_lv_nmos w=3u l=2u ng=1
 * Keeps every branch conducting before IBIAS arrives, so no bias node starts stuck at a rail.
 XMFL IBIAS VSS VDD VDD sg13_lv_pmos w=0.15u l=20u ng=1        ; floor current, a few hundred nA
 
 * NMOS MIRRORS, ONE IBIAS EACH
-XMN1 PTAIL IBIAS VSS VSS sg13_lv_nmos w=6u l=2u ng=1          ; tail reference branch
-XMN2 PFOLD IBIAS VSS VSS sg13_lv_nmos w=6u l=2u ng=1          ; fold-source reference branch
-XMN3 PCAS IBIAS VSS VSS sg13_lv_nmos w=6u l=2u ng=1           ; PMOS cascode bias branch
+XMN1A PTAIL IBIAS VSS VSS sg13_lv_nmos w=3u l=2u ng=1         ; tail reference branch
+XMN1B PTAIL IBIAS VSS VSS sg13_lv_nmos w=3u l=2u ng=1
+XMN2A PFOLD IBIAS VSS VSS sg13_lv_nmos w=3u l=2u ng=1         ; fold-source reference branch
+XMN2B PFOLD IBIAS VSS VSS sg13_lv_nmos w=3u l=2u ng=1
+XMN3A PCAS IBIAS VSS VSS sg13_lv_nmos w=3u l=2u ng=1          ; PMOS cascode bias branch
+XMN3B PCAS IBIAS VSS VSS sg13_lv_nmos w=3u l=2u ng=1
 
 * PMOS REFERENCE DIODES
 XMPT PTAIL PTAIL VDD VDD sg13_lv_pmos w=30u l=0.5u ng=2       ; tail density, weak inversion
-XMPF PFOLD PFOLD VDD VDD sg13_lv_pmos w=28u l=1u ng=3         ; fold-source density, gm/ID 16
+* XMPF and its copy XMP4 are three one-finger units each, alternating in one row.
+XMPFA PFOLD PFOLD VDD VDD sg13_lv_pmos w=9.33u l=1u ng=1      ; three 9.33u units, fold-source density, gm/ID 16
+XMPFB PFOLD PFOLD VDD VDD sg13_lv_pmos w=9.33u l=1u ng=1
+XMPFC PFOLD PFOLD VDD VDD sg13_lv_pmos w=9.33u l=1u ng=1
 
 * PMOS MIRRORS, ONE IBIAS EACH
-XMP4 NCAS PFOLD VDD VDD sg13_lv_pmos w=28u l=1u ng=3          ; NMOS cascode bias branch
+XMP4A NCAS PFOLD VDD VDD sg13_lv_pmos w=9.33u l=1u ng=1       ; NMOS cascode bias branch
+XMP4B NCAS PFOLD VDD VDD sg13_lv_pmos w=9.33u l=1u ng=1
+XMP4C NCAS PFOLD VDD VDD sg13_lv_pmos w=9.33u l=1u ng=1
 
 * CASCODE BIASES
 * Each cascode gate is a replica cascode VGS plus a resistor drop, so the fold
@@ -31,15 +41,6 @@ XRNC NCASS VSS VSS rppd w=1u l=95u                             ; 11 uA x 25 kOhm
 * takes the tail before the P tail runs out of headroom at the low supply.
 XMPW VSWA VSWA VDD VDD sg13_lv_pmos w=30u l=0.5u ng=3          ; pair-device density at the full tail
 XRW VSWA VSW VSS rppd w=1u l=44u                               ; 11 uA x 11 kOhm, tail VSDsat plus margin
-XMN5 VSW IBIAS VSS VSS sg13_lv_nmos w=6u l=2u ng=1            ; switch reference branch
-
-* WIRE LOAD ESTIMATES
-CW1 PTAIL VSS 20f
-CW2 PFOLD VSS 40f
-CW3 PCAS VSS 20f
-CW4 NCAS VSS 20f
-CW7 PCASS VSS 10f
-CW8 NCASS VSS 10f
-CW5 VSW VSS 10f
-CW6 VSWA VSS 10f
+XMN5A VSW IBIAS VSS VSS sg13_lv_nmos w=3u l=2u ng=1           ; switch reference branch
+XMN5B VSW IBIAS VSS VSS sg13_lv_nmos w=3u l=2u ng=1
 .ends

@@ -6,7 +6,4 @@
 * goes to GP.
 XCC OUT CZ cap_cmim w=62u l=62u                                ; 5.8 pF, UGF near 14 MHz with 0.65 mS input gm
 XRZ CZ GP VSS rppd w=1u l=5u                                   ; 1.35 kOhm, left-half-plane zero
-
-* WIRE LOAD ESTIMATES
-CW1 CZ VSS 30f
 .ends

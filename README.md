@@ -74,6 +74,20 @@ Each drawn block is a short KLayout script in layout/ that places the kit's devi
 
 ![jonbuf_input](doc/layout/jonbuf_input.png)
 
+jonbuf_comp is the 62 um square MIM XCC with its top plate on OUT, so the bottom plate's capacitance to the substrate loads CZ and not the output, and the straight rppd XRZ beside it. jonbuf_bias has the master diode XMNB and its copies XMN1, XMN2, XMN3 and XMN5 as two units each in one row, placed symmetrically about its centre with dummies at the ends, and XMPF and XMP4 alternating unit by unit in the n-well. The replicas keep the fingers of the devices they copy. XRPC, XRNC and XRW are straight rppd bars in one column, because a bent bar extracts longer than the schematic's resistor.
+
+| Check | jonbuf_comp | jonbuf_bias |
+|---|---|---|
+| DRC, kit deck | no violation | no violation |
+| LVS | 2 devices and 3 ports match | 24 devices and 8 ports match (shorted dummies dropped) |
+| Wiring capacitance | 53 fF | 251 fF |
+| tracking_drawn, tt_1v20_27c | 0.52 mV | 0.52 mV |
+| tracking_drawn, ss_1v14_0c | 0.34 mV | 0.34 mV |
+| tracking_drawn, ff_1v26_105c | 1.08 mV | 1.08 mV |
+
+![jonbuf_comp](doc/layout/jonbuf_comp.png)
+![jonbuf_bias](doc/layout/jonbuf_bias.png)
+
 ## Commands
 
 Run every bench at the typical corner and print the table of its rows:
