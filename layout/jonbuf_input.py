@@ -5,6 +5,16 @@ import pya
 
 KITS = {"ihp-sg13g2": ("SG13_dev", "sg13g2")}  # kit folder: PCell library, technology
 
+# UNIT SIZES
+# One unit of each row: PCell, width and length in um, fingers.
+UNITS = {
+    "mirror": ("nmos", 25, 1, 2),     # XMNM, XMNT, XMNK
+    "npair": ("nmos", 14, 1, 2),      # XMN1, XMN2
+    "ppair": ("pmos", 25, 0.5, 2),    # XMP1, XMP2
+    "switch": ("pmos", 100, 0.5, 8),  # XMSW
+    "tail": ("pmos", 150, 0.5, 10),   # XMPT
+}
+
 
 def stop(message):
     sys.stderr.write(f"jonbuf_input.py: {message}\n")
@@ -98,6 +108,8 @@ def mos_row(y, device, w, l, ng, pattern, roles, strip_nets, gate_nets, centre):
         units.append((letter, pcell(device, w=f"{finger * count:.3f}u", l=f"{l}u", ng=count)))
     active = [cell.dbbox_per_layer(LAYERS["Activ"]) for letter, cell in units]
     width = sum(box.width() for box in active) + GAP * (len(units) - 1)
+    if width > RIGHT - LEFT:
+        stop(f"row {pattern} is {width:.2f} um wide, the array {RIGHT - LEFT:.2f} um")
     height = finger
     strip_y = {net: y + height * (i + 1) / (len(strip_nets) + 1) for i, net in enumerate(strip_nets)}
     gate_y = {net: y + height + 1.0 + PITCH * i for i, net in enumerate(gate_nets)}
@@ -136,12 +148,13 @@ def tie(y, kind, net, left, right):
     return y + 1.0
 
 
-CENTRE = 12.0
-LEFT, RIGHT = CENTRE - 12.5, CENTRE + 12.5
+CENTRE = 21.0
+LEFT, RIGHT = CENTRE - 21.5, CENTRE + 21.5
 
 # N SIDE
-# XMNM, XMNT and XMNK are single-finger units of one size in one row, so their
-# 4:4:1 ratio is set by count and they share one centroid. The N pair is ABBA
+# XMNM, XMNT and XMNK are two-finger units of one size in one row, so their
+# 4:4:1 ratio is set by count and they share one centroid. This row sets the
+# width of the array. The N pair is ABBA
 # over BAAB. Every row ends in dummies, and ties between the rows keep each
 # N+ area well within 20 um of the substrate tie (LU.b).
 
@@ -150,11 +163,11 @@ MIRROR = {"M": ("SWD", "VSS", "SWD"), "T": ("SWD", "VSS", "SN"), "K": ("SWD", "V
 NPAIR = {"A": ("INN", "SN", "DNA"), "B": ("INP", "SN", "DNB"), "d": ("VSS", "VSS", "VSS")}
 
 y = tie(0.0, "ptap1", "VSS", LEFT, RIGHT) + 1.0
-y = mos_row(y, "nmos", 12.5, 0.5, 1, "dMTMTKTMTMd", MIRROR, ["VSS", "SWD", "SN", "ISW"], ["SWD", "VSS"], CENTRE)
+y = mos_row(y, *UNITS["mirror"], "dMTMTKTMTMd", MIRROR, ["VSS", "SWD", "SN", "ISW"], ["SWD", "VSS"], CENTRE)
 y = tie(y + 0.8, "ptap1", "VSS", LEFT, RIGHT) + 1.0
-y = mos_row(y, "nmos", 14, 1, 2, "dBAABd", NPAIR, ["VSS", "SN", "DNA", "DNB"], ["INN", "INP", "VSS"], CENTRE)
+y = mos_row(y, *UNITS["npair"], "dBAABd", NPAIR, ["VSS", "SN", "DNA", "DNB"], ["INN", "INP", "VSS"], CENTRE)
 y = tie(y + 0.8, "ptap1", "VSS", LEFT, RIGHT) + 1.0
-y = mos_row(y, "nmos", 14, 1, 2, "dABBAd", NPAIR, ["VSS", "SN", "DNA", "DNB"], ["INN", "INP", "VSS"], CENTRE)
+y = mos_row(y, *UNITS["npair"], "dABBAd", NPAIR, ["VSS", "SN", "DNA", "DNB"], ["INN", "INP", "VSS"], CENTRE)
 y = tie(y + 0.8, "ptap1", "VSS", LEFT, RIGHT)
 
 # P PAIR WELL
@@ -165,11 +178,11 @@ y = tie(y + 0.8, "ptap1", "VSS", LEFT, RIGHT)
 well_bottom = y + 1.5
 PPAIR = {"A": ("INN", "SP", "DPA"), "B": ("INP", "SP", "DPB"), "d": ("SP", "SP", "SP")}
 y = tie(well_bottom + 1.0, "ntap1", "SP", LEFT, RIGHT) + 1.0
-y = mos_row(y, "pmos", 25, 0.5, 2, "dBAABd", PPAIR, ["SP", "DPA", "DPB"], ["INN", "INP", "SP"], CENTRE)
+y = mos_row(y, *UNITS["ppair"], "dBAABd", PPAIR, ["SP", "DPA", "DPB"], ["INN", "INP", "SP"], CENTRE)
 y = tie(y + 0.8, "ntap1", "SP", LEFT, RIGHT) + 1.0
-y = mos_row(y, "pmos", 25, 0.5, 2, "dABBAd", PPAIR, ["SP", "DPA", "DPB"], ["INN", "INP", "SP"], CENTRE)
+y = mos_row(y, *UNITS["ppair"], "dABBAd", PPAIR, ["SP", "DPA", "DPB"], ["INN", "INP", "SP"], CENTRE)
 y = tie(y + 0.8, "ntap1", "SP", LEFT, RIGHT) + 1.0
-y = mos_row(y, "pmos", 100, 0.5, 8, "S", {"S": ("VSW", "SP", "SWD")}, ["SP", "SWD"], ["VSW"], CENTRE)
+y = mos_row(y, *UNITS["switch"], "S", {"S": ("VSW", "SP", "SWD")}, ["SP", "SWD"], ["VSW"], CENTRE)
 y = tie(y + 0.8, "ntap1", "SP", LEFT, RIGHT)
 rect("NWell", LEFT - 1.0, well_bottom, RIGHT + 1.0, y + 1.0)
 
@@ -178,7 +191,7 @@ rect("NWell", LEFT - 1.0, well_bottom, RIGHT + 1.0, y + 1.0)
 # 12.5 um fingers the buffer's unity-gain frequency came out 3 % higher.
 well_bottom = y + 3.0
 y = tie(well_bottom + 1.0, "ntap1", "VDD", LEFT, RIGHT) + 1.0
-y = mos_row(y, "pmos", 150, 0.5, 10, "T", {"T": ("PTAIL", "VDD", "SP")}, ["VDD", "SP"], ["PTAIL"], CENTRE)
+y = mos_row(y, *UNITS["tail"], "T", {"T": ("PTAIL", "VDD", "SP")}, ["VDD", "SP"], ["PTAIL"], CENTRE)
 y = tie(y + 0.8, "ntap1", "VDD", LEFT, RIGHT)
 rect("NWell", LEFT - 1.0, well_bottom, RIGHT + 1.0, y + 1.0)
 

@@ -33,46 +33,54 @@ Both input pairs run in weak inversion, and a tail switch hands one 60 uA tail f
 
 ## Results
 
-Every figure below is from `signoff run signoff/jonbuf.toml` (the CI run) with the kit's models. jonbuf_input is simulated from its extracted layout (devices and wiring capacitance), and the other four blocks and the top cell from their schematics with estimated wire loads and the kit's junction areas, so signoff still reports each row as met on the schematic. The worst value is over the five corners of signoff/jonbuf.limits.toml, and rows that the specification sets at the typical corner are judged there alone. Offset sigmas are over 30 fixed-seed mismatch samples at tt_1v20_27c.
+Every figure below is from `signoff run signoff/jonbuf.toml` (the CI run) with the kit's models. jonbuf_input and jonbuf_sum are simulated from their extracted layouts (devices and wiring capacitance), and the other three blocks and the top cell from their schematics with estimated wire loads and the kit's junction areas, so signoff still reports each row as met on the schematic. The worst value is over the five corners of signoff/jonbuf.limits.toml, and rows that the specification sets at the typical corner are judged there alone. Offset sigmas are over 30 fixed-seed mismatch samples at tt_1v20_27c.
 
 | Row | Limit | tt_1v20_27c | Worst | Where | Status |
 |---|---|---|---|---|---|
-| dc_gain | at least 65 dB | 75.8 dB | 65.2 dB | ff_1v26_105c | met |
-| unity_gain_frequency | at least 8 MHz | 14.7 MHz | 10.3 MHz | ss_1v14_105c | met |
-| phase_margin | at least 55 deg | 78.0 deg | 71.2 deg | ff_1v26_105c | met |
-| offset_sigma_low | at most 3 mV | 0.84 mV | | | met |
-| offset_sigma_mid | at most 3 mV | 0.80 mV | | | met |
-| offset_sigma_high | at most 3 mV | 1.12 mV | | | met |
-| thd | at most -55 dB | -67.3 dB | -64.6 dB | ff_1v26_105c | met |
-| settling_rise | at most 300 ns | 102 ns | 129 ns | ss_1v14_105c | met |
-| settling_fall | at most 300 ns | 104 ns | 133 ns | ss_1v14_105c | met |
-| quiescent_current | at most 600 uA | 524 uA | | | met |
+| dc_gain | at least 65 dB | 75.0 dB | 69.6 dB | ss_1v14_105c | met |
+| unity_gain_frequency | at least 8 MHz | 16.9 MHz | 11.2 MHz | ss_1v14_105c | met |
+| phase_margin | at least 55 deg | 91.3 deg | 81.3 deg | ff_1v26_105c | met |
+| offset_sigma_low | at most 3 mV | 0.91 mV | | | met |
+| offset_sigma_mid | at most 3 mV | 0.87 mV | | | met |
+| offset_sigma_high | at most 3 mV | 1.11 mV | | | met |
+| thd | at most -55 dB | -68.6 dB | -64.8 dB | ff_1v26_105c | met |
+| settling_rise | at most 300 ns | 109 ns | 140 ns | ss_1v14_105c | met |
+| settling_fall | at most 300 ns | 111 ns | 141 ns | ss_1v14_105c | met |
+| quiescent_current | at most 600 uA | 538 uA | | | met |
 | model_ugf_agreement | at most 15 % | | | | not built |
-| tracking_typical | at most 5 mV | 0.36 mV | | | met |
-| tracking | at most 5 mV | 0.36 mV | 0.79 mV | ff_1v26_105c | met |
-| start_up | at most 5 us | 0.017 us | 0.033 us | ss_1v14_105c | met |
-| psrr (stretch) | at least 50 dB | 73.6 dB | | | met |
+| tracking_typical | at most 5 mV | 0.53 mV | | | met |
+| tracking | at most 5 mV | 0.53 mV | 1.07 mV | ff_1v26_105c | met |
+| start_up | at most 5 us | 1.07 us | 1.32 us | ss_1v14_0c | met |
+| psrr (stretch) | at least 50 dB | 68.8 dB | | | met |
 | start_up_slow_supply (project) | at most 5 us | 0 us | 0 us | | met |
-| start_up_late_bias (project) | at most 5 us | 0 us | 0 us | | met |
-| phase_margin_sense_line (project) | at least 55 deg | 67.5 deg | 61.3 deg | ff_1v26_105c | met |
+| start_up_late_bias (project) | at most 5 us | 0.78 us | 1.16 us | ff_1v26_105c | met |
+| phase_margin_sense_line (project) | at least 55 deg | 81.3 deg | 72.1 deg | ff_1v26_105c | met |
 
-Every transistor row is met at every corner. dc_gain at ff_1v26_105c has only 0.2 dB to spare (doc/failures/hot-corner-gain.md). A start-up figure of 0 us means that the output and the supply current were already in band when the ramp ended. The model row and the parts not built yet (model, the other layouts, planted circuit faults) are listed in signoff/pending, which CI prints. The 300-sample offset run (`make offset300`) gave 0.86, 0.82 and 1.10 mV with every block as a schematic (doc/offset_budget.md), and has not been repeated with jonbuf_input extracted.
+Every transistor row is met at every corner, and dc_gain has its least margin (4.6 dB) at ss_1v14_105c. A start-up figure of 0 us means that the output and the supply current were already in band when the ramp ended. The model row and the parts not built yet (model, the other layouts, planted circuit faults) are listed in signoff/pending, which CI prints. The 300-sample offset run (`make offset300`) gave 0.86, 0.82 and 1.10 mV with every block as a schematic (doc/offset_budget.md), and has not been repeated with the drawn blocks extracted.
 
 ## Layout
 
-Each drawn block is a short KLayout script in layout/ that places the kit's device cells (SG13_dev) and wires them by hand, and `make gds` writes its GDS to build/gds/. jonbuf_input has both input pairs in common-centroid rows (ABBA over BAAB, four units a device, dummies at the row ends), the P pair in its own n-well tied to SP, and the tail mirror XMNM, XMNT and XMNK as one interdigitated row of equal units. Its configuration signoff/jonbuf_input.toml checks DRC and LVS, extracts it and runs the tracking bench on it with the other blocks as schematics.
+Each drawn block is a short KLayout script in layout/ that places the kit's device cells (SG13_dev) and wires them by hand, and `make gds` writes its GDS to build/gds/. The unit sizes of each row sit in a table at the top of its script. Every drawn block has a configuration signoff/jonbuf_LEAF.toml that checks DRC and LVS, extracts the block and runs the tracking bench on it with the other blocks as schematics.
 
-| Check of jonbuf_input | Result |
-|---|---|
-| DRC, kit deck | no violation |
-| LVS | 27 devices and 11 ports match (shorted dummies dropped) |
-| Wiring capacitance | 229 fF |
-| tracking_drawn, tt_1v20_27c | 0.36 mV |
-| tracking_drawn, ss_1v14_0c | 0.31 mV |
-| tracking_drawn, ff_1v26_105c | 0.79 mV |
-| Planted fault input_pair_unit_swapped | caught by LVS |
+- jonbuf_input has both input pairs in common-centroid rows (ABBA over BAAB, four units a device, dummies at the row ends) and the P pair in its own n-well tied to SP. The tail mirror XMNM, XMNT and XMNK is one row of equal two-finger units (25 um, 1 um long), interleaved M T M T K T M T M between dummies, and this row sets the width of the array.
+- jonbuf_sum has the summing mirror XMNS1, XMNS2 as an ABBA row of single-finger units and the NMOS cascodes side by side above it. Every PMOS sits in one n-well tied to VDD: the PMOS cascodes side by side, the switch-compensation row with XMPK at its centre and the copies XMPK1, XMPK2, XMPJ1 and XMPJ2 mirrored about it, and the fold sources XMPS1, XMPS2 interdigitated ABBAABBAAB in two-finger units. Every row ends in dummies.
+
+| Check | jonbuf_input | jonbuf_sum |
+|---|---|---|
+| DRC, kit deck | no violation | no violation |
+| LU.b and wide-metal spacing (`make layout-rules`) | no violation | no violation |
+| LVS, shorted dummies dropped | 27 instances and 11 ports, unique match | 27 instances and 11 ports, unique match |
+| Area | 7456 um2 | 5585 um2 |
+| Wiring capacitance | 276 fF | 277 fF |
+| tracking_drawn, tt_1v20_27c | 0.53 mV | 0.53 mV |
+| tracking_drawn, ss_1v14_0c | 0.35 mV | 0.35 mV |
+| tracking_drawn, ff_1v26_105c | 1.07 mV | 1.07 mV |
+| Planted fault | input_pair_unit_swapped, caught by LVS | fold_unit_swapped, caught by LVS |
+
+At tt_1v20_27c the ac bench with jonbuf_input and jonbuf_sum extracted gives 75.0 dB, 16.9 MHz and 91.3 deg, against 75.0 dB, 17.0 MHz and 91.9 deg with jonbuf_sum as a schematic.
 
 ![jonbuf_input](doc/layout/jonbuf_input.png)
+![jonbuf_sum](doc/layout/jonbuf_sum.png)
 
 ## Commands
 
