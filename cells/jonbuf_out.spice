@@ -14,7 +14,15 @@ XRB GP GN VSS rppd w=1u l=210u                                ; 54 kOhm, 0.27 V 
 XCB GP GN cap_cmim w=26u l=26u                                ; 1 pF, keeps the RB pole off GN
 
 * IB SOURCE INTO GP, FVF SUPER-CASCODE
-XMSP SP PQ VDD VDD sg13_lv_pmos w=90u l=1u ng=9               ; nine IB/8 units
+XMSP1 SP PQ VDD VDD sg13_lv_pmos w=10u l=1u ng=1              ; nine IB/8 units, 90u in all
+XMSP2 SP PQ VDD VDD sg13_lv_pmos w=10u l=1u ng=1
+XMSP3 SP PQ VDD VDD sg13_lv_pmos w=10u l=1u ng=1
+XMSP4 SP PQ VDD VDD sg13_lv_pmos w=10u l=1u ng=1
+XMSP5 SP PQ VDD VDD sg13_lv_pmos w=10u l=1u ng=1
+XMSP6 SP PQ VDD VDD sg13_lv_pmos w=10u l=1u ng=1
+XMSP7 SP PQ VDD VDD sg13_lv_pmos w=10u l=1u ng=1
+XMSP8 SP PQ VDD VDD sg13_lv_pmos w=10u l=1u ng=1
+XMSP9 SP PQ VDD VDD sg13_lv_pmos w=10u l=1u ng=1
 XMCP GP ZP SP VDD sg13_lv_pmos w=20u l=0.5u ng=2              ; shunt device, passes IB less the follower's bias
 XMFP YP PCAS SP VDD sg13_lv_pmos w=2u l=0.5u ng=1             ; follower, one PMOS cascode unit, holds SP
 XMIP ZP YP VDD VDD sg13_lv_pmos w=4u l=0.5u ng=1              ; inverting gain stage of the FVF loop
@@ -24,7 +32,15 @@ XMBP2 ZP NBIAS VSS VSS sg13_lv_nmos w=1.2u l=2u ng=1          ; inverter bias, I
 XCFP YP ZP cap_cmim w=18u l=18u                               ; 0.5 pF Miller, YP dominant
 
 * IB SINK FROM GN, FVF SUPER-CASCODE
-XMSN SN NB VSS VSS sg13_lv_nmos w=27u l=1u ng=9               ; nine IB/8 units
+XMSN1 SN NB VSS VSS sg13_lv_nmos w=3u l=1u ng=1               ; nine IB/8 units, 27u in all
+XMSN2 SN NB VSS VSS sg13_lv_nmos w=3u l=1u ng=1
+XMSN3 SN NB VSS VSS sg13_lv_nmos w=3u l=1u ng=1
+XMSN4 SN NB VSS VSS sg13_lv_nmos w=3u l=1u ng=1
+XMSN5 SN NB VSS VSS sg13_lv_nmos w=3u l=1u ng=1
+XMSN6 SN NB VSS VSS sg13_lv_nmos w=3u l=1u ng=1
+XMSN7 SN NB VSS VSS sg13_lv_nmos w=3u l=1u ng=1
+XMSN8 SN NB VSS VSS sg13_lv_nmos w=3u l=1u ng=1
+XMSN9 SN NB VSS VSS sg13_lv_nmos w=3u l=1u ng=1
 XMCN GN ZN SN VSS sg13_lv_nmos w=16u l=0.5u ng=2              ; shunt device, low VDSsat for GN's range
 XMFN YN GNB SN VSS sg13_lv_nmos w=2u l=1u ng=1                ; follower, one NMOS cascode unit, holds SN
 XMIN ZN YN VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1              ; inverting gain stage of the FVF loop
@@ -64,22 +80,40 @@ XMX NB D VDD VDD sg13_lv_pmos w=10u l=2u ng=2                 ; feeds the NB dio
 * and sits under a cascode unit at one VDS, so the source into GP and the sink
 * from GN carry one current. Each battery copy has nine units because its follower
 * takes one.
-XMY NB NB VSS VSS sg13_lv_nmos w=12u l=1u ng=4                ; four IB/8 units, diode
-XMRN RNS NB VSS VSS sg13_lv_nmos w=12u l=1u ng=4              ; IB/2 out of B
-XMRNC B GNB RNS VSS sg13_lv_nmos w=8u l=1u ng=4
-XMRQ RQS NB VSS VSS sg13_lv_nmos w=12u l=1u ng=4              ; IB/2 into the PMOS diode
-XMRQC PQ PCAS RQD VDD sg13_lv_pmos w=8u l=0.5u ng=4           ; low-voltage cascode diode
-XMRQB RQD PQ VDD VDD sg13_lv_pmos w=40u l=1u ng=4             ; four IB/8 units
-XMRQN PQ GNB RQS VSS sg13_lv_nmos w=8u l=1u ng=4
-XMRP RPS PQ VDD VDD sg13_lv_pmos w=40u l=1u ng=4              ; IB/2 into A, replaces what RR takes from MPR
-XMRPC A PCAS RPS VDD sg13_lv_pmos w=8u l=0.5u ng=4
-
-* WIRE LOAD ESTIMATES
-CW1 OUT VSS 100f
-CW2 GP VSS 50f
-CW3 GN VSS 30f
-CW4 D VSS 20f
-CW5 NB VSS 20f
-CW6 A VSS 10f
-CW7 B VSS 10f
+XMY1 NB NB VSS VSS sg13_lv_nmos w=3u l=1u ng=1                ; four IB/8 units, diode, 12u in all
+XMY2 NB NB VSS VSS sg13_lv_nmos w=3u l=1u ng=1
+XMY3 NB NB VSS VSS sg13_lv_nmos w=3u l=1u ng=1
+XMY4 NB NB VSS VSS sg13_lv_nmos w=3u l=1u ng=1
+XMRN1 RNS NB VSS VSS sg13_lv_nmos w=3u l=1u ng=1              ; IB/2 out of B, 12u in all
+XMRN2 RNS NB VSS VSS sg13_lv_nmos w=3u l=1u ng=1
+XMRN3 RNS NB VSS VSS sg13_lv_nmos w=3u l=1u ng=1
+XMRN4 RNS NB VSS VSS sg13_lv_nmos w=3u l=1u ng=1
+XMRNC1 B GNB RNS VSS sg13_lv_nmos w=2u l=1u ng=1              ; 8u in all
+XMRNC2 B GNB RNS VSS sg13_lv_nmos w=2u l=1u ng=1
+XMRNC3 B GNB RNS VSS sg13_lv_nmos w=2u l=1u ng=1
+XMRNC4 B GNB RNS VSS sg13_lv_nmos w=2u l=1u ng=1
+XMRQ1 RQS NB VSS VSS sg13_lv_nmos w=3u l=1u ng=1              ; IB/2 into the PMOS diode, 12u in all
+XMRQ2 RQS NB VSS VSS sg13_lv_nmos w=3u l=1u ng=1
+XMRQ3 RQS NB VSS VSS sg13_lv_nmos w=3u l=1u ng=1
+XMRQ4 RQS NB VSS VSS sg13_lv_nmos w=3u l=1u ng=1
+XMRQC1 PQ PCAS RQD VDD sg13_lv_pmos w=2u l=0.5u ng=1          ; low-voltage cascode diode, 8u in all
+XMRQC2 PQ PCAS RQD VDD sg13_lv_pmos w=2u l=0.5u ng=1
+XMRQC3 PQ PCAS RQD VDD sg13_lv_pmos w=2u l=0.5u ng=1
+XMRQC4 PQ PCAS RQD VDD sg13_lv_pmos w=2u l=0.5u ng=1
+XMRQB1 RQD PQ VDD VDD sg13_lv_pmos w=10u l=1u ng=1            ; four IB/8 units, 40u in all
+XMRQB2 RQD PQ VDD VDD sg13_lv_pmos w=10u l=1u ng=1
+XMRQB3 RQD PQ VDD VDD sg13_lv_pmos w=10u l=1u ng=1
+XMRQB4 RQD PQ VDD VDD sg13_lv_pmos w=10u l=1u ng=1
+XMRQN1 PQ GNB RQS VSS sg13_lv_nmos w=2u l=1u ng=1             ; 8u in all
+XMRQN2 PQ GNB RQS VSS sg13_lv_nmos w=2u l=1u ng=1
+XMRQN3 PQ GNB RQS VSS sg13_lv_nmos w=2u l=1u ng=1
+XMRQN4 PQ GNB RQS VSS sg13_lv_nmos w=2u l=1u ng=1
+XMRP1 RPS PQ VDD VDD sg13_lv_pmos w=10u l=1u ng=1             ; IB/2 into A, replaces what RR takes from MPR, 40u in all
+XMRP2 RPS PQ VDD VDD sg13_lv_pmos w=10u l=1u ng=1
+XMRP3 RPS PQ VDD VDD sg13_lv_pmos w=10u l=1u ng=1
+XMRP4 RPS PQ VDD VDD sg13_lv_pmos w=10u l=1u ng=1
+XMRPC1 A PCAS RPS VDD sg13_lv_pmos w=2u l=0.5u ng=1           ; 8u in all
+XMRPC2 A PCAS RPS VDD sg13_lv_pmos w=2u l=0.5u ng=1
+XMRPC3 A PCAS RPS VDD sg13_lv_pmos w=2u l=0.5u ng=1
+XMRPC4 A PCAS RPS VDD sg13_lv_pmos w=2u l=0.5u ng=1
 .ends

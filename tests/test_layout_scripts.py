@@ -19,7 +19,7 @@ def build(script, output, kit=KIT, pdk_root=None):
 
 
 def test_the_layout_scripts_are_found():
-    assert "jonbuf_input" in [script.stem for script in SCRIPTS]
+    assert {"jonbuf_input", "jonbuf_out"} <= {script.stem for script in SCRIPTS}
 
 
 @pytest.mark.parametrize("script", SCRIPTS, ids=lambda script: script.stem)

@@ -1,0 +1,373 @@
+import os
+import sys
+
+import pya
+
+KITS = {"ihp-sg13g2": ("SG13_dev", "sg13g2")}  # kit folder: PCell library, technology
+
+
+def stop(message):
+    sys.stderr.write(f"jonbuf_out.py: {message}\n")
+    sys.exit(1)
+
+
+# KIT
+
+kit = globals().get("kit", "ihp-sg13g2")
+output = globals().get("output", "build/gds/jonbuf_out.gds")
+if kit not in KITS:
+    stop(f"unknown kit '{kit}', known: {', '.join(KITS)}")
+pdk_root = os.environ.get("PDK_ROOT", "")
+if not pdk_root or not os.path.isdir(os.path.join(pdk_root, kit, "libs.tech", "klayout")):
+    stop(f"no kit {kit} under PDK_ROOT='{pdk_root}'")
+library, technology = KITS[kit]
+if pya.Library.library_by_name(library) is None:
+    stop(f"PCell library {library} is not loaded; set KLAYOUT_PATH=$PDK_ROOT/{kit}/libs.tech/klayout")
+
+# DEVICE SIZES
+# Total width and length in um, and fingers. A unit row repeats its unit.
+
+SIZES = {
+    "MPO": ("pmos", 135, 0.3, 27),
+    "MPR": ("pmos", 5, 0.3, 1),
+    "MNO": ("nmos", 40.5, 0.26, 27),
+    "MNR": ("nmos", 1.5, 0.26, 1),
+    "NUNIT": ("nmos", 3, 1, 1),      # IB/8 unit
+    "PUNIT": ("pmos", 10, 1, 1),     # IB/8 unit
+    "NCASC": ("nmos", 2, 1, 1),
+    "PCASC": ("pmos", 2, 0.5, 1),
+    "MCP": ("pmos", 20, 0.5, 2),
+    "MIP": ("pmos", 4, 0.5, 1),
+    "MBN2": ("pmos", 5.6, 1, 1),
+    "MGF": ("pmos", 0.5, 1, 1),
+    "MRD": ("pmos", 25, 1, 3),
+    "MX": ("pmos", 10, 2, 2),
+    "MCN": ("nmos", 16, 0.5, 2),
+    "MIN": ("nmos", 2, 0.5, 1),
+    "MBP2": ("nmos", 1.2, 2, 1),
+    "MRA": ("nmos", 5.4, 2, 1),
+    "MCD": ("nmos", 80, 10, 8),      # one of the two halves of XMCD
+}
+SEGMENT = 105.0   # rppd unit segment, 1 um wide: RB is two in series, RR four
+CAPS = [("XCB", 26, "GP", "GN"), ("XCFP", 18, "YP", "ZP"), ("XCFN", 18, "YN", "ZN")]  # side, top plate, bottom plate
+
+layout = pya.Layout()
+layout.technology_name = technology
+layout.dbu = 0.001
+top = layout.create_cell("jonbuf_out")
+
+LAYERS = {name: layout.layer(number, datatype) for name, (number, datatype) in {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0),
+    "Metal3.pin": (30, 2), "Metal3.text": (30, 25), "NWell": (31, 0), "Metal5": (67, 0),
+    "TopMetal1": (126, 0)}.items()}
+
+TRACK = 0.4   # Metal2 track width
+PITCH = 0.9   # Metal2 track pitch
+SPINE = 0.5   # Metal3 spine width
+GAP = 1.0     # space between devices in a row
+RIGHT = SEGMENT + 6.0
+
+cells = {}
+
+
+def pcell(name, **params):
+    key = (name, tuple(sorted(params.items())))
+    if key not in cells:
+        cells[key] = layout.create_cell(name, library, params)
+        if cells[key] is None:
+            stop(f"PCell {name} not found in {library}")
+    return cells[key]
+
+
+# Everything is placed on a 10 nm grid, so that the PCells' half sizes stay on
+# the deck's 5 nm grid.
+def snap(value):
+    return round(value / 0.01) * 0.01
+
+
+def place(cell, x, y, rotation=0):
+    transform = pya.DTrans(rotation, False, snap(x), snap(y))
+    top.insert(pya.DCellInstArray(cell.cell_index(), transform))
+    return transform
+
+
+def rect(layer, x1, y1, x2, y2):
+    top.shapes(LAYERS[layer]).insert(pya.DBox(snap(x1), snap(y1), snap(x2), snap(y2)))
+
+
+def via(x, y, bottom, upper, columns=1, rows=2):
+    place(pcell("via_stack", b_layer=bottom, t_layer=upper, vn_columns=columns, vn_rows=rows), x, y)
+
+
+def spans(cell, layer):
+    boxes = {(box.left, box.right, box.bottom, box.top)
+             for box in (shape.dbbox() for shape in cell.each_shape(LAYERS[layer]))}
+    return sorted(boxes)
+
+
+def unique(nets):
+    return list(dict.fromkeys(nets))
+
+
+# ROUTING RECORD
+# Every Metal2 track runs from its net's Metal3 spine, left of the block, to
+# its right end.
+
+tracks = []  # (net, y, right end)
+
+
+def track(net, y, right):
+    tracks.append((net, y, right))
+
+
+# MOS ROW
+# Devices sit left to right on one baseline. Source and drain strips run down
+# in Metal1 to one track a net below the row, and each gate strap climbs in
+# Metal1 to its gate track above the tallest device. Items are (size, gate,
+# source, drain) or a float, which is extra space.
+
+def row(y, items):
+    units, x = [], 0.0
+    for item in items:
+        if isinstance(item, float):
+            x += item
+            continue
+        size, gate, source, drain = item
+        device, w, l, fingers = SIZES[size]
+        cell = pcell(device, w=f"{w:.3f}u", l=f"{l}u", ng=fingers)
+        width = cell.dbbox_per_layer(LAYERS["Activ"]).width()
+        strips = [source if index % 2 == 0 else drain for index in range(fingers + 1)]
+        units.append((cell, x, width, w / fingers, gate, strips))
+        x += width + GAP
+    low = {net: y + PITCH * index for index, net in enumerate(unique(n for u in units for n in u[5]))}
+    base = max(low.values()) + 1.0
+    height = max(unit[3] for unit in units)
+    high = {net: base + height + 1.2 + PITCH * index for index, net in enumerate(unique(u[4] for u in units))}
+
+    end = x - GAP
+    for cell, x, width, finger, gate, strips in units:
+        place(cell, x, base)
+        edges = sorted({(left, right) for left, right, bottom, upper in spans(cell, "Metal1")})
+        if len(edges) != len(strips):
+            stop(f"{cell.name} has {len(edges)} strips, expected {len(strips)}")
+        for (left, right), net in zip(edges, strips):
+            rect("Metal1", x + left, low[net] - 0.2, x + right, base + 0.1)
+            via(x + (left + right) / 2, low[net], "Metal1", "Metal2", rows=1)
+        poly = spans(cell, "GatPoly")
+        strap = base + finger + 0.18
+        rect("GatPoly", x + poly[0][0], strap, x + poly[-1][1], strap + 0.3)
+        middle = x + (poly[0][0] + poly[-1][1]) / 2
+        via(middle, strap + 0.15, "GatPoly", "Metal1", rows=1)
+        rect("Metal1", middle - 0.15, strap + 0.05, middle + 0.15, high[gate] + 0.35)
+        via(middle, high[gate], "Metal1", "Metal2")
+
+    right = end + 0.5
+    for net, track_y in list(low.items()) + list(high.items()):
+        track(net, track_y, right)
+    extents = [(x, x + width) for cell, x, width, *rest in units]
+    sequence.append(("row", right))
+    return max(high.values()) + 0.8, extents, low
+
+
+# UNIT ROW
+# Letters name the devices of one unit size; "d" is a dummy on the rail.
+
+def unit_row(y, size, pattern, roles, rail):
+    roles = dict(roles, d=(rail, rail, rail))
+    return row(y, [(size, *roles[letter]) for letter in pattern])[0]
+
+
+def mirrored(edge, half, centre, other_edge):
+    return "d" + edge + half + centre + half[::-1] + other_edge + "d"
+
+
+# TIE STRIP
+# Ties are 1 um tall, because the nBuLay that ntap1 draws must be 1 um wide
+# (NBL.a). One Metal2 track sits on the tie with a via every 2 um. A tie
+# between rows is drawn at the end, as wide as the wider of its neighbours.
+
+sequence = []  # ("row", right end), ("tie", y, kind, net) or ("edge",), bottom to top
+
+
+def tie(y, kind, net):
+    sequence.append(("tie", y, kind, net))
+    return y + 1.0
+
+
+def strip(y, kind, net, left, right, routed=True):
+    place(pcell(kind, w=f"{right - left:.2f}u", l="1u"), left, y)
+    if routed:
+        for step in range(int((right - left - 1.0) / 2.0) + 1):
+            via(left + 0.7 + 2.0 * step, y + 0.5, "Metal1", "Metal2", columns=2, rows=1)
+        track(net, y + 0.5, right)
+    return y + 1.0
+
+
+# OUTPUT NMOS
+# MNO sits in an isolated p-well (the kit's isolbox) tied to VSSO, because the
+# substrate is one net with VSS and would short VSSO to it. The box's n-ring is
+# tied to VDDO. MNR stays on the substrate beside it, with the same finger.
+
+RING = 1.05        # isolbox well width
+RING_METAL = 0.54  # centre line of its Metal1 ring, out from the well's inner edge
+y = tie(0.0, "ptap1", "VSS") + 2.0
+inner = y + RING
+mno_top, extents = row(inner + 3.0, [("MNO", "GN", "VSSO", "OUT"), 6.0, ("MNR", "B", "VSS", "D")])[:2]
+left, right = extents[0][0] - 1.5, extents[0][1] + 1.5
+strip(inner + 1.0, "ptap1", "VSSO", left + 1.0, right - 1.0)
+box_height = mno_top + 0.5 - inner
+place(pcell("isolbox", l=f"{right - left + 2 * RING:.2f}u", w=f"{box_height + 2 * RING:.2f}u",
+            cont_ring="O", diode_layer="nil"), left, inner)
+via(left - RING_METAL, inner - RING_METAL, "Metal1", "Metal2", rows=1)
+track("VDDO", inner - RING_METAL, left - RING_METAL)
+y = tie(inner + box_height + RING + 2.0, "ptap1", "VSS") + 1.5
+
+# NMOS ROWS
+
+y = row(y, [("MCN", "ZN", "SN", "GN"), ("MIN", "YN", "VSS", "ZN"), ("MBP2", "NBIAS", "VSS", "ZP"),
+            ("MRA", "NBIAS", "VSS", "A")])[0]
+y = tie(y, "ptap1", "VSS") + 1.5
+NCASCODES = {"b": ("GNB", "BP1", "YP"), "f": ("GNB", "SN", "YN"), "g": ("GNB", "GS", "GNB"),
+             "n": ("GNB", "RNS", "B"), "q": ("GNB", "RQS", "PQ")}
+y = unit_row(y, "NCASC", mirrored("", "nqnq", "bfg", ""), NCASCODES, "VSS")
+y = tie(y, "ptap1", "VSS") + 1.5
+
+# The IB sinks and their NB diode share one row of 3 um units, mirrored about
+# the centre, with the follower bias and the hold unit at the ends.
+NUNITS = {"S": ("NB", "VSS", "SN"), "Y": ("NB", "VSS", "NB"), "N": ("NB", "VSS", "RNS"),
+          "Q": ("NB", "VSS", "RQS"), "B": ("NB", "VSS", "BP1"), "G": ("GS", "VSS", "GS")}
+y = unit_row(y, "NUNIT", mirrored("G", "SYNQSYSNQS", "S", "B"), NUNITS, "VSS")
+y = tie(y, "ptap1", "VSS") + 1.5
+
+# RESISTOR ARRAY
+# Horizontal rppd segments, RB's two interleaved with RR's four on one
+# centroid, and a dummy on VSS at each end. Left ends carry the terminals and
+# RR's lower link, right ends the upper links in Metal2 columns.
+
+PATTERN = "dRBRRBRd"
+TERMINALS = {1: "A", 2: "GP", 5: "GN", 6: "B"}
+LINKS = [(1, 3, 1.0), (4, 6, 1.0), (2, 5, 2.0)]  # segments joined at their right ends, column offset
+segment = pcell("rppd", w="1u", l=f"{SEGMENT}u")
+pads = []
+for index in range(len(PATTERN)):
+    transform = place(segment, 1.0, y + 2.0 * index + 1.0, rotation=3)
+    pads.append(sorted((shape.dbbox().transformed(transform) for shape in segment.each_shape(LAYERS["Metal1"])),
+                       key=lambda box: box.left))
+for index, net in TERMINALS.items():
+    pad = pads[index][0]
+    via(pad.center().x, pad.center().y, "Metal1", "Metal2", rows=2)
+    track(net, pad.center().y, pad.center().x)
+rect("Metal1", pads[3][0].left, pads[3][0].bottom, pads[4][0].right, pads[4][0].top)
+for first, second, offset in LINKS:
+    column = pads[first][1].right + offset
+    for index in (first, second):
+        pad = pads[index][1]
+        rect("Metal1", pad.left, pad.center().y - 0.2, column + 0.2, pad.center().y + 0.2)
+        via(column, pad.center().y, "Metal1", "Metal2", rows=1)
+    rect("Metal2", column - 0.2, pads[first][1].center().y, column + 0.2, pads[second][1].center().y)
+upper = y + 2.0 * len(PATTERN) + 0.5
+sequence.append(("row", RIGHT))
+for pad in pads[0]:
+    rect("Metal1", pad.left, y - 1.6, pad.right, pad.top)
+for pad in pads[-1]:
+    rect("Metal1", pad.left, pad.bottom, pad.right, upper + 0.5)
+y = tie(upper, "ptap1", "VSS") + 1.5
+
+# MOS CAPACITOR
+# XMCD is drawn as two halves of eight 10 um fingers, one row each.
+
+for _ in range(2):
+    y = row(y, [("MCD", "D", "VSS", "VSS")])[0]
+    y = tie(y, "ptap1", "VSS") + 1.5
+
+# PMOS ROWS
+# One n-well on VDD. The IB sources and their PQ diode share one row of
+# 10 um units, mirrored about the centre as the sinks are.
+
+well_bottom = y
+y = tie(y + 1.0, "ntap1", "VDD") + 1.5
+first = len(sequence)
+PUNITS = {"S": ("PQ", "VDD", "SP"), "Q": ("PQ", "VDD", "RQD"), "R": ("PQ", "VDD", "RPS"),
+          "N": ("PQ", "VDD", "BN1"), "G": ("PQ", "VDD", "GIS")}
+y = unit_row(y, "PUNIT", mirrored("N", "SQRSSRQS", "S", "G"), PUNITS, "VDD")
+y = tie(y, "ntap1", "VDD") + 1.5
+PCASCODES = {"p": ("PCAS", "SP", "YP"), "b": ("PCAS", "BN1", "YN"), "g": ("PCAS", "GIS", "GNB"),
+             "q": ("PCAS", "RQD", "PQ"), "r": ("PCAS", "RPS", "A")}
+y = unit_row(y, "PCASC", mirrored("", "qrqr", "pbg", ""), PCASCODES, "VDD")
+y = tie(y, "ntap1", "VDD") + 1.5
+y = row(y, [("MCP", "ZP", "SP", "GP"), ("MIP", "YP", "VDD", "ZP"), ("MBN2", "PBIAS", "VDD", "ZN"),
+            ("MGF", "PBIAS", "VDD", "GNB"), ("MRD", "PBIAS", "VDD", "D"), ("MX", "D", "VDD", "NB")])[0]
+y = tie(y, "ntap1", "VDD")
+pmos_right = max(entry[1] for entry in sequence[first:] if entry[0] == "row")
+sequence.append(("edge",))
+rect("NWell", -2.0, well_bottom, pmos_right + 1.5, y + 1.0)
+
+# OUTPUT PMOS
+# MPO's n-well is VDDO and MPR's is VDD, so MPR sits beside it in a well of
+# its own. MPR's tie shares the tie row's height and reaches its source track
+# in Metal1, because a second tie track there would cross MPO's.
+
+well_bottom = y + 3.0
+start = well_bottom + 1.0
+tie_top = start + 1.0 + 1.5
+mpo_top, extents, low = row(tie_top, [("MPO", "GP", "VDDO", "OUT"), 4.0, ("MPR", "A", "VDD", "A")])
+(mpo_left, mpo_right), (mpr_left, mpr_right) = extents
+strip(start, "ntap1", "VDDO", mpo_left - 0.5, mpo_right + 0.5)
+strip(mpo_top, "ntap1", "VDDO", mpo_left - 0.5, mpo_right + 0.5)
+strip(start, "ntap1", "VDD", mpr_left - 0.5, mpr_right + 1.5, routed=False)
+rect("Metal1", mpr_right + 0.3, start + 0.5, mpr_right + 0.7, low["VDD"] + 0.2)
+via(mpr_right + 0.5, low["VDD"], "Metal1", "Metal2", rows=1)
+rect("NWell", mpo_left - 1.5, well_bottom, mpo_right + 1.5, mpo_top + 2.0)
+rect("NWell", mpr_left - 1.5, well_bottom, mpr_right + 2.5, mpo_top)
+y = mpo_top + 4.0
+
+# MIM CAPACITORS
+# Each plate comes down in its own metal to a via stack on a track below the
+# capacitors: the bottom plate in Metal5, the top plate in TopMetal1.
+
+levels = {net: y + PITCH * index for index, net in enumerate(net for cap in CAPS for net in cap[2:])}
+y = max(levels.values()) + 3.0
+x = 0.0
+for name, side, top_plate, bottom_plate in CAPS:
+    place(pcell("cmim", w=f"{side}u", l=f"{side}u"), x, y)
+    rect("Metal5", x + 1.0, levels[bottom_plate] - 0.4, x + 3.0, y)
+    via(x + 2.0, levels[bottom_plate], "Metal2", "Metal5", columns=2, rows=2)
+    track(bottom_plate, levels[bottom_plate], x + 2.0)
+    rect("TopMetal1", x + side - 4.0, levels[top_plate] - 1.0, x + side - 2.0, y + 1.0)
+    via(x + side - 3.0, levels[top_plate], "Metal2", "TopMetal1", columns=2, rows=2)
+    track(top_plate, levels[top_plate], x + side - 3.0)
+    x += side + 5.0
+
+# TIES BETWEEN ROWS
+
+rights = [entry[1] if entry[0] == "row" else 0.0 for entry in sequence]
+for index, entry in enumerate(sequence):
+    if entry[0] == "tie":
+        strip(*entry[1:], -1.0, max(rights[max(index - 1, 0):index + 2]) + 0.5)
+
+# SPINES AND PORTS
+# One Metal3 spine a net, left of the block, labelled at its top end.
+
+PORTS = ["VDD", "VSS", "VDDO", "VSSO", "GP", "OUT", "NBIAS", "PBIAS", "PCAS"]
+nets = unique([net for net, track_y, right in tracks])
+LEFT = -4.0
+for index, net in enumerate(nets):
+    x = LEFT - 1.0 * index
+    heights = [track_y for name, track_y, right in tracks if name == net]
+    for track_y in heights:
+        via(x, track_y, "Metal2", "Metal3", columns=2, rows=2)
+    bottom, upper = min(heights) - 0.35, max(heights) + 0.35
+    rect("Metal3", x - SPINE / 2, bottom, x + SPINE / 2, upper)
+    if net in PORTS:
+        rect("Metal3.pin", x - SPINE / 2, max(bottom, upper - 1.0), x + SPINE / 2, upper)
+        top.shapes(LAYERS["Metal3.text"]).insert(pya.DText(net, pya.DTrans(x, upper - 0.5)))
+for net, track_y, right in tracks:
+    x = LEFT - 1.0 * nets.index(net)
+    rect("Metal2", x - 0.35, track_y - TRACK / 2, right, track_y + TRACK / 2)
+missing = [port for port in PORTS if port not in nets]
+if missing:
+    stop(f"ports without a track: {', '.join(missing)}")
+
+os.makedirs(os.path.dirname(os.path.abspath(output)), exist_ok=True)
+layout.write(output)
+print(f"jonbuf_out.py: wrote {output}")

@@ -74,6 +74,21 @@ Each drawn block is a short KLayout script in layout/ that places the kit's devi
 
 ![jonbuf_input](doc/layout/jonbuf_input.png)
 
+jonbuf_out is one column of rows wired to Metal3 spines on its left, as jonbuf_input is. MNO sits in an isolated p-well (the kit's isolbox) tied to VSSO, with the box's n-ring on VDDO, because the p-substrate is one net with VSS and a VSSO tie on it would short the two pins. MPO has its own n-well on VDDO. The replicas MPR and MNR are single fingers of the output devices, drawn beside their arrays in wells of their own (VDD, and the substrate on VSS). The battery's IB copies are built from equal units, the NMOS units (3 um by 1 um) in one row and the PMOS units (10 um by 1 um) in another. Each row is mirrored about its centre, so the sinks XMSN and the sources XMSP share a centroid with their diodes XMY and XMRQB. The cascode units have rows of their own, and every unit row ends in dummies. RB and RR are eight 105 um rppd segments in one array (dummy, RR, RB, RR, RR, RB, RR, dummy), with RB two segments in series and RR four. The MIM capacitors sit above the output PMOS. The schematic lists every matched unit as its own instance and keeps each resistor whole, because LVS merges series segments.
+
+| Check of jonbuf_out | Result |
+|---|---|
+| DRC, kit deck | no violation |
+| LVS | 50 devices and 9 ports match (parallel units and series segments merged, shorted dummies dropped) |
+| Wiring capacitance | 1265 fF, of which 257 fF is on D (which carries XMCD's 19 pF) |
+| tracking_drawn, tt_1v20_27c | 0.53 mV |
+| tracking_drawn, ss_1v14_0c | 0.35 mV |
+| tracking_drawn, ff_1v26_105c | 1.08 mV |
+
+The tracking figures equal those of the schematic in the same configuration, where jonbuf_input is simulated from its schematic.
+
+![jonbuf_out](doc/layout/jonbuf_out.png)
+
 ## Commands
 
 Run every bench at the typical corner and print the table of its rows:
