@@ -68,8 +68,8 @@ XMGS GS GS VSS VSS sg13_lv_nmos w=3u l=1u ng=1                ; one IB/8 unit
 XMPR A A VDD VDD sg13_lv_pmos w=5u l=0.3u ng=1                ; one finger of MPO
 XMNR D B VSS VSS sg13_lv_nmos w=1.5u l=0.26u ng=1             ; one finger of MNO
 XRR A B VSS rppd w=1u l=420u                                  ; two RB, IB/2
-XMRA A NBIAS VSS VSS sg13_lv_nmos w=5.4u l=2u ng=1            ; Iref out of A, 10 uA at VDS near 0.65 V
-XMRD D PBIAS VDD VDD sg13_lv_pmos w=25u l=1u ng=3             ; Iref into D, 10 uA
+XMRA A NBIAS VSS VSS sg13_lv_nmos w=5u l=2u ng=1              ; Iref out of A, 9.3 uA, so that Iq is 270 uA at the typical corner
+XMRD D PBIAS VDD VDD sg13_lv_pmos w=23.1u l=1u ng=3             ; Iref into D, 9.3 uA
 * D is the loop's dominant node. The gain round the loop is about 40 dB and
 * the NB and B poles sit near 10 MHz, so D carries about 19 pF.
 XMCD VSS D VSS VSS sg13_lv_nmos w=160u l=10u ng=16            ; 19 pF gate capacitance, D near 0.7 V

@@ -40,12 +40,12 @@ SIZES = {
     "MIP": ("pmos", 4, 0.5, 1),
     "MBN2": ("pmos", 5.6, 1, 1),
     "MGF": ("pmos", 0.5, 1, 1),
-    "MRD": ("pmos", 25, 1, 3),
+    "MRD": ("pmos", 23.1, 1, 3),
     "MX": ("pmos", 10, 2, 2),
     "MCN": ("nmos", 16, 0.5, 2),
     "MIN": ("nmos", 2, 0.5, 1),
     "MBP2": ("nmos", 1.2, 2, 1),
-    "MRA": ("nmos", 5.4, 2, 1),
+    "MRA": ("nmos", 5, 2, 1),
     "MCD": ("nmos", 80, 10, 8),      # one of the two halves of XMCD
 }
 SEGMENT = 105.0   # rppd unit segment, 1 um wide: RB is two in series, RR four
@@ -349,6 +349,7 @@ for index, entry in enumerate(sequence):
 # One Metal3 spine a net, left of the block, labelled at its top end.
 
 PORTS = ["VDD", "VSS", "VDDO", "VSSO", "GP", "OUT", "NBIAS", "PBIAS", "PCAS"]
+PROBES = ["D", "NB", "SP", "SN", "YP", "YN"]  # inner nets the loop benches step and read, labelled without pins
 nets = unique([net for net, track_y, right in tracks])
 LEFT = -4.0
 for index, net in enumerate(nets):
@@ -360,11 +361,12 @@ for index, net in enumerate(nets):
     rect("Metal3", x - SPINE / 2, bottom, x + SPINE / 2, upper)
     if net in PORTS:
         rect("Metal3.pin", x - SPINE / 2, max(bottom, upper - 1.0), x + SPINE / 2, upper)
+    if net in PORTS or net in PROBES:
         top.shapes(LAYERS["Metal3.text"]).insert(pya.DText(net, pya.DTrans(x, upper - 0.5)))
 for net, track_y, right in tracks:
     x = LEFT - 1.0 * nets.index(net)
     rect("Metal2", x - 0.35, track_y - TRACK / 2, right, track_y + TRACK / 2)
-missing = [port for port in PORTS if port not in nets]
+missing = [port for port in PORTS + PROBES if port not in nets]
 if missing:
     stop(f"ports without a track: {', '.join(missing)}")
 
