@@ -29,7 +29,7 @@ XMIP ZP YP VDD VDD sg13_lv_pmos w=4u l=0.5u ng=1              ; inverting gain s
 XMBP1 BP1 NB VSS VSS sg13_lv_nmos w=3u l=1u ng=1              ; follower bias, one IB/8 unit
 XMBP1C YP GNB BP1 VSS sg13_lv_nmos w=2u l=1u ng=1             ; one NMOS cascode unit
 XMBP2 ZP NBIAS VSS VSS sg13_lv_nmos w=1.2u l=2u ng=1          ; inverter bias, IBIAS/5
-XCFP YP ZP cap_cmim w=18u l=18u                               ; 0.5 pF Miller, YP dominant
+XCFP YP ZP cap_cmim w=26u l=26u                               ; 1 pF Miller, YP dominant
 
 * IB SINK FROM GN, FVF SUPER-CASCODE
 XMSN1 SN NB VSS VSS sg13_lv_nmos w=3u l=1u ng=1               ; nine IB/8 units, 27u in all

@@ -49,7 +49,7 @@ SIZES = {
     "MCD": ("nmos", 80, 10, 8),      # one of the two halves of XMCD
 }
 SEGMENT = 105.0   # rppd unit segment, 1 um wide: RB is two in series, RR four
-CAPS = [("XCB", 26, "GP", "GN"), ("XCFP", 18, "YP", "ZP"), ("XCFN", 18, "YN", "ZN")]  # side, top plate, bottom plate
+CAPS = [("XCB", 26, "GP", "GN"), ("XCFP", 26, "YP", "ZP"), ("XCFN", 18, "YN", "ZN")]  # side, top plate, bottom plate
 
 layout = pya.Layout()
 layout.technology_name = technology
