@@ -11,4 +11,20 @@ XINPUT VDD VSS INP INN PTAIL VSW DPA DPB DNA DNB ISW jonbuf_input
 XSUM VDD VSS PFOLD PCAS NCAS DPA DPB DNA DNB GP ISW jonbuf_sum
 XCOMP VSS OUT GP jonbuf_comp
 XOUT VDD VSS VDDO VSSO GP OUT IBIAS PFOLD PCAS jonbuf_out
+
+* WIRE LOAD ESTIMATES
+* Wires between the drawn blocks, about 0.2 fF per um of Metal3.
+CW1 GP VSS 40f
+CW2 OUT VSS 40f
+CW3 DPA VSS 20f
+CW4 DPB VSS 20f
+CW5 DNA VSS 20f
+CW6 DNB VSS 20f
+CW7 ISW VSS 20f
+CW8 PTAIL VSS 20f
+CW9 PFOLD VSS 40f
+CW10 PCAS VSS 40f
+CW11 NCAS VSS 20f
+CW12 VSW VSS 20f
+CW13 IBIAS VSS 40f
 .ends

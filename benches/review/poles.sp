@@ -65,7 +65,7 @@ let dna_g_us = 1e6*(@n.x1.xcore.xsum.xmpc1.nsg13_lv_pmos[gm] + @n.x1.xcore.xsum.
 let dnb_g_us = 1e6*(@n.x1.xcore.xsum.xmpc2.nsg13_lv_pmos[gm] + @n.x1.xcore.xsum.xmpc2.nsg13_lv_pmos[gmb])
 let dpa_g_us = 1e6*(@n.x1.xcore.xsum.xmnc1.nsg13_lv_nmos[gm] + @n.x1.xcore.xsum.xmnc1.nsg13_lv_nmos[gmb])
 let dpb_g_us = 1e6*(@n.x1.xcore.xsum.xmnc2.nsg13_lv_nmos[gm] + @n.x1.xcore.xsum.xmnc2.nsg13_lv_nmos[gmb])
-let xl_g_us = 1e6*@n.x1.xcore.xsum.xmns1.nsg13_lv_nmos[gm]
+let xl_g_us = 1e6*(@n.x1.xcore.xsum.xmns1a.nsg13_lv_nmos[gm] + @n.x1.xcore.xsum.xmns1b.nsg13_lv_nmos[gm])
 print dna_g_us dnb_g_us dpa_g_us dpb_g_us xl_g_us
 
 * NODE CAPACITANCE

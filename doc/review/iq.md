@@ -6,8 +6,8 @@ Each figure is the average from 5 us to 10 us of a transient that starts from th
 
 | Corner | VDD (V) | Input | Supply (uA) | XOUT.XMPO (uA) | XOUT.XMNO (uA) | OUT - INP (mV) |
 | --- | --- | --- | --- | --- | --- | --- |
-| ff_1v26_0c | 1.26 | mid-supply (0.630 V) | 566.9 | 296.4 | 296.2 | 0.30 |
-| ff_1v26_105c | 1.26 | mid-supply (0.630 V) | 586.6 | 301.6 | 301.4 | 0.47 |
-| ss_1v14_0c | 1.14 | mid-supply (0.570 V) | 550.0 | 255.6 | 255.5 | 0.23 |
-| ss_1v14_105c | 1.14 | mid-supply (0.570 V) | 528.4 | 260.8 | 260.6 | 0.38 |
-| tt_1v20_27c | 1.2 | mid-supply (0.600 V) | 537.9 | 275.6 | 275.4 | 0.34 |
+| ff_1v26_0c | 1.26 | mid-supply (0.630 V) | 560.4 | 290.9 | 290.8 | 0.29 |
+| ff_1v26_105c | 1.26 | mid-supply (0.630 V) | 575.3 | 291.1 | 290.9 | 0.46 |
+| ss_1v14_0c | 1.14 | mid-supply (0.570 V) | 547.5 | 255.1 | 255.0 | 0.23 |
+| ss_1v14_105c | 1.14 | mid-supply (0.570 V) | 521.0 | 254.8 | 254.6 | 0.39 |
+| tt_1v20_27c | 1.2 | mid-supply (0.600 V) | 532.2 | 271.2 | 271.0 | 0.33 |
