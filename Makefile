@@ -47,10 +47,10 @@ offset300: gds
 
 # PLOTS
 # The settle tail at the slow hot corner, with the fitted time constant of the
-# RB*CB doublet (75 ns on the schematic).
+# RB*CB doublet (78 ns, extracted).
 plots: gds
 	signoff sim signoff/jonbuf.toml settle --corner ss_1v14_105c
-	$(PYTHON) -m scripts.plot_settle_tail build/signoff/jonbuf.sim.settle/spec/settle/ss_1v14_105c doc/plots/settle_tail.png 75
+	$(PYTHON) -m scripts.plot_settle_tail build/signoff/jonbuf.sim.settle/spec/settle/ss_1v14_105c doc/plots/settle_tail.png 78
 
 # CROSSINGS
 # The shortest benches at the corners beyond the sign-off five, outside CI.

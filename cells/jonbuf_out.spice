@@ -71,8 +71,9 @@ XRR A B VSS rppd w=1u l=420u                                  ; two RB, IB/2
 XMRA A NBIAS VSS VSS sg13_lv_nmos w=5u l=2u ng=1              ; Iref out of A, 9.3 uA, so that Iq is 270 uA at the typical corner
 XMRD D PBIAS VDD VDD sg13_lv_pmos w=23.1u l=1u ng=3             ; Iref into D, 9.3 uA
 * D is the loop's dominant node. The gain round the loop is about 40 dB and
-* the NB and B poles sit near 10 MHz, so D carries about 19 pF.
-XMCD VSS D VSS VSS sg13_lv_nmos w=160u l=10u ng=16            ; 19 pF gate capacitance, D near 0.7 V
+* the NB and B poles sit near 10 MHz, so D carries 24 pF, which keeps the step
+* overshoot near 3 % even at the fast cold crossing with worst-case resistors.
+XMCD VSS D VSS VSS sg13_lv_nmos w=200u l=10u ng=20            ; 24 pF gate capacitance, D near 0.7 V
 XMX NB D VDD VDD sg13_lv_pmos w=10u l=2u ng=2                 ; feeds the NB diode, needs no match
 
 * IB COPIES

@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed twice before and during the first cut. The first review found R1 to R9, which were fixed in the plan before any design work. The second review (C1 to C4) was done by reading the plan and the specification. Each entry below gives the failing case as we understood it, its severity, what the design does about it, and the run that covers it with that run's result.
+The plan was reviewed three times. The first review found R1 to R9, fixed in the plan before any design work, and the second (C1 to C4) was done by reading the plan and the specification. The third read the first cut as a design review (F1 to F5) and then reviewed the revised output stage, the FVF dynamic floating battery (R10 to R14). Each entry below gives the failing case, its severity, what the design does about it, and the run that covers it with that run's result.
 
-Unless a line says otherwise, results are from the schematic with the kit's models. The review runs are ``make review`` (the review benches of signoff/jonbuf.toml run by ``signoff sim --schematic``, written up by scripts/review.py, results in doc/review/), and the sign-off figures are from ``signoff run signoff/jonbuf.toml`` at every corner.
+The sign-off figures are from ``signoff run -j 6 signoff/jonbuf.toml`` at every corner, with all five leaf blocks drawn and simulated from their extracted layouts. The review runs are ``make review`` (the review benches of signoff/jonbuf.toml run by ``signoff sim --schematic``, written up by scripts/review.py, results in doc/review/), so their operating points are from the schematic. The first-review entries that the battery change makes moot say so.
 
 First review
 ------------
@@ -21,15 +21,15 @@ First review
    * - R1
      - A PMOS level shifter from GN to GP needs three gate-source drops within VDD, so Iq collapses at ss_1v14_0c and runs away at ff_1v26_105c.
      - Fails PM, settling, THD, tracking
-     - GP and GN are driven from their own rails by the summing stage, and the floating battery (MBN, MBP) carries the summing branch between them. Replica stacks (MBNR over MNOR, MPOR over MBPR) set Iq.
-     - review_op at ss_1v14_0c and ff_1v26_105c, review_iq
-     - Output devices keep 438 mV or more above VDSsat at mid-supply at both corners. The battery keeps 34 to 36 mV at ss_1v14_0c mid-supply and 0 mV (MBN) at 0.94 V, under the 50 mV target. Iq 192 to 373 uA over the five corners, supply 487 to 617 uA. Open: battery margin at ss_1v14_0c.
+     - Each output gate is driven from its own side: GP by the summing stage, GN from GP through the FVF battery. The first cut's floating pair (MBN, MBP) is gone, so its battery margin at ss_1v14_0c is moot.
+     - review_op of the battery at ss_1v14_0c and ff_1v26_105c (R10, R11), review_iq, output_stage_current
+     - Iq 255 to 291 uA at 1.14 and 1.26 V over the five corners (-5.6 % to +8.0 % of 270 uA, extracted). The supply needs VSG(MPO) + VGS(MNO) plus the battery's smallest value, about 0.1 V at ss_1v14_0c.
    * - R2
      - With p2 at 2.2 UGF and other poles at 5 UGF the lags sum to 41 to 45 deg of margin.
      - Fails phase_margin
      - Output pole budgeted at 3.5 UGF, other poles at 10 UGF, margin checked at three input levels.
      - ac bench at every corner, review_poles at tt_1v20_27c and ss_1v14_105c
-     - PM 71.4 deg worst (ff_1v26_105c), 78.2 deg at tt_1v20_27c. Fold nodes 27 to 60 times the UGF. The mirror node XL lies under the 10 UGF budget at 5.2 to 6.1 times. review_poles leaves out the output stage while it is redesigned. The earlier review run, which still covered it, put the output pole at 3.1 to 4.7 times the UGF estimate and the replica gates and the battery at 1.8 to 6 times. The measured margin still exceeds the 62 deg target. Open for the corner work.
+     - PM 80.6 deg worst (ff_1v26_105c), 90.7 deg at tt_1v20_27c, extracted. Fold nodes 24 to 42 times the UGF at tt_1v20_27c. The mirror node XL lies under the 10 UGF budget at about 4 times (review_poles), which the measured margin absorbs. review_poles does not cover the output stage.
    * - R3
      - The worst gain of the sweep (45 to 60 dB at 0.2 V) would be judged against a mid-supply row.
      - Fails dc_gain through the bench
@@ -41,13 +41,13 @@ First review
      - Fails tracking, UGF, THD
      - Weak-inversion tails (VSDsat near 0.1 V). VSW is referred to VDD (pair VSG plus 0.12 V below it), so the switch takes the P tail before the tail loses headroom.
      - review_sweep at ss_1v14_0c, tt_1v20_27c, ff_1v26_105c, track and ac at every corner
-     - Total gm dip 4.2 %, 8.2 % and 8.7 % (budget 15 %). Largest tracking error 0.79 mV at ff_1v26_105c. The first switch reference failed here (doc/failures/switch-reference-low-supply.md).
+     - Total gm dip under the 15 % budget at ss_1v14_0c, tt_1v20_27c and ff_1v26_105c (doc/review/sweep_*.md). Largest tracking error 1.07 mV at ff_1v26_105c, extracted. The first switch reference failed here (doc/failures/switch-reference-low-supply.md).
    * - R5
      - Fold devices at gm/ID 5 do not fit 1.14 V, leaving GN 40 mV of range.
      - Fails gain and tracking at ss_1v14_0c
      - Sinks at gm/ID 8 (72 um2), fold sources at gm/ID 16 (100 um2), cascodes at gm/ID 16 to 23, and each cascode bias a replica VGS over a resistor drop.
      - review_op at ss_1v14_0c at 0.2 V and 0.94 V
-     - dc_gain 74.5 dB at ss_1v14_0c and 65.1 dB at ff_1v26_105c, the worst corner, after three recorded attempts (doc/failures/hot-corner-gain.md). At tt_1v20_27c and ss_1v14_0c the sinks clear 50 mV and the fold sources keep 29 to 48 mV. At ff_1v26_105c the fold sources, the sinks and the output-branch cascodes sit between -44 and +5 mV. The gain row is met with 0.1 dB to spare there, so this stays open for the corner work.
+     - dc_gain at least 69.5 dB at every corner (ss_1v14_105c), extracted. Now that MPO is short and narrow, VDD - GP at ff_1v26_105c is near 0.4 V, and the output branch's cascodes clear saturation there. The mirror's left cascode XMNC1 still sits up to 39 mV into triode at ff_1v26_105c (F3, R14).
    * - R6
      - Long input devices put 28 pF on OUT and INP.
      - Fails a budget, PM and settling
@@ -59,19 +59,19 @@ First review
      - Fails unity_gain_frequency, dc_gain at risk
      - gm/ID tables at 27 C and 105 C, 60 uA tail in weak inversion.
      - ``python3 scripts/gmid.py``, ac bench at ss_1v14_105c
-     - UGF 10.3 MHz at ss_1v14_105c (worst input), 28 % above the row. dc_gain there is 68.6 dB, which keeps the 3 dB margin.
+     - UGF 11.1 MHz at ss_1v14_105c (worst input), extracted, 38 % above the row. dc_gain there is 69.5 dB.
    * - R8
      - The summing mirror current follows the tail switch, so headroom at one end is short.
      - Fails a budget, gain and offset at risk
      - Mirror on the NMOS side. Two copies of half the N tail (XMPJ1, XMPJ2) feed the sink nodes, so the mirror carries 70 to 84 uA at every input level and its headroom and pole no longer follow the switch.
      - review_op at both ends, offset bench
-     - Sinks and the left cascode MNC1 stay saturated at tt_1v20_27c and ss_1v14_0c at both ends (MNC1 7 to 45 mV). Mirror pole 5.2 to 6.1 times the UGF (review_poles). Systematic offset 0.36, 0.23 and 0.36 mV at 0.2 V, mid-supply and 1.0 V (target 0.5 mV). The first version failed here at high inputs (doc/failures/mirror-window-high-input.md).
+     - Mirror pole about 4 times the UGF (review_poles). Systematic offset 0.52, 0.34 and 0.38 mV at 0.2 V, mid-supply and 1.0 V at tt_1v20_27c (extracted). At the input ends it exceeds 0.5 mV at ff_1v26_105c (R14).
    * - R9
      - The battery and replica can rest at zero current, and a start-up with the input at mid-supply cannot see it.
      - Silent stuck state
-     - A floor current (XMFL, about 0.3 uA into the IBIAS diode) keeps every bias branch, the replicas and the fold sources on before IBIAS arrives. The start-up input sits at VDD - 0.2 V and the supply current must reach its operating-point value.
-     - start_up at every corner
-     - Supply current reaches its operating-point value at every corner, and the row is met at every corner (0.012 to 0.033 us after the ramp).
+     - A floor current (XMFL, about 0.3 uA into the IBIAS diode) keeps every bias branch on before IBIAS arrives, and XMGF keeps the IB copies' cascodes conducting before IB flows. The start-up input sits at VDD - 0.2 V and the supply current must reach its operating-point value.
+     - start_up, start_up_slow_supply, start_up_late_bias at every corner
+     - Met at every corner, extracted: 1.18 to 1.42 us after a 1 us ramp, 0 us after a 1 ms ramp, 0.52 to 1.30 us after a late bias. The battery's replica loop now sets the time.
 
 Second review
 -------------
@@ -97,16 +97,91 @@ Second review
      - Fails settling silently
      - The final value is the operating point at the stepped level, and each step is held 5 us.
      - settle bench, tests/test_measure.py (a 3 mV, 1 us doublet must fail and a 10 us tail must never settle)
-     - Settling 102 ns rising and 103 ns falling at tt_1v20_27c, 133 ns worst (ss_1v14_105c). The measurement tests pass.
+     - Settling 110 ns rising and falling at tt_1v20_27c, 140 ns worst (ss_1v14_105c), extracted. The measurement tests pass.
    * - C3
      - Feedback from the far end of a 150 Ohm sense line adds about 13 deg of lag, which no bench includes.
      - Fails phase_margin in use
      - The sense line is limited to 150 Ohm, and the ac bench takes a line resistance as a parameter. A project row holds the margin with 150 Ohm at every corner.
      - phase_margin_sense_line (ac bench with rline = 150)
-     - 67.9 deg at tt_1v20_27c, 61.5 deg worst (ff_1v26_105c), limit 55 deg.
+     - 80.9 deg at tt_1v20_27c, 71.6 deg worst (ff_1v26_105c), extracted, limit 55 deg.
    * - C4
      - With a 120 uA budget the N pair takes 30 uA from each fold source at VDD - 0.2 V, so the cascode branches starve.
      - No gain at high inputs
      - The switch compensation (XMNK, XMPK1, XMPK2) returns half of the N tail to each fold node, so the fold sources need carry only the branch, which is 40 uA at every input level. XMPJ1 and XMPJ2 do the same for the sink nodes, so the mirror carries 70 to 84 uA.
      - review_sweep and review_op, iq bench
-     - Loop gain 72.4 dB at VDD - 0.2 V at tt_1v20_27c. Supply current 524 uA at tt_1v20_27c with the input at mid-supply (limit 600 uA).
+     - Supply current 533 uA at tt_1v20_27c with the input at mid-supply, extracted (budget 560 uA, limit 600 uA).
+
+Third review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 10 24 18 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Run
+     - Result
+   * - F1
+     - The first cut's output stage was a conventional floating class-AB pair, with no FVF cell.
+     - A requirement of the specification missing
+     - jonbuf_out is the FVF dynamic floating battery: RB || CB between GP and GN, the IB source and sink as FVF super-cascodes (follower, shunt device, bias unit and inverter, each commented in the netlist), and a servoed replica loop.
+     - The netlist, and the runs of R10 to R12
+     - Built and drawn. The netlist names each FVF cell's parts, and jonbuf_out signs off as a drawn block (SIGNOFF PASS).
+   * - F2
+     - The output devices carried 192 to 373 uA over the corners for a 270 uA design.
+     - The battery did not set Iq
+     - The replica sets IB so that the battery equals VDD - VSG(MPR) - VGS(MNR) at Iref. Iref is 9.3 uA, so that the drain-voltage difference between the replicas and the output devices (about 6 %) leaves 270 uA at the typical corner.
+     - output_stage_current (iqout bench, 1.14 and 1.26 V at every corner); a 30-sample mismatch run of the same bench
+     - -5.6 % to +8.0 % of 270 uA, extracted. The mismatch sigma is 7.4 % (30 samples, schematic), MNR, a 1.5 um by 0.26 um finger, has the largest threshold sigma of the replica devices (6.2 mV by the kit's constants).
+   * - F3
+     - dc_gain at ff_1v26_105c was 65.1 dB with the fold devices and output cascodes at -44 to +5 mV of margin.
+     - The extracted core would miss a binding row
+     - MPO is short and narrow (135 um, 0.3 um), so VDD - GP is near 0.4 V at ff_1v26_105c and the output cascodes have room. The summing stage ends in GP alone.
+     - ac at every corner; review_op at ff_1v26_105c
+     - dc_gain 77.1 dB at ff_1v26_0c and 69.5 dB worst (ss_1v14_105c), extracted. XMNC1, the mirror's left cascode, is still in triode at ff_1v26_105c, which costs offset, not gain (R14).
+   * - F4
+     - Every operating point needed gmin stepping, and the rppd models printed vmax warnings.
+     - A wrong operating point could pass silently
+     - The cause is in the kit's compiled MOS model, which limits no voltage between Newton iterations; the vmax warnings mark iterations beyond 9.9e9 V. rshunt=1e12 in every configuration, and make op-check fails any run whose operating point fell back to a transient (doc/failures/op-convergence.md).
+     - make op-check after the sign-off runs; make review
+     - No fallback in the sign-off runs or in the 29 review runs. The gmin stepping stays, stated in signoff/pending.
+   * - F5
+     - The review runs had their own SPICE parser, flattener, corner reader and ngspice runner (1,170 lines).
+     - Hard to keep true
+     - Plain decks in benches/review/ run by signoff sim, with ngspice's show and print. scripts/review.py keeps only the tables and the arithmetic (margins, gm dip), with tests.
+     - make review
+     - Every result file names the signoff sim command that made it.
+   * - R10
+     - The first revision's P-type two-FVF converter left its B follower in deep triode at the fast corners, and Iq near 1 mA.
+     - The replica did not set Iq at the fast corners
+     - The servoed replica is used (MPR diode at Iref, RR of two RB carrying IB/2 to MNR's gate, MNR's Iref-loaded drain D driving the IB copies). D drives only XMX, and every IB copy takes its gate from NB or from PQ, so the loop has no positive branch (doc/failures/replica-loop-stability.md). XMCD (19 pF) on D sets its dominant pole.
+     - review_op at ss_1v14_0c and ff_1v26_105c at 1.14 and 1.26 V with the output at 0.2 V and VDD - 0.2 V (doc/review/op_*_1v14.md, op_*_1v26.md); replica_loop_step; output_stage_current
+     - Iq row met. The replica loop's step overshoot is 3.1 % worst (ff_1v26_0c), extracted. The replica devices and the loop's cascodes keep their saturation at both corners and supplies, apart from the PMOS low-voltage diode XMRQC and the N follower XMFN (below).
+   * - R11
+     - A plain cascoded IB source and sink lose saturation at ff_1v26_105c, where VSG(MPO) is near 0.31 V and VGS(MNO) near 0.37 V.
+     - THD, tracking and gain fail at ff_1v26_105c
+     - IB near 5 uA and FVF super-cascodes for the source and the sink, each with a Miller capacitor from the follower's drain to the shunt device's gate (1 pF on the source, 0.5 pF on the sink; doc/failures/fvf-loop-relaxation.md). The output devices were resized for headroom at that corner.
+     - The same battery operating points; source_fvf_step, sink_fvf_step; thd, tracking and dc_gain at ff_1v26_105c
+     - The step rows read 2.0 % and 1.5 % worst, extracted. THD -64.7 dB, tracking 1.07 mV and dc_gain 70.5 dB at ff_1v26_105c. The N follower XMFN works up to 115 mV into triode and the sink shunt device XMCN up to 22 mV at ff_1v26_105c with the output at VDD - 0.2 V (the review runs also flag the tail-mirror diodes XMNMA to XMNMD, whose VDS is their VGS); the held nodes stay at their level and the loops stay stable.
+   * - R12
+     - RB alone with GN's 0.11 to 0.16 pF needs 40 uA of IB for its pole, and CB leaves a pole-zero doublet.
+     - quiescent_current or phase margin fails
+     - CB of 1 pF across RB (54 kOhm), IB near 5 uA.
+     - settle at every corner; doc/plots/settle_tail.png (make plots, extracted, ss_1v14_105c)
+     - The doublet shows as a tail of 0.1 mV at 200 ns that decays with a fitted 78 ns time constant, well inside the 1 mV band. Settling 140 ns worst.
+   * - R13
+     - A resistor with two matched sources is a static battery unless its value follows something.
+     - The specification's wording
+     - The battery is built and described as a voltage-controlled floating source whose value follows the supply and the replica, from about 0.1 V at ss_1v14_0c to 0.53 V at ff_1v26_105c. No document claims that it follows the output signal.
+     - output_stage_current at 1.14 and 1.26 V; the netlist comments
+     - Met at both supplies at every corner.
+   * - R14
+     - Sources and sinks at unequal drain voltages gave 2 to 6 mV of systematic offset, and plain devices cost 13 to 17 dB of gain.
+     - Fails the systematic offset target and dc_gain
+     - Every IB copy is built of equal units under cascode units at one drain voltage: PMOS copies under PCAS with a low-voltage cascode diode PQ, NMOS copies at VDS = VGS (GS, GNB). Each battery copy has nine units because its follower takes one (doc/failures/battery-copy-matching.md). The N tail mirror moved to 1 um (doc/failures/tail-mirror-dibl.md).
+     - offset_systematic_low, _mid, _high at every corner; dc_gain
+     - dc_gain kept (69.5 dB worst). The systematic offset is at most 0.46 mV at mid-supply, but 1.07 mV at 0.2 V and 0.75 mV at VDD - 0.2 V at ff_1v26_105c after three recorded attempts (doc/failures/systematic-offset.md). Both rows stay on signoff/pending.
+

@@ -46,7 +46,7 @@ SIZES = {
     "MIN": ("nmos", 2, 0.5, 1),
     "MBP2": ("nmos", 1.2, 2, 1),
     "MRA": ("nmos", 5, 2, 1),
-    "MCD": ("nmos", 80, 10, 8),      # one of the two halves of XMCD
+    "MCD": ("nmos", 100, 10, 10),    # one of the two halves of XMCD
 }
 SEGMENT = 105.0   # rppd unit segment, 1 um wide: RB is two in series, RR four
 CAPS = [("XCB", 26, "GP", "GN"), ("XCFP", 26, "YP", "ZP"), ("XCFN", 18, "YN", "ZN")]  # side, top plate, bottom plate
@@ -274,7 +274,7 @@ for pad in pads[-1]:
 y = tie(upper, "ptap1", "VSS") + 1.5
 
 # MOS CAPACITOR
-# XMCD is drawn as two halves of eight 10 um fingers, one row each.
+# XMCD is drawn as two halves of ten 10 um fingers, one row each.
 
 for _ in range(2):
     y = row(y, [("MCD", "D", "VSS", "VSS")])[0]

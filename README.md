@@ -4,21 +4,24 @@ jonbuf is a rail-to-rail class-AB unity-gain buffer built from the 1.2 V core de
 
 ```
              +-------------------------------------------------------------+
- IBIAS ----->| jonbuf_bias  tail, fold, cascode, switch and replica biases  |
+ IBIAS ----->| jonbuf_bias  tail, fold, cascode and switch biases           |
              +----+-----------------+------------------+-------------------+
                   |                 |                  |
- INP --->+--------v------+  +-------v--------+  +------v--------------------+
-         | jonbuf_input  |  | jonbuf_sum     |  | jonbuf_out                |
- INN --->| P pair, N pair|=>| folded cascode |=>| GP -> MPO (source at VDD) |
-         | tail switch   |  | LV cascode     |  | floating battery MBN, MBP |---> OUT
-         | ISW copy      |->| mirror, GP, GN |  | replicas set Iq           |
-         +---------------+  +-------^--------+  | GN -> MNO (source at VSS) |
-                                    |           +-------------+-------------+
+ INP --->+--------v------+  +-------v--------+  +------v---------------------+
+         | jonbuf_input  |  | jonbuf_sum     |  | jonbuf_out                 |
+ INN --->| P pair, N pair|=>| folded cascode |=>| GP -> MPO (source at VDDO) |
+         | tail switch   |  | LV cascode     |  | RB || CB, FVF dynamic      |---> OUT
+         | ISW copy      |->| mirror, one    |  | floating battery, IB set by|
+         +---------------+  | output node GP |  | a servoed replica          |
+                            +-------^--------+  | GN -> MNO (source at VSSO) |
+                                    |           +-------------+--------------+
                                     +------ jonbuf_comp <-----+
-                                      (Miller, OUT to GP and GN)
+                                        (Miller, OUT to GP)
 ```
 
-Both input pairs run in weak inversion, and a tail switch hands one 60 uA tail from the P pair to the N pair as the input rises. A quarter-size copy of the switched current returns half of the N tail to each fold node and to each sink node, so the 40 uA summing branch, the floating battery and the summing mirror carry the same current at every input level. Each output gate is driven from its own rail, and the battery between GP and GN, set by replica stacks of the output devices, holds the quiescent current near 27 times a 10 uA reference (270 uA). The design notes are in doc/ (offset budget, gm/ID method, design review, failure notes).
+Both input pairs run in weak inversion, and a tail switch hands one 60 uA tail from the P pair to the N pair as the input rises. A quarter-size copy of the switched current returns half of the N tail to each fold node and to each sink node, so the 40 uA summing branch and the summing mirror carry the same current at every input level. The summing stage ends in one node, GP, which drives MPO directly.
+
+MNO's gate GN hangs below GP on a flipped-voltage-follower dynamic floating battery. An rppd RB of 54 kOhm with a 1 pF MIM CB across it carries IB (about 5 uA) from an IB source into GP to an IB sink out of GN, and both are FVF super-cascodes. CB holds the battery's charge, so MPO and MNO are driven in push-pull from GP. The battery is a voltage-controlled floating source: a servoed replica sets IB so that IB * RB = VDD - VSG(MPR) - VGS(MNR), where MPR and MNR are single fingers of MPO and MNO at Iref, and the output devices then carry 27 Iref (270 uA) at any supply, process and temperature. The value runs from about 0.1 V at ss_1v14_0c to 0.53 V at ff_1v26_105c. It follows the supply and the replica, not the output signal. The design notes are in doc/ (offset budget, gm/ID method, design review, crossings, failure notes).
 
 ## Ports
 
@@ -31,32 +34,43 @@ Both input pairs run in weak inversion, and a tail switch hands one 60 uA tail f
 | INN | input | feedback input, tied to OUT, or to the far end of a sense line of at most 150 Ohm |
 | OUT | output | 2 kOhm to mid-supply in parallel with 20 pF |
 
+The core cell jonbuf_core brings out the output devices' own supplies, VDDO and VSSO, which the top cell ties to VDD and VSS. The benches that measure the output-stage current use the core with an ammeter on each.
+
 ## Results
 
-Every figure below is from `signoff run signoff/jonbuf.toml` (the CI run) with the kit's models. jonbuf_input and jonbuf_sum are simulated from their extracted layouts (devices and wiring capacitance), and the other three blocks and the top cell from their schematics with estimated wire loads and the kit's junction areas, so signoff still reports each row as met on the schematic. The worst value is over the five corners of signoff/jonbuf.limits.toml, and rows that the specification sets at the typical corner are judged there alone. Offset sigmas are over 30 fixed-seed mismatch samples at tt_1v20_27c.
+Every figure below is from one `signoff run -j 6 signoff/jonbuf.toml` on the committed tree (4 min 37 s of wall time on 8 cores). All five leaf blocks are drawn and simulated from their extracted layouts (devices and wiring capacitance, parasitics = "c"), and the top cell from its schematic with estimated wire loads between the blocks, so every figure here is from the extracted layout. The worst value is over the five corners of signoff/jonbuf.limits.toml, and rows that the specification sets at the typical corner are judged there alone. Offset sigmas are over 30 fixed-seed mismatch samples at tt_1v20_27c.
 
 | Row | Limit | tt_1v20_27c | Worst | Where | Status |
 |---|---|---|---|---|---|
-| dc_gain | at least 65 dB | 75.0 dB | 69.6 dB | ss_1v14_105c | met |
-| unity_gain_frequency | at least 8 MHz | 16.9 MHz | 11.2 MHz | ss_1v14_105c | met |
-| phase_margin | at least 55 deg | 91.3 deg | 81.3 deg | ff_1v26_105c | met |
-| offset_sigma_low | at most 3 mV | 0.91 mV | | | met |
+| dc_gain | at least 65 dB | 74.9 dB | 69.5 dB | ss_1v14_105c | met |
+| unity_gain_frequency | at least 8 MHz | 16.6 MHz | 11.1 MHz | ss_1v14_105c | met |
+| phase_margin | at least 55 deg | 90.7 deg | 80.6 deg | ff_1v26_105c | met |
+| offset_sigma_low | at most 3 mV | 0.95 mV | | | met |
 | offset_sigma_mid | at most 3 mV | 0.87 mV | | | met |
-| offset_sigma_high | at most 3 mV | 1.11 mV | | | met |
-| thd | at most -55 dB | -68.6 dB | -64.8 dB | ff_1v26_105c | met |
-| settling_rise | at most 300 ns | 109 ns | 140 ns | ss_1v14_105c | met |
-| settling_fall | at most 300 ns | 111 ns | 141 ns | ss_1v14_105c | met |
-| quiescent_current | at most 600 uA | 538 uA | | | met |
+| offset_sigma_high | at most 3 mV | 1.15 mV | | | met |
+| thd | at most -55 dB | -68.6 dB | -64.7 dB | ff_1v26_105c | met |
+| settling_rise | at most 300 ns | 110 ns | 140 ns | ss_1v14_105c | met |
+| settling_fall | at most 300 ns | 110 ns | 139 ns | ss_1v14_105c | met |
+| quiescent_current | at most 600 uA | 533 uA | | | met |
 | model_ugf_agreement | at most 15 % | | | | not built |
-| tracking_typical | at most 5 mV | 0.53 mV | | | met |
-| tracking | at most 5 mV | 0.53 mV | 1.07 mV | ff_1v26_105c | met |
-| start_up | at most 5 us | 1.07 us | 1.32 us | ss_1v14_0c | met |
-| psrr (stretch) | at least 50 dB | 68.8 dB | | | met |
+| tracking_typical | at most 5 mV | 0.52 mV | | | met |
+| tracking | at most 5 mV | 0.52 mV | 1.07 mV | ff_1v26_105c | met |
+| start_up | at most 5 us | 1.18 us | 1.42 us | ss_1v14_0c | met |
+| psrr (stretch) | at least 50 dB | 69.3 dB | | | met |
 | start_up_slow_supply (project) | at most 5 us | 0 us | 0 us | | met |
-| start_up_late_bias (project) | at most 5 us | 0.78 us | 1.16 us | ff_1v26_105c | met |
-| phase_margin_sense_line (project) | at least 55 deg | 81.3 deg | 72.1 deg | ff_1v26_105c | met |
+| start_up_late_bias (project) | at most 5 us | 0.88 us | 1.30 us | ff_1v26_105c | met |
+| phase_margin_sense_line (project) | at least 55 deg | 80.9 deg | 71.6 deg | ff_1v26_105c | met |
+| output_stage_current (project) | within 15 % of 270 uA | -2.0 % and +3.1 % at 1.14 and 1.26 V | -5.6 % to +8.0 % | ss_1v14_105c at 1.14 V, ff_1v26_105c at 1.26 V | met |
+| replica_loop_step (project) | overshoot at most 10 % | 1.1 % | 3.1 % | ff_1v26_0c | met |
+| source_fvf_step (project) | overshoot at most 10 % | 0.0 % | 2.0 % | ff_1v26_105c | met |
+| sink_fvf_step (project) | overshoot at most 10 % | 0.0 % | 1.5 % | ff_1v26_0c | met |
+| offset_systematic_low (project) | within 0.5 mV | 0.52 mV | 1.07 mV | ff_1v26_105c | missed, pending |
+| offset_systematic_mid (project) | within 0.5 mV | 0.34 mV | 0.46 mV | ff_1v26_105c | met |
+| offset_systematic_high (project) | within 0.5 mV | 0.38 mV | 0.75 mV | ff_1v26_105c | missed, pending |
 
-Every transistor row is met at every corner, and dc_gain has its least margin (4.6 dB) at ss_1v14_105c. A start-up figure of 0 us means that the output and the supply current were already in band when the ramp ended. The model row and the parts not built yet (model, the other layouts, planted circuit faults) are listed in signoff/pending, which CI prints. The 300-sample offset run (`make offset300`) gave 0.86, 0.82 and 1.10 mV with every block as a schematic (doc/offset_budget.md), and has not been repeated with the drawn blocks extracted.
+Every binding row is met at every corner with every block extracted, and so are the design targets that leave room (dc_gain at least 68 dB, UGF at least 9.5 MHz, phase margin at least 60 deg and 55 deg with the sense line, settling at most 250 ns, THD at most -60 dB). A start-up figure of 0 us means that the output and the supply current were already in band when the ramp ended. The systematic offset at the input ends is missed at the fast hot corner after three recorded attempts (doc/failures/systematic-offset.md), and it stays on signoff/pending with the model row and the planted circuit faults, which CI prints.
+
+Outside CI, from the same tree: `make offset300` (300 mismatch samples at tt_1v20_27c) gives offset sigmas of 0.94, 0.87 and 1.11 mV, and a 30-sample mismatch run of the output-stage current on the schematic (`signoff sim signoff/jonbuf.toml iqout --schematic --corner tt_1v20_27c --samples 30`) gives a sigma of 7.4 % (19.9 uA), with samples from 231 to 299 uA. The corners beyond the sign-off five are in doc/crossings.md, and the settle tail of the RB*CB doublet at ss_1v14_105c is in doc/plots/settle_tail.png (`make plots`, extracted).
 
 ## Layout
 
@@ -77,8 +91,6 @@ Each drawn block is a short KLayout script in layout/ that places the kit's devi
 | tracking_drawn, ff_1v26_105c | 1.07 mV | 1.07 mV |
 | Planted fault | input_pair_unit_swapped, caught by LVS | fold_unit_swapped, caught by LVS |
 
-At tt_1v20_27c the ac bench with jonbuf_input and jonbuf_sum extracted gives 75.0 dB, 16.9 MHz and 91.3 deg, against 75.0 dB, 17.0 MHz and 91.9 deg with jonbuf_sum as a schematic.
-
 ![jonbuf_input](doc/layout/jonbuf_input.png)
 ![jonbuf_sum](doc/layout/jonbuf_sum.png)
 
@@ -96,20 +108,23 @@ jonbuf_comp is the 62 um square MIM XCC with its top plate on OUT, so the bottom
 ![jonbuf_comp](doc/layout/jonbuf_comp.png)
 ![jonbuf_bias](doc/layout/jonbuf_bias.png)
 
-jonbuf_out is one column of rows wired to Metal3 spines on its left, as jonbuf_input is. MNO sits in an isolated p-well (the kit's isolbox) tied to VSSO, with the box's n-ring on VDDO, because the p-substrate is one net with VSS and a VSSO tie on it would short the two pins. MPO has its own n-well on VDDO. The replicas MPR and MNR are single fingers of the output devices, drawn beside their arrays in wells of their own (VDD, and the substrate on VSS). The battery's IB copies are built from equal units, the NMOS units (3 um by 1 um) in one row and the PMOS units (10 um by 1 um) in another. Each row is mirrored about its centre, so the sinks XMSN and the sources XMSP share a centroid with their diodes XMY and XMRQB. The cascode units have rows of their own, and every unit row ends in dummies. RB and RR are eight 105 um rppd segments in one array (dummy, RR, RB, RR, RR, RB, RR, dummy), with RB two segments in series and RR four. The MIM capacitors sit above the output PMOS. The schematic lists every matched unit as its own instance and keeps each resistor whole, because LVS merges series segments.
+jonbuf_out is one column of rows wired to Metal3 spines on its left, as jonbuf_input is. MNO sits in an isolated p-well (the kit's isolbox) tied to VSSO, with the box's n-ring on VDDO, because the p-substrate is one net with VSS and a VSSO tie on it would short the two pins. MPO has its own n-well on VDDO. The replicas MPR and MNR are single fingers of the output devices, drawn beside their arrays in wells of their own (VDD, and the substrate on VSS). The battery's IB copies are built from equal units, the NMOS units (3 um by 1 um) in one row and the PMOS units (10 um by 1 um) in another. Each row is mirrored about its centre, so the sinks XMSN and the sources XMSP share a centroid with their diodes XMY and XMRQB. The cascode units have rows of their own, and every unit row ends in dummies. RB and RR are eight 105 um rppd segments in one array (dummy, RR, RB, RR, RR, RB, RR, dummy), with RB two segments in series and RR four. The MIM capacitors sit above the output PMOS. The inner nets D, NB, SP, SN, YP and YN carry labels without pins, so the extracted netlist keeps the names that the loops bench probes. The schematic lists every matched unit as its own instance and keeps each resistor whole, because LVS merges series segments.
 
 | Check of jonbuf_out | Result |
 |---|---|
 | DRC, kit deck | no violation |
 | LVS | 50 devices and 9 ports match (parallel units and series segments merged, shorted dummies dropped) |
-| Wiring capacitance | 1265 fF, of which 257 fF is on D (which carries XMCD's 19 pF) |
+| Wiring capacitance | 1265 fF, of which 257 fF is on D (which carries XMCD's 19 pF), before XCFP grew to 1 pF |
+| Area | 35514 um2 |
 | tracking_drawn, tt_1v20_27c | 0.53 mV |
 | tracking_drawn, ss_1v14_0c | 0.35 mV |
 | tracking_drawn, ff_1v26_105c | 1.08 mV |
 
-The tracking figures equal those of the schematic in the same configuration, where jonbuf_input is simulated from its schematic.
+The tracking figures equal those of the schematic in the same configuration, where jonbuf_input is simulated from its schematic. The figures of this section are from `signoff run -j 2 signoff/jonbuf_LEAF.toml` on each drawn block.
 
 ![jonbuf_out](doc/layout/jonbuf_out.png)
+
+## Commands
 
 ## Commands
 
@@ -119,17 +134,19 @@ Run every bench at the typical corner and print the table of its rows:
 make typical
 ```
 
-Pass the tests (gm/ID tables, the measurement and review unit tests, and `signoff run` on every configuration in signoff/):
+Pass the tests (gm/ID tables, the unit tests, every GDS built and measured by the own layout-rule check, `signoff run` on every configuration in signoff/, and the check that no operating point fell back to a transient):
 
 ```
 make test
 ```
 
-Other targets: `make tables` (gm/ID tables), `make gds` (every drawn block), `make layout-png` (the pictures in doc/layout/), `make bench BENCH=settle CORNER=ss_1v14_105c` (one bench at one corner), `make offset300` (300 mismatch samples), `make review` (the design-review benches through `signoff sim`, results in doc/review/), `make signoff` and `make layout-rules` (the project's own measurement of LU.b and wide-metal spacing on every GDS in build/gds/). The whole sign-off run takes about 20 s of wall time on 8 cores.
+Other targets: `make tables` (gm/ID tables), `make gds` (every drawn block), `make layout-png` (the pictures in doc/layout/), `make layout-rules` (the project's own measurement of LU.b and wide-metal spacing on every GDS in build/gds/), `make bench BENCH=settle CORNER=ss_1v14_105c` (one bench at one corner), `make offset300` (300 mismatch samples), `make review` (the design-review benches through `signoff sim`, results in doc/review/), `make crossings` (the shortest benches at the crossings, doc/crossings.md), `make plots` and `make signoff`. `.ci/run` on a clean clone took TIME_CI on 8 cores, of which the six `signoff run`s took most.
 
 ## Tools
 
-The project needs `signoff`, the installed sign-off command, and only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that fails is listed in signoff/pending. It also needs ngspice 45 with the PSP OSDI models, KLayout 0.30 (run as `klayout -zz`), the IHP SG13G2 PDK under $PDK_ROOT, and Python 3.11 with numpy, pytest and the klayout module (requirements.txt). `.ci/run` installs the Python packages and any missing system tools and then runs `make test`.
+The project needs `signoff`, the installed sign-off command, and only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that fails is listed in signoff/pending. It also needs ngspice 45 with the PSP OSDI models, KLayout 0.30 (run as `klayout -zz`), the IHP SG13G2 PDK under $PDK_ROOT, and Python 3.11 with numpy, pytest and the klayout module (requirements.txt). matplotlib is needed only by `make plots`. `.ci/run` installs the Python packages and any missing system tools and then runs `make test`.
+
+Every configuration runs ngspice with rshunt=1e12. The kit's compiled MOS model limits no voltage between Newton iterations, so every operating point needs gmin stepping, and without the 1 TOhm shunts a few of them fell back to a transient (doc/failures/op-convergence.md).
 
 The gm/ID look-up is our own (scripts/gmid_lookup.py). pygmid, from PyPI, was tried and its look-up agreed with ours, but its sweep scripts drive Spectre only, so it is not used (doc/gmid.md).
 
@@ -137,10 +154,10 @@ The gm/ID look-up is our own (scripts/gmid_lookup.py). pygmid, from PyPI, was tr
 
 | Folder | Contents |
 |---|---|
-| cells/ | hand-written SPICE subcircuits, one block a file, and the top cell jonbuf |
+| cells/ | hand-written SPICE subcircuits, one block a file, and the top cell jonbuf with its core |
 | layout/ | KLayout scripts of the drawn blocks |
-| benches/ | ngspice testbenches, one for each bench of the sign-off configuration, and the design-review decks in benches/review/ |
-| scripts/ | gm/ID tables, measurements run after the benches, design-review result tables, layout pictures, the own layout-rule check |
-| signoff/ | sign-off configuration, the copy of the locked limits, the pending list |
-| doc/ | offset budget, gm/ID method, design review, review results, failure notes |
+| benches/ | ngspice testbenches, one for each bench of the sign-off configuration, the track benches of the drawn blocks, and the design-review decks in benches/review/ |
+| scripts/ | gm/ID tables, measurements run after the benches, design-review result tables, the settle-tail plot, layout pictures, the own layout-rule check, the operating-point check |
+| signoff/ | sign-off configurations, the copies of the locked limits, the pending list, and the crossings configuration in signoff/crossings/ |
+| doc/ | offset budget, gm/ID method, design review, review results, crossings, layout pictures, plots, failure notes |
 | tests/ | unit tests, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
