@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed three times. The first review found R1 to R9, fixed in the plan before any design work, and the second (C1 to C4) was done by reading the plan and the specification. The third read the first cut as a design review (F1 to F5) and then reviewed the revised output stage, the FVF dynamic floating battery (R10 to R14). Each entry below gives the failing case, its severity, what the design does about it, and the run that covers it with that run's result.
 
-The sign-off figures are from ``signoff run -j 6 signoff/jonbuf.toml`` at every corner, with all five leaf blocks drawn and simulated from their extracted layouts. The review runs are ``make review`` (the review benches of signoff/jonbuf.toml run by ``signoff sim --schematic``, written up by scripts/review.py, results in doc/review/), so their operating points are from the schematic. The first-review entries that the battery change makes moot say so.
+The sign-off figures are from one ``signoff run -j 6 signoff/jonbuf.toml`` at every corner, with all five leaf blocks drawn and simulated from their extracted layouts. The review runs are ``make review`` (the review benches of signoff/jonbuf.toml run by ``signoff sim --schematic``, written up by scripts/review.py, results in doc/review/), so their operating points are from the schematic. The first-review entries that the battery change makes moot say so.
 
 First review
 ------------
@@ -23,13 +23,13 @@ First review
      - Fails PM, settling, THD, tracking
      - Each output gate is driven from its own side: GP by the summing stage, GN from GP through the FVF battery. The first cut's floating pair (MBN, MBP) is gone, so its battery margin at ss_1v14_0c is moot.
      - review_op of the battery at ss_1v14_0c and ff_1v26_105c (R10, R11), review_iq, output_stage_current
-     - Iq 255 to 291 uA at 1.14 and 1.26 V over the five corners (-5.6 % to +8.0 % of 270 uA, extracted). The supply needs VSG(MPO) + VGS(MNO) plus the battery's smallest value, about 0.1 V at ss_1v14_0c.
+     - Iq 255 to 291 uA at 1.14 and 1.26 V over the five corners (-5.6 % to +7.6 % of 270 uA, extracted). The supply needs VSG(MPO) + VGS(MNO) plus the battery's smallest value, about 0.1 V at ss_1v14_0c.
    * - R2
      - With p2 at 2.2 UGF and other poles at 5 UGF the lags sum to 41 to 45 deg of margin.
      - Fails phase_margin
      - Output pole budgeted at 3.5 UGF, other poles at 10 UGF, margin checked at three input levels.
      - ac bench at every corner, review_poles at tt_1v20_27c and ss_1v14_105c
-     - PM 80.6 deg worst (ff_1v26_105c), 90.7 deg at tt_1v20_27c, extracted. Fold nodes 24 to 42 times the UGF at tt_1v20_27c. The mirror node XL lies under the 10 UGF budget at about 4 times (review_poles), which the measured margin absorbs. review_poles does not cover the output stage.
+     - PM 80.5 deg worst (ff_1v26_105c), 90.7 deg at tt_1v20_27c, extracted. Fold nodes 24 to 42 times the UGF at tt_1v20_27c. The mirror node XL lies under the 10 UGF budget at about 4 times (review_poles), which the measured margin absorbs. review_poles does not cover the output stage.
    * - R3
      - The worst gain of the sweep (45 to 60 dB at 0.2 V) would be judged against a mid-supply row.
      - Fails dc_gain through the bench
@@ -71,7 +71,7 @@ First review
      - Silent stuck state
      - A floor current (XMFL, about 0.3 uA into the IBIAS diode) keeps every bias branch on before IBIAS arrives, and XMGF keeps the IB copies' cascodes conducting before IB flows. The start-up input sits at VDD - 0.2 V and the supply current must reach its operating-point value.
      - start_up, start_up_slow_supply, start_up_late_bias at every corner
-     - Met at every corner, extracted: 1.18 to 1.42 us after a 1 us ramp, 0 us after a 1 ms ramp, 0.52 to 1.30 us after a late bias. The battery's replica loop now sets the time.
+     - Met at every corner, extracted: 1.43 to 1.71 us after a 1 us ramp, 0 us after a 1 ms ramp, 0.75 to 1.64 us after a late bias. The battery's replica loop now sets the time.
 
 Second review
 -------------
@@ -103,13 +103,13 @@ Second review
      - Fails phase_margin in use
      - The sense line is limited to 150 Ohm, and the ac bench takes a line resistance as a parameter. A project row holds the margin with 150 Ohm at every corner.
      - phase_margin_sense_line (ac bench with rline = 150)
-     - 80.9 deg at tt_1v20_27c, 71.6 deg worst (ff_1v26_105c), extracted, limit 55 deg.
+     - 80.9 deg at tt_1v20_27c, 71.5 deg worst (ff_1v26_105c), extracted, limit 55 deg.
    * - C4
      - With a 120 uA budget the N pair takes 30 uA from each fold source at VDD - 0.2 V, so the cascode branches starve.
      - No gain at high inputs
      - The switch compensation (XMNK, XMPK1, XMPK2) returns half of the N tail to each fold node, so the fold sources need carry only the branch, which is 40 uA at every input level. XMPJ1 and XMPJ2 do the same for the sink nodes, so the mirror carries 70 to 84 uA.
      - review_sweep and review_op, iq bench
-     - Supply current 533 uA at tt_1v20_27c with the input at mid-supply, extracted (budget 560 uA, limit 600 uA).
+     - Supply current 532 uA at tt_1v20_27c with the input at mid-supply, extracted (budget 560 uA, limit 600 uA).
 
 Third review
 ------------
@@ -135,7 +135,7 @@ Third review
      - The battery did not set Iq
      - The replica sets IB so that the battery equals VDD - VSG(MPR) - VGS(MNR) at Iref. Iref is 9.3 uA, so that the drain-voltage difference between the replicas and the output devices (about 6 %) leaves 270 uA at the typical corner.
      - output_stage_current (iqout bench, 1.14 and 1.26 V at every corner); a 30-sample mismatch run of the same bench
-     - -5.6 % to +8.0 % of 270 uA, extracted. The mismatch sigma is 7.4 % (30 samples, schematic), MNR, a 1.5 um by 0.26 um finger, has the largest threshold sigma of the replica devices (6.2 mV by the kit's constants).
+     - -5.6 % to +7.6 % of 270 uA, extracted. The mismatch sigma is 7.4 % (30 samples, schematic), MNR, a 1.5 um by 0.26 um finger, has the largest threshold sigma of the replica devices (6.2 mV by the kit's constants).
    * - F3
      - dc_gain at ff_1v26_105c was 65.1 dB with the fold devices and output cascodes at -44 to +5 mV of margin.
      - The extracted core would miss a binding row
@@ -157,9 +157,9 @@ Third review
    * - R10
      - The first revision's P-type two-FVF converter left its B follower in deep triode at the fast corners, and Iq near 1 mA.
      - The replica did not set Iq at the fast corners
-     - The servoed replica is used (MPR diode at Iref, RR of two RB carrying IB/2 to MNR's gate, MNR's Iref-loaded drain D driving the IB copies). D drives only XMX, and every IB copy takes its gate from NB or from PQ, so the loop has no positive branch (doc/failures/replica-loop-stability.md). XMCD (19 pF) on D sets its dominant pole.
+     - The servoed replica is used (MPR diode at Iref, RR of two RB carrying IB/2 to MNR's gate, MNR's Iref-loaded drain D driving the IB copies). D drives only XMX, and every IB copy takes its gate from NB or from PQ, so the loop has no positive branch (doc/failures/replica-loop-stability.md). XMCD (24 pF) on D sets its dominant pole.
      - review_op at ss_1v14_0c and ff_1v26_105c at 1.14 and 1.26 V with the output at 0.2 V and VDD - 0.2 V (doc/review/op_*_1v14.md, op_*_1v26.md); replica_loop_step; output_stage_current
-     - Iq row met. The replica loop's step overshoot is 3.1 % worst (ff_1v26_0c), extracted. The replica devices and the loop's cascodes keep their saturation at both corners and supplies, apart from the PMOS low-voltage diode XMRQC and the N follower XMFN (below).
+     - Iq row met. The replica loop's step overshoot is under 0.1 % at the five corners, extracted, and 3.3 % at the fast cold crossing with worst-case resistors (doc/crossings.md). The replica devices and the loop's cascodes keep their saturation at both corners and supplies, apart from the PMOS low-voltage diode XMRQC and the N follower XMFN (below).
    * - R11
      - A plain cascoded IB source and sink lose saturation at ff_1v26_105c, where VSG(MPO) is near 0.31 V and VGS(MNO) near 0.37 V.
      - THD, tracking and gain fail at ff_1v26_105c

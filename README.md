@@ -38,30 +38,30 @@ The core cell jonbuf_core brings out the output devices' own supplies, VDDO and 
 
 ## Results
 
-Every figure below is from one `signoff run -j 6 signoff/jonbuf.toml` on the committed tree (4 min 37 s of wall time on 8 cores). All five leaf blocks are drawn and simulated from their extracted layouts (devices and wiring capacitance, parasitics = "c"), and the top cell from its schematic with estimated wire loads between the blocks, so every figure here is from the extracted layout. The worst value is over the five corners of signoff/jonbuf.limits.toml, and rows that the specification sets at the typical corner are judged there alone. Offset sigmas are over 30 fixed-seed mismatch samples at tt_1v20_27c.
+Every figure below is from one `signoff run -j 6 signoff/jonbuf.toml` on the committed tree (5 min 30 s of wall time on 8 cores). All five leaf blocks are drawn and simulated from their extracted layouts (devices and wiring capacitance, parasitics = "c"), and the top cell from its schematic with estimated wire loads between the blocks, so every figure here is from the extracted layout. The worst value is over the five corners of signoff/jonbuf.limits.toml, and rows that the specification sets at the typical corner are judged there alone. Offset sigmas are over 30 fixed-seed mismatch samples at tt_1v20_27c.
 
 | Row | Limit | tt_1v20_27c | Worst | Where | Status |
 |---|---|---|---|---|---|
 | dc_gain | at least 65 dB | 74.9 dB | 69.5 dB | ss_1v14_105c | met |
 | unity_gain_frequency | at least 8 MHz | 16.6 MHz | 11.1 MHz | ss_1v14_105c | met |
-| phase_margin | at least 55 deg | 90.7 deg | 80.6 deg | ff_1v26_105c | met |
-| offset_sigma_low | at most 3 mV | 0.95 mV | | | met |
-| offset_sigma_mid | at most 3 mV | 0.87 mV | | | met |
-| offset_sigma_high | at most 3 mV | 1.15 mV | | | met |
+| phase_margin | at least 55 deg | 90.7 deg | 80.5 deg | ff_1v26_105c | met |
+| offset_sigma_low | at most 3 mV | 0.98 mV | | | met |
+| offset_sigma_mid | at most 3 mV | 0.91 mV | | | met |
+| offset_sigma_high | at most 3 mV | 1.25 mV | | | met |
 | thd | at most -55 dB | -68.6 dB | -64.7 dB | ff_1v26_105c | met |
 | settling_rise | at most 300 ns | 110 ns | 140 ns | ss_1v14_105c | met |
 | settling_fall | at most 300 ns | 110 ns | 139 ns | ss_1v14_105c | met |
-| quiescent_current | at most 600 uA | 533 uA | | | met |
+| quiescent_current | at most 600 uA | 532 uA | | | met |
 | model_ugf_agreement | at most 15 % | | | | not built |
 | tracking_typical | at most 5 mV | 0.52 mV | | | met |
 | tracking | at most 5 mV | 0.52 mV | 1.07 mV | ff_1v26_105c | met |
-| start_up | at most 5 us | 1.18 us | 1.42 us | ss_1v14_0c | met |
+| start_up | at most 5 us | 1.43 us | 1.71 us | ff_1v26_105c | met |
 | psrr (stretch) | at least 50 dB | 69.3 dB | | | met |
 | start_up_slow_supply (project) | at most 5 us | 0 us | 0 us | | met |
-| start_up_late_bias (project) | at most 5 us | 0.88 us | 1.30 us | ff_1v26_105c | met |
-| phase_margin_sense_line (project) | at least 55 deg | 80.9 deg | 71.6 deg | ff_1v26_105c | met |
-| output_stage_current (project) | within 15 % of 270 uA | -2.0 % and +3.1 % at 1.14 and 1.26 V | -5.6 % to +8.0 % | ss_1v14_105c at 1.14 V, ff_1v26_105c at 1.26 V | met |
-| replica_loop_step (project) | overshoot at most 10 % | 1.1 % | 3.1 % | ff_1v26_0c | met |
+| start_up_late_bias (project) | at most 5 us | 1.14 us | 1.64 us | ff_1v26_105c | met |
+| phase_margin_sense_line (project) | at least 55 deg | 80.9 deg | 71.5 deg | ff_1v26_105c | met |
+| output_stage_current (project) | within 15 % of 270 uA | -2.1 % and +3.0 % at 1.14 and 1.26 V | -5.6 % to +7.6 % | ss_1v14_105c at 1.14 V, ff_1v26_0c at 1.26 V | met |
+| replica_loop_step (project) | overshoot at most 10 % | 0.0 % | 0.0 % | ff_1v26_105c | met |
 | source_fvf_step (project) | overshoot at most 10 % | 0.0 % | 2.0 % | ff_1v26_105c | met |
 | sink_fvf_step (project) | overshoot at most 10 % | 0.0 % | 1.5 % | ff_1v26_0c | met |
 | offset_systematic_low (project) | within 0.5 mV | 0.52 mV | 1.07 mV | ff_1v26_105c | missed, pending |
@@ -70,7 +70,7 @@ Every figure below is from one `signoff run -j 6 signoff/jonbuf.toml` on the com
 
 Every binding row is met at every corner with every block extracted, and so are the design targets that leave room (dc_gain at least 68 dB, UGF at least 9.5 MHz, phase margin at least 60 deg and 55 deg with the sense line, settling at most 250 ns, THD at most -60 dB). A start-up figure of 0 us means that the output and the supply current were already in band when the ramp ended. The systematic offset at the input ends is missed at the fast hot corner after three recorded attempts (doc/failures/systematic-offset.md), and it stays on signoff/pending with the model row and the planted circuit faults, which CI prints.
 
-Outside CI, from the same tree: `make offset300` (300 mismatch samples at tt_1v20_27c) gives offset sigmas of 0.94, 0.87 and 1.11 mV, and a 30-sample mismatch run of the output-stage current on the schematic (`signoff sim signoff/jonbuf.toml iqout --schematic --corner tt_1v20_27c --samples 30`) gives a sigma of 7.4 % (19.9 uA), with samples from 231 to 299 uA. The corners beyond the sign-off five are in doc/crossings.md, and the settle tail of the RB*CB doublet at ss_1v14_105c is in doc/plots/settle_tail.png (`make plots`, extracted).
+Outside CI: `make offset300` (300 mismatch samples at tt_1v20_27c, before XMCD grew to 24 pF, which renumbers the mismatch draws) gives offset sigmas of 0.94, 0.87 and 1.11 mV, and a 30-sample mismatch run of the output-stage current on the schematic (`signoff sim signoff/jonbuf.toml iqout --schematic --corner tt_1v20_27c --samples 30`, also before that change) gives a sigma of 7.4 % (19.9 uA), with samples from 231 to 299 uA. The corners beyond the sign-off five are in doc/crossings.md, and the settle tail of the RB*CB doublet at ss_1v14_105c is in doc/plots/settle_tail.png (`make plots`, extracted).
 
 ## Layout
 
@@ -114,7 +114,7 @@ jonbuf_out is one column of rows wired to Metal3 spines on its left, as jonbuf_i
 |---|---|
 | DRC, kit deck | no violation |
 | LVS | 50 devices and 9 ports match (parallel units and series segments merged, shorted dummies dropped) |
-| Wiring capacitance | 1265 fF, of which 257 fF is on D (which carries XMCD's 19 pF), before XCFP grew to 1 pF |
+| Wiring capacitance | 1265 fF, of which 257 fF is on D, measured before XCFP grew to 1 pF and XMCD to 24 pF |
 | Area | 35514 um2 |
 | tracking_drawn, tt_1v20_27c | 0.53 mV |
 | tracking_drawn, ss_1v14_0c | 0.35 mV |

@@ -1,6 +1,6 @@
 # Offset error budget
 
-jonbuf is untrimmed, so every offset below is before trim. The specification allows an input offset sigma of 3 mV at inputs of 0.2 V, mid-supply and VDD - 0.2 V. We budget 1.2 mV (root sum square) so that the mismatch run at the typical corner keeps a wide margin, and a systematic offset of 0.5 mV with nominal devices.
+jonbuf is untrimmed, so every offset below is before trim. The specification allows an input offset sigma of 3 mV at inputs of 0.2 V, mid-supply and VDD - 0.2 V. We budget 1.3 mV (root sum square) so that the mismatch run at the typical corner keeps a wide margin, and a systematic offset of 0.5 mV with nominal devices.
 
 ## Mismatch constants
 
@@ -21,7 +21,8 @@ A fold or mirror device whose threshold is off by dVT adds a current error gm_s 
 | NMOS fold sinks (the summing mirror) and their compensation sources | 0.6 |
 | PMOS fold sources and their compensation sources | 0.6 |
 | Cascodes, tail switch, output stage | 0.3 |
-| Total, root sum square | 1.2 |
+| Battery's IB source and sink (their difference flows into GP) | 0.6 |
+| Total, root sum square | 1.3 |
 | Systematic, nominal devices | 0.5 |
 
 The allocation fixes the areas before the inversion level is chosen. The input pairs run in weak inversion, where only the threshold term matters. The fold devices run at gm/ID 8 to 12, where gm_s / gm1 stays near 1, so each needs a threshold sigma near 0.4 mV.
@@ -59,18 +60,22 @@ The gm values come from the operating point of the schematic at tt_1v20_27c with
 
 At mid-supply the two pairs share the input, so their thresholds are weighted by their gm. The compensation sources only matter where the N pair carries the tail, and at 1.0 V the sinks with XMPJ1 and XMPJ2 come to 0.64 mV, just over their 0.6 mV share. The total stays under 1.2 mV at every level. The last row is an estimate: a cascode's error is divided by its intrinsic gain (20 to 100), and an output-stage offset by the first-stage gain (about 55 dB).
 
+## Battery source and sink
+
+Any difference between the IB source into GP and the IB sink out of GN flows into GP, where 1 uA reads as 1.8 mV at the input (an injected 1 uA moved the offset by 1.71 to 1.79 mV at ff_1v26_105c). The sink XMSN takes its gate from NB and the source XMSP from PQ, the diode of the NB copy XMRQ, so the difference comes from four devices, all in weak inversion near gm/ID 20 at IB/8 = 0.6 uA a unit. XMSN (9 NMOS units, 27 um2) has sigma(VT) = 0.75 mV, XMRQ (4 units, 12 um2) 1.13 mV, XMRQB (4 PMOS units, 40 um2) 0.35 mV and XMSP (9 PMOS units, 90 um2) 0.23 mV. Their current errors add to about 2.8 % of IB (about 5 uA at tt_1v20_27c), 0.14 uA, which is 0.25 mV at the input, inside its 0.6 mV share. The followers' bias units add less than 0.05 mV.
+
 ## Systematic offset
 
-With nominal devices the offset is 0.36 mV at 0.2 V, 0.23 mV at mid-supply and 0.36 mV at 1.0 V (the same operating points, doc/review/op_tt_1v20_27c_*.md), inside the 0.5 mV target.
+With nominal devices and every block extracted, the offset at tt_1v20_27c is 0.52 mV at 0.2 V, 0.34 mV at mid-supply and 0.38 mV at 1.0 V (offset_systematic rows of `signoff run -j 6 signoff/jonbuf.toml`). At the input ends it misses the 0.5 mV target at the fast hot corner (doc/failures/systematic-offset.md).
 
 ## Against the mismatch run
 
-The offset bench on the schematic at tt_1v20_27c gives these sigmas. The 30-sample run is the one that `signoff run signoff/jonbuf.toml` judges, and the 300-sample run is `make offset300`. Both use fixed seeds.
+The offset bench at tt_1v20_27c gives these sigmas, with every block extracted. The 30-sample run is the one that `signoff run signoff/jonbuf.toml` judges, and the 300-sample run is `make offset300`. Both use fixed seeds.
 
 | Input level | Budget estimate (mV) | 30 samples (mV) | 300 samples (mV) | Limit (mV) |
 |---|---|---|---|---|
-| 0.2 V | 0.82 | 0.85 | 0.86 | 3 |
-| Mid-supply | 0.78 | 0.81 | 0.82 | 3 |
-| VDD - 0.2 V | 1.06 | 1.08 | 1.10 | 3 |
+| 0.2 V | 0.86 | 0.98 | 0.94 | 3 |
+| Mid-supply | 0.82 | 0.91 | 0.87 | 3 |
+| VDD - 0.2 V | 1.09 | 1.25 | 1.11 | 3 |
 
-The 300-sample sigmas lie within 5 % of the estimate, and every level is inside the 1.2 mV budget. The extremes of the 300 samples are -3.3 mV and +4.6 mV.
+The budget estimate adds the battery's 0.25 mV to the first cut's figures above. The 300-sample run was made before XMCD grew to 24 pF, which renumbers the mismatch draws; the 30-sample run is from the committed tree. Every level is inside the 1.3 mV budget, and the 300-sample sigmas lie within 10 % of the estimate.

@@ -23,3 +23,5 @@ The sinks were made 48 um / 2 um (gm/ID 12) and the fold sources 100 um / 1 um (
 The wide fold sources of attempt 2 were kept with the strong-inversion sinks, the sink cascodes were doubled to 96 um (gm/ID 23), and the fold-source VSD was lowered to about 0.2 V (XRPC 15 kOhm). dc_gain is now 65.1 dB at ff_1v26_105c and at least 68.6 dB at the other corners (`signoff run signoff/jonbuf.toml`). The margin at ff_1v26_105c is thin, and the corner work should widen it.
 
 The start-up rows still failed at ff_1v26_105c after this attempt, for the static error at VDD - 0.2 V (doc/failures/mirror-window-high-input.md).
+
+With the FVF battery, MPO is short and narrow and VDD - GP is near 0.4 V at ff_1v26_105c, so dc_gain there is 70.5 dB with every block extracted, and the worst corner is ss_1v14_105c at 69.5 dB (`signoff run -j 6 signoff/jonbuf.toml`).

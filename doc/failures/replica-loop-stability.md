@@ -15,3 +15,7 @@ Two faults in the loop, found by breaking it at a gate with a DC-closing inducto
 - D carries XMCD, an NMOS gate capacitor of 19 pF (160 um / 10 um). The loop broken at XMX's gate then crosses at 3 to 6 MHz with 71 to 75 deg of phase margin at the five corners.
 
 The project row replica_loop_step (loops bench, a 0.2 uA step added to Iref at D) shows the loop at every corner. In one run with XMCD cut to 3.6 pF and XCFP to 40 fF, the same bench read 74 % overshoot for this loop at tt_1v20_27c (`signoff sim signoff/jonbuf.toml loops --schematic --corner tt_1v20_27c` on a changed copy of the cell, not kept).
+
+## At the crossings
+
+The crossing run (`make crossings`) read 10.3 % overshoot for this loop at ff_1v26_0c_wcs, where fast transistors meet worst-case resistors and the larger RR raises the loop gain. XMCD grew from 19 pF to 24 pF (two rows of ten 10 um fingers), which brought it to 3.3 % there. The crossing is not a sign-off corner, so doc/crossings.md records it and signoff/pending lists it.
