@@ -120,7 +120,7 @@ jonbuf_out is one column of rows wired to Metal3 spines on its left, as jonbuf_i
 | tracking_drawn, ss_1v14_0c | 0.35 mV |
 | tracking_drawn, ff_1v26_105c | 1.08 mV |
 
-The tracking figures equal those of the schematic in the same configuration, where jonbuf_input is simulated from its schematic. The figures of this section are from `signoff run -j 2 signoff/jonbuf_LEAF.toml` on each drawn block.
+The tracking figures equal those of the schematic in the same configuration, where jonbuf_input is simulated from its schematic. The figures of this section are from `signoff run -j 2 signoff/jonbuf_LEAF.toml` on each block when it was first drawn (jonbuf_out's before XCFP grew to 1 pF and XMCD to 24 pF). On the committed tree, `.ci/run` on a clean clone gave SIGNOFF PASS for all five.
 
 ![jonbuf_out](doc/layout/jonbuf_out.png)
 

@@ -13,3 +13,7 @@ A 0.5 pF MIM from the follower's drain to the shunt device's gate (XCFP, XCFN) s
 ## Rejected change
 
 Long inverting devices (XMIP 1 um / 2 um, XMIN 0.5 um / 2 um) were tried to lift YP and YN clear of the followers' saturation voltage, because the review runs show XMFN 29 to 114 mV into triode. The three loop rows then read 2,700 to 16,000 % overshoot, and the systematic offset at ff_1v26_105c rose from 1.07 mV to 1.78 mV, so the change was taken back. The followers work in triode at the fast hot corner with less loop gain, and their held nodes stay within 25 mV of the bias that sets them.
+
+## With the block extracted
+
+The first all-extracted sign-off run read 14.5 % overshoot for source_fvf_step at ff_1v26_105c, against 1.6 % on the schematic: the drawn block adds wiring capacitance on ZP and SP. XCFP grew from 0.5 pF to 1 pF (26 um square), and the row reads 2.0 % there (`signoff run -j 6 signoff/jonbuf.toml`).
