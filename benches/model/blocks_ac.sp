@@ -1,0 +1,107 @@
+* jonbuf block admittances in place, loop broken at INN
+.include benches/model/core_probed.sp
+.csparam supply = {vdd}
+
+X1 vdd 0 ib inp inn out gp jonbuf_core_probed
+
+* SUPPLY AND BIAS
+VDD vdd 0 {vdd}
+IB vdd ib 10u
+
+* INPUT
+VIN src 0 {vdd/2}
+RS src inp 1k
+
+* LOOP BREAK
+* The inductor closes the loop for the operating point, and the capacitor
+* takes the test signal to INN, as in the ac bench.
+LB out inn 1G
+CB probe inn 1
+VAC probe 0 dc 0 ac 1
+
+* TEST CURRENTS INTO GP AND OUT
+ITESTGP 0 gp dc 0 ac 0
+ITESTOUT 0 out dc 0 ac 0
+
+* LOAD
+VMID mid 0 {vdd/2}
+RL out mid 2k
+CL out mid 20p
+
+.control
+save out inn inp gp ib i(v.x1.vsum) i(v.x1.vcomp) i(v.x1.voutgp) i(v.x1.voutout) i(v.x1.voutvdd)
+
+* OPERATING POINT
+op
+let out_dc_v = v(out)
+let gp_dc_v = v(gp)
+let iqo_ua = 1e6*i(v.x1.voutvdd)
+let vbias_v = v(ib)
+print out_dc_v gp_dc_v iqo_ua vbias_v
+
+* RUN A: SIGNAL AT INN
+ac dec 1 10 1meg
+let a_vid = v(inp) - v(inn)
+let a_gp = v(gp)
+let a_out = v(out)
+let a_sum = i(v.x1.vsum)
+let a_comp = -i(v.x1.vcomp)
+let a_outgp = -i(v.x1.voutgp)
+let a_outout = i(v.x1.voutout)
+let a_loop = -v(out)/v(inn)
+
+* RUN B: CURRENT INTO GP
+alter vac ac = 0
+alter itestgp ac = 1
+ac dec 1 10 1meg
+let b_gp = v(gp)
+let b_out = v(out)
+let b_sum = i(v.x1.vsum)
+let b_outgp = -i(v.x1.voutgp)
+let b_outout = i(v.x1.voutout)
+
+* RUN C: CURRENT INTO OUT
+alter itestgp ac = 0
+alter itestout ac = 1
+ac dec 1 10 1meg
+let c_gp = v(gp)
+let c_out = v(out)
+let c_outgp = -i(v.x1.voutgp)
+let c_outout = i(v.x1.voutout)
+
+* TWO-PORT ALGEBRA
+* Summing stage: current out into GP = ysum_in vid + ysum_out v(gp).
+* Output block: current into GP = y11 v(gp) + y12 v(out), current out at
+* OUT = y21 v(gp) + y22 v(out). Runs B and C have no signal at the input,
+* and the vectors of runs A and B are read from their plots, ac1 and ac2.
+let ysum_out = ac2.b_sum/ac2.b_gp
+let ysum_in = (ac1.a_sum - ysum_out*ac1.a_gp)/ac1.a_vid
+let det = ac2.b_gp*c_out - c_gp*ac2.b_out
+let y11 = (ac2.b_outgp*c_out - c_outgp*ac2.b_out)/det
+let y12 = (ac2.b_gp*c_outgp - c_gp*ac2.b_outgp)/det
+let y21 = (ac2.b_outout*c_out - c_outout*ac2.b_out)/det
+let y22 = (ac2.b_gp*c_outout - c_gp*ac2.b_outout)/det
+let zcomp = (ac1.a_gp - ac1.a_out)/ac1.a_comp
+let w = 2*pi*real(frequency)
+
+* MODEL FIGURES
+* Index 0 is 10 Hz, where conductances are read, and index 5 is 1 MHz,
+* where capacitances are.
+let gm1_us = -1e6*real(ysum_in[0])
+let gsum_us = -1e6*real(ysum_out[0])
+let gout_gp_us = 1e6*real(y11[0] + y12[0])
+let r1_mohm = 1/(gsum_us + gout_gp_us)
+let csum_pf = -1e12*imag(ysum_out[5])/w[5]
+let cf_pf = -1e12*imag(y12[5])/w[5]
+let gf_us = -1e6*real(y12[0])
+let cout_gp_pf = 1e12*imag(y11[5] + y12[5])/w[5]
+let cc_pf = -1e12/(w[5]*imag(zcomp[5]))
+let rz_kohm = 1e-3*real(zcomp[5])
+let gm2_ms = -1e3*real(y21[0])
+let r2_kohm = -1e-3/real(y22[0])
+let cout_out_pf = -1e12*imag(y22[5])/w[5] - cf_pf
+let loop_low_db = db(ac1.a_loop[0])
+print gm1_us gsum_us gout_gp_us r1_mohm csum_pf cout_gp_pf cf_pf gf_us cc_pf rz_kohm gm2_ms r2_kohm cout_out_pf loop_low_db
+.endc
+
+.end

@@ -1,0 +1,95 @@
+// jonbuf two-stage Miller macromodel, with parameters from the block benches.
+
+`include "constants.vams"
+`include "disciplines.vams"
+
+module jonbuf(vdd, vss, ibias, inp, inn, out);
+    inout vdd, vss, ibias, inp, inn, out;
+    electrical vdd, vss, ibias, inp, inn, out;
+    electrical gp, cz;
+
+    // INPUT AND FIRST STAGE
+    parameter real vos = 0.0;                   // input offset, V
+    parameter real gm1 = 650e-6 from (0:inf);   // input pairs through the summing stage, A/V
+    parameter real i1max_rise = 30e-6 from (0:inf);  // first-stage current limit as OUT rises, A
+    parameter real i1max_fall = 30e-6 from (0:inf);  // and as OUT falls, A
+    parameter real r1 = 10e6 from (0:inf);      // output resistance at GP, Ohm
+    parameter real c1 = 1e-12 from [0:inf);     // capacitance at GP, F
+
+    // COMPENSATION
+    parameter real cc = 5.8e-12 from (0:inf);   // Miller capacitor, F
+    parameter real rz = 1.35e3 from [0:inf);    // nulling resistor, Ohm
+    parameter real cf = 0.0 from [0:inf);       // output block, GP to OUT, F
+    parameter real gf = 0.0;                    // output block, GP to OUT, S
+
+    // OUTPUT STAGE
+    parameter real gm2 = 5e-3 from (0:inf);     // GP to OUT, A/V
+    parameter real r2 = 20e3 from (0:inf);      // output resistance, Ohm
+    parameter real c2 = 0.5e-12 from [0:inf);   // capacitance at OUT, F
+    parameter real swing_low = 0.05 from (0:inf);   // OUT above VSS, V
+    parameter real swing_high = 0.05 from (0:inf);  // OUT below VDD, V
+    parameter real knee = 10e-3 from (0:inf);   // width of the rail limits, V
+    parameter real glimit = 1.0 from (0:inf);   // conductance beyond a rail limit, S
+
+    // SUPPLY
+    parameter real iq = 530e-6 from [0:inf);    // VDD current, A
+    parameter real iqo = 270e-6 from (0:inf);   // output-stage share of iq, A
+    parameter real rbias = 50e3 from (0:inf);   // IBIAS pin, Ohm
+
+    real vmid, vid, i1, io, hold, isource, isink, vhigh, vlow;
+
+    // Smooth ramp: zero below the knee, v beyond it.
+    analog function real ramp;
+        input v, width;
+        real v, width;
+        begin
+            if (v / width > 40.0)
+                ramp = v;
+            else if (v / width < -40.0)
+                ramp = 0.0;
+            else
+                ramp = width * ln(1.0 + exp(v / width));
+        end
+    endfunction
+
+    analog begin
+        vmid = 0.5 * (V(vdd) + V(vss));
+        vhigh = V(vdd) - swing_high;
+        vlow = V(vss) + swing_low;
+
+        // First stage: INP up pulls GP down.
+        vid = V(inp, inn) + vos;
+        if (vid > 0.0)
+            i1 = i1max_rise * tanh(gm1 * vid / i1max_rise);
+        else
+            i1 = i1max_fall * tanh(gm1 * vid / i1max_fall);
+        I(gp, vss) <+ i1;
+        I(gp, vss) <+ (V(gp) - vmid) / r1;
+        I(gp, vss) <+ c1 * ddt(V(gp, vss));
+
+        // GP stays between the rails.
+        I(gp, vss) <+ glimit * (ramp(V(gp) - V(vdd), knee) - ramp(V(vss) - V(gp), knee));
+
+        // Miller path
+        I(gp, cz) <+ V(gp, cz) / rz;
+        I(cz, out) <+ cc * ddt(V(cz, out));
+        I(gp, out) <+ cf * ddt(V(gp, out));
+        I(gp, out) <+ gf * V(gp, out);
+
+        // Output stage: GP down pushes current into OUT.
+        // OUT stops near each rail as the output devices leave saturation.
+        hold = glimit * (ramp(V(out) - vhigh, knee) - ramp(vlow - V(out), knee));
+        io = -gm2 * (V(gp) - vmid) - (V(out) - vmid) / r2 - hold;
+
+        // Class-AB split: the source and sink currents keep their product at iqo^2.
+        isource = 0.5 * io + sqrt(0.25 * io * io + iqo * iqo);
+        isink = isource - io;
+        I(vdd, out) <+ isource;
+        I(out, vss) <+ isink;
+        I(out, vss) <+ c2 * ddt(V(out, vss));
+
+        // Bias and first-stage supply current
+        I(vdd, vss) <+ iq - iqo;
+        I(ibias, vss) <+ V(ibias, vss) / rbias;
+    end
+endmodule

@@ -1,0 +1,172 @@
+"""The model bench: block benches at one corner, the Verilog-A model set from them, and its UGF against the transistors'."""
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+from . import MeasureError, main, number, read_text, run_folder
+
+ROOT = Path(__file__).resolve().parents[2]
+MODEL = ROOT / "models" / "jonbuf.va"
+CORE = ROOT / "cells" / "jonbuf.spice"
+BIAS_CURRENT = 10e-6  # A, the benches' IBIAS
+
+# Each deck and the figures that it must print
+DECKS = {
+    "blocks_ac": ("benches/model/blocks_ac.sp",
+                  ["iqo_ua", "vbias_v", "gm1_us", "r1_mohm", "csum_pf", "cout_gp_pf", "cf_pf", "gf_us", "cc_pf",
+                   "rz_kohm", "gm2_ms", "r2_kohm", "cout_out_pf"]),
+    "blocks_slew": ("benches/model/blocks_slew.sp", ["i1max_rise_ua", "i1max_fall_ua"]),
+    "swing": ("benches/model/swing.sp", ["iq_ua", "swing_low_mv", "swing_high_mv"]),
+    "offset": ("benches/offset.sp", ["offset_mid_mv"]),
+    "loop": ("benches/model/loop.sp", ["ugf_mhz", "pm_deg", "gain_db"]),
+}
+MODEL_DECK = ("benches/model/model_ac.sp", ["ugf_mhz", "pm_deg", "gain_db"])
+
+FAILED = re.compile(r"(?im)^.*(\berror\b|failed!|timestep too small|simulation\(s\) aborted|no such vector).*$")
+PRINTED = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
+
+
+# READING
+
+def printed(text, names, what):
+    """The figures of names that an ngspice log prints as 'name = value', each exactly once."""
+    found = {}
+    for line in text.splitlines():
+        match = PRINTED.match(line)
+        if match and match[1] in names:
+            if match[1] in found:
+                raise MeasureError(f"{what} prints {match[1]} twice")
+            found[match[1]] = number(match[2].rstrip(","), f"{what}, {match[1]}")
+    if absent := [name for name in names if name not in found]:
+        raise MeasureError(f"{what} does not print {', '.join(absent)}")
+    return found
+
+
+def wire_loads(text):
+    """The core's estimated wire capacitances on GP and OUT, in F."""
+    loads = {}
+    for net, value in re.findall(r"(?im)^CW\d+\s+(GP|OUT)\s+VSS\s+(\S+)\s*$", text):
+        if net.upper() in loads:
+            raise MeasureError(f"the core has two wire loads on {net}")
+        loads[net.upper()] = number(re.sub(r"(?i)f$", "e-15", value), f"wire load on {net}")
+    if set(loads) != {"GP", "OUT"}:
+        raise MeasureError("the core has no wire load on GP or OUT")
+    return loads
+
+
+# MODEL PARAMETERS
+
+def parameters(figures, wires):
+    """The model's parameters, in SI units, from the block figures."""
+    positive = ["iqo_ua", "vbias_v", "gm1_us", "r1_mohm", "cc_pf", "gm2_ms", "r2_kohm", "i1max_rise_ua",
+                "i1max_fall_ua", "iq_ua", "swing_low_mv", "swing_high_mv"]
+    if wrong := [name for name in positive if figures[name] <= 0]:
+        raise MeasureError(f"the block benches give {', '.join(f'{name} = {figures[name]:g}' for name in wrong)}")
+    return {
+        "vos": 1e-3 * figures["offset_mid_mv"],
+        "gm1": 1e-6 * figures["gm1_us"],
+        "i1max_rise": 1e-6 * figures["i1max_rise_ua"],
+        "i1max_fall": 1e-6 * figures["i1max_fall_ua"],
+        "r1": 1e6 * figures["r1_mohm"],
+        "c1": 1e-12 * (figures["csum_pf"] + figures["cout_gp_pf"]) + wires["GP"],
+        "cc": 1e-12 * figures["cc_pf"],
+        "rz": max(0.0, 1e3 * figures["rz_kohm"]),
+        "cf": max(0.0, 1e-12 * figures["cf_pf"]),
+        "gf": 1e-6 * figures["gf_us"],
+        "gm2": 1e-3 * figures["gm2_ms"],
+        "r2": 1e3 * figures["r2_kohm"],
+        "c2": max(0.0, 1e-12 * figures["cout_out_pf"]) + wires["OUT"],
+        "swing_low": 1e-3 * figures["swing_low_mv"],
+        "swing_high": 1e-3 * figures["swing_high_mv"],
+        "iq": 1e-6 * figures["iq_ua"],
+        "iqo": 1e-6 * figures["iqo_ua"],
+        "rbias": figures["vbias_v"] / BIAS_CURRENT,
+    }
+
+
+def model_card(values):
+    return ".model jonbuf_model jonbuf\n" + "".join(f"+ {name}={value:.6e}\n" for name, value in values.items())
+
+
+def ugf_error_pct(model_mhz, transistors_mhz):
+    """The model's UGF error, in percent of the transistors' UGF."""
+    if model_mhz <= 0 or transistors_mhz <= 0:
+        raise MeasureError(f"a unity-gain frequency is not positive (model {model_mhz:g}, transistors {transistors_mhz:g} MHz)")
+    return 100 * abs(model_mhz - transistors_mhz) / transistors_mhz
+
+
+# RUNS
+
+def with_includes(path, includes):
+    """The deck at path with .include lines put after its title line."""
+    lines = read_text(path).splitlines()
+    if not lines or not lines[0].startswith("*"):
+        raise MeasureError(f"{path} has no title line")
+    return "\n".join([lines[0], *(f'.include "{name}"' for name in includes), *lines[1:]]) + "\n"
+
+
+def simulate(name, text, folder, names):
+    place = folder / name
+    place.mkdir(parents=True, exist_ok=True)
+    (place / "deck.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=place, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (place / "run.log").write_text(log)
+    if done.returncode != 0 or (failure := FAILED.search(log)):
+        reason = failure[0].strip() if done.returncode == 0 else f"exit status {done.returncode}"
+        raise MeasureError(f"the {name} deck failed ({reason}); see {place / 'run.log'}")
+    return printed(log, names, f"the {name} deck")
+
+
+def compile_model(folder):
+    if not shutil.which("openvaf"):
+        raise MeasureError("openvaf is not on PATH")
+    target = folder / "model_ac" / "jonbuf.osdi"
+    target.parent.mkdir(parents=True, exist_ok=True)
+    done = subprocess.run(["openvaf", str(MODEL), "-o", str(target)], capture_output=True, text=True)
+    if done.returncode != 0 or not target.is_file():
+        raise MeasureError(f"openvaf failed on {MODEL}: {(done.stdout + done.stderr).strip()[-300:]}")
+    return target
+
+
+def measure(folder, header, netlist):
+    figures = {}
+    for name, (deck, names) in DECKS.items():
+        figures[name] = simulate(name, with_includes(ROOT / deck, [header, netlist]), folder, names)
+    blocks = figures["blocks_ac"] | figures["blocks_slew"] | figures["swing"] | figures["offset"]
+    values = parameters(blocks, wire_loads(read_text(CORE)))
+
+    compile_model(folder)
+    (folder / "model_ac").mkdir(exist_ok=True)
+    (folder / "model_ac" / "jonbuf_model.spice").write_text(model_card(values))
+    deck, names = MODEL_DECK
+    model = simulate("model_ac", with_includes(ROOT / deck, [header]), folder, names)
+    transistors = figures["loop"]
+
+    return {
+        **{name: blocks[name] for name in DECKS["blocks_ac"][1] + DECKS["blocks_slew"][1] + DECKS["swing"][1]},
+        "offset_mv": blocks["offset_mid_mv"],
+        "c1_pf": 1e12 * values["c1"],
+        "c2_pf": 1e12 * values["c2"],
+        "model_gain_db": model["gain_db"],
+        "model_pm_deg": model["pm_deg"],
+        "model_ugf_mhz": model["ugf_mhz"],
+        "transistor_gain_db": transistors["gain_db"],
+        "transistor_pm_deg": transistors["pm_deg"],
+        "transistor_ugf_mhz": transistors["ugf_mhz"],
+        "ugf_error_pct": ugf_error_pct(model["ugf_mhz"], transistors["ugf_mhz"]),
+    }
+
+
+def from_environment():
+    folder = run_folder()
+    paths = [os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")]
+    if not all(paths) or not all(Path(path).is_file() for path in paths):
+        raise MeasureError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the run's header and cells")
+    return measure(folder, *paths)
+
+
+if __name__ == "__main__":
+    main(from_environment)
