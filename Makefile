@@ -43,7 +43,7 @@ typical: gds
 # 300 MISMATCH SAMPLES OF THE OFFSET BENCH
 offset300: gds
 	@mkdir -p build
-	signoff sim signoff/jonbuf.toml offset --corner tt_1v20_27c --samples 300 | tee build/offset300.log
+	signoff sim signoff/jonbuf.toml offset --corner tt_1v20_27c --samples 300 -j 2 --out build/offset300 | tee build/offset300.log
 
 # PLOTS
 # The settle tail at the slow hot corner, with the fitted time constant of the

@@ -71,7 +71,10 @@ module jonbuf(vdd, vss, ibias, inp, inn, out);
         I(gp, vss) <+ glimit * (ramp(V(gp) - V(vdd), knee) - ramp(V(vss) - V(gp), knee));
 
         // Miller path
-        I(gp, cz) <+ V(gp, cz) / rz;
+        if (rz > 0.0)
+            I(gp, cz) <+ V(gp, cz) / rz;
+        else
+            V(gp, cz) <+ 0.0;
         I(cz, out) <+ cc * ddt(V(cz, out));
         I(gp, out) <+ cf * ddt(V(gp, out));
         I(gp, out) <+ gf * V(gp, out);

@@ -1,0 +1,38 @@
+* Linear stand-in for jonbuf_core_probed with known block admittances:
+* gm1 650 uS, summing-stage output 1 MOhm || 0.13 pF, output block GP pin
+* 100 MOhm || 0.5 pF with 0.07 pF and 50 MOhm to OUT, gm2 7 mS,
+* output 4.4 kOhm || 3 pF, Miller 5.8 pF with 1.35 kOhm.
+.subckt jonbuf_core_probed VDD VSS IBIAS INP INN OUT GP
+RBIAS IBIAS VSS 36k
+
+* SUMMING STAGE
+GSUM GP_SUM VSS INP INN 650u
+RSUM GP_SUM VSS 1meg
+CSUM GP_SUM VSS 0.13p
+
+* COMPENSATION
+RZ GP_COMP CZ 1.35k
+CC CZ OUT_COMP 5.8p
+
+* OUTPUT BLOCK
+RGP GP_OUT VSS 100meg
+CGS GP_OUT VSS 0.5p
+CGD GP_OUT OUT_OUT 0.07p
+RF GP_OUT OUT_OUT 50meg
+GOUT OUT_OUT VSS GP_OUT VSS 7m
+ROUT OUT_OUT VSS 4.4k
+COUT OUT_OUT VSS 3p
+RQ VDDO VSS 4.4k
+
+* AMMETERS
+VSUM GP_SUM GP 0
+VCOMP GP_COMP GP 0
+VCOMPOUT OUT_COMP OUT 0
+VOUTGP GP_OUT GP 0
+VOUTOUT OUT_OUT OUT 0
+VOUTVDD VDD VDDO 0
+
+* WIRE LOADS
+CW1 GP VSS 40f
+CW2 OUT VSS 40f
+.ends

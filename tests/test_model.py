@@ -1,0 +1,159 @@
+import math
+import re
+import shutil
+from pathlib import Path
+
+import pytest
+
+from scripts.measure import MeasureError
+from scripts.measure import model
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "model"
+HEADER = CASES / "header.spice"
+
+needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
+needs_openvaf = pytest.mark.skipif(shutil.which("openvaf") is None, reason="openvaf is not on PATH")
+
+BLOCK_FIGURES = {
+    "iqo_ua": 270.0, "vbias_v": 0.36, "gm1_us": 650.0, "r1_mohm": 0.87, "csum_pf": 0.13, "cout_gp_pf": 0.5,
+    "cf_pf": 0.07, "gf_us": 0.0, "cc_pf": 5.8, "rz_kohm": 1.35, "gm2_ms": 7.2, "r2_kohm": 4.4, "cout_out_pf": 3.5,
+    "i1max_rise_ua": 70.0, "i1max_fall_ua": 66.0, "iq_ua": 522.0, "swing_low_mv": 13.0, "swing_high_mv": 12.0,
+    "offset_mid_mv": 0.34,
+}
+WIRES = {"GP": 40e-15, "OUT": 40e-15}
+
+
+# PRINTED FIGURES
+
+def test_printed_reads_each_name():
+    log = "Doing analysis\ngm1_us = 6.45e+02\nrise_peak_a         =  7.0e-05 from=  1.0e-06 to=  2.0e-06\n"
+    assert model.printed(log, ["gm1_us", "rise_peak_a"], "deck") == {"gm1_us": 645.0, "rise_peak_a": 7e-5}
+
+
+def test_printed_refuses_a_missing_figure():
+    with pytest.raises(MeasureError, match="cc_pf"):
+        model.printed("gm1_us = 6.45e+02\n", ["gm1_us", "cc_pf"], "deck")
+
+
+def test_printed_refuses_a_garbled_value():
+    with pytest.raises(MeasureError):
+        model.printed("gm1_us = 6.4x5e+02\n", ["gm1_us"], "deck")
+
+
+def test_printed_refuses_a_figure_printed_twice():
+    with pytest.raises(MeasureError, match="twice"):
+        model.printed("gm1_us = 645\ngm1_us = 650\n", ["gm1_us"], "deck")
+
+
+# UGF ERROR
+
+def test_ugf_error_takes_the_transistors_as_reference():
+    assert model.ugf_error_pct(11.0, 10.0) == pytest.approx(10.0)
+    assert model.ugf_error_pct(10.0, 11.0) == pytest.approx(100 / 11)
+
+
+def test_ugf_error_is_positive_for_a_low_model():
+    assert model.ugf_error_pct(8.0, 10.0) == pytest.approx(20.0)
+
+
+def test_ugf_error_refuses_a_missing_crossing():
+    with pytest.raises(MeasureError):
+        model.ugf_error_pct(0.0, 10.0)
+    with pytest.raises(MeasureError):
+        model.ugf_error_pct(10.0, -1.0)
+
+
+# PARAMETERS
+
+def test_parameters_convert_units_and_add_the_wire_loads():
+    values = model.parameters(BLOCK_FIGURES, WIRES)
+    assert values["gm1"] == pytest.approx(650e-6)
+    assert values["r1"] == pytest.approx(0.87e6)
+    assert values["cc"] == pytest.approx(5.8e-12)
+    assert values["c1"] == pytest.approx(0.63e-12 + 40e-15)
+    assert values["c2"] == pytest.approx(3.5e-12 + 40e-15)
+    assert values["vos"] == pytest.approx(0.34e-3)
+    assert values["swing_high"] == pytest.approx(12e-3)
+    assert values["rbias"] == pytest.approx(36e3)
+
+
+def test_parameters_refuse_a_negative_output_resistance():
+    with pytest.raises(MeasureError, match="r2_kohm"):
+        model.parameters(BLOCK_FIGURES | {"r2_kohm": -3.9}, WIRES)
+
+
+def test_wire_loads_read_the_core():
+    text = "XCOMP VSS OUT GP jonbuf_comp\nCW1 GP VSS 40f\nCW2 OUT VSS 50f\nCW3 DPA VSS 20f\n"
+    assert model.wire_loads(text) == {"GP": pytest.approx(40e-15), "OUT": pytest.approx(50e-15)}
+
+
+def test_wire_loads_refuse_a_core_without_them():
+    with pytest.raises(MeasureError):
+        model.wire_loads("CW1 GP VSS 40f\n")
+
+
+def test_deck_without_a_title_is_refused(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text(".include x\n")
+    with pytest.raises(MeasureError, match="title"):
+        model.with_includes(deck, ["header.spice"])
+
+
+# CORE WITH AMMETERS
+
+def instances(text, subckt):
+    body = re.search(rf"(?ims)^\.subckt {subckt}\b.*?^\.ends", text)[0]
+    return {line.split()[0].upper(): line.split()[1:] for line in body.splitlines() if re.match(r"(?i)^[xc]", line)}
+
+
+def test_probed_core_equals_the_core():
+    core = instances((ROOT / "cells" / "jonbuf.spice").read_text(), "jonbuf_core")
+    probed = instances((ROOT / "benches" / "model" / "core_probed.sp").read_text(), "jonbuf_core_probed")
+    renamed = {"GP_SUM": "GP", "GP_COMP": "GP", "GP_OUT": "GP", "OUT_COMP": "OUT", "OUT_OUT": "OUT", "VDDO": "VDD"}
+    probed = {name: [renamed.get(node.upper(), node.upper()) for node in nodes] for name, nodes in probed.items()}
+    core = {name: [node.upper() for node in nodes] for name, nodes in core.items()}
+    # The core's VSSO pin is VSS in the top cell.
+    core = {name: ["VSS" if node == "VSSO" else ("VDD" if node == "VDDO" else node) for node in nodes]
+            for name, nodes in core.items()}
+    assert probed == core
+
+
+# DECKS ON KNOWN CIRCUITS
+
+@needs_ngspice
+def test_block_algebra_recovers_a_linear_core(tmp_path):
+    deck = (ROOT / "benches" / "model" / "blocks_ac.sp").read_text()
+    deck = deck.replace(".include benches/model/core_probed.sp", f'.include "{CASES / "linear_core.sp"}"')
+    assert str(CASES) in deck
+    source = tmp_path / "blocks_ac.sp"
+    source.write_text(deck)
+    names = model.DECKS["blocks_ac"][1]
+    found = model.simulate("blocks_ac", model.with_includes(source, [HEADER]), tmp_path, names)
+    expected = {"gm1_us": 650, "r1_mohm": 1 / (1 + 0.01), "csum_pf": 0.13, "cout_gp_pf": 0.5, "cf_pf": 0.07,
+                "gf_us": 0.02, "cc_pf": 5.8, "rz_kohm": 1.35, "gm2_ms": 7, "r2_kohm": 4.4, "cout_out_pf": 3}
+    for name, value in expected.items():
+        assert found[name] == pytest.approx(value, rel=0.01), name
+
+
+@needs_ngspice
+@needs_openvaf
+def test_one_pole_model_crosses_at_gm1_over_cc(tmp_path):
+    model.compile_model(tmp_path)
+    values = model.parameters(BLOCK_FIGURES, WIRES) | {
+        "gm1": 100e-6, "r1": 1e6, "cc": 10e-12, "rz": 0.0, "c1": 0.0, "c2": 0.0, "cf": 0.0, "gf": 0.0,
+        "gm2": 1.0, "r2": 1e3}
+    (tmp_path / "model_ac" / "jonbuf_model.spice").write_text(model.model_card(values))
+    deck, names = model.MODEL_DECK
+    found = model.simulate("model_ac", model.with_includes(ROOT / deck, [HEADER]), tmp_path, names)
+    assert found["ugf_mhz"] == pytest.approx(100e-6 / (2 * math.pi * 10e-12) / 1e6, rel=0.01)
+    assert found["gain_db"] == pytest.approx(20 * math.log10(100e-6 * 1e6 * 1.0 * (1e3 * 2e3 / 3e3)), abs=0.1)
+    assert 85 < found["pm_deg"] <= 90.5
+
+
+@needs_ngspice
+def test_failed_deck_is_refused(tmp_path):
+    source = tmp_path / "broken.sp"
+    source.write_text("* broken deck\nR1 a 0 1k\n.control\nop\nprint v(nowhere)\n.endc\n.end\n")
+    with pytest.raises(MeasureError, match="failed"):
+        model.simulate("broken", model.with_includes(source, [HEADER]), tmp_path, ["x"])
