@@ -10,7 +10,11 @@ module jonbuf(vdd, vss, ibias, inp, inn, out);
 
     // INPUT AND FIRST STAGE
     parameter real vos = 0.0;                   // input offset, V
-    parameter real gm1 = 650e-6 from (0:inf);   // input pairs through the summing stage, A/V
+    parameter real gm1 = 650e-6 from (0:inf);   // input pairs through the summing stage at mid-supply, A/V
+    parameter real gm1_low = gm1 from (0:inf);  // at level_low, A/V
+    parameter real gm1_high = gm1 from (0:inf); // at level_high, A/V
+    parameter real level_low = 0.2;             // input level of gm1_low above VSS, V
+    parameter real level_high = 1.0;            // input level of gm1_high above VSS, V
     parameter real i1max_rise = 30e-6 from (0:inf);  // first-stage current limit as OUT rises, A
     parameter real i1max_fall = 30e-6 from (0:inf);  // and as OUT falls, A
     parameter real r1 = 10e6 from (0:inf);      // output resistance at GP, Ohm
@@ -36,7 +40,7 @@ module jonbuf(vdd, vss, ibias, inp, inn, out);
     parameter real iqo = 270e-6 from (0:inf);   // output-stage share of iq, A
     parameter real rbias = 50e3 from (0:inf);   // IBIAS pin, Ohm
 
-    real vmid, vid, i1, io, hold, isource, isink, vhigh, vlow;
+    real vmid, vid, level, gm, i1, io, hold, isource, isink, vhigh, vlow;
 
     // Smooth ramp: zero below the knee, v beyond it.
     analog function real ramp;
@@ -57,12 +61,18 @@ module jonbuf(vdd, vss, ibias, inp, inn, out);
         vhigh = V(vdd) - swing_high;
         vlow = V(vss) + swing_low;
 
+        // gm1 against the input level, a parabola through the three measured
+        // points, held at the end values beyond them.
+        level = (0.5 * (V(inp) + V(inn)) - V(vss) - 0.5 * (level_low + level_high)) / (0.5 * (level_high - level_low));
+        level = min(1.0, max(-1.0, level));
+        gm = gm1 + 0.5 * level * (gm1_high - gm1_low) + level * level * (0.5 * (gm1_high + gm1_low) - gm1);
+
         // First stage: INP up pulls GP down.
         vid = V(inp, inn) + vos;
         if (vid > 0.0)
-            i1 = i1max_rise * tanh(gm1 * vid / i1max_rise);
+            i1 = i1max_rise * tanh(gm * vid / i1max_rise);
         else
-            i1 = i1max_fall * tanh(gm1 * vid / i1max_fall);
+            i1 = i1max_fall * tanh(gm * vid / i1max_fall);
         I(gp, vss) <+ i1;
         I(gp, vss) <+ (V(gp) - vmid) / r1;
         I(gp, vss) <+ c1 * ddt(V(gp, vss));

@@ -17,7 +17,7 @@ needs_openvaf = pytest.mark.skipif(shutil.which("openvaf") is None, reason="open
 
 BLOCK_FIGURES = {
     "iqo_ua": 270.0, "vbias_v": 0.36, "gm1_us": 650.0, "r1_mohm": 0.87, "csum_pf": 0.13, "cout_gp_pf": 0.5,
-    "cf_pf": 0.07, "gf_us": 0.0, "cc_pf": 5.8, "rz_kohm": 1.35, "gm2_ms": 7.2, "r2_kohm": 4.4, "cout_out_pf": 3.5,
+    "gm1_low_us": 630.0, "gm1_high_us": 750.0, "cf_pf": 0.07, "gf_us": 0.0, "cc_pf": 5.8, "rz_kohm": 1.35, "gm2_ms": 7.2, "r2_kohm": 4.4, "cout_out_pf": 3.5,
     "i1max_rise_ua": 70.0, "i1max_fall_ua": 66.0, "iq_ua": 522.0, "swing_low_mv": 13.0, "swing_high_mv": 12.0,
     "offset_mid_mv": 0.34,
 }
@@ -67,7 +67,7 @@ def test_ugf_error_refuses_a_missing_crossing():
 # PARAMETERS
 
 def test_parameters_convert_units_and_add_the_wire_loads():
-    values = model.parameters(BLOCK_FIGURES, WIRES)
+    values = model.parameters(BLOCK_FIGURES, WIRES, 1.2)
     assert values["gm1"] == pytest.approx(650e-6)
     assert values["r1"] == pytest.approx(0.87e6)
     assert values["cc"] == pytest.approx(5.8e-12)
@@ -76,11 +76,12 @@ def test_parameters_convert_units_and_add_the_wire_loads():
     assert values["vos"] == pytest.approx(0.34e-3)
     assert values["swing_high"] == pytest.approx(12e-3)
     assert values["rbias"] == pytest.approx(36e3)
+    assert (values["level_low"], values["level_high"]) == pytest.approx((0.2, 1.0))
 
 
 def test_parameters_refuse_a_negative_output_resistance():
     with pytest.raises(MeasureError, match="r2_kohm"):
-        model.parameters(BLOCK_FIGURES | {"r2_kohm": -3.9}, WIRES)
+        model.parameters(BLOCK_FIGURES | {"r2_kohm": -3.9}, WIRES, 1.2)
 
 
 def test_wire_loads_read_the_core():
@@ -130,7 +131,7 @@ def test_block_algebra_recovers_a_linear_core(tmp_path):
     source.write_text(deck)
     names = model.DECKS["blocks_ac"][1]
     found = model.simulate("blocks_ac", model.with_includes(source, [HEADER]), tmp_path, names)
-    expected = {"gm1_us": 650, "r1_mohm": 1 / (1 + 0.01), "csum_pf": 0.13, "cout_gp_pf": 0.5, "cf_pf": 0.07,
+    expected = {"gm1_us": 650, "gm1_low_us": 650, "gm1_high_us": 650, "r1_mohm": 1 / (1 + 0.01), "csum_pf": 0.13, "cout_gp_pf": 0.5, "cf_pf": 0.07,
                 "gf_us": 0.02, "cc_pf": 5.8, "rz_kohm": 1.35, "gm2_ms": 7, "r2_kohm": 4.4, "cout_out_pf": 3}
     for name, value in expected.items():
         assert found[name] == pytest.approx(value, rel=0.01), name
@@ -140,8 +141,8 @@ def test_block_algebra_recovers_a_linear_core(tmp_path):
 @needs_openvaf
 def test_one_pole_model_crosses_at_gm1_over_cc(tmp_path):
     model.compile_model(tmp_path)
-    values = model.parameters(BLOCK_FIGURES, WIRES) | {
-        "gm1": 100e-6, "r1": 1e6, "cc": 10e-12, "rz": 0.0, "c1": 0.0, "c2": 0.0, "cf": 0.0, "gf": 0.0,
+    values = model.parameters(BLOCK_FIGURES, WIRES, 1.2) | {
+        "gm1": 100e-6, "gm1_low": 100e-6, "gm1_high": 100e-6, "r1": 1e6, "cc": 10e-12, "rz": 0.0, "c1": 0.0, "c2": 0.0, "cf": 0.0, "gf": 0.0,
         "gm2": 1.0, "r2": 1e3}
     (tmp_path / "model_ac" / "jonbuf_model.spice").write_text(model.model_card(values))
     deck, names = model.MODEL_DECK

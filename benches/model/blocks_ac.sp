@@ -102,6 +102,42 @@ let r2_kohm = -1e-3/real(y22[0])
 let cout_out_pf = -1e12*imag(y22[5])/w[5] - cf_pf
 let loop_low_db = db(ac1.a_loop[0])
 print gm1_us gsum_us gout_gp_us r1_mohm csum_pf cout_gp_pf cf_pf gf_us cc_pf rz_kohm gm2_ms r2_kohm cout_out_pf loop_low_db
+
+* FIRST STAGE AT THE INPUT ENDS
+* Runs A and B again with the input at 0.2 V (plots ac4 and ac5) and at
+* VDD - 0.2 V (ac6 and ac7).
+alter itestout ac = 0
+alter vin dc = 0.2
+alter vac ac = 1
+alter itestgp ac = 0
+op
+ac dec 1 10 1meg
+let a_vid = v(inp) - v(inn)
+let a_gp = v(gp)
+let a_sum = i(v.x1.vsum)
+alter vac ac = 0
+alter itestgp ac = 1
+ac dec 1 10 1meg
+let ysum_out = i(v.x1.vsum)/v(gp)
+let ysum_in = (ac4.a_sum - ysum_out*ac4.a_gp)/ac4.a_vid
+let gm1_low_us = -1e6*real(ysum_in[0])
+print gm1_low_us
+
+alter vin dc = supply - 0.2
+alter vac ac = 1
+alter itestgp ac = 0
+op
+ac dec 1 10 1meg
+let a_vid = v(inp) - v(inn)
+let a_gp = v(gp)
+let a_sum = i(v.x1.vsum)
+alter vac ac = 0
+alter itestgp ac = 1
+ac dec 1 10 1meg
+let ysum_out = i(v.x1.vsum)/v(gp)
+let ysum_in = (ac6.a_sum - ysum_out*ac6.a_gp)/ac6.a_vid
+let gm1_high_us = -1e6*real(ysum_in[0])
+print gm1_high_us
 .endc
 
 .end

@@ -11,11 +11,12 @@ ROOT = Path(__file__).resolve().parents[2]
 MODEL = ROOT / "models" / "jonbuf.va"
 CORE = ROOT / "cells" / "jonbuf.spice"
 BIAS_CURRENT = 10e-6  # A, the benches' IBIAS
+LEVEL_MARGIN = 0.2  # V, the input levels of gm1_low and gm1_high from each rail
 
 # Each deck and the figures that it must print
 DECKS = {
     "blocks_ac": ("benches/model/blocks_ac.sp",
-                  ["iqo_ua", "vbias_v", "gm1_us", "r1_mohm", "csum_pf", "cout_gp_pf", "cf_pf", "gf_us", "cc_pf",
+                  ["iqo_ua", "vbias_v", "gm1_us", "gm1_low_us", "gm1_high_us", "r1_mohm", "csum_pf", "cout_gp_pf", "cf_pf", "gf_us", "cc_pf",
                    "rz_kohm", "gm2_ms", "r2_kohm", "cout_out_pf"]),
     "blocks_slew": ("benches/model/blocks_slew.sp", ["i1max_rise_ua", "i1max_fall_ua"]),
     "swing": ("benches/model/swing.sp", ["iq_ua", "swing_low_mv", "swing_high_mv"]),
@@ -59,15 +60,19 @@ def wire_loads(text):
 
 # MODEL PARAMETERS
 
-def parameters(figures, wires):
+def parameters(figures, wires, supply):
     """The model's parameters, in SI units, from the block figures."""
-    positive = ["iqo_ua", "vbias_v", "gm1_us", "r1_mohm", "cc_pf", "gm2_ms", "r2_kohm", "i1max_rise_ua",
+    positive = ["iqo_ua", "vbias_v", "gm1_us", "gm1_low_us", "gm1_high_us", "r1_mohm", "cc_pf", "gm2_ms", "r2_kohm", "i1max_rise_ua",
                 "i1max_fall_ua", "iq_ua", "swing_low_mv", "swing_high_mv"]
     if wrong := [name for name in positive if figures[name] <= 0]:
         raise MeasureError(f"the block benches give {', '.join(f'{name} = {figures[name]:g}' for name in wrong)}")
     return {
         "vos": 1e-3 * figures["offset_mid_mv"],
         "gm1": 1e-6 * figures["gm1_us"],
+        "gm1_low": 1e-6 * figures["gm1_low_us"],
+        "gm1_high": 1e-6 * figures["gm1_high_us"],
+        "level_low": LEVEL_MARGIN,
+        "level_high": supply - LEVEL_MARGIN,
         "i1max_rise": 1e-6 * figures["i1max_rise_ua"],
         "i1max_fall": 1e-6 * figures["i1max_fall_ua"],
         "r1": 1e6 * figures["r1_mohm"],
@@ -132,12 +137,12 @@ def compile_model(folder):
     return target
 
 
-def measure(folder, header, netlist):
+def measure(folder, header, netlist, supply):
     figures = {}
     for name, (deck, names) in DECKS.items():
         figures[name] = simulate(name, with_includes(ROOT / deck, [header, netlist]), folder, names)
     blocks = figures["blocks_ac"] | figures["blocks_slew"] | figures["swing"] | figures["offset"]
-    values = parameters(blocks, wire_loads(read_text(CORE)))
+    values = parameters(blocks, wire_loads(read_text(CORE)), supply)
 
     compile_model(folder)
     (folder / "model_ac").mkdir(exist_ok=True)
@@ -166,7 +171,8 @@ def from_environment():
     paths = [os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")]
     if not all(paths) or not all(Path(path).is_file() for path in paths):
         raise MeasureError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the run's header and cells")
-    return measure(folder, *paths)
+    supply = number(os.environ.get("SIGNOFF_VDD", ""), "SIGNOFF_VDD")
+    return measure(folder, *paths, supply)
 
 
 if __name__ == "__main__":
