@@ -7,7 +7,7 @@ KIT ?= ihp-sg13g2
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/$(KIT)/libs.tech/klayout klayout -zz
 LAYOUTS := $(patsubst layout/%.py,%,$(wildcard layout/*.py))
 
-.PHONY: all tables gds layout-png plots crossings bench typical offset300 review signoff layout-rules op-check test unit clean
+.PHONY: all tables gds layout-png plots datasheet crossings bench typical offset300 review signoff layout-rules op-check test unit clean
 
 all: tables
 
@@ -51,6 +51,33 @@ offset300: gds
 plots: gds
 	signoff sim signoff/jonbuf.toml settle --corner ss_1v14_105c
 	$(PYTHON) -m scripts.plot_settle_tail build/signoff/jonbuf.sim.settle/spec/settle/ss_1v14_105c doc/plots/settle_tail.png 78
+
+# DATASHEET CURVES
+# Each entry is one signoff sim of a datasheet bench, with the drawn blocks
+# extracted. The runs go one after another, their operating points are checked
+# for a fallback to a transient, and then the plots and the picture of the
+# drawn core are written to doc/plots/.
+DATASHEET_RUNS := \
+	"datasheet_loop --corner tt_1v20_27c --out build/datasheet/datasheet_loop" \
+	"datasheet_step --corner tt_1v20_27c --out build/datasheet/datasheet_step" \
+	"datasheet_thd --corner tt_1v20_27c --out build/datasheet/datasheet_thd" \
+	"datasheet_track --corner tt_1v20_27c --out build/datasheet/datasheet_track" \
+	"datasheet_iq --corner tt_1v20_27c --at vdd=1.14,1.17,1.2,1.23,1.26 -j 2 --out build/datasheet/datasheet_iq_supply" \
+	"datasheet_iq --corner tt_1v20_27c --at temp=0,27,55,80,105 -j 2 --out build/datasheet/datasheet_iq_temp" \
+	"datasheet_psrr --corner tt_1v20_27c --out build/datasheet/datasheet_psrr" \
+	"datasheet_supply_step --corner tt_1v20_27c --out build/datasheet/datasheet_supply_step" \
+	"datasheet_noise --corner tt_1v20_27c --out build/datasheet/datasheet_noise"
+
+datasheet: gds
+	@mkdir -p build/datasheet
+	@set -e; for run in $(DATASHEET_RUNS); do \
+		command="signoff sim signoff/jonbuf.toml $$run"; \
+		echo "$$command"; \
+		$$command > $${run##* }.log; \
+	done
+	$(PYTHON) -m scripts.check_op build/datasheet
+	$(PYTHON) -m scripts.plot_datasheet build/datasheet doc/plots
+	$(KLAYOUT) -rd gds_folder=build/gds -rd png=doc/plots/core_layout.png -r scripts/core_png.py
 
 # CROSSINGS
 # The shortest benches at the corners beyond the sign-off five, outside CI.

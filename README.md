@@ -72,6 +72,8 @@ Every binding row is met at every corner with every block extracted, and so are 
 
 Outside CI: `make offset300` (300 mismatch samples at tt_1v20_27c, before XMCD grew to 24 pF, which renumbers the mismatch draws) gives offset sigmas of 0.94, 0.87 and 1.11 mV, and a 30-sample mismatch run of the output-stage current on the schematic (`signoff sim signoff/jonbuf.toml iqout --schematic --corner tt_1v20_27c --samples 30`, also before that change) gives a sigma of 7.4 % (19.9 uA), with samples from 231 to 299 uA. The corners beyond the sign-off five are in doc/crossings.md, and the settle tail of the RB*CB doublet at ss_1v14_105c is in doc/plots/settle_tail.png (`make plots`, extracted).
 
+The datasheet, doc/datasheet.md, lists these rows with the pins and operating conditions and adds the main curves at the typical corner (`make datasheet`).
+
 ## Layout
 
 Each drawn block is a short KLayout script in layout/ that places the kit's device cells (SG13_dev) and wires them by hand, and `make gds` writes its GDS to build/gds/. The unit sizes of each row sit in a table at the top of its script. Every drawn block has a configuration signoff/jonbuf_LEAF.toml that checks DRC and LVS, extracts the block and runs the tracking bench on it with the other blocks as schematics.
@@ -140,11 +142,11 @@ Pass the tests (gm/ID tables, the unit tests, every GDS built and measured by th
 make test
 ```
 
-Other targets: `make tables` (gm/ID tables), `make gds` (every drawn block), `make layout-png` (the pictures in doc/layout/), `make layout-rules` (the project's own measurement of LU.b and wide-metal spacing on every GDS in build/gds/), `make bench BENCH=settle CORNER=ss_1v14_105c` (one bench at one corner), `make offset300` (300 mismatch samples), `make review` (the design-review benches through `signoff sim`, results in doc/review/), `make crossings` (the shortest benches at the crossings, doc/crossings.md), `make plots` and `make signoff`. `.ci/run` on a clean clone with an empty HOME took 7 min 5 s on 8 cores, of which `make test` took 422 s, most of it the six `signoff run`s (the whole one of signoff/jonbuf.toml about 5 min).
+Other targets: `make tables` (gm/ID tables), `make gds` (every drawn block), `make layout-png` (the pictures in doc/layout/), `make layout-rules` (the project's own measurement of LU.b and wide-metal spacing on every GDS in build/gds/), `make bench BENCH=settle CORNER=ss_1v14_105c` (one bench at one corner), `make offset300` (300 mismatch samples), `make review` (the design-review benches through `signoff sim`, results in doc/review/), `make crossings` (the shortest benches at the crossings, doc/crossings.md), `make plots`, `make datasheet` (the datasheet's curves in doc/plots/) and `make signoff`. `.ci/run` on a clean clone with an empty HOME took 7 min 5 s on 8 cores, of which `make test` took 422 s, most of it the six `signoff run`s (the whole one of signoff/jonbuf.toml about 5 min).
 
 ## Tools
 
-The project needs `signoff`, the installed sign-off command, and only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that fails is listed in signoff/pending. It also needs ngspice 45 with the PSP OSDI models, KLayout 0.30 (run as `klayout -zz`), the IHP SG13G2 PDK under $PDK_ROOT, and Python 3.11 with numpy, pytest and the klayout module (requirements.txt). matplotlib is needed only by `make plots`. `.ci/run` installs the Python packages and any missing system tools and then runs `make test`.
+The project needs `signoff`, the installed sign-off command, and only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that fails is listed in signoff/pending. It also needs ngspice 45 with the PSP OSDI models, KLayout 0.30 (run as `klayout -zz`), the IHP SG13G2 PDK under $PDK_ROOT, and Python 3.11 with numpy, pytest and the klayout module (requirements.txt). matplotlib is needed only by `make plots` and `make datasheet`, so it is not in requirements.txt. `.ci/run` installs the Python packages and any missing system tools and then runs `make test`.
 
 Every configuration runs ngspice with rshunt=1e12. The kit's compiled MOS model limits no voltage between Newton iterations, so every operating point needs gmin stepping, and without the 1 TOhm shunts a few of them fell back to a transient (doc/failures/op-convergence.md).
 
@@ -156,8 +158,8 @@ The gm/ID look-up is our own (scripts/gmid_lookup.py). pygmid, from PyPI, was tr
 |---|---|
 | cells/ | hand-written SPICE subcircuits, one block a file, and the top cell jonbuf with its core |
 | layout/ | KLayout scripts of the drawn blocks |
-| benches/ | ngspice testbenches, one for each bench of the sign-off configuration, the track benches of the drawn blocks, and the design-review decks in benches/review/ |
-| scripts/ | gm/ID tables, measurements run after the benches, design-review result tables, the settle-tail plot, layout pictures, the own layout-rule check, the operating-point check |
+| benches/ | ngspice testbenches, one for each bench of the sign-off configuration, the track benches of the drawn blocks, the design-review decks in benches/review/ and the datasheet decks in benches/datasheet/ |
+| scripts/ | gm/ID tables, measurements run after the benches, design-review result tables, the settle-tail plot, the datasheet's plots, layout pictures, the own layout-rule check, the operating-point check |
 | signoff/ | sign-off configurations, the copies of the locked limits, the pending list, and the crossings configuration in signoff/crossings/ |
-| doc/ | offset budget, gm/ID method, design review, review results, crossings, layout pictures, plots, failure notes |
+| doc/ | datasheet, offset budget, gm/ID method, design review, review results, crossings, layout pictures, plots, failure notes |
 | tests/ | unit tests, with their inputs in tests/cases/, and the planted faults in tests/faults/ |

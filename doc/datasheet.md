@@ -1,0 +1,131 @@
+# jonbuf datasheet
+
+jonbuf is a rail-to-rail class-AB unity-gain buffer in the 1.2 V core devices of IHP SG13G2. It drives the sense line and sampling capacitor of a processor's voltage and droop monitor, a load of 2 kOhm to mid-supply in parallel with 20 pF, from a 1 kOhm source. Two weak-inversion input pairs with a tail switch feed a folded-cascode summing stage, and a push-pull output stage is biased by a servoed floating battery, which sets the output devices' current to 270 uA (27 times the reference) across supply, process and temperature. The input offset is untrimmed.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| VDD | supply | 1.14 to 1.26 V |
+| VSS | supply | ground and substrate |
+| IBIAS | input | 10 uA sourced into the pin, sunk by an NMOS diode |
+| INP | input | signal input, 0 V to VDD |
+| INN | input | feedback input, tied to OUT, or to the far end of a sense line of at most 150 Ohm |
+| OUT | output | 2 kOhm to mid-supply in parallel with 20 pF |
+
+## Operating conditions
+
+| Condition | Value |
+|---|---|
+| Supply VDD | 1.14 to 1.26 V |
+| Junction temperature | 0 to 105 C |
+| Load | 2 kOhm to mid-supply in parallel with 20 pF |
+| Source impedance | 1 kOhm |
+| Bias current into IBIAS | 10 uA |
+
+Every figure below holds under these conditions unless its row says otherwise. The sign-off corners are tt_1v20_27c, ss_1v14_0c, ss_1v14_105c, ff_1v26_0c and ff_1v26_105c, with worst-case passives at the slow corners and best-case passives at the fast ones (signoff/jonbuf.limits.toml).
+
+## Specification and results
+
+The rows are those of signoff/jonbuf.limits.toml and the project's own rows in signoff/jonbuf.toml. Every figure comes from one sign-off run, `signoff run -j 6 signoff/jonbuf.toml`, on the committed tree, as listed in the README's Results. In that run the five drawn leaf blocks are simulated from their extracted layouts (devices and wiring capacitance) and the top cell from its schematic with estimated wire loads between the blocks, so every figure is marked extracted. The worst value is over the five corners, and a row that the specification sets at the typical corner has none. Offset sigmas are over 30 fixed-seed mismatch samples at tt_1v20_27c.
+
+| Row | Limit | tt_1v20_27c | Worst | Where | From | Status |
+|---|---|---|---|---|---|---|
+| dc_gain | at least 65 dB | 74.9 dB | 69.5 dB | ss_1v14_105c | extracted | met |
+| unity_gain_frequency | at least 8 MHz | 16.6 MHz | 11.1 MHz | ss_1v14_105c | extracted | met |
+| phase_margin | at least 55 deg | 90.7 deg | 80.5 deg | ff_1v26_105c | extracted | met |
+| offset_sigma_low | at most 3 mV | 0.98 mV | | | extracted | met |
+| offset_sigma_mid | at most 3 mV | 0.91 mV | | | extracted | met |
+| offset_sigma_high | at most 3 mV | 1.25 mV | | | extracted | met |
+| thd | at most -55 dB | -68.6 dB | -64.7 dB | ff_1v26_105c | extracted | met |
+| settling_rise | at most 300 ns | 110 ns | 140 ns | ss_1v14_105c | extracted | met |
+| settling_fall | at most 300 ns | 110 ns | 139 ns | ss_1v14_105c | extracted | met |
+| quiescent_current | at most 600 uA | 532 uA | | | extracted | met |
+| model_ugf_agreement | at most 15 % | | | | model | not built yet |
+| tracking_typical | at most 5 mV | 0.52 mV | | | extracted | met |
+| tracking | at most 5 mV | 0.52 mV | 1.07 mV | ff_1v26_105c | extracted | met |
+| start_up | at most 5 us | 1.43 us | 1.71 us | ff_1v26_105c | extracted | met |
+| psrr (stretch) | at least 50 dB | 69.3 dB | | | extracted | met |
+| start_up_slow_supply (project) | at most 5 us | 0 us | 0 us | | extracted | met |
+| start_up_late_bias (project) | at most 5 us | 1.14 us | 1.64 us | ff_1v26_105c | extracted | met |
+| phase_margin_sense_line (project) | at least 55 deg | 80.9 deg | 71.5 deg | ff_1v26_105c | extracted | met |
+| output_stage_current (project) | within 15 % of 270 uA | -2.1 % and +3.0 % at 1.14 and 1.26 V | -5.6 % to +7.6 % | ss_1v14_105c at 1.14 V, ff_1v26_0c at 1.26 V | extracted | met |
+| replica_loop_step (project) | overshoot at most 10 % | 0.0 % | 0.0 % | ff_1v26_105c | extracted | met |
+| source_fvf_step (project) | overshoot at most 10 % | 0.0 % | 2.0 % | ff_1v26_105c | extracted | met |
+| sink_fvf_step (project) | overshoot at most 10 % | 0.0 % | 1.5 % | ff_1v26_0c | extracted | met |
+| offset_systematic_low (project) | within 0.5 mV | 0.52 mV | 1.07 mV | ff_1v26_105c | extracted | missed, pending |
+| offset_systematic_mid (project) | within 0.5 mV | 0.34 mV | 0.46 mV | ff_1v26_105c | extracted | met |
+| offset_systematic_high (project) | within 0.5 mV | 0.38 mV | 0.75 mV | ff_1v26_105c | extracted | missed, pending |
+
+A start-up figure of 0 us means that the output and the supply current were already in band when the supply ramp ended. The systematic offset at the ends of the input range is missed at the fast hot corner (doc/failures/systematic-offset.md) and stays on signoff/pending. model_ugf_agreement compares the Verilog-A model with the transistors and waits for the model.
+
+## Curves
+
+Every curve is at tt_1v20_27c with the five drawn leaf blocks extracted and the top cell from its schematic with estimated wire loads. Each is made by one `signoff sim` of a bench in benches/datasheet/, named under the curve, and `make datasheet` runs them all and writes the plots with scripts/plot_datasheet.py. The figures in the captions are the ones that the benches print, from ngspice's own meas, fourier, fft and noise analyses. The typical figures of the ac, thd, track, psrr and iq benches in the table above come out the same in these runs.
+
+### Loop gain
+
+![Loop gain at three input levels](plots/loop_gain.png)
+
+Loop gain with the loop broken at INN, as in benches/ac.sp, for inputs of 0.2 V, mid-supply and VDD - 0.2 V. The DC loop gain is 71.0, 74.9 and 69.9 dB, the unity-gain frequency 16.6, 19.3 and 19.7 MHz and the phase margin 94.8, 94.4 and 95.1 deg at the three levels. The lowest phase margin at this corner, 90.7 deg, lies between the plotted levels, at 0.7 V where the tail switch hands the tail current over (50 mV steps of the ac bench, `signoff sim signoff/jonbuf.toml ac --corner tt_1v20_27c --out build/datasheet/check_ac`, extracted). Extracted, `signoff sim signoff/jonbuf.toml datasheet_loop --corner tt_1v20_27c --out build/datasheet/datasheet_loop`.
+
+### Step response
+
+![Rising and falling 0.5 V steps](plots/step_response.png)
+
+Rising and falling 0.5 V steps about mid-supply with 1 ns edges at the source, driven as in benches/settle.sp. The output's 10 % to 90 % time is 53.6 ns rising and 56.3 ns falling, and its overshoot 0.12 mV and 0.14 mV. Settling to within 1 mV takes 110 ns (settling_rise and settling_fall above). Extracted, `signoff sim signoff/jonbuf.toml datasheet_step --corner tt_1v20_27c --out build/datasheet/datasheet_step`.
+
+### Distortion
+
+![Spectrum of the 0.8 Vpp 100 kHz sine](plots/thd_spectrum.png)
+
+Spectrum of the output for a 0.8 Vpp 100 kHz sine at mid-supply, relative to the fundamental. It is ngspice's fft of the last four periods (40 to 80 us, 4096 points, no window), so every bin between the harmonics sits at the numerical floor below the plot. The second to fifth harmonics are at -71.2, -79.9, -76.4 and -92.5 dBc. ngspice's fourier of the last period, read by scripts/measure/thd.py as the thd row does, gives a THD of -68.6 dB. Extracted, `signoff sim signoff/jonbuf.toml datasheet_thd --corner tt_1v20_27c --out build/datasheet/datasheet_thd`.
+
+### Tracking error
+
+![OUT minus input across the input range](plots/tracking_error.png)
+
+OUT minus the source voltage while the input ramps from 0.2 V to VDD - 0.2 V in 50 us, as in benches/track.sp. The largest error, 0.52 mV, is at 0.2 V before the ramp starts. The vertical drop at 0.2 V is the start of the ramp, where the output begins to lag the 16 mV/us input and the lag subtracts from the static error. The smallest error is 0.17 mV, near mid-supply. Extracted, `signoff sim signoff/jonbuf.toml datasheet_track --corner tt_1v20_27c --out build/datasheet/datasheet_track`.
+
+### Quiescent current
+
+![Supply current against supply and temperature](plots/quiescent_current.png)
+
+Supply current including the 10 uA bias current, input at mid-supply, averaged from 5 to 10 us of a transient, as in benches/iq.sp, because a failed operating point would fall back to a transient without an error. tt process throughout. Against supply at 27 C it runs from 529.8 uA at 1.14 V to 539.1 uA at 1.26 V, and against temperature at 1.2 V from 534.9 uA at 0 C through 531.0 uA at 55 C to 533.7 uA at 105 C. Extracted, `signoff sim signoff/jonbuf.toml datasheet_iq --corner tt_1v20_27c --at vdd=1.14,1.17,1.2,1.23,1.26 -j 2 --out build/datasheet/datasheet_iq_supply` and `signoff sim signoff/jonbuf.toml datasheet_iq --corner tt_1v20_27c --at temp=0,27,55,80,105 -j 2 --out build/datasheet/datasheet_iq_temp`.
+
+### Supply rejection
+
+![PSRR from 1 kHz to 100 MHz](plots/psrr.png)
+
+PSRR from an AC source on VDD to OUT, input at mid-supply, as in benches/psrr.sp. It is 69.3 dB at 1 kHz, 44.2 dB at 100 kHz, 22.8 dB at 1 MHz and 6.7 dB at 10 MHz, and its lowest value in the sweep is 6.5 dB, near 9 MHz. Extracted, `signoff sim signoff/jonbuf.toml datasheet_psrr --corner tt_1v20_27c --out build/datasheet/datasheet_psrr`.
+
+### Supply step
+
+![OUT during 50 mV supply steps](plots/supply_step.png)
+
+VDD steps from 1.2 V to 1.25 V at 2 us and back at 7 us with 10 ns edges, input at mid-supply. The output moves by +16.9 mV and -2.6 mV after the rising step and by -16.1 mV and +1.5 mV after the falling step, and settles within a few hundred nanoseconds. Its settled value differs by 0.012 mV between the two supplies. Extracted, `signoff sim signoff/jonbuf.toml datasheet_supply_step --corner tt_1v20_27c --out build/datasheet/datasheet_supply_step`.
+
+### Input-referred noise
+
+![Input-referred noise density](plots/noise.png)
+
+Input-referred noise density from ngspice's .noise analysis, from OUT referred to the input source, with the 1 kOhm source and 2 kOhm load resistors made noiseless (noisy=0), so the curve is the buffer's own noise. Extracted, `signoff sim signoff/jonbuf.toml datasheet_noise --corner tt_1v20_27c --out build/datasheet/datasheet_noise`.
+
+| Figure | Value |
+|---|---|
+| Input-referred density at 1 kHz | 189 nV/rtHz |
+| Input-referred density at 100 kHz | 24.0 nV/rtHz |
+| Input-referred density at 1 MHz | 16.9 nV/rtHz |
+| Output noise, 10 Hz to 100 MHz | 116 uV rms |
+
+At low frequencies the density falls as 1/sqrt(f), where flicker noise dominates. In an application the thermal noise of the 1 kOhm source adds to the buffer's. Two points about the simulator matter here. The noise analysis must run on ngspice's Sparse solver, because with KLU it returns no noise vectors, so the bench sets `.option sparse`. The kit's rppd resistors are r3_cmc models compiled to OSDI, and the bench checks that they make thermal noise with a lone 20 um rppd bar of 5208 Ohm, whose noise power comes out at 1.0035 times 4kTR.
+
+### Drawn core
+
+![The five drawn leaves side by side](plots/core_layout.png)
+
+The five drawn leaf blocks, jonbuf_bias, jonbuf_input, jonbuf_sum, jonbuf_comp and jonbuf_out, read from build/gds/ and placed side by side in one KLayout view by scripts/core_png.py (`make datasheet`). This is not a layout of jonbuf. The wires between the blocks are not drawn, and the top cell is a schematic with estimated wire loads between the blocks (cells/jonbuf.spice), so the spacing and order in the picture mean nothing.
+
+## Offset error budget
+
+The offset error budget is in doc/offset_budget.md.
