@@ -128,8 +128,6 @@ The tracking figures equal those of the schematic in the same configuration, whe
 
 ## Commands
 
-## Commands
-
 Run every bench at the typical corner and print the table of its rows:
 
 ```
