@@ -7,7 +7,7 @@ KIT ?= ihp-sg13g2
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/$(KIT)/libs.tech/klayout klayout -zz
 LAYOUTS := $(patsubst layout/%.py,%,$(wildcard layout/*.py))
 
-.PHONY: all tables gds layout-png plots crossings bench typical offset300 review signoff layout-rules op-check test unit clean
+.PHONY: all tables gds layout-png plots crossings model-records bench typical offset300 review signoff layout-rules op-check test unit clean
 
 all: tables
 
@@ -66,6 +66,22 @@ crossings: gds
 			|| echo "exit status $$?, a row missed or a run failed" >> build/crossings/$$bench.log; \
 		cp build/signoff/jonbuf.sim.$$bench/spec/table.md build/crossings/$$bench.md; \
 	done
+
+# RECORDS ON THE MODEL
+# The model bench sets the model's card at each corner, and the record decks in
+# benches/records/ run on it with plain ngspice. A miss or a failed run stays in
+# doc/model_records.md, and the target then exits non-zero only for a failed run.
+RECORD_CORNERS := tt_1v20_27c,ss_1v14_105c,ff_1v26_105c
+RECORD_MODEL := signoff sim signoff/jonbuf.toml model --corner $(RECORD_CORNERS) -j 2 --out build/records/model
+
+model-records: gds
+	rm -rf build/records
+	@mkdir -p build/records
+	@start=$$(date +%s.%N); status=0; \
+	echo "$(RECORD_MODEL)"; \
+	$(RECORD_MODEL) > build/records/model.log 2>&1 || status=$$?; \
+	$(PYTHON) -m scripts.model_records build/records --corners $(RECORD_CORNERS) \
+		--model-command "$(RECORD_MODEL)" --model-status $$status --started $$start
 
 # DESIGN REVIEW RUNS
 # Each entry is one signoff sim of a review bench, and its result files name

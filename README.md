@@ -126,8 +126,6 @@ The tracking figures equal those of the schematic in the same configuration, whe
 
 ## Commands
 
-## Commands
-
 Run every bench at the typical corner and print the table of its rows:
 
 ```
@@ -140,7 +138,7 @@ Pass the tests (gm/ID tables, the unit tests, every GDS built and measured by th
 make test
 ```
 
-Other targets: `make tables` (gm/ID tables), `make gds` (every drawn block), `make layout-png` (the pictures in doc/layout/), `make layout-rules` (the project's own measurement of LU.b and wide-metal spacing on every GDS in build/gds/), `make bench BENCH=settle CORNER=ss_1v14_105c` (one bench at one corner), `make offset300` (300 mismatch samples), `make review` (the design-review benches through `signoff sim`, results in doc/review/), `make crossings` (the shortest benches at the crossings, doc/crossings.md), `make plots` and `make signoff`. `.ci/run` on a clean clone with an empty HOME took 7 min 5 s on 8 cores, of which `make test` took 422 s, most of it the six `signoff run`s (the whole one of signoff/jonbuf.toml about 5 min).
+Other targets: `make tables` (gm/ID tables), `make gds` (every drawn block), `make layout-png` (the pictures in doc/layout/), `make layout-rules` (the project's own measurement of LU.b and wide-metal spacing on every GDS in build/gds/), `make bench BENCH=settle CORNER=ss_1v14_105c` (one bench at one corner), `make offset300` (300 mismatch samples), `make review` (the design-review benches through `signoff sim`, results in doc/review/), `make crossings` (the shortest benches at the crossings, doc/crossings.md), `make model-records` (THD and settling records on the Verilog-A model at three corners, doc/model_records.md), `make plots` and `make signoff`. `.ci/run` on a clean clone with an empty HOME took 7 min 5 s on 8 cores, of which `make test` took 422 s, most of it the six `signoff run`s (the whole one of signoff/jonbuf.toml about 5 min).
 
 ## Tools
 
