@@ -32,7 +32,7 @@ module jonbuf(vdd, vss, ibias, inp, inn, out);
     parameter real c2 = 0.5e-12 from [0:inf);   // capacitance at OUT, F
     parameter real swing_low = 0.05 from (0:inf);   // OUT above VSS, V
     parameter real swing_high = 0.05 from (0:inf);  // OUT below VDD, V
-    parameter real knee = 10e-3 from (0:inf);   // width of the rail limits, V
+    parameter real knee = 2e-3 from (0:inf);    // width of the rail limits, V
     parameter real glimit = 1.0 from (0:inf);   // conductance beyond a rail limit, S
 
     // SUPPLY

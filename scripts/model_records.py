@@ -285,22 +285,22 @@ def document(command, corners, records, model_status, seconds):
         "The model is a two-stage macromodel with these parts:",
         "",
         "- input offset",
-        "- first-stage gm1 with a current limit, into GP with its output resistance and capacitance",
+        "- first-stage gm1, which follows the input level through three measured points, with a current limit, into GP with its output resistance and capacitance",
         "- Miller capacitor with its nulling resistor",
         "- output stage gm2 with its output resistance",
         "- rail limits",
         "- class-AB supply current",
         "",
-        "Its distortion therefore comes only from the first stage's current limit and the rail limits, "
-        "and not from the nonlinearity of the transistors, so the THD below is no estimate of the transistors' THD. "
+        "Its distortion therefore comes from gm1's change with the input level, the first stage's current limit and the rail limits. "
+        "gm2 and the output resistance are fixed, so the THD below is no full estimate of the transistors' THD. "
         "The model draws no input current and has no input capacitance, so the 1 kOhm source drops nothing in these records. "
         "Its temperature and process enter only through the card of each corner.",
         "",
         "The rail limits are soft. "
-        "Their current into OUT falls by a factor of e for every knee (10 mV unless the card sets it) inside each swing limit, "
-        "and it is about 1 mA at 2.3 knees inside with the default 1 S beyond the limit, "
-        "so within a few tens of millivolts of a swing limit they load OUT and lower the loop gain. "
-        "A record that takes OUT there settles more slowly and distorts more than one at mid-supply (doc/failures/model-rail-knee.md).",
+        "Their conductance across OUT falls by a factor of e for every knee (2 mV unless the card sets it) inside each swing limit, "
+        "from 1 S beyond it, so they load OUT only within about 20 mV of a swing limit. "
+        "A record that takes OUT there settles more slowly and distorts more than one at mid-supply. "
+        "The first records were made with a 10 mV knee, which loaded OUT far inside the limits (doc/failures/model-rail-knee.md).",
         "",
         "## Comparison with the transistors",
         "",

@@ -26,7 +26,7 @@ DECKS = {
 MODEL_DECK = ("benches/model/model_ac.sp", ["ugf_mhz", "pm_deg", "gain_db"])
 
 FAILED = re.compile(r"(?im)^.*(\berror\b|failed!|timestep too small|simulation\(s\) aborted|no such vector|"
-                    r"is not available or has zero length).*$")
+                    r"is not available or has zero length|unrecognized parameter).*$")
 PRINTED = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
 
 

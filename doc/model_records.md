@@ -10,22 +10,22 @@ signoff sim signoff/jonbuf.toml model --corner tt_1v20_27c,ss_1v14_105c,ff_1v26_
 
 which writes the model card jonbuf_model.spice and compiles the model with OpenVAF into jonbuf.osdi. Each record is then one plain `ngspice -b deck.sp` of a deck in benches/records/ on the card of its corner, in a folder of its own under build/records/CORNER/. The decks hold the stated source (1 kOhm) and load (2 kOhm to mid-supply in parallel with 20 pF) in unity gain, and run with the sign-off configuration's rshunt=1e12, reltol=1e-4 and gear integration, on KLU, because SPARSE mis-solves the model in some benches. The records are not sign-off rows and gate nothing.
 
-`make model-records` took 86 s of wall time on 2 cores, from the model bench to this note, with build/gds up to date.
+`make model-records` took 109 s of wall time on 2 cores, from the model bench to this note, with build/gds up to date.
 
 ## What the model leaves out
 
 The model is a two-stage macromodel with these parts:
 
 - input offset
-- first-stage gm1 with a current limit, into GP with its output resistance and capacitance
+- first-stage gm1, which follows the input level through three measured points, with a current limit, into GP with its output resistance and capacitance
 - Miller capacitor with its nulling resistor
 - output stage gm2 with its output resistance
 - rail limits
 - class-AB supply current
 
-Its distortion therefore comes only from the first stage's current limit and the rail limits, and not from the nonlinearity of the transistors, so the THD below is no estimate of the transistors' THD. The model draws no input current and has no input capacitance, so the 1 kOhm source drops nothing in these records. Its temperature and process enter only through the card of each corner.
+Its distortion therefore comes from gm1's change with the input level, the first stage's current limit and the rail limits. gm2 and the output resistance are fixed, so the THD below is no full estimate of the transistors' THD. The model draws no input current and has no input capacitance, so the 1 kOhm source drops nothing in these records. Its temperature and process enter only through the card of each corner.
 
-The rail limits are soft. Their current into OUT falls by a factor of e for every knee (10 mV unless the card sets it) inside each swing limit, and it is about 1 mA at 2.3 knees inside with the default 1 S beyond the limit, so within a few tens of millivolts of a swing limit they load OUT and lower the loop gain. A record that takes OUT there settles more slowly and distorts more than one at mid-supply (doc/failures/model-rail-knee.md).
+The rail limits are soft. Their conductance across OUT falls by a factor of e for every knee (2 mV unless the card sets it) inside each swing limit, from 1 S beyond it, so they load OUT only within about 20 mV of a swing limit. A record that takes OUT there settles more slowly and distorts more than one at mid-supply. The first records were made with a 10 mV knee, which loaded OUT far inside the limits (doc/failures/model-rail-knee.md).
 
 ## Comparison with the transistors
 
@@ -33,8 +33,8 @@ The transistor figures are the thd and settling rows of `signoff run -j 6 signof
 
 | Record | Specification | Model, tt_1v20_27c | Transistors, tt_1v20_27c | Model, worst | Transistors, worst |
 |---|---|---|---|---|---|
-| THD, 0.8 Vpp at 100 kHz | at most -55 dB | -130.2 dB | -68.6 dB | -124.2 dB at ss_1v14_105c | -64.7 dB at ff_1v26_105c |
-| Settling of the 0.5 V step at mid-supply, slower edge | at most 300 ns | 106 ns | 110 ns | 135 ns at ss_1v14_105c, rise | 140 ns at ss_1v14_105c |
+| THD, 0.8 Vpp at 100 kHz | at most -55 dB | -76.6 dB | -68.6 dB | -72.1 dB at ss_1v14_105c | -64.7 dB at ff_1v26_105c |
+| Settling of the 0.5 V step at mid-supply, slower edge | at most 300 ns | 107 ns | 110 ns | 137 ns at ss_1v14_105c, rise | 140 ns at ss_1v14_105c |
 
 ## Misses
 
@@ -50,13 +50,13 @@ THD in dB, from the model card of tt_1v20_27c:
 
 | Frequency | 0.2 Vpp | 0.4 Vpp | 0.8 Vpp | 1 Vpp |
 |---|---|---|---|---|
-| 10 kHz | -213.2 | -201.3 | -189.6 | -125.4 |
-| 20 kHz | -196.0 | -183.9 | -172.0 | -120.1 |
-| 50 kHz | -172.3 | -160.3 | -148.2 | -112.5 |
-| 100 kHz | -154.3 | -142.2 | -130.2 | -106.7 |
-| 200 kHz | -136.2 | -124.2 | -112.1 | -101.1 |
-| 500 kHz | -112.4 | -100.4 | -88.3 | -85.0 |
-| 1 MHz | -94.6 | -82.5 | -70.2 | -66.3 |
+| 10 kHz | -108.4 | -102.4 | -96.3 | -94.6 |
+| 20 kHz | -102.6 | -96.6 | -90.5 | -88.8 |
+| 50 kHz | -94.7 | -88.7 | -82.6 | -80.9 |
+| 100 kHz | -88.7 | -82.7 | -76.6 | -74.9 |
+| 200 kHz | -82.7 | -76.7 | -70.6 | -68.9 |
+| 500 kHz | -74.8 | -68.7 | -62.7 | -60.9 |
+| 1 MHz | -68.9 | -62.8 | -56.6 | -54.8 |
 
 Amplitude error and phase lag of the output against the source, from the model card of tt_1v20_27c:
 
@@ -67,8 +67,8 @@ Amplitude error and phase lag of the output against the source, from the model c
 | 50 kHz | -0.019 % | 0.18 deg | -0.019 % | 0.18 deg |
 | 100 kHz | -0.021 % | 0.36 deg | -0.021 % | 0.36 deg |
 | 200 kHz | -0.032 % | 0.73 deg | -0.032 % | 0.73 deg |
-| 500 kHz | -0.103 % | 1.81 deg | -0.104 % | 1.82 deg |
-| 1 MHz | -0.357 % | 3.62 deg | -0.370 % | 3.70 deg |
+| 500 kHz | -0.103 % | 1.81 deg | -0.105 % | 1.83 deg |
+| 1 MHz | -0.357 % | 3.62 deg | -0.373 % | 3.71 deg |
 
 ### ss_1v14_105c
 
@@ -76,25 +76,25 @@ THD in dB, from the model card of ss_1v14_105c:
 
 | Frequency | 0.2 Vpp | 0.4 Vpp | 0.8 Vpp | 1 Vpp |
 |---|---|---|---|---|
-| 10 kHz | -206.3 | -194.3 | -176.6 | -90.7 |
-| 20 kHz | -189.7 | -177.6 | -166.4 | -85.8 |
-| 50 kHz | -166.2 | -154.2 | -142.4 | -78.2 |
-| 100 kHz | -148.2 | -136.2 | -124.2 | -72.3 |
-| 200 kHz | -130.2 | -118.2 | -106.1 | -66.6 |
-| 500 kHz | -106.4 | -94.4 | -82.2 | -60.3 |
-| 1 MHz | -88.8 | -76.6 | -64.2 | -57.9 |
+| 10 kHz | -113.5 | -103.2 | -91.6 | -89.8 |
+| 20 kHz | -107.9 | -97.7 | -85.9 | -83.9 |
+| 50 kHz | -100.1 | -89.9 | -78.1 | -76.0 |
+| 100 kHz | -94.1 | -83.9 | -72.1 | -70.0 |
+| 200 kHz | -88.2 | -78.0 | -66.2 | -64.1 |
+| 500 kHz | -80.6 | -70.5 | -58.8 | -56.8 |
+| 1 MHz | -75.7 | -66.4 | -55.0 | -53.5 |
 
 Amplitude error and phase lag of the output against the source, from the model card of ss_1v14_105c:
 
 | Frequency | Error, 0.2 Vpp | Lag, 0.2 Vpp | Error, 1 Vpp | Lag, 1 Vpp |
 |---|---|---|---|---|
-| 10 kHz | -0.034 % | 0.05 deg | -0.035 % | 0.05 deg |
-| 20 kHz | -0.034 % | 0.10 deg | -0.035 % | 0.10 deg |
-| 50 kHz | -0.035 % | 0.24 deg | -0.036 % | 0.24 deg |
-| 100 kHz | -0.039 % | 0.48 deg | -0.040 % | 0.48 deg |
-| 200 kHz | -0.057 % | 0.96 deg | -0.058 % | 0.97 deg |
-| 500 kHz | -0.180 % | 2.41 deg | -0.184 % | 2.44 deg |
-| 1 MHz | -0.614 % | 4.80 deg | -0.652 % | 4.98 deg |
+| 10 kHz | -0.034 % | 0.05 deg | -0.037 % | 0.05 deg |
+| 20 kHz | -0.034 % | 0.10 deg | -0.037 % | 0.10 deg |
+| 50 kHz | -0.035 % | 0.24 deg | -0.038 % | 0.25 deg |
+| 100 kHz | -0.040 % | 0.48 deg | -0.043 % | 0.50 deg |
+| 200 kHz | -0.057 % | 0.97 deg | -0.063 % | 1.00 deg |
+| 500 kHz | -0.181 % | 2.41 deg | -0.203 % | 2.53 deg |
+| 1 MHz | -0.618 % | 4.81 deg | -0.722 % | 5.16 deg |
 
 ### ff_1v26_105c
 
@@ -102,13 +102,13 @@ THD in dB, from the model card of ff_1v26_105c:
 
 | Frequency | 0.2 Vpp | 0.4 Vpp | 0.8 Vpp | 1 Vpp |
 |---|---|---|---|---|
-| 10 kHz | -211.8 | -199.8 | -187.9 | -131.6 |
-| 20 kHz | -195.6 | -183.6 | -171.5 | -127.2 |
-| 50 kHz | -172.3 | -160.3 | -148.2 | -120.0 |
-| 100 kHz | -154.3 | -142.3 | -130.2 | -114.3 |
-| 200 kHz | -136.3 | -124.2 | -112.2 | -106.6 |
-| 500 kHz | -112.5 | -100.4 | -88.3 | -84.7 |
-| 1 MHz | -94.6 | -82.5 | -70.2 | -66.2 |
+| 10 kHz | -114.7 | -108.7 | -102.6 | -100.9 |
+| 20 kHz | -109.3 | -103.3 | -97.2 | -95.4 |
+| 50 kHz | -101.6 | -95.5 | -89.4 | -87.6 |
+| 100 kHz | -95.6 | -89.5 | -83.4 | -81.6 |
+| 200 kHz | -89.6 | -83.5 | -77.4 | -75.6 |
+| 500 kHz | -81.6 | -75.6 | -69.5 | -67.7 |
+| 1 MHz | -75.7 | -69.5 | -63.0 | -60.7 |
 
 Amplitude error and phase lag of the output against the source, from the model card of ff_1v26_105c:
 
@@ -120,7 +120,7 @@ Amplitude error and phase lag of the output against the source, from the model c
 | 100 kHz | -0.033 % | 0.37 deg | -0.033 % | 0.37 deg |
 | 200 kHz | -0.042 % | 0.75 deg | -0.042 % | 0.75 deg |
 | 500 kHz | -0.102 % | 1.87 deg | -0.103 % | 1.88 deg |
-| 1 MHz | -0.317 % | 3.73 deg | -0.329 % | 3.81 deg |
+| 1 MHz | -0.317 % | 3.73 deg | -0.331 % | 3.81 deg |
 
 ## Settling
 
@@ -132,18 +132,18 @@ Settling into 1 mV of the final value, from the model card of tt_1v20_27c:
 
 | Step | From | To | Rise | Fall |
 |---|---|---|---|---|
-| 0.1 V step at 0.35 V | 0.300 V | 0.400 V | 62 ns | 62 ns |
-| 0.2 V step at 0.35 V | 0.250 V | 0.450 V | 75 ns | 75 ns |
-| 0.5 V step at 0.35 V | 0.100 V | 0.600 V | 104 ns | 106 ns |
-| 0.1 V step at mid-supply | 0.550 V | 0.650 V | 62 ns | 62 ns |
-| 0.2 V step at mid-supply | 0.500 V | 0.700 V | 75 ns | 75 ns |
-| 0.5 V step at mid-supply | 0.350 V | 0.850 V | 104 ns | 106 ns |
-| 0.1 V step at 0.85 V | 0.800 V | 0.900 V | 62 ns | 62 ns |
-| 0.2 V step at 0.85 V | 0.750 V | 0.950 V | 75 ns | 75 ns |
-| 0.5 V step at 0.85 V | 0.600 V | 1.100 V | 104 ns | 106 ns |
-| 0.8 V step about mid-supply | 0.200 V | 1.000 V | 131 ns | 135 ns |
+| 0.1 V step at 0.35 V | 0.300 V | 0.400 V | 63 ns | 64 ns |
+| 0.2 V step at 0.35 V | 0.250 V | 0.450 V | 76 ns | 78 ns |
+| 0.5 V step at 0.35 V | 0.100 V | 0.600 V | 104 ns | 108 ns |
+| 0.1 V step at mid-supply | 0.550 V | 0.650 V | 62 ns | 63 ns |
+| 0.2 V step at mid-supply | 0.500 V | 0.700 V | 75 ns | 76 ns |
+| 0.5 V step at mid-supply | 0.350 V | 0.850 V | 102 ns | 107 ns |
+| 0.1 V step at 0.85 V | 0.800 V | 0.900 V | 61 ns | 61 ns |
+| 0.2 V step at 0.85 V | 0.750 V | 0.950 V | 73 ns | 75 ns |
+| 0.5 V step at 0.85 V | 0.600 V | 1.100 V | 102 ns | 105 ns |
+| 0.8 V step about mid-supply | 0.200 V | 1.000 V | 130 ns | 138 ns |
 
-The worst at tt_1v20_27c is 135 ns, the 0.8 V step about mid-supply, fall.
+The worst at tt_1v20_27c is 138 ns, the 0.8 V step about mid-supply, fall.
 
 ### ss_1v14_105c
 
@@ -151,18 +151,18 @@ Settling into 1 mV of the final value, from the model card of ss_1v14_105c:
 
 | Step | From | To | Rise | Fall |
 |---|---|---|---|---|
-| 0.1 V step at 0.35 V | 0.300 V | 0.400 V | 81 ns | 81 ns |
-| 0.2 V step at 0.35 V | 0.250 V | 0.450 V | 98 ns | 97 ns |
-| 0.5 V step at 0.35 V | 0.100 V | 0.600 V | 135 ns | 134 ns |
+| 0.1 V step at 0.35 V | 0.300 V | 0.400 V | 83 ns | 84 ns |
+| 0.2 V step at 0.35 V | 0.250 V | 0.450 V | 99 ns | 103 ns |
+| 0.5 V step at 0.35 V | 0.100 V | 0.600 V | 135 ns | 141 ns |
 | 0.1 V step at mid-supply | 0.520 V | 0.620 V | 81 ns | 81 ns |
-| 0.2 V step at mid-supply | 0.470 V | 0.670 V | 98 ns | 97 ns |
-| 0.5 V step at mid-supply | 0.320 V | 0.820 V | 135 ns | 133 ns |
-| 0.1 V step at 0.85 V | 0.800 V | 0.900 V | 81 ns | 81 ns |
-| 0.2 V step at 0.85 V | 0.750 V | 0.950 V | 98 ns | 97 ns |
-| 0.5 V step at 0.85 V | 0.600 V | 1.100 V | 481 ns | 150 ns |
-| 0.8 V step about mid-supply | 0.170 V | 0.970 V | 171 ns | 168 ns |
+| 0.2 V step at mid-supply | 0.470 V | 0.670 V | 98 ns | 98 ns |
+| 0.5 V step at mid-supply | 0.320 V | 0.820 V | 137 ns | 136 ns |
+| 0.1 V step at 0.85 V | 0.800 V | 0.900 V | 85 ns | 83 ns |
+| 0.2 V step at 0.85 V | 0.750 V | 0.950 V | 103 ns | 99 ns |
+| 0.5 V step at 0.85 V | 0.600 V | 1.100 V | 141 ns | 133 ns |
+| 0.8 V step about mid-supply | 0.170 V | 0.970 V | 177 ns | 175 ns |
 
-The worst at ss_1v14_105c is 481 ns, the 0.5 V step at 0.85 V, rise.
+The worst at ss_1v14_105c is 177 ns, the 0.8 V step about mid-supply, rise.
 
 ### ff_1v26_105c
 
@@ -170,21 +170,17 @@ Settling into 1 mV of the final value, from the model card of ff_1v26_105c:
 
 | Step | From | To | Rise | Fall |
 |---|---|---|---|---|
-| 0.1 V step at 0.35 V | 0.300 V | 0.400 V | 57 ns | 58 ns |
-| 0.2 V step at 0.35 V | 0.250 V | 0.450 V | 69 ns | 70 ns |
-| 0.5 V step at 0.35 V | 0.100 V | 0.600 V | 96 ns | 105 ns |
+| 0.1 V step at 0.35 V | 0.300 V | 0.400 V | 58 ns | 59 ns |
+| 0.2 V step at 0.35 V | 0.250 V | 0.450 V | 70 ns | 71 ns |
+| 0.5 V step at 0.35 V | 0.100 V | 0.600 V | 96 ns | 101 ns |
 | 0.1 V step at mid-supply | 0.580 V | 0.680 V | 57 ns | 58 ns |
 | 0.2 V step at mid-supply | 0.530 V | 0.730 V | 69 ns | 70 ns |
-| 0.5 V step at mid-supply | 0.380 V | 0.880 V | 96 ns | 100 ns |
-| 0.1 V step at 0.85 V | 0.800 V | 0.900 V | 57 ns | 58 ns |
+| 0.5 V step at mid-supply | 0.380 V | 0.880 V | 96 ns | 101 ns |
+| 0.1 V step at 0.85 V | 0.800 V | 0.900 V | 57 ns | 57 ns |
 | 0.2 V step at 0.85 V | 0.750 V | 0.950 V | 69 ns | 70 ns |
-| 0.5 V step at 0.85 V | 0.600 V | 1.100 V | 96 ns | 100 ns |
-| 0.8 V step about mid-supply | 0.230 V | 1.030 V | 123 ns | 129 ns |
+| 0.5 V step at 0.85 V | 0.600 V | 1.100 V | 95 ns | 100 ns |
+| 0.8 V step about mid-supply | 0.230 V | 1.030 V | 122 ns | 131 ns |
 
-The worst at ff_1v26_105c is 129 ns, the 0.8 V step about mid-supply, fall.
+The worst at ff_1v26_105c is 131 ns, the 0.8 V step about mid-supply, fall.
 
-The worst over every step and corner is 481 ns, at ss_1v14_105c, 0.5 V step at 0.85 V, rise.
-
-These edges take longer than 300 ns. The specification judges only the 0.5 V step at mid-supply (see Misses), so the others are recorded and not judged:
-
-- ss_1v14_105c, 0.5 V step at 0.85 V, rise: 481 ns
+The worst over every step and corner is 177 ns, at ss_1v14_105c, 0.8 V step about mid-supply, rise.

@@ -10,4 +10,4 @@ A copy of the run with `+ knee=2e-3` appended to the card settled in 135 ns, and
 
 ## Fix
 
-Open. The limits would need a knee that is narrow against the distance from the swing limit at which the transistors' gain falls, or a card entry for it from the swing bench. Either is a change to models/jonbuf.va and scripts/measure/model.py. Until then, records with OUT within a few knees of a swing limit are read as the model's limits and not as the buffer's.
+The knee is now 2 mV by default. At 10 mV inside a swing limit the limits then add 6.7 mS across OUT, about gm2, and at 20 mV 45 uS, so they matter only where the output devices leave saturation too. Records with OUT within about 20 mV of a swing limit are still read as the model's limits and not as the buffer's. The records in doc/model_records.md were made again after the change (`make model-records`).

@@ -1,0 +1,49 @@
+# jonbuf Verilog-A model
+
+models/jonbuf.va is a two-stage Miller macromodel of jonbuf for OpenVAF. Its ports are those of the transistor cell (VDD, VSS, IBIAS, INP, INN, OUT), so a deck can take either. Every parameter comes from block benches on the transistors at one corner, which the sign-off runs at each corner as the bench `model`.
+
+## Equations
+
+The model has two inner nodes, GP (the summing node) and CZ (between the nulling resistor and the Miller capacitor). With vid = V(INP) - V(INN) + vos and the input level x = (V(INP) + V(INN))/2:
+
+- First stage: a current i1 = I1 tanh(gm1(x) vid / I1) leaves GP, where I1 is i1max_rise for vid > 0 and i1max_fall otherwise. gm1(x) is the parabola through gm1_low at level_low, gm1 at mid-supply and gm1_high at level_high, held at its end values outside them.
+- GP: r1 to mid-supply, c1 to VSS, and a clamp of conductance glimit beyond either rail.
+- Miller path: rz from GP to CZ and cc from CZ to OUT, and beside them cf and gf from GP to OUT (the output block's own coupling).
+- Output stage: io = -gm2 (V(GP) - Vmid) - (V(OUT) - Vmid)/r2 - ilimit flows into OUT, where ilimit is glimit times a smooth ramp (knee 10 mV) beyond VDD - swing_high and below VSS + swing_low. c2 loads OUT.
+- Supply: the output current is split class-AB, with isource - isink = io and isource isink = iqo^2, isource from VDD and isink to VSS. The rest of the quiescent current, iq - iqo, flows from VDD to VSS. IBIAS is a resistor rbias to VSS.
+
+The loop gain is then gm1 R1 gm2 (r2 || RL) at low frequency, and it crosses unity near gm1/(2 pi cc).
+
+## Parameters and their block benches
+
+scripts/measure/model.py runs these decks with the corner's header ($SIGNOFF_HEADER) and the cells of the run ($SIGNOFF_NETLIST, the extracted leaves), each in a folder of its own under the run folder.
+
+| Parameter | Deck | How it is measured |
+|---|---|---|
+| gm1, gm1_low, gm1_high | benches/model/blocks_ac.sp | current out of jonbuf_sum into GP per volt at the input, at 10 Hz, with GP's voltage taken out by a second run with a test current into GP; at mid-supply, 0.2 V and VDD - 0.2 V |
+| r1 | blocks_ac.sp | 1 / (jonbuf_sum's output conductance plus jonbuf_out's conductance at GP), at 10 Hz |
+| c1 | blocks_ac.sp | jonbuf_sum's and jonbuf_out's capacitance at GP at 1 MHz, plus the core's wire load on GP |
+| cc, rz | blocks_ac.sp | the impedance of jonbuf_comp between GP and OUT at 1 MHz |
+| cf, gf | blocks_ac.sp | jonbuf_out's transadmittance from OUT back to its GP pin |
+| gm2, r2, c2 | blocks_ac.sp | jonbuf_out's transadmittance from GP to OUT and its output admittance, from runs with test currents into GP and into OUT, with the stated load; c2 adds the wire load on OUT |
+| iqo, rbias | blocks_ac.sp | operating point: current into jonbuf_out's VDDO pin, and V(IBIAS) at 10 uA |
+| i1max_rise, i1max_fall | benches/model/blocks_slew.sp | peak current through jonbuf_comp in a 0.5 V step about mid-supply, rising and falling |
+| swing_low, swing_high, iq | benches/model/swing.sp | OUT with 2 kOhm to mid-supply and the input driven to each rail through 1 kOhm; VDD current at mid-supply, bias current excluded |
+| vos | benches/offset.sp | the offset bench at mid-supply |
+
+The block benches use benches/model/core_probed.sp, which is jonbuf_core with zero-volt sources as ammeters on the signal pins of jonbuf_sum, jonbuf_comp and jonbuf_out. Every block is loaded by its next stage, and tests/test_model.py checks that its instances and wire loads are those of jonbuf_core. The loop is broken at INN as in the ac bench.
+
+The bench then compiles the model with openvaf, writes the card, and runs benches/model/model_ac.sp, which is benches/model/loop.sp with the model in place of the cell. Both give the loop gain at mid-supply with the 1 kOhm source and the stated load, and ugf_error_pct is the model's unity-gain frequency against the transistors', in percent of the transistors'.
+
+## Agreement
+
+FIGURES
+
+## What the model leaves out
+
+- The poles inside the blocks (fold nodes, the battery's FVF loops, the RB CB doublet), so its phase margin is about 12 deg higher than the transistors'.
+- The input pairs' hand-over beyond the parabola through three points, and any level dependence of gm2 and r2.
+- Start-up and the bias current: the model is biased whatever flows into IBIAS.
+- Noise, and mismatch other than the systematic offset at mid-supply.
+
+The records made on the model (THD against frequency and amplitude, settling across the input range) are in doc/model_records.md.
