@@ -128,4 +128,30 @@ The five drawn leaf blocks, jonbuf_bias, jonbuf_input, jonbuf_sum, jonbuf_comp a
 
 ## Offset error budget
 
-The offset error budget is in doc/offset_budget.md.
+jonbuf has no trim, so every offset here is before trim. The contributors' sigmas come from the kit's mismatch constants (sigma(VT) of 3.9 mV um and 2.2 mV um over sqrt(WL) for sg13_lv_nmos and sg13_lv_pmos, sigma(beta)/beta of 0.5 % um and 0.33 % um), each device's area, and its gm against the input gm1 at the operating point of the schematic at tt_1v20_27c with nominal devices (`signoff sim signoff/jonbuf.toml review_op --corner tt_1v20_27c --at level=0,0.5,1 --schematic`). doc/offset_budget.md gives the derivation device by device.
+
+The table gathers the contributors at the three input levels, each as an input-referred sigma and as its share of the variance. The IB copies are the battery's source and sink (0.25 mV at each level), and the summing mirror is the pair of NMOS sinks XMNS1, XMNS2.
+
+| Contributor | 0.2 V (mV) | Share | 0.6 V (mV) | Share | 1.0 V (mV) | Share |
+|---|---|---|---|---|---|---|
+| Input pairs | 0.44 | 27 % | 0.39 | 23 % | 0.74 | 47 % |
+| Summing mirror (fold sinks XMNS1, XMNS2) | 0.60 | 50 % | 0.58 | 50 % | 0.56 | 27 % |
+| Fold sources XMPS1, XMPS2 | 0.30 | 12 % | 0.29 | 13 % | 0.25 | 5 % |
+| Switch compensation XMPK1, XMPK2 | 0.00 | 0 % | 0.08 | 1 % | 0.27 | 6 % |
+| Switch compensation XMPJ1, XMPJ2 | 0.00 | 0 % | 0.08 | 1 % | 0.31 | 8 % |
+| IB copies of the battery | 0.25 | 9 % | 0.25 | 9 % | 0.25 | 5 % |
+| Current factors, all devices | 0.10 | 1 % | 0.10 | 1 % | 0.11 | 1 % |
+| Cascodes, tail switch, output stage | 0.10 | 1 % | 0.10 | 1 % | 0.10 | 1 % |
+| Root sum square | 0.85 | | 0.82 | | 1.09 | |
+
+The summing mirror dominates at 0.2 V and mid-supply, and the input pairs at VDD - 0.2 V, where the N pair carries the whole tail.
+
+The offset bench at tt_1v20_27c gives these sigmas, with every block extracted, before trim. The 30-sample run is the one that `signoff run signoff/jonbuf.toml` judges, and the 300-sample run is `make offset300` (`signoff sim signoff/jonbuf.toml offset --corner tt_1v20_27c --samples 300 -j 2 --out build/offset300`) on the committed tree. Both use fixed seeds.
+
+| Input level | Budget, root sum square (mV) | 30 samples (mV) | 300 samples (mV) | Limit (mV) |
+|---|---|---|---|---|
+| 0.2 V | 0.85 | 0.98 | 0.92 | 3 |
+| Mid-supply | 0.82 | 0.91 | 0.85 | 3 |
+| VDD - 0.2 V | 1.09 | 1.25 | 1.10 | 3 |
+
+Every level is inside the 1.3 mV that the budget allows, and the 300-sample sigmas lie within 8 % above the root sum square of the contributors.

@@ -68,14 +68,4 @@ Any difference between the IB source into GP and the IB sink out of GN flows int
 
 With nominal devices and every block extracted, the offset at tt_1v20_27c is 0.52 mV at 0.2 V, 0.34 mV at mid-supply and 0.38 mV at 1.0 V (offset_systematic rows of `signoff run -j 6 signoff/jonbuf.toml`). At the input ends it misses the 0.5 mV target at the fast hot corner (doc/failures/systematic-offset.md).
 
-## Against the mismatch run
-
-The offset bench at tt_1v20_27c gives these sigmas, with every block extracted. The 30-sample run is the one that `signoff run signoff/jonbuf.toml` judges, and the 300-sample run is `make offset300`. Both use fixed seeds.
-
-| Input level | Budget estimate (mV) | 30 samples (mV) | 300 samples (mV) | Limit (mV) |
-|---|---|---|---|---|
-| 0.2 V | 0.86 | 0.98 | 0.94 | 3 |
-| Mid-supply | 0.82 | 0.91 | 0.87 | 3 |
-| VDD - 0.2 V | 1.09 | 1.25 | 1.11 | 3 |
-
-The budget estimate adds the battery's 0.25 mV to the first cut's figures above. The 300-sample run was made before XMCD grew to 24 pF, which renumbers the mismatch draws; the 30-sample run is from the committed tree. Every level is inside the 1.3 mV budget, and the 300-sample sigmas lie within 10 % of the estimate.
+The contributors' shares, their root sum square and the 300-sample mismatch run at each input level are summed up in the datasheet (doc/datasheet.md, Offset error budget).
