@@ -8,12 +8,8 @@ from .thd import HEADING
 
 def fundamentals(log, signal):
     """(frequency, magnitude, phase in deg) of harmonic 1 in every fourier analysis of signal in an ngspice log."""
-    lines = log.splitlines()
     found = []
-    for index, line in enumerate(lines):
-        heading = HEADING.match(line)
-        if not heading or heading[1].lower() != signal.lower():
-            continue
+    for lines, index in thd.analyses(log, signal):
         row = None
         for later in lines[index + 1:]:
             if HEADING.match(later):

@@ -7,14 +7,19 @@ HEADING = re.compile(r"^Fourier analysis for (\S+):\s*$")
 SUMMARY = re.compile(r"^\s*No\. Harmonics: *\d+, THD: *(\S+) %")
 
 
-def distortions(log, signal="v(out)"):
-    """The THD in percent of every fourier analysis of signal in an ngspice log."""
+def analyses(log, signal):
+    """(lines, index of the heading) of every fourier analysis of signal in an ngspice log."""
     lines = log.splitlines()
-    found = []
     for index, line in enumerate(lines):
         heading = HEADING.match(line)
-        if not heading or heading[1].lower() != signal.lower():
-            continue
+        if heading and heading[1].lower() == signal.lower():
+            yield lines, index
+
+
+def distortions(log, signal="v(out)"):
+    """The THD in percent of every fourier analysis of signal in an ngspice log."""
+    found = []
+    for lines, index in analyses(log, signal):
         summary = SUMMARY.match(lines[index + 1]) if index + 1 < len(lines) else None
         if not summary:
             raise MeasureError(f"the fourier analysis of {signal} has no THD line after it")

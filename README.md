@@ -144,7 +144,7 @@ Other targets: `make tables` (gm/ID tables), `make gds` (every drawn block), `ma
 
 ## Tools
 
-The project needs `signoff`, the installed sign-off command, and only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that fails is listed in signoff/pending. It also needs ngspice 45 with the PSP OSDI models, KLayout 0.30 (run as `klayout -zz`), the IHP SG13G2 PDK under $PDK_ROOT, and Python 3.11 with numpy, pytest and the klayout module (requirements.txt). matplotlib is needed only by `make plots` and `make datasheet`, so it is not in requirements.txt. `.ci/run` installs the Python packages and any missing system tools and then runs `make test`.
+The project needs `signoff`, the installed sign-off command, and only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that fails is listed in signoff/pending. It also needs ngspice 45 with the PSP OSDI models, OpenVAF (the model bench compiles models/jonbuf.va with it), KLayout 0.30 (run as `klayout -zz`), the IHP SG13G2 PDK under $PDK_ROOT, and Python 3.11 with numpy, pytest and the klayout module (requirements.txt). matplotlib is needed only by `make plots` and `make datasheet`, so it is not in requirements.txt. `.ci/run` installs the Python packages and any missing system tools and then runs `make test`.
 
 Every configuration runs ngspice with rshunt=1e12. The kit's compiled MOS model limits no voltage between Newton iterations, so every operating point needs gmin stepping, and without the 1 TOhm shunts a few of them fell back to a transient (doc/failures/op-convergence.md).
 
@@ -156,8 +156,9 @@ The gm/ID look-up is our own (scripts/gmid_lookup.py). pygmid, from PyPI, was tr
 |---|---|
 | cells/ | hand-written SPICE subcircuits, one block a file, and the top cell jonbuf with its core |
 | layout/ | KLayout scripts of the drawn blocks |
-| benches/ | ngspice testbenches, one for each bench of the sign-off configuration, the track benches of the drawn blocks, the design-review decks in benches/review/ and the datasheet decks in benches/datasheet/ |
-| scripts/ | gm/ID tables, measurements run after the benches, design-review result tables, the settle-tail plot, the datasheet's plots, layout pictures, the own layout-rule check, the operating-point check |
+| models/ | the Verilog-A model of jonbuf |
+| benches/ | ngspice testbenches, one for each bench of the sign-off configuration, the track benches of the drawn blocks, the design-review decks in benches/review/, the datasheet decks in benches/datasheet/, the model's block benches in benches/model/ and the decks of the model records in benches/records/ |
+| scripts/ | gm/ID tables, measurements run after the benches, the model bench, the model records, design-review result tables, the settle-tail plot, the datasheet's plots, layout pictures, the own layout-rule check, the operating-point check |
 | signoff/ | sign-off configurations, the copies of the locked limits, the pending list, and the crossings configuration in signoff/crossings/ |
-| doc/ | datasheet, offset budget, gm/ID method, design review, review results, crossings, layout pictures, plots, failure notes |
+| doc/ | datasheet, model and its records, planted faults, offset budget, gm/ID method, design review, review results, crossings, layout pictures, plots, failure notes |
 | tests/ | unit tests, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
