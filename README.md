@@ -21,7 +21,7 @@ jonbuf is a rail-to-rail class-AB unity-gain buffer built from the 1.2 V core de
 
 Both input pairs run in weak inversion, and a tail switch hands one 60 uA tail from the P pair to the N pair as the input rises. A quarter-size copy of the switched current returns half of the N tail to each fold node and to each sink node, so the 40 uA summing branch and the summing mirror carry the same current at every input level. The summing stage ends in one node, GP, which drives MPO directly.
 
-MNO's gate GN hangs below GP on a flipped-voltage-follower dynamic floating battery. An rppd RB of 54 kOhm with a 1 pF MIM CB across it carries IB (about 5 uA) from an IB source into GP to an IB sink out of GN, and both are FVF super-cascodes. CB holds the battery's charge, so MPO and MNO are driven in push-pull from GP. The battery is a voltage-controlled floating source: a servoed replica sets IB so that IB * RB = VDD - VSG(MPR) - VGS(MNR), where MPR and MNR are single fingers of MPO and MNO at Iref, and the output devices then carry 27 Iref (270 uA) at any supply, process and temperature. The value runs from about 0.1 V at ss_1v14_0c to 0.53 V at ff_1v26_105c. It follows the supply and the replica, not the output signal. The design notes are in doc/ (offset budget, gm/ID method, design review, crossings, failure notes).
+MNO's gate GN hangs below GP on a flipped-voltage-follower dynamic floating battery. An rppd RB of 54 kOhm with a 1 pF MIM CB across it carries IB (about 5 uA) from an IB source into GP to an IB sink out of GN, and both are FVF super-cascodes. CB holds the battery's charge, so MPO and MNO are driven in push-pull from GP. The battery is a voltage-controlled floating source: a servoed replica sets IB so that IB * RB = VDD - VSG(MPR) - VGS(MNR), where MPR and MNR are single fingers of MPO and MNO at Iref, and the output devices then carry 27 Iref (270 uA) at any supply, process and temperature. The value runs from about 0.1 V at ss_1v14_0c to 0.53 V at ff_1v26_105c. It follows the supply and the replica, not the output signal. The design notes are in doc/ (offset budget, gm/ID method, design review, crossings, planted faults, failure notes).
 
 ## Ports
 
@@ -68,7 +68,7 @@ Every figure below is from one `signoff run -j 6 signoff/jonbuf.toml` on the com
 | offset_systematic_mid (project) | within 0.5 mV | 0.34 mV | 0.46 mV | ff_1v26_105c | met |
 | offset_systematic_high (project) | within 0.5 mV | 0.38 mV | 0.75 mV | ff_1v26_105c | missed, pending |
 
-Every binding row is met at every corner with every block extracted, and so are the design targets that leave room (dc_gain at least 68 dB, UGF at least 9.5 MHz, phase margin at least 60 deg and 55 deg with the sense line, settling at most 250 ns, THD at most -60 dB). A start-up figure of 0 us means that the output and the supply current were already in band when the ramp ended. The systematic offset at the input ends is missed at the fast hot corner after three recorded attempts (doc/failures/systematic-offset.md), and it stays on signoff/pending with the model row and the planted circuit faults, which CI prints.
+Every binding row is met at every corner with every block extracted, and so are the design targets that leave room (dc_gain at least 68 dB, UGF at least 9.5 MHz, phase margin at least 60 deg and 55 deg with the sense line, settling at most 250 ns, THD at most -60 dB). A start-up figure of 0 us means that the output and the supply current were already in band when the ramp ended. The systematic offset at the input ends is missed at the fast hot corner after three recorded attempts (doc/failures/systematic-offset.md), and it stays on signoff/pending with the model row, which CI prints. Two planted circuit faults in signoff/jonbuf.toml, XCC drawn at half its area and RR drawn as two segments, must fail phase_margin and output_stage_current (doc/faults.md).
 
 Outside CI: `make offset300` (300 mismatch samples at tt_1v20_27c, before XMCD grew to 24 pF, which renumbers the mismatch draws) gives offset sigmas of 0.94, 0.87 and 1.11 mV, and a 30-sample mismatch run of the output-stage current on the schematic (`signoff sim signoff/jonbuf.toml iqout --schematic --corner tt_1v20_27c --samples 30`, also before that change) gives a sigma of 7.4 % (19.9 uA), with samples from 231 to 299 uA. The corners beyond the sign-off five are in doc/crossings.md, and the settle tail of the RB*CB doublet at ss_1v14_105c is in doc/plots/settle_tail.png (`make plots`, extracted).
 
