@@ -38,7 +38,7 @@ The core cell jonbuf_core brings out the output devices' own supplies, VDDO and 
 
 ## Results
 
-Every figure below is from one `signoff run -j 6 signoff/jonbuf.toml` on the committed tree (5 min 30 s of wall time on 8 cores). All five leaf blocks are drawn and simulated from their extracted layouts (devices and wiring capacitance, parasitics = "c"), and the top cell from its schematic with estimated wire loads between the blocks, so every figure here is from the extracted layout. The worst value is over the five corners of signoff/jonbuf.limits.toml, and rows that the specification sets at the typical corner are judged there alone. Offset sigmas are over 30 fixed-seed mismatch samples at tt_1v20_27c.
+Every figure below is from one `signoff run -j 6 signoff/jonbuf.toml` on the committed tree (8 min 58 s of wall time on 8 cores, the two planted faults included). All five leaf blocks are drawn and simulated from their extracted layouts (devices and wiring capacitance, parasitics = "c"), and the top cell from its schematic with estimated wire loads between the blocks, so every figure here is from the extracted layout. The worst value is over the five corners of signoff/jonbuf.limits.toml, and rows that the specification sets at the typical corner are judged there alone. Offset sigmas are over 30 fixed-seed mismatch samples at tt_1v20_27c.
 
 | Row | Limit | tt_1v20_27c | Worst | Where | Status |
 |---|---|---|---|---|---|
@@ -52,7 +52,7 @@ Every figure below is from one `signoff run -j 6 signoff/jonbuf.toml` on the com
 | settling_rise | at most 300 ns | 110 ns | 140 ns | ss_1v14_105c | met |
 | settling_fall | at most 300 ns | 110 ns | 139 ns | ss_1v14_105c | met |
 | quiescent_current | at most 600 uA | 532 uA | | | met |
-| model_ugf_agreement | at most 15 % | | | | not built |
+| model_ugf_agreement | at most 15 % | 4.2 % | 4.5 % | ff_1v26_105c | met |
 | tracking_typical | at most 5 mV | 0.52 mV | | | met |
 | tracking | at most 5 mV | 0.52 mV | 1.07 mV | ff_1v26_105c | met |
 | start_up | at most 5 us | 1.43 us | 1.71 us | ff_1v26_105c | met |
@@ -68,11 +68,15 @@ Every figure below is from one `signoff run -j 6 signoff/jonbuf.toml` on the com
 | offset_systematic_mid (project) | within 0.5 mV | 0.34 mV | 0.46 mV | ff_1v26_105c | met |
 | offset_systematic_high (project) | within 0.5 mV | 0.38 mV | 0.75 mV | ff_1v26_105c | missed, pending |
 
-Every binding row is met at every corner with every block extracted, and so are the design targets that leave room (dc_gain at least 68 dB, UGF at least 9.5 MHz, phase margin at least 60 deg and 55 deg with the sense line, settling at most 250 ns, THD at most -60 dB). A start-up figure of 0 us means that the output and the supply current were already in band when the ramp ended. The systematic offset at the input ends is missed at the fast hot corner after three recorded attempts (doc/failures/systematic-offset.md), and it stays on signoff/pending with the model row, which CI prints. Two planted circuit faults in signoff/jonbuf.toml, XCC drawn at half its area and RR drawn as two segments, must fail phase_margin and output_stage_current (doc/faults.md).
+Every binding row is met at every corner with every block extracted, and so are the design targets that leave room (dc_gain at least 68 dB, UGF at least 9.5 MHz, phase margin at least 60 deg and 55 deg with the sense line, settling at most 250 ns, THD at most -60 dB). A start-up figure of 0 us means that the output and the supply current were already in band when the ramp ended. The systematic offset at the input ends is missed at the fast hot corner after three recorded attempts (doc/failures/systematic-offset.md), and it stays on signoff/pending, which CI prints. model_ugf_agreement compares the Verilog-A model, set by block benches at the same corner, with the extracted transistors (see Model below). Two planted circuit faults in signoff/jonbuf.toml, XCC drawn at half its area and RR drawn as two segments, fail phase_margin (49.7 deg at ff_1v26_105c) and output_stage_current (down to -98.7 %), and the same run's faults check passed both (doc/faults.md).
 
-Outside CI: `make offset300` (300 mismatch samples at tt_1v20_27c, before XMCD grew to 24 pF, which renumbers the mismatch draws) gives offset sigmas of 0.94, 0.87 and 1.11 mV, and a 30-sample mismatch run of the output-stage current on the schematic (`signoff sim signoff/jonbuf.toml iqout --schematic --corner tt_1v20_27c --samples 30`, also before that change) gives a sigma of 7.4 % (19.9 uA), with samples from 231 to 299 uA. The corners beyond the sign-off five are in doc/crossings.md, and the settle tail of the RB*CB doublet at ss_1v14_105c is in doc/plots/settle_tail.png (`make plots`, extracted).
+Outside CI: `make offset300` (300 mismatch samples at tt_1v20_27c, extracted, on the committed tree) gives offset sigmas of 0.92, 0.85 and 1.10 mV before trim, against a root-sum-square budget of 0.85, 0.82 and 1.09 mV (doc/datasheet.md, Offset error budget), and a 30-sample mismatch run of the output-stage current on the schematic (`signoff sim signoff/jonbuf.toml iqout --schematic --corner tt_1v20_27c --samples 30`, made before XMCD grew to 24 pF) gives a sigma of 7.4 % (19.9 uA), with samples from 231 to 299 uA. The corners beyond the sign-off five are in doc/crossings.md, and the settle tail of the RB*CB doublet at ss_1v14_105c is in doc/plots/settle_tail.png (`make plots`, extracted).
 
 The datasheet, doc/datasheet.md, lists these rows with the pins and operating conditions and adds the main curves at the typical corner (`make datasheet`).
+
+## Model
+
+models/jonbuf.va is a two-stage Miller macromodel for OpenVAF with the cell's ports: offset, a first-stage gm1 that follows the input level, with a current limit, into GP with its resistance and capacitance, the Miller capacitor with its nulling resistor, an output stage gm2 with its output resistance, limits near each rail, and the class-AB supply current. The bench `model` (scripts/measure/model.py) runs block benches on the extracted transistors at each corner (benches/model/: the blocks' admittances in place with ammeters on their pins, the first-stage current limit from a step, the swing into 2 kOhm with the input at each rail, and the offset bench), writes the model's card, compiles the model and compares its unity-gain frequency at mid-supply with the transistors'. In the run above it is 20.1 MHz against 19.3 MHz at tt_1v20_27c and agrees within 4.5 % at every corner. doc/model.md gives the equations, every parameter at each corner and what the model leaves out. `make model-records` runs THD against frequency and amplitude and settling across the input range on the model at three corners (doc/model_records.md).
 
 ## Layout
 

@@ -27,7 +27,7 @@ Every figure below holds under these conditions unless its row says otherwise. T
 
 ## Specification and results
 
-The rows are those of signoff/jonbuf.limits.toml and the project's own rows in signoff/jonbuf.toml. Every figure comes from one sign-off run, `signoff run -j 6 signoff/jonbuf.toml`, on the committed tree, as listed in the README's Results. In that run the five drawn leaf blocks are simulated from their extracted layouts (devices and wiring capacitance) and the top cell from its schematic with estimated wire loads between the blocks, so every figure is marked extracted. The worst value is over the five corners, and a row that the specification sets at the typical corner has none. Offset sigmas are over 30 fixed-seed mismatch samples at tt_1v20_27c.
+The rows are those of signoff/jonbuf.limits.toml and the project's own rows in signoff/jonbuf.toml. Every figure comes from one sign-off run, `signoff run -j 6 signoff/jonbuf.toml`, on the committed tree, as listed in the README's Results. In that run the five drawn leaf blocks are simulated from their extracted layouts (devices and wiring capacitance) and the top cell from its schematic with estimated wire loads between the blocks, so every figure is marked extracted, except model_ugf_agreement, which sets the model against the extracted transistors. The worst value is over the five corners, and a row that the specification sets at the typical corner has none. Offset sigmas are over 30 fixed-seed mismatch samples at tt_1v20_27c.
 
 | Row | Limit | tt_1v20_27c | Worst | Where | From | Status |
 |---|---|---|---|---|---|---|
@@ -41,7 +41,7 @@ The rows are those of signoff/jonbuf.limits.toml and the project's own rows in s
 | settling_rise | at most 300 ns | 110 ns | 140 ns | ss_1v14_105c | extracted | met |
 | settling_fall | at most 300 ns | 110 ns | 139 ns | ss_1v14_105c | extracted | met |
 | quiescent_current | at most 600 uA | 532 uA | | | extracted | met |
-| model_ugf_agreement | at most 15 % | | | | model | not built yet |
+| model_ugf_agreement | at most 15 % | 4.2 % | 4.5 % | ff_1v26_105c | model against extracted | met |
 | tracking_typical | at most 5 mV | 0.52 mV | | | extracted | met |
 | tracking | at most 5 mV | 0.52 mV | 1.07 mV | ff_1v26_105c | extracted | met |
 | start_up | at most 5 us | 1.43 us | 1.71 us | ff_1v26_105c | extracted | met |
@@ -57,7 +57,7 @@ The rows are those of signoff/jonbuf.limits.toml and the project's own rows in s
 | offset_systematic_mid (project) | within 0.5 mV | 0.34 mV | 0.46 mV | ff_1v26_105c | extracted | met |
 | offset_systematic_high (project) | within 0.5 mV | 0.38 mV | 0.75 mV | ff_1v26_105c | extracted | missed, pending |
 
-A start-up figure of 0 us means that the output and the supply current were already in band when the supply ramp ended. The systematic offset at the ends of the input range is missed at the fast hot corner (doc/failures/systematic-offset.md) and stays on signoff/pending. model_ugf_agreement compares the Verilog-A model with the transistors and waits for the model.
+A start-up figure of 0 us means that the output and the supply current were already in band when the supply ramp ended. The systematic offset at the ends of the input range is missed at the fast hot corner (doc/failures/systematic-offset.md) and stays on signoff/pending. model_ugf_agreement compares the unity-gain frequency of the Verilog-A model, set by block benches on the extracted transistors at the same corner, with the extracted transistors' at mid-supply (doc/model.md).
 
 ## Curves
 

@@ -49,3 +49,5 @@ The output_stage_current row (within 15 % of 270 uA) fails at every corner and b
 ## Sign-off check
 
 `signoff run signoff/jonbuf.toml --only faults -j 2` passed both entries (2 of 2 items, 2322 s). Most of that time is a run of every row on the clean tree at one core, which the check makes before it plants the faults. In the planted copies phase_margin missed with 49.7 deg at ff_1v26_105c (249 s) and output_stage_current with -98.7 % at ff_1v26_0c and 1.26 V (47 s).
+
+In the whole `signoff run -j 6 signoff/jonbuf.toml` on the committed tree, the faults check took the clean figures from the same run's rows, so it added only the two planted runs, and it passed both in 96 s.

@@ -37,7 +37,35 @@ The bench then compiles the model with openvaf, writes the card, and runs benche
 
 ## Agreement
 
-FIGURES
+These figures are from the bench `model` in `signoff run -j 6 signoff/jonbuf.toml` on the committed tree, with every leaf extracted. The transistor columns are the cell jonbuf in benches/model/loop.sp, and the model columns the Verilog-A model with the parameters below it, at mid-supply.
+
+| Corner | UGF, transistors (MHz) | UGF, model (MHz) | Error (%) | DC gain, both (dB) | PM, transistors (deg) | PM, model (deg) |
+|---|---|---|---|---|---|---|
+| tt_1v20_27c | 19.30 | 20.11 | 4.2 | 74.9 | 94.4 | 106.6 |
+| ss_1v14_0c | 23.75 | 24.13 | 1.6 | 74.5 | 97.8 | 112.6 |
+| ss_1v14_105c | 14.16 | 14.46 | 2.1 | 69.5 | 94.2 | 106.6 |
+| ff_1v26_0c | 22.26 | 23.26 | 4.5 | 77.1 | 91.6 | 103.3 |
+| ff_1v26_105c | 16.42 | 17.17 | 4.5 | 70.4 | 85.6 | 98.3 |
+
+model_ugf_agreement (at most 15 %) is met at every corner, worst 4.5 % at ff_1v26_105c. The model's DC gain equals the transistors' to 0.01 dB, because r1 and r2 are read in the same loop. The model crosses unity 2 to 5 % high, since it lacks the blocks' inner poles.
+
+| Parameter | tt_1v20_27c | ss_1v14_0c | ss_1v14_105c | ff_1v26_0c | ff_1v26_105c |
+|---|---|---|---|---|---|
+| gm1 at 0.2 V, mid-supply, VDD - 0.2 V (uS) | 612, 646, 672 | 625, 704, 662 | 487, 544, 501 | 694, 690, 795 | 557, 572, 582 |
+| r1 (MOhm) | 0.87 | 0.75 | 0.66 | 0.94 | 0.63 |
+| c1 (pF) | 0.68 | 0.67 | 0.68 | 0.69 | 0.70 |
+| cc (pF) | 5.78 | 6.36 | 6.36 | 5.21 | 5.21 |
+| rz (kOhm) | 1.36 | 1.48 | 1.50 | 1.23 | 1.24 |
+| cf (pF) | 0.068 | 0.067 | 0.066 | 0.069 | 0.068 |
+| gm2 (mS) | 7.24 | 7.34 | 5.91 | 8.10 | 6.55 |
+| r2 (kOhm) | 4.43 | 4.39 | 4.79 | 4.29 | 4.73 |
+| c2 (pF) | 3.56 | 3.71 | 2.96 | 3.81 | 3.05 |
+| i1max_rise, i1max_fall (uA) | 70, 66 | 69, 62 | 61, 63 | 77, 68 | 67, 60 |
+| swing_low, swing_high (mV) | 12.9, 12.4 | 9.7, 12.7 | 18.5, 16.5 | 13.0, 10.6 | 36.8, 13.9 |
+| vos (mV) | 0.34 | 0.23 | 0.39 | 0.29 | 0.46 |
+| iq, iqo (uA) | 522, 271 | 538, 255 | 511, 255 | 550, 291 | 564, 289 |
+
+The bench prints every figure of this table, and gf, which stays below 0.001 uS. iq is the VDD current without the 10 uA bias current. The cc and rz columns follow the corners' MIM and rppd values (worst-case passives at the slow corners, best-case at the fast ones).
 
 ## What the model leaves out
 
