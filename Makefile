@@ -4,7 +4,10 @@ BENCH ?= ac
 CORNER ?= tt_1v20_27c
 PYTHON ?= python3
 KIT ?= ihp-sg13g2
-KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/$(KIT)/libs.tech/klayout klayout -zz
+# The kit's PCell library writes its preprocessed code to one fixed name in
+# the temporary folder and removes it, so KLayout runs that overlap (two
+# copies of the project, or make -j) race for it. Each run gets its own.
+KLAYOUT = mkdir -p build/tmp/$(@F) && TMPDIR=$(CURDIR)/build/tmp/$(@F) KLAYOUT_PATH=$(PDK_ROOT)/$(KIT)/libs.tech/klayout klayout -zz
 LAYOUTS := $(patsubst layout/%.py,%,$(wildcard layout/*.py))
 
 .PHONY: all tables gds layout-png plots datasheet crossings model-records bench typical offset300 review signoff layout-rules op-check test unit clean
