@@ -89,7 +89,7 @@ XMRN1 RNS NB VSS VSS sg13_lv_nmos w=3u l=1u ng=1              ; IB/2 out of B, 1
 XMRN2 RNS NB VSS VSS sg13_lv_nmos w=3u l=1u ng=1
 XMRN3 RNS NB VSS VSS sg13_lv_nmos w=3u l=1u ng=1
 XMRN4 RNS NB VSS VSS sg13_lv_nmos w=3u l=1u ng=1
-XMRNC1 B GNB RNS VSS sg13_lv_nmos w=2u l=1u ng=1              ; 8u in all
+XMRNC1 B GNB RNS VSS sg13_lv_nmos w=2u l=1u ng=1              ; cascode units, RNS at the copies' VDS, 8u in all
 XMRNC2 B GNB RNS VSS sg13_lv_nmos w=2u l=1u ng=1
 XMRNC3 B GNB RNS VSS sg13_lv_nmos w=2u l=1u ng=1
 XMRNC4 B GNB RNS VSS sg13_lv_nmos w=2u l=1u ng=1
@@ -105,7 +105,7 @@ XMRQB1 RQD PQ VDD VDD sg13_lv_pmos w=10u l=1u ng=1            ; four IB/8 units,
 XMRQB2 RQD PQ VDD VDD sg13_lv_pmos w=10u l=1u ng=1
 XMRQB3 RQD PQ VDD VDD sg13_lv_pmos w=10u l=1u ng=1
 XMRQB4 RQD PQ VDD VDD sg13_lv_pmos w=10u l=1u ng=1
-XMRQN1 PQ GNB RQS VSS sg13_lv_nmos w=2u l=1u ng=1             ; 8u in all
+XMRQN1 PQ GNB RQS VSS sg13_lv_nmos w=2u l=1u ng=1             ; cascode units, RQS at the copies' VDS, 8u in all
 XMRQN2 PQ GNB RQS VSS sg13_lv_nmos w=2u l=1u ng=1
 XMRQN3 PQ GNB RQS VSS sg13_lv_nmos w=2u l=1u ng=1
 XMRQN4 PQ GNB RQS VSS sg13_lv_nmos w=2u l=1u ng=1
@@ -113,7 +113,7 @@ XMRP1 RPS PQ VDD VDD sg13_lv_pmos w=10u l=1u ng=1             ; IB/2 into A, rep
 XMRP2 RPS PQ VDD VDD sg13_lv_pmos w=10u l=1u ng=1
 XMRP3 RPS PQ VDD VDD sg13_lv_pmos w=10u l=1u ng=1
 XMRP4 RPS PQ VDD VDD sg13_lv_pmos w=10u l=1u ng=1
-XMRPC1 A PCAS RPS VDD sg13_lv_pmos w=2u l=0.5u ng=1           ; 8u in all
+XMRPC1 A PCAS RPS VDD sg13_lv_pmos w=2u l=0.5u ng=1           ; cascode units, RPS at the copies' VDS, 8u in all
 XMRPC2 A PCAS RPS VDD sg13_lv_pmos w=2u l=0.5u ng=1
 XMRPC3 A PCAS RPS VDD sg13_lv_pmos w=2u l=0.5u ng=1
 XMRPC4 A PCAS RPS VDD sg13_lv_pmos w=2u l=0.5u ng=1
