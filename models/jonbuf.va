@@ -1,7 +1,15 @@
 // jonbuf two-stage Miller macromodel, with parameters from the block benches.
+//
+// No parameter has a usable default. Each defaults to UNSET, which lies
+// outside its range (or is excluded from it), so a card that leaves an entry
+// out stops the simulation with "Parameter NAME is out of bounds!" instead of
+// falling back to a typical value. The operating-point variable defaulted
+// counts the entries that the card left out, and the model bench requires 0.
 
 `include "constants.vams"
 `include "disciplines.vams"
+
+`define UNSET -1.0e30
 
 module jonbuf(vdd, vss, ibias, inp, inn, out);
     inout vdd, vss, ibias, inp, inn, out;
@@ -9,36 +17,41 @@ module jonbuf(vdd, vss, ibias, inp, inn, out);
     electrical gp, cz;
 
     // INPUT AND FIRST STAGE
-    parameter real vos = 0.0;                   // input offset, V
-    parameter real gm1 = 650e-6 from (0:inf);   // input pairs through the summing stage at mid-supply, A/V
-    parameter real gm1_low = gm1 from (0:inf);  // at level_low, A/V
-    parameter real gm1_high = gm1 from (0:inf); // at level_high, A/V
-    parameter real level_low = 0.2;             // input level of gm1_low above VSS, V
-    parameter real level_high = 1.0;            // input level of gm1_high above VSS, V
-    parameter real i1max_rise = 30e-6 from (0:inf);  // first-stage current limit as OUT rises, A
-    parameter real i1max_fall = 30e-6 from (0:inf);  // and as OUT falls, A
-    parameter real r1 = 10e6 from (0:inf);      // output resistance at GP, Ohm
-    parameter real c1 = 1e-12 from [0:inf);     // capacitance at GP, F
+    parameter real vos = `UNSET from (-inf:inf) exclude `UNSET;  // input offset, V
+    parameter real gm1 = `UNSET from (0:inf);       // input pairs through the summing stage at mid-supply, A/V
+    parameter real gm1_low = `UNSET from (0:inf);   // at level_low, A/V
+    parameter real gm1_high = `UNSET from (0:inf);  // at level_high, A/V
+    parameter real level_low = `UNSET from [0:inf);  // input level of gm1_low above VSS, V
+    parameter real level_high = `UNSET from (0:inf); // input level of gm1_high above VSS, V
+    parameter real i1max_rise = `UNSET from (0:inf); // first-stage current limit as OUT rises, A
+    parameter real i1max_fall = `UNSET from (0:inf); // and as OUT falls, A
+    parameter real r1 = `UNSET from (0:inf);        // output resistance at GP, Ohm
+    parameter real c1 = `UNSET from [0:inf);        // capacitance at GP, F
 
     // COMPENSATION
-    parameter real cc = 5.8e-12 from (0:inf);   // Miller capacitor, F
-    parameter real rz = 1.35e3 from [0:inf);    // nulling resistor, Ohm
-    parameter real cf = 0.0 from [0:inf);       // output block, GP to OUT, F
-    parameter real gf = 0.0;                    // output block, GP to OUT, S
+    parameter real cc = `UNSET from (0:inf);        // Miller capacitor, F
+    parameter real rz = `UNSET from [0:inf);        // nulling resistor, Ohm
+    parameter real cf = `UNSET from [0:inf);        // output block, GP to OUT, F
+    parameter real gf = `UNSET from (-inf:inf) exclude `UNSET;   // output block, GP to OUT, S
 
     // OUTPUT STAGE
-    parameter real gm2 = 5e-3 from (0:inf);     // GP to OUT, A/V
-    parameter real r2 = 20e3 from (0:inf);      // output resistance, Ohm
-    parameter real c2 = 0.5e-12 from [0:inf);   // capacitance at OUT, F
-    parameter real swing_low = 0.05 from (0:inf);   // OUT above VSS, V
-    parameter real swing_high = 0.05 from (0:inf);  // OUT below VDD, V
-    parameter real knee = 2e-3 from (0:inf);    // width of the rail limits, V
-    parameter real glimit = 1.0 from (0:inf);   // conductance beyond a rail limit, S
+    parameter real gm2 = `UNSET from (0:inf);       // GP to OUT, A/V
+    parameter real r2 = `UNSET from (0:inf);        // output resistance, Ohm
+    parameter real c2 = `UNSET from [0:inf);        // capacitance at OUT, F
+    parameter real swing_low = `UNSET from (0:inf);  // OUT above VSS, V
+    parameter real swing_high = `UNSET from (0:inf); // OUT below VDD, V
 
     // SUPPLY
-    parameter real iq = 530e-6 from [0:inf);    // VDD current, A
-    parameter real iqo = 270e-6 from (0:inf);   // output-stage share of iq, A
-    parameter real rbias = 50e3 from (0:inf);   // IBIAS pin, Ohm
+    parameter real iq = `UNSET from [0:inf);        // VDD current, A
+    parameter real iqo = `UNSET from (0:inf);       // output-stage share of iq, A
+    parameter real rbias = `UNSET from (0:inf);     // IBIAS pin, Ohm
+
+    // RAIL LIMITS
+    // Not measured: the model bench writes its own choice (scripts/measure/model.py).
+    parameter real knee = `UNSET from (0:inf);      // width of the rail limits, V
+    parameter real glimit = `UNSET from (0:inf);    // conductance beyond a rail limit, S
+
+    (* desc = "card entries left at their defaults" *) real defaulted;
 
     real vmid, vid, level, gm, i1, io, hold, isource, isink, vhigh, vlow;
 
@@ -57,6 +70,13 @@ module jonbuf(vdd, vss, ibias, inp, inn, out);
     endfunction
 
     analog begin
+        defaulted = !$param_given(vos) + !$param_given(gm1) + !$param_given(gm1_low) + !$param_given(gm1_high)
+            + !$param_given(level_low) + !$param_given(level_high) + !$param_given(i1max_rise) + !$param_given(i1max_fall)
+            + !$param_given(r1) + !$param_given(c1) + !$param_given(cc) + !$param_given(rz) + !$param_given(cf)
+            + !$param_given(gf) + !$param_given(gm2) + !$param_given(r2) + !$param_given(c2) + !$param_given(swing_low)
+            + !$param_given(swing_high) + !$param_given(knee) + !$param_given(glimit) + !$param_given(iq) + !$param_given(iqo)
+            + !$param_given(rbias);
+
         vmid = 0.5 * (V(vdd) + V(vss));
         vhigh = V(vdd) - swing_high;
         vlow = V(vss) + swing_low;

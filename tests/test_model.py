@@ -140,13 +140,11 @@ def test_block_algebra_recovers_a_linear_core(tmp_path):
 @needs_ngspice
 @needs_openvaf
 def test_one_pole_model_crosses_at_gm1_over_cc(tmp_path):
-    model.compile_model(tmp_path)
     values = model.parameters(BLOCK_FIGURES, WIRES, 1.2) | {
         "gm1": 100e-6, "gm1_low": 100e-6, "gm1_high": 100e-6, "r1": 1e6, "cc": 10e-12, "rz": 0.0, "c1": 0.0, "c2": 0.0, "cf": 0.0, "gf": 0.0,
         "gm2": 1.0, "r2": 1e3}
-    (tmp_path / "model_ac" / "jonbuf_model.spice").write_text(model.model_card(values))
-    deck, names = model.MODEL_DECK
-    found = model.simulate("model_ac", model.with_includes(ROOT / deck, [HEADER]), tmp_path, names)
+    found = model.run_model(tmp_path, HEADER, model.model_card(values))
+    assert found["defaulted"] == 0
     assert found["ugf_mhz"] == pytest.approx(100e-6 / (2 * math.pi * 10e-12) / 1e6, rel=0.01)
     assert found["gain_db"] == pytest.approx(20 * math.log10(100e-6 * 1e6 * 1.0 * (1e3 * 2e3 / 3e3)), abs=0.1)
     assert 85 < found["pm_deg"] <= 90.5
@@ -158,3 +156,126 @@ def test_failed_deck_is_refused(tmp_path):
     source.write_text("* broken deck\nR1 a 0 1k\n.control\nop\nprint v(nowhere)\n.endc\n.end\n")
     with pytest.raises(MeasureError, match="failed"):
         model.simulate("broken", model.with_includes(source, [HEADER]), tmp_path, ["x"])
+
+
+# CARD AGAINST THE MODEL
+# The model has no usable default: each parameter defaults to a value outside
+# its range, so a card that leaves an entry out must fail the bench, both in
+# the bench's own check and in the simulator.
+
+PARAMETERS = model.model_parameters()
+UGF_ENTRIES = ["gm1", "cc", "gm2", "r1", "r2"]  # those that set the loop gain and its crossing
+
+
+def full_card():
+    return model.model_card(model.parameters(BLOCK_FIGURES, WIRES, 1.2))
+
+
+def without(card, name):
+    lines = [line for line in card.splitlines(keepends=True) if not line.startswith(f"+ {name}=")]
+    assert len(lines) == len(card.splitlines()) - 1, name
+    return "".join(lines)
+
+
+def test_the_bench_fills_every_model_parameter():
+    assert set(model.parameters(BLOCK_FIGURES, WIRES, 1.2)) == set(PARAMETERS)
+    assert set(UGF_ENTRIES) <= set(PARAMETERS)
+
+
+def test_model_counts_every_parameter_it_declares():
+    text = model.MODEL.read_text()
+    counted = re.findall(r"!\$param_given\((\w+)\)", text)
+    assert sorted(counted) == sorted(PARAMETERS)
+
+
+def test_model_has_no_usable_default():
+    declarations = re.findall(r"(?m)^\s*parameter\s+real\s+(\w+)\s*=\s*([^;]*);", model.MODEL.read_text())
+    assert [name for name, _ in declarations] == PARAMETERS
+    for name, rest in declarations:
+        default, _, bounds = rest.partition(" from ")
+        assert default.strip() == "`UNSET", name
+        assert bounds.startswith(("(0:", "[0:")) or "exclude `UNSET" in bounds, name
+
+
+def test_card_entries_read_back():
+    values = model.parameters(BLOCK_FIGURES, WIRES, 1.2)
+    entries = model.card_entries(full_card())
+    assert list(entries) == PARAMETERS
+    for name, value in values.items():
+        assert entries[name] == pytest.approx(value, rel=1e-6), name
+
+
+def test_full_card_passes_the_check():
+    model.check_card(full_card())
+
+
+def test_stored_records_card_passes_the_check():
+    model.check_card((ROOT / "tests" / "cases" / "records" / "jonbuf_model.spice").read_text())
+
+
+@pytest.mark.parametrize("name", PARAMETERS)
+def test_card_lacking_an_entry_fails_the_bench(name, tmp_path):
+    with pytest.raises(MeasureError, match=rf"lacks {name}\b"):
+        model.run_model(tmp_path, HEADER, without(full_card(), name))
+    assert not (tmp_path / "model_ac" / "jonbuf_model.spice").exists()
+
+
+def test_card_with_an_unknown_entry_fails_the_bench(tmp_path):
+    with pytest.raises(MeasureError, match="knees"):
+        model.run_model(tmp_path, HEADER, full_card() + "+ knees=2e-3\n")
+
+
+@pytest.mark.parametrize("card", [
+    "+ gm1=1e-3\n",
+    ".model jonbuf_model jonbuf\n+ gm1=1e-3\n+ gm1=2e-3\n",
+    ".model jonbuf_model jonbuf\n+ gm1 1e-3\n",
+    ".model jonbuf_model jonbuf\n+ gm1=fast\n",
+])
+def test_garbled_card_fails(card):
+    with pytest.raises(MeasureError):
+        model.card_entries(card)
+
+
+@pytest.fixture(scope="module")
+def compiled(tmp_path_factory):
+    if shutil.which("ngspice") is None or shutil.which("openvaf") is None:
+        pytest.skip("ngspice or openvaf is not on PATH")
+    folder = tmp_path_factory.mktemp("compiled")
+    return model.compile_model(folder)
+
+
+def model_deck_on(card, osdi, folder):
+    """The model deck on a card written as it stands, past the bench's own check of the card."""
+    (folder / "model_ac").mkdir(parents=True)
+    shutil.copy(osdi, folder / "model_ac" / "jonbuf.osdi")
+    (folder / "model_ac" / "jonbuf_model.spice").write_text(card)
+    return model.simulate_model(folder, HEADER)
+
+
+def test_full_card_runs_with_nothing_defaulted(compiled, tmp_path):
+    found = model_deck_on(full_card(), compiled, tmp_path)
+    assert found["defaulted"] == 0
+    assert found["ugf_mhz"] > 0
+
+
+@pytest.mark.parametrize("name", PARAMETERS)
+def test_compiled_model_stops_on_a_card_lacking_an_entry(name, compiled, tmp_path):
+    with pytest.raises(MeasureError, match=rf"\b{name}\b.*left out of the card"):
+        model_deck_on(without(full_card(), name), compiled, tmp_path)
+
+
+@needs_ngspice
+@needs_openvaf
+@pytest.mark.parametrize("name", UGF_ENTRIES)
+def test_defaulted_entry_is_refused_even_with_a_usable_default(name, tmp_path):
+    # A model copy whose parameter falls back to a typical value again: only the
+    # model's own count of defaulted entries can then fail the bench.
+    typical = {"gm1": "650e-6", "cc": "5.8e-12", "gm2": "7e-3", "r1": "0.87e6", "r2": "4.4e3"}[name]
+    text = model.MODEL.read_text()
+    declaration = re.compile(rf"(parameter real {name} = )`UNSET")
+    assert declaration.search(text), name
+    source = tmp_path / "typical.va"
+    source.write_text(declaration.sub(rf"\g<1>{typical}", text))
+    osdi = model.compile_model(tmp_path / "build", source)
+    with pytest.raises(MeasureError, match="1 card entries left at their defaults"):
+        model_deck_on(without(full_card(), name), osdi, tmp_path / "run")

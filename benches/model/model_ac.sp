@@ -30,6 +30,11 @@ CL out mid 20p
 pre_osdi jonbuf.osdi
 save out inn
 op
+
+* The model counts the card entries that were left at their defaults.
+let defaulted = @n1[defaulted]
+print defaulted
+
 ac dec 20 1 1g
 let loop = -v(out)/v(inn)
 let loop_db = db(loop)

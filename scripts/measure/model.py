@@ -12,6 +12,8 @@ MODEL = ROOT / "models" / "jonbuf.va"
 CORE = ROOT / "cells" / "jonbuf.spice"
 BIAS_CURRENT = 10e-6  # A, the benches' IBIAS
 LEVEL_MARGIN = 0.2  # V, the input levels of gm1_low and gm1_high from each rail
+KNEE = 2e-3  # V, width of the model's rail limits (doc/failures/model-rail-knee.md)
+GLIMIT = 1.0  # S, conductance beyond a rail limit
 
 # Each deck and the figures that it must print
 DECKS = {
@@ -23,10 +25,12 @@ DECKS = {
     "offset": ("benches/offset.sp", ["offset_mid_mv"]),
     "loop": ("benches/model/loop.sp", ["ugf_mhz", "pm_deg", "gain_db"]),
 }
-MODEL_DECK = ("benches/model/model_ac.sp", ["ugf_mhz", "pm_deg", "gain_db"])
+MODEL_DECK = ("benches/model/model_ac.sp", ["defaulted", "ugf_mhz", "pm_deg", "gain_db"])
+CARD_MODEL = "jonbuf_model"  # the card's model name, which the decks instantiate
 
 FAILED = re.compile(r"(?im)^.*(\berror\b|failed!|timestep too small|simulation\(s\) aborted|no such vector|"
-                    r"is not available or has zero length|unrecognized parameter).*$")
+                    r"is not available or has zero length|unrecognized parameter|out of bounds).*$")
+OUT_OF_BOUNDS = re.compile(r"(?i)parameter (\w+) is out of bounds")
 PRINTED = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
 
 
@@ -86,14 +90,56 @@ def parameters(figures, wires, supply):
         "c2": max(0.0, 1e-12 * figures["cout_out_pf"]) + wires["OUT"],
         "swing_low": 1e-3 * figures["swing_low_mv"],
         "swing_high": 1e-3 * figures["swing_high_mv"],
+        "knee": KNEE,
+        "glimit": GLIMIT,
         "iq": 1e-6 * figures["iq_ua"],
         "iqo": 1e-6 * figures["iqo_ua"],
         "rbias": figures["vbias_v"] / BIAS_CURRENT,
     }
 
 
+# MODEL CARD
+
+def model_parameters(source=MODEL):
+    """The parameters that the Verilog-A model declares, in their order there.
+
+    Each is an entry that the card must give: the model has no usable default."""
+    names = re.findall(r"(?m)^\s*parameter\s+(?:real|integer)\s+(\w+)", read_text(source))
+    if not names:
+        raise MeasureError(f"{source} declares no parameter")
+    return names
+
+
 def model_card(values):
-    return ".model jonbuf_model jonbuf\n" + "".join(f"+ {name}={value:.6e}\n" for name, value in values.items())
+    """The card of the values, in the model's order where the model declares them."""
+    order = {name: index for index, name in enumerate(model_parameters())}
+    names = sorted(values, key=lambda name: order.get(name, len(order)))
+    return f".model {CARD_MODEL} jonbuf\n" + "".join(f"+ {name}={values[name]:.6e}\n" for name in names)
+
+
+def card_entries(text):
+    """The entries of a card written by model_card, as {name: value}, each once."""
+    lines = [line.strip() for line in text.splitlines() if line.strip() and not line.lstrip().startswith("*")]
+    if not lines or lines[0].split()[:3] != [".model", CARD_MODEL, "jonbuf"]:
+        raise MeasureError(f"the card does not start with '.model {CARD_MODEL} jonbuf'")
+    entries = {}
+    for line in lines[1:]:
+        match = re.fullmatch(r"\+\s*(\w+)\s*=\s*(\S+)", line)
+        if not match:
+            raise MeasureError(f"the card has a garbled line '{line}'")
+        if match[1] in entries:
+            raise MeasureError(f"the card gives {match[1]} twice")
+        entries[match[1]] = number(match[2], f"card entry {match[1]}")
+    return entries
+
+
+def check_card(text, source=MODEL):
+    """Refuse a card that leaves out a parameter of the model or gives one that the model lacks."""
+    entries, declared = card_entries(text), model_parameters(source)
+    if missing := [name for name in declared if name not in entries]:
+        raise MeasureError(f"the card lacks {', '.join(missing)}, which the model would take at an unusable default")
+    if unknown := [name for name in entries if name not in declared]:
+        raise MeasureError(f"the card gives {', '.join(unknown)}, which {source.name} does not declare")
 
 
 def ugf_error_pct(model_mhz, transistors_mhz):
@@ -120,21 +166,41 @@ def simulate(name, text, folder, names):
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=place, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (place / "run.log").write_text(log)
+    if bounds := sorted(set(OUT_OF_BOUNDS.findall(log))):
+        raise MeasureError(f"the {name} deck stopped: the model's {', '.join(bounds)} left out of the card or out of range; "
+                           f"see {place / 'run.log'}")
     if done.returncode != 0 or (failure := FAILED.search(log)):
         reason = failure[0].strip() if done.returncode == 0 else f"exit status {done.returncode}"
         raise MeasureError(f"the {name} deck failed ({reason}); see {place / 'run.log'}")
     return printed(log, names, f"the {name} deck")
 
 
-def compile_model(folder):
+def compile_model(folder, source=MODEL):
     if not shutil.which("openvaf"):
         raise MeasureError("openvaf is not on PATH")
     target = folder / "model_ac" / "jonbuf.osdi"
     target.parent.mkdir(parents=True, exist_ok=True)
-    done = subprocess.run(["openvaf", str(MODEL), "-o", str(target)], capture_output=True, text=True)
+    done = subprocess.run(["openvaf", str(source), "-o", str(target)], capture_output=True, text=True)
     if done.returncode != 0 or not target.is_file():
-        raise MeasureError(f"openvaf failed on {MODEL}: {(done.stdout + done.stderr).strip()[-300:]}")
+        raise MeasureError(f"openvaf failed on {source}: {(done.stdout + done.stderr).strip()[-300:]}")
     return target
+
+
+def simulate_model(folder, header):
+    """The model deck on the card and the compiled model in folder/model_ac, refused if the model took a default."""
+    deck, names = MODEL_DECK
+    found = simulate("model_ac", with_includes(ROOT / deck, [header]), folder, names)
+    if found["defaulted"] != 0:
+        raise MeasureError(f"the compiled model reports {found['defaulted']:g} card entries left at their defaults")
+    return found
+
+
+def run_model(folder, header, card):
+    """Check the card against the model, compile the model, and run the model deck on both."""
+    check_card(card)
+    compile_model(folder)
+    (folder / "model_ac" / "jonbuf_model.spice").write_text(card)
+    return simulate_model(folder, header)
 
 
 def measure(folder, header, netlist, supply):
@@ -144,11 +210,7 @@ def measure(folder, header, netlist, supply):
     blocks = figures["blocks_ac"] | figures["blocks_slew"] | figures["swing"] | figures["offset"]
     values = parameters(blocks, wire_loads(read_text(CORE)), supply)
 
-    compile_model(folder)
-    (folder / "model_ac").mkdir(exist_ok=True)
-    (folder / "model_ac" / "jonbuf_model.spice").write_text(model_card(values))
-    deck, names = MODEL_DECK
-    model = simulate("model_ac", with_includes(ROOT / deck, [header]), folder, names)
+    model = run_model(folder, header, model_card(values))
     transistors = figures["loop"]
 
     return {

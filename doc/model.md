@@ -9,7 +9,7 @@ The model has two inner nodes, GP (the summing node) and CZ (between the nulling
 - First stage: a current i1 = I1 tanh(gm1(x) vid / I1) leaves GP, where I1 is i1max_rise for vid > 0 and i1max_fall otherwise. gm1(x) is the parabola through gm1_low at level_low, gm1 at mid-supply and gm1_high at level_high, held at its end values outside them.
 - GP: r1 to mid-supply, c1 to VSS, and a clamp of conductance glimit beyond either rail.
 - Miller path: rz from GP to CZ and cc from CZ to OUT, and beside them cf and gf from GP to OUT (the output block's own coupling).
-- Output stage: io = -gm2 (V(GP) - Vmid) - (V(OUT) - Vmid)/r2 - ilimit flows into OUT, where ilimit is glimit times a smooth ramp (knee 10 mV) beyond VDD - swing_high and below VSS + swing_low. c2 loads OUT.
+- Output stage: io = -gm2 (V(GP) - Vmid) - (V(OUT) - Vmid)/r2 - ilimit flows into OUT, where ilimit is glimit times a smooth ramp (knee 2 mV) beyond VDD - swing_high and below VSS + swing_low. c2 loads OUT. knee and glimit (1 S) are not measured: the model bench writes them to the card as set in scripts/measure/model.py.
 - Supply: the output current is split class-AB, with isource - isink = io and isource isink = iqo^2, isource from VDD and isink to VSS. The rest of the quiescent current, iq - iqo, flows from VDD to VSS. IBIAS is a resistor rbias to VSS.
 
 The loop gain is then gm1 R1 gm2 (r2 || RL) at low frequency, and it crosses unity near gm1/(2 pi cc).
@@ -32,6 +32,19 @@ scripts/measure/model.py runs these decks with the corner's header ($SIGNOFF_HEA
 | vos | benches/offset.sp | the offset bench at mid-supply |
 
 The block benches use benches/model/core_probed.sp, which is jonbuf_core with zero-volt sources as ammeters on the signal pins of jonbuf_sum, jonbuf_comp and jonbuf_out. Every block is loaded by its next stage, and tests/test_model.py checks that its instances and wire loads are those of jonbuf_core. The loop is broken at INN as in the ac bench.
+
+## The card and its defaults
+
+No parameter of the model has a usable default. Each defaults to UNSET (-1e30), which lies outside its range (for vos and gf, which may take either sign, it is excluded from the range), so a card that leaves an entry out stops every deck on the model with "Parameter NAME is out of bounds!" instead of falling back to a typical value that could still agree with the transistors. The model also counts the entries that the card left out in its operating-point variable `defaulted`, which benches/model/model_ac.sp prints.
+
+The model bench fails when:
+- the card lacks a parameter that models/jonbuf.va declares, or gives one that it does not declare (scripts/measure/model.py reads the parameter list from the Verilog-A file, so a changed model asks for a changed card);
+- ngspice reports a parameter out of bounds;
+- the compiled model reports `defaulted` other than 0.
+
+tests/test_model.py drops each entry in turn from a card and expects the bench's check and, separately, the compiled model to fail, and checks with a model copy whose gm1, cc, gm2, r1 or r2 falls back to a typical value again that the count of defaulted entries alone fails the bench.
+
+## The model deck
 
 The bench then compiles the model with openvaf, writes the card, and runs benches/model/model_ac.sp, which is benches/model/loop.sp with the model in place of the cell. Both give the loop gain at mid-supply with the 1 kOhm source and the stated load, and ugf_error_pct is the model's unity-gain frequency against the transistors', in percent of the transistors'.
 
