@@ -15,8 +15,20 @@ RS src inp 1k
 
 * SENSE LINE
 * A row may set rline to the resistance of a sense line, with the load and
-* the feedback tap at its far end.
-RLINE out far {rline}
+* the feedback tap at its far end. The line is four RC pi sections whose
+* capacitance scales with rline, so it vanishes with the default 1 mOhm.
+* Metal3/Metal4 at 0.088 Ohm/sq (libs.tech/parasitics/itf/sg13g2_typ.itf), 0.2 um wide and 0.2 fF/um: 150 Ohm is 341 um and 68 fF.
+.param cline_per_ohm = {0.2e-15*0.2/0.088}
+.param cline = {rline*cline_per_ohm}
+RLINE1 out line1 {rline/4}
+RLINE2 line1 line2 {rline/4}
+RLINE3 line2 line3 {rline/4}
+RLINE4 line3 far {rline/4}
+CLINE0 out 0 {cline/8}
+CLINE1 line1 0 {cline/4}
+CLINE2 line2 0 {cline/4}
+CLINE3 line3 0 {cline/4}
+CLINE4 far 0 {cline/8}
 
 * LOOP BREAK
 * The inductor closes the loop for the operating point, and the capacitor
