@@ -44,6 +44,8 @@ CL far mid 20p
 
 .control
 save out far inn
+set wr_singlescale
+set wr_vecnames
 
 * SWEEP STATE
 * Vectors made in the const plot live across the analyses of the loop.
@@ -59,6 +61,10 @@ echo "supply $&supply" > ac_steps.txt
 
 * INPUT SWEEP
 * The mid-supply point runs first, then 0.2 V to VDD - 0.2 V in 50 mV steps.
+* Each point writes its loop gain, ac_loop_mid.txt and ac_loop_0.txt,
+* ac_loop_1.txt and so on in the order of the step lines, so that
+* scripts/measure/ac.py finds every 0 dB crossing and not the first alone.
+* The meas lines give the first crossing, which ac.py checks against its own.
 while done = 0
   if index >= 0
     let level = 0.2 + 0.05*index
@@ -83,8 +89,10 @@ while done = 0
 
   if index < 0
     echo "mid $&level $&out_dc $&gain_step $&phase_low $&ugf_step $&phase_step" >> ac_steps.txt
+    wrdata ac_loop_mid.txt loop_db loop_deg
   else
     echo "step $&level $&out_dc $&gain_step $&phase_low $&ugf_step $&phase_step" >> ac_steps.txt
+    wrdata ac_loop_{$&index}.txt loop_db loop_deg
   end
   let index = index + 1
 end

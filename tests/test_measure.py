@@ -89,6 +89,149 @@ def test_ac_bad_sweep_fails(case):
         ac.measure(CASES / case)
 
 
+# The generated cases' expected crossings are those that make_ac_cases.py
+# prints, found on the transfer functions themselves; the bench reads them
+# from 100 samples a decade.
+
+def test_ac_one_crossing_with_a_known_margin():
+    found = ac.measure(CASES / "ac_one_crossing")
+    assert found["crossings"] == 1
+    assert found["pm_deg"] == pytest.approx(56.6025, abs=0.01)
+    assert found["pm_low_deg"] == found["pm_deg"]
+    assert found["pm_high_deg"] == pytest.approx(73.1795, abs=0.01)
+    assert found["ugf_mhz"] == pytest.approx(7.91831, rel=1e-4)
+    assert found["ugf_high_mhz"] == pytest.approx(9.08004, rel=1e-4)
+    assert found["gain_db"] == pytest.approx(70.0)
+
+
+def loop_crossings(case, name):
+    wave = read_wave(CASES / case / name, ["loop_db", "loop_deg"])
+    return ac.crossings(wave["time"], wave["loop_db"], wave["loop_deg"])
+
+
+def test_ac_hump_worst_at_the_second_falling_crossing():
+    crossings = loop_crossings("ac_hump_second_fall", "ac_loop_mid.txt")
+    assert [kind for kind, _, _ in crossings] == ["fall", "rise", "fall"]
+    assert [frequency / 1e6 for _, frequency, _ in crossings] == pytest.approx([10.93495, 29.61390, 46.76308], rel=1e-3)
+    assert [ac.margin(phase) for _, _, phase in crossings] == pytest.approx([110.9727, 128.3959, 16.3752], abs=0.01)
+    found = ac.measure(CASES / "ac_hump_second_fall")
+    assert found["crossings"] == 3
+    assert found["pm_deg"] == pytest.approx(16.3752, abs=0.01)
+    # The unity-gain frequency stays the first crossing, least at the low end.
+    assert found["ugf_mhz"] == pytest.approx(7.91831, rel=1e-4)
+    assert found["pm_low_deg"] == pytest.approx(56.6025, abs=0.01)
+
+
+def test_ac_hump_worst_at_the_first_crossing():
+    crossings = loop_crossings("ac_hump_first_worst", "ac_loop_2.txt")
+    assert [kind for kind, _, _ in crossings] == ["fall", "rise", "fall"]
+    # Sampled at 100 points a decade, the crossings at a few hundred MHz are read within 0.05 deg.
+    assert [ac.margin(phase) for _, _, phase in crossings] == pytest.approx([75.8892, 173.9607, 138.3692], abs=0.05)
+    found = ac.measure(CASES / "ac_hump_first_worst")
+    assert found["crossings"] == 3
+    assert found["pm_deg"] == pytest.approx(75.8892, abs=0.01)
+    assert found["pm_high_deg"] == found["pm_deg"]
+    assert found["ugf_high_mhz"] == pytest.approx(4.48989, rel=1e-4)
+    assert found["pm_low_deg"] == pytest.approx(83.3014, abs=0.01)
+
+
+def test_ac_crossings_of_a_sampled_loop():
+    frequency = [1, 2, 3, 4, 5, 6]
+    gain_db = [10, -10, 0, 10, -30, -10]
+    phase_deg = [0, -100, -120, -140, -200, -250]
+    assert ac.crossings(frequency, gain_db, phase_deg) == [
+        ("fall", 1.5, -50), ("rise", 3.0, -120), ("fall", 4.25, -155)]
+
+
+@pytest.mark.parametrize("order", ["worst first", "worst last"])
+def test_ac_least_margin_in_either_order(order):
+    supply, middle, points = ac.read_steps(CASES / "ac_one_crossing" / "ac_steps.txt")
+    plain = [[("fall", point["ugf_hz"], point["phase_ugf_deg"])] for point in [middle, *points]]
+    ugf = middle["ugf_hz"]
+    if order == "worst first":
+        hump = [("fall", ugf, -170.0), ("rise", 3e7, -60.0), ("fall", 5e7, -120.0)]
+    else:
+        hump = [("fall", ugf, -120.0), ("rise", 3e7, -60.0), ("fall", 5e7, -170.0)]
+    found = ac.summary(supply, middle, points, [hump, *plain[1:]])
+    assert found["pm_deg"] == pytest.approx(10.0)
+    assert found["crossings"] == 3
+
+
+def test_ac_margin_from_either_side():
+    assert ac.margin(-120) == pytest.approx(60)
+    assert ac.margin(30) == pytest.approx(150)
+    assert ac.margin(-200) == pytest.approx(-20)
+
+
+def broken_copy(tmp_path, case="ac_hump_second_fall"):
+    shutil.copytree(CASES / case, tmp_path, dirs_exist_ok=True)
+    return tmp_path
+
+
+def test_ac_missing_loop_file_fails(tmp_path):
+    (broken_copy(tmp_path) / "ac_loop_1.txt").unlink()
+    with pytest.raises(MeasureError, match="ac_loop_1.txt"):
+        ac.measure(tmp_path)
+
+
+def test_ac_garbled_loop_file_fails(tmp_path):
+    path = broken_copy(tmp_path) / "ac_loop_mid.txt"
+    lines = path.read_text().splitlines()
+    lines[300] = lines[300].replace("e+", "x+", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError):
+        ac.measure(tmp_path)
+
+
+def test_ac_loop_file_without_its_phase_fails(tmp_path):
+    path = broken_copy(tmp_path) / "ac_loop_0.txt"
+    path.write_text("".join(" ".join(line.split()[:2]) + "\n" for line in path.read_text().splitlines()))
+    with pytest.raises(MeasureError, match="loop_deg"):
+        ac.measure(tmp_path)
+
+
+def test_ac_loop_file_for_no_step_line_fails(tmp_path):
+    folder = broken_copy(tmp_path)
+    shutil.copy(folder / "ac_loop_2.txt", folder / "ac_loop_3.txt")
+    with pytest.raises(MeasureError, match="ac_loop_3.txt"):
+        ac.measure(folder)
+
+
+def test_ac_loop_files_swapped_fail(tmp_path):
+    folder = broken_copy(tmp_path)
+    (folder / "ac_loop_0.txt").rename(folder / "swap.txt")
+    (folder / "ac_loop_2.txt").rename(folder / "ac_loop_0.txt")
+    (folder / "swap.txt").rename(folder / "ac_loop_2.txt")
+    with pytest.raises(MeasureError, match="step line"):
+        ac.measure(folder)
+
+
+def test_ac_loop_cut_off_above_unity_fails(tmp_path):
+    # The hump at mid-supply is above 0 dB from 29.6 to 46.8 MHz: a sweep that
+    # ends inside it cannot show the last crossing.
+    path = broken_copy(tmp_path) / "ac_loop_mid.txt"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:1] + [line for line in lines[1:] if float(line.split()[0]) < 40e6]) + "\n")
+    with pytest.raises(MeasureError, match="above 0 dB"):
+        ac.measure(tmp_path)
+
+
+def test_ac_loop_that_never_crosses_fails(tmp_path):
+    path = broken_copy(tmp_path) / "ac_loop_mid.txt"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:400]) + "\n")  # up to 10 kHz, all above 0 dB
+    with pytest.raises(MeasureError, match="never crosses"):
+        ac.measure(tmp_path)
+
+
+def test_ac_command_prints_the_crossings():
+    done = run("ac", CASES / "ac_hump_second_fall")
+    assert done.returncode == 0
+    found = figures(done.stdout)
+    assert found["crossings"] == 3
+    assert found["pm_deg"] == pytest.approx(16.3752, abs=0.01)
+
+
 # THD
 
 def test_thd_of_one_analysis():
