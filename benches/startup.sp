@@ -13,7 +13,9 @@ IB vdd ib dc {10u*(1 - late)} pwl(0 0 {supply_rise} {10u*(1 - late)})
 IBLATE vdd ib dc {10u*late} pwl(0 0 6u 0 7u {10u*late})
 
 * INPUT
-VIN src 0 {vdd - 0.2}
+* The input follows the supply at 0.2 V below it, and is zero until the
+* supply passes 0.2 V, in every case.
+BIN src 0 v = max(v(vdd) - 0.2, 0)
 RS src inp 1k
 
 * LOAD

@@ -297,18 +297,47 @@ def test_settle_truncated_wave_fails(tmp_path):
 
 # START-UP
 
-def test_startup_worst_is_the_ramp_case():
+# startup_us is the 1 us ramp case that the start_up row describes, whichever
+# case is slowest; the slow and late-bias cases have rows of their own.
+
+def test_startup_us_is_the_ramp_case_when_it_is_the_slowest():
     found = startup.measure(CASES / "startup_ramp_worst")
     assert found["startup_ramp_us"] == pytest.approx(0.2 * LN500, abs=0.01)
     assert found["startup_late_bias_us"] == pytest.approx(0.3 * LN10, abs=0.01)
     assert found["startup_us"] == found["startup_ramp_us"]
 
 
-def test_startup_worst_is_the_late_bias_case():
+def test_startup_us_is_the_ramp_case_when_late_bias_is_slower():
     found = startup.measure(CASES / "startup_late_worst")
     assert found["startup_ramp_us"] == pytest.approx(0.3 * LN10, abs=0.01)
     assert found["startup_late_bias_us"] == pytest.approx(0.4 * LN500, abs=0.01)
-    assert found["startup_us"] == found["startup_late_bias_us"]
+    assert found["startup_us"] == found["startup_ramp_us"]
+    assert found["startup_us"] < found["startup_late_bias_us"]
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
+def test_startup_input_follows_the_supply_ramp(tmp_path):
+    # The deck's own supply and input lines, on their own: the input is zero
+    # until the supply passes 0.2 V and then 0.2 V below it.
+    deck = (ROOT / "benches" / "startup.sp").read_text().splitlines()
+    lines = [line for line in deck if line.split() and line.split()[0].upper() in ("VDD", "BIN", ".PARAM")]
+    assert any(line.upper().startswith("BIN SRC") for line in lines)
+    (tmp_path / "deck.sp").write_text("* input against supply\n.param vdd=1.2\n" + "\n".join(lines) + "\nRSRC src 0 1meg\n"
+                                      ".control\nset wr_singlescale\nset wr_vecnames\ntran 1n 1.5u 0 1n\n"
+                                      "wrdata wave.txt v(vdd) v(src)\n.endc\n.end\n")
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    wave = read_wave(tmp_path / "wave.txt", ["v(vdd)", "v(src)"])
+    assert max(wave["v(vdd)"]) == pytest.approx(1.2)
+    for supply, source in zip(wave["v(vdd)"], wave["v(src)"]):
+        assert source == pytest.approx(max(supply - 0.2, 0.0), abs=1e-6)
+
+
+def test_startup_without_the_ramp_case_fails(tmp_path):
+    shutil.copytree(CASES / "startup_late_worst", tmp_path, dirs_exist_ok=True)
+    (tmp_path / "startup_cases.txt").write_text("reference 8e-4\nlate_bias 7e-6\n")
+    with pytest.raises(MeasureError, match="ramp"):
+        startup.measure(tmp_path)
 
 
 def test_startup_waits_for_the_supply_current():
@@ -316,8 +345,16 @@ def test_startup_waits_for_the_supply_current():
     assert found["startup_us"] == pytest.approx(1.0 * LN10, abs=0.01)
 
 
-def test_startup_in_band_before_the_ramp_ends():
-    assert startup.measure(CASES / "startup_early")["startup_slow_us"] == 0
+def test_startup_in_band_before_the_ramp_ends(tmp_path):
+    # startup_early holds the slow case alone; the ramp case that every listing
+    # needs comes from startup_ramp_worst, with the same reference current.
+    shutil.copytree(CASES / "startup_early", tmp_path, dirs_exist_ok=True)
+    shutil.copy(CASES / "startup_ramp_worst" / "startup_ramp.txt", tmp_path)
+    with (tmp_path / "startup_cases.txt").open("a") as listing:
+        listing.write("ramp 1e-06\n")
+    found = startup.measure(tmp_path)
+    assert found["startup_slow_us"] == 0
+    assert found["startup_us"] == found["startup_ramp_us"] == pytest.approx(0.2 * LN500, abs=0.01)
 
 
 def test_startup_not_reached_reports_the_whole_record():

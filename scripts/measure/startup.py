@@ -5,6 +5,7 @@ from . import MeasureError, last_exit, main, read_labelled, read_wave, run_folde
 
 BAND = 1e-3  # V, output against input
 CURRENT_SHARE = 0.10  # of the operating-point supply current
+RAMP = "ramp"  # the case of the start_up row: supply and bias together in 1 us
 
 
 def startup_time(times, out, inp, current, reference, ramp_end):
@@ -39,7 +40,11 @@ def measure(folder):
         wave = read_wave(folder / f"startup_{name}.txt", ["v(out)", "v(inp)", "supply_current"])
         seconds = startup_time(wave["time"], wave["v(out)"], wave["v(inp)"], wave["supply_current"], reference, values[0])
         figures[f"startup_{name}_us"] = seconds * 1e6
-    return {"startup_us": max(figures.values())} | figures
+    # The start_up row is the 1 us ramp of supply and bias together; the other
+    # cases have rows of their own.
+    if RAMP not in cases:
+        raise MeasureError(f"{folder / 'startup_cases.txt'} lists no case {RAMP}, the 1 us ramp that startup_us reports")
+    return {"startup_us": figures[f"startup_{RAMP}_us"]} | figures
 
 
 if __name__ == "__main__":
