@@ -95,7 +95,7 @@ def test_ac_bad_sweep_fails(case):
 
 def test_ac_one_crossing_with_a_known_margin():
     found = ac.measure(CASES / "ac_one_crossing")
-    assert found["crossings"] == 1
+    assert found["unity_crossings"] == 1
     assert found["pm_deg"] == pytest.approx(56.6025, abs=0.01)
     assert found["pm_low_deg"] == found["pm_deg"]
     assert found["pm_high_deg"] == pytest.approx(73.1795, abs=0.01)
@@ -115,7 +115,7 @@ def test_ac_hump_worst_at_the_second_falling_crossing():
     assert [frequency / 1e6 for _, frequency, _ in crossings] == pytest.approx([10.93495, 29.61390, 46.76308], rel=1e-3)
     assert [ac.margin(phase) for _, _, phase in crossings] == pytest.approx([110.9727, 128.3959, 16.3752], abs=0.01)
     found = ac.measure(CASES / "ac_hump_second_fall")
-    assert found["crossings"] == 3
+    assert found["unity_crossings"] == 3
     assert found["pm_deg"] == pytest.approx(16.3752, abs=0.01)
     # The unity-gain frequency stays the first crossing, least at the low end.
     assert found["ugf_mhz"] == pytest.approx(7.91831, rel=1e-4)
@@ -128,7 +128,7 @@ def test_ac_hump_worst_at_the_first_crossing():
     # Sampled at 100 points a decade, the crossings at a few hundred MHz are read within 0.05 deg.
     assert [ac.margin(phase) for _, _, phase in crossings] == pytest.approx([75.8892, 173.9607, 138.3692], abs=0.05)
     found = ac.measure(CASES / "ac_hump_first_worst")
-    assert found["crossings"] == 3
+    assert found["unity_crossings"] == 3
     assert found["pm_deg"] == pytest.approx(75.8892, abs=0.01)
     assert found["pm_high_deg"] == found["pm_deg"]
     assert found["ugf_high_mhz"] == pytest.approx(4.48989, rel=1e-4)
@@ -154,7 +154,7 @@ def test_ac_least_margin_in_either_order(order):
         hump = [("fall", ugf, -120.0), ("rise", 3e7, -60.0), ("fall", 5e7, -170.0)]
     found = ac.summary(supply, middle, points, [hump, *plain[1:]])
     assert found["pm_deg"] == pytest.approx(10.0)
-    assert found["crossings"] == 3
+    assert found["unity_crossings"] == 3
 
 
 def test_ac_margin_from_either_side():
@@ -228,7 +228,7 @@ def test_ac_command_prints_the_crossings():
     done = run("ac", CASES / "ac_hump_second_fall")
     assert done.returncode == 0
     found = figures(done.stdout)
-    assert found["crossings"] == 3
+    assert found["unity_crossings"] == 3
     assert found["pm_deg"] == pytest.approx(16.3752, abs=0.01)
 
 

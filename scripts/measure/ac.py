@@ -5,7 +5,9 @@ each step of the sweep, with the first crossing from ngspice meas) and the loop
 gain of each point, ac_loop_mid.txt and ac_loop_0.txt, ac_loop_1.txt and so on
 in the order of the step lines. The phase margin is the least over every 0 dB
 crossing of every point, so a loop gain that rises back above 0 dB past the
-unity-gain frequency is judged at each of its crossings.
+unity-gain frequency is judged at each of its crossings; unity_crossings is the
+most crossings at one point (1 for a loop gain without a hump). The unity-gain
+frequency stays the first crossing.
 """
 from . import MeasureError, main, read_text, read_wave, number, run_folder
 
@@ -137,7 +139,7 @@ def summary(supply, middle, points, loops):
         "ugf_high_mhz": loops[high][0][1] / 1e6,
         "pm_low_deg": least(loops[low]),
         "pm_high_deg": least(loops[high]),
-        "crossings": max(len(found) for found in loops),
+        "unity_crossings": max(len(found) for found in loops),  # the most 0 dB crossings at one level
     }
 
 
