@@ -1,4 +1,4 @@
-* jonbuf supply rejection at 1 kHz
+* jonbuf supply rejection at 1 kHz, 1 MHz and 10 MHz
 .include cells/jonbuf.spice
 
 X1 vdd 0 ib inp out out jonbuf
@@ -18,9 +18,11 @@ CL out mid 20p
 
 .control
 save out vdd
-ac lin 1 1k 1k
-let psrr_db = db(v(vdd)/v(out))
-print psrr_db
+ac dec 10 1k 10meg
+let rejection = db(v(vdd)/v(out))
+meas ac psrr_db find rejection at=1k
+meas ac psrr_1mhz_db find rejection at=1meg
+meas ac psrr_10mhz_db find rejection at=10meg
 .endc
 
 .end
