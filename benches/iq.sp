@@ -1,5 +1,6 @@
 * jonbuf quiescent supply current
 .include cells/jonbuf.spice
+.csparam supply = {vdd}
 
 X1 vdd 0 ib inp out out jonbuf
 
@@ -26,6 +27,16 @@ tran 10n 10u 0 50n
 meas tran supply_avg avg i(vdd) from=5u to=10u
 let iq_ua = -1e6*supply_avg
 print iq_ua
+
+* INPUT NEAR VDD WITHOUT LOAD
+* The load is lifted by altering RL to the 1 TOhm of rshunt and CL to zero.
+alter vin dc = supply - 0.2
+alter rl resistance = 1e12
+alter cl capacitance = 0
+tran 10n 10u 0 50n
+meas tran supply_high_avg avg i(vdd) from=5u to=10u
+let iq_high_ua = -1e6*supply_high_avg
+print iq_high_ua
 .endc
 
 .end
