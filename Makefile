@@ -69,7 +69,8 @@ DATASHEET_RUNS := \
 	"datasheet_iq --corner tt_1v20_27c --at temp=0,27,55,80,105 -j 2 --out build/datasheet/datasheet_iq_temp" \
 	"datasheet_psrr --corner tt_1v20_27c --out build/datasheet/datasheet_psrr" \
 	"datasheet_supply_step --corner tt_1v20_27c --out build/datasheet/datasheet_supply_step" \
-	"datasheet_noise --corner tt_1v20_27c --out build/datasheet/datasheet_noise"
+	"datasheet_noise --corner tt_1v20_27c --out build/datasheet/datasheet_noise" \
+	"datasheet_iq_level --corner tt_1v20_27c --out build/datasheet/datasheet_iq_level"
 
 datasheet: gds
 	@mkdir -p build/datasheet

@@ -16,6 +16,7 @@ EDGE_WINDOW = (-50e-9, 450e-9)  # s about each edge
 RAMP = (5e-6, 55e-6)  # s
 SUPPLY_EDGES = {"up": 2e-6, "down": 7e-6}  # s
 SUPPLY_WINDOW = (-100e-9, 900e-9)  # s about each edge
+LEVEL_RAMP = (5e-6, 105e-6)  # s, input from 0 V to VDD in iq_level.sp
 
 SIZE = (6, 4)  # inches at 100 dpi
 DPI = 100
@@ -108,6 +109,16 @@ def read_noise(folder):
     return read_wave(folder / "noise.txt", ["input_nv"])
 
 
+def read_iq_level(folder):
+    """Supply current on the input ramp, which must run from 0 V to at least the lowest supply."""
+    wave = read_wave(folder / "iq_level.txt", ["v(src)", "supply_ua"])
+    ramp = read_window(wave, ["v(src)", "supply_ua"], *LEVEL_RAMP)
+    first, last = ramp["v(src)"][0], ramp["v(src)"][-1]
+    if abs(first) > RANGE_TOLERANCE or last < SUPPLY_RANGE[0] - RANGE_TOLERANCE:
+        raise MeasureError(f"the input ramp of {folder / 'iq_level.txt'} runs from {first:g} to {last:g} V, not 0 V to VDD")
+    return ramp
+
+
 def read_all(root):
     return {
         "loop": read_loop(corner_folder(root, "datasheet_loop")),
@@ -120,27 +131,42 @@ def read_all(root):
         "psrr": read_psrr(corner_folder(root, "datasheet_psrr")),
         "supply_step": read_supply_step(corner_folder(root, "datasheet_supply_step")),
         "noise": read_noise(corner_folder(root, "datasheet_noise")),
+        "iq_level": read_iq_level(corner_folder(root, "datasheet_iq_level")),
     }
 
 
 # PLOTS
 
-def plot_all(curves, output):
+def pyplot():
     import matplotlib
 
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
+    return plt
 
-    def figure(rows=1, columns=1, **options):
-        return plt.subplots(rows, columns, figsize=SIZE, dpi=DPI, **options)
 
-    def save(figure, name):
-        for axis in figure.axes:
-            axis.grid(True, which="both", linewidth=0.3)
-        figure.tight_layout()
-        figure.savefig(output / name, metadata={"Description": "written by scripts/plot_datasheet.py (make datasheet)"})
-        plt.close(figure)
+def figure(rows=1, columns=1, **options):
+    return pyplot().subplots(rows, columns, figsize=SIZE, dpi=DPI, **options)
 
+
+def save(shown, path):
+    for axis in shown.axes:
+        axis.grid(True, which="both", linewidth=0.3)
+    shown.tight_layout()
+    shown.savefig(path, metadata={"Description": "written by scripts/plot_datasheet.py (make datasheet)"})
+    pyplot().close(shown)
+
+
+def plot_iq_level(curve, output):
+    output.mkdir(parents=True, exist_ok=True)
+    shown, axis = figure()
+    axis.plot(curve["v(src)"], curve["supply_ua"])
+    axis.set_xlabel("input (V), no load, at 1.2 V and 27 C")
+    axis.set_ylabel("supply current (uA)")
+    save(shown, output / "supply_current_level.png")
+
+
+def plot_all(curves, output):
     output.mkdir(parents=True, exist_ok=True)
 
     # LOOP GAIN
@@ -157,7 +183,7 @@ def plot_all(curves, output):
     phase.set_ylim(-270, 10)
     phase.set_yticks(range(-270, 1, 90))
     phase.set_xlabel("frequency (Hz)")
-    save(shown, "loop_gain.png")
+    save(shown, output / "loop_gain.png")
 
     # STEP RESPONSE
     shown, axes = figure(1, 2, sharey=True)
@@ -169,7 +195,7 @@ def plot_all(curves, output):
         axis.set_xlabel("time after the edge (ns)")
     axes[0].set_ylabel("voltage (V)")
     axes[0].legend(fontsize=8)
-    save(shown, "step_response.png")
+    save(shown, output / "step_response.png")
 
     # THD SPECTRUM
     shown, axis = figure()
@@ -182,14 +208,14 @@ def plot_all(curves, output):
     axis.set_xticks(range(1, 11))
     axis.set_xlabel("harmonic of 100 kHz")
     axis.set_ylabel("level (dBc)")
-    save(shown, "thd_spectrum.png")
+    save(shown, output / "thd_spectrum.png")
 
     # TRACKING ERROR
     shown, axis = figure()
     axis.plot(curves["track"]["v(src)"], [1e3 * error for error in curves["track"]["error_v"]])
     axis.set_xlabel("input (V)")
     axis.set_ylabel("OUT - input (mV)")
-    save(shown, "tracking_error.png")
+    save(shown, output / "tracking_error.png")
 
     # QUIESCENT CURRENT
     shown, (supply, temperature) = figure(1, 2, sharey=True)
@@ -198,14 +224,14 @@ def plot_all(curves, output):
     supply.set_ylabel("supply current (uA)")
     temperature.plot(*zip(*curves["iq_temperature"]), "o-")
     temperature.set_xlabel("temperature (C), at 1.2 V")
-    save(shown, "quiescent_current.png")
+    save(shown, output / "quiescent_current.png")
 
     # PSRR
     shown, axis = figure()
     axis.semilogx(curves["psrr"]["time"], curves["psrr"]["psrr_db"])
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("PSRR (dB)")
-    save(shown, "psrr.png")
+    save(shown, output / "psrr.png")
 
     # SUPPLY STEP
     shown, axes = figure(2, 2, sharex=True, sharey="row")
@@ -217,14 +243,17 @@ def plot_all(curves, output):
         axes[1][column].set_xlabel("time after the edge (ns)")
     axes[0][0].set_ylabel("VDD (V)")
     axes[1][0].set_ylabel("OUT (V)")
-    save(shown, "supply_step.png")
+    save(shown, output / "supply_step.png")
 
     # NOISE
     shown, axis = figure()
     axis.loglog(curves["noise"]["time"], curves["noise"]["input_nv"])
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("input-referred noise (nV/rtHz)")
-    save(shown, "noise.png")
+    save(shown, output / "noise.png")
+
+    # SUPPLY CURRENT AGAINST INPUT LEVEL
+    plot_iq_level(curves["iq_level"], output)
 
 
 def main(root, output):

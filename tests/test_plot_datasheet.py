@@ -62,6 +62,13 @@ def test_tracking_keeps_only_the_ramp():
     assert track["error_v"][1] == pytest.approx(2.3e-4)
 
 
+def test_level_curve_keeps_only_the_ramp():
+    level = plot_datasheet.read_all(RUN)["iq_level"]
+    assert level["time"] == pytest.approx([5e-6, 30e-6, 55e-6, 80e-6, 105e-6])
+    assert level["v(src)"] == pytest.approx([0, 0.3, 0.6, 0.9, 1.2])
+    assert level["supply_ua"][3] == pytest.approx(683.0)
+
+
 def test_sweeps_are_sorted_on_their_own_axis():
     # The folder of 105 C sorts before that of 27 C by name.
     curves = plot_datasheet.read_all(RUN)
@@ -79,6 +86,7 @@ def test_sweeps_are_sorted_on_their_own_axis():
     ("datasheet_psrr", "psrr.txt"),
     ("datasheet_supply_step", "supply_step_wave.txt"),
     ("datasheet_noise", "noise.txt"),
+    ("datasheet_iq_level", "iq_level.txt"),
 ])
 def test_missing_curve_fails(run, bench, name):
     (corner(run, bench) / name).unlink()
@@ -142,6 +150,24 @@ def test_sweep_short_of_its_range_fails(run, sweep, name, old, new):
     path.write_text(path.read_text().replace(old, new))
     with pytest.raises(MeasureError, match="not"):
         plot_datasheet.read_all(run)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("  1.0500000000e-04  1.2000000000e+00", "  1.0500000000e-04  9.0000000000e-01"),
+    ("  5.0000000000e-06  0.0000000000e+00", "  5.0000000000e-06  3.0000000000e-01"),
+])
+def test_level_ramp_short_of_its_range_fails(run, old, new):
+    path = corner(run, "datasheet_iq_level") / "iq_level.txt"
+    path.write_text(path.read_text().replace(old, new))
+    with pytest.raises(MeasureError, match="not 0 V to VDD"):
+        plot_datasheet.read_all(run)
+
+
+def test_level_plot_is_written(tmp_path):
+    pytest.importorskip("matplotlib")
+    curve = plot_datasheet.read_iq_level(corner(RUN, "datasheet_iq_level"))
+    plot_datasheet.plot_iq_level(curve, tmp_path / "plots")
+    assert (tmp_path / "plots" / "supply_current_level.png").stat().st_size > 0
 
 
 def test_sweep_of_two_points_fails(run):
