@@ -10,7 +10,7 @@ KIT ?= ihp-sg13g2
 KLAYOUT = mkdir -p build/tmp/$(@F) && TMPDIR=$(CURDIR)/build/tmp/$(@F) KLAYOUT_PATH=$(PDK_ROOT)/$(KIT)/libs.tech/klayout klayout -zz
 LAYOUTS := $(patsubst layout/%.py,%,$(wildcard layout/*.py))
 
-.PHONY: all tables gds layout-png plots datasheet crossings model-records bench typical offset300 review signoff layout-rules op-check test unit clean
+.PHONY: all tables gds layout-png plots datasheet crossings model-records bench typical offset300 review signoff layout-rules placement op-check test unit clean
 
 all: tables
 
@@ -145,6 +145,15 @@ layout-rules: gds
 	if [ -z "$$gds" ]; then echo "layout-rules: no GDS in build/gds" >&2; exit 1; fi; \
 	$(PYTHON) scripts/layout_rules.py $$gds
 
+# PLACEMENT OF MATCHED UNITS
+# LVS compares connectivity only, so the common centroids of the input pairs and
+# the summing mirror, and the replicas' places in the output rows, are read from
+# the schematic names that the layout scripts attach to each MOS instance.
+PLACED := jonbuf_input jonbuf_sum jonbuf_out
+
+placement: gds
+	$(PYTHON) scripts/placement.py $(PLACED:%=build/gds/%.gds)
+
 # OPERATING POINTS
 # A failed ngspice operating point falls back to a transient without an error,
 # so every run log of the sign-off run is read for that fallback.
@@ -154,7 +163,7 @@ op-check:
 unit:
 	$(PYTHON) -m pytest -q tests
 
-test: tables unit gds layout-rules signoff op-check
+test: tables unit gds layout-rules placement signoff op-check
 
 clean:
 	rm -rf build spec

@@ -67,7 +67,7 @@ def snap(value):
 
 
 def place(cell, x, y):
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(snap(x), snap(y))))
+    return top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(snap(x), snap(y))))
 
 
 def rect(layer, x1, y1, x2, y2):
@@ -89,6 +89,7 @@ def spans(cell, layer):
 # right end of its row.
 
 tracks = []  # (net, y, right end)
+placed = []  # (instance, roles) of every MOS unit
 
 
 def track(net, y, right):
@@ -117,7 +118,7 @@ def mos_row(y, device, w, l, ng, pattern, roles, strip_nets, gate_nets, centre):
     x = centre - width / 2
     for (letter, cell), box in zip(units, active):
         gate, source, drain = roles[letter]
-        place(cell, x, y)
+        placed.append((place(cell, x, y), roles[letter]))
         strips = sorted({(left, right) for left, right, bottom, upper in spans(cell, "Metal1")})
         for index, (left, right) in enumerate(strips):
             via(x + (left + right) / 2, strip_y[source if index % 2 == 0 else drain], "Metal1", "Metal2")
@@ -215,6 +216,34 @@ for index, net in enumerate(NETS):
 for net, track_y, right in tracks:
     x = LEFT - 2.0 - 1.0 * NETS.index(net)
     rect("Metal2", x - 0.35, track_y - TRACK / 2, right, track_y + TRACK / 2)
+
+# DEVICE TAGS
+# Every MOS instance carries its schematic name in GDS property 1, which LVS
+# ignores and scripts/placement.py reads. The name follows from the unit's
+# gate, source and drain, and the units of a split device take the schematic's
+# unit letters in placement order. A unit whose nets match no device is left
+# untagged, so the placement check refuses it.
+
+DEVICES = {  # gate, source, drain: schematic device
+    ("SWD", "VSS", "SWD"): "XMNM",
+    ("SWD", "VSS", "SN"): "XMNT",
+    ("SWD", "VSS", "ISW"): "XMNK",
+    ("INN", "SN", "DNA"): "XMN1",
+    ("INP", "SN", "DNB"): "XMN2",
+    ("INN", "SP", "DPA"): "XMP1",
+    ("INP", "SP", "DPB"): "XMP2",
+    ("VSW", "SP", "SWD"): "XMSW",
+    ("PTAIL", "VDD", "SP"): "XMPT",
+    ("VSS", "VSS", "VSS"): "dummy",
+    ("SP", "SP", "SP"): "dummy",
+}
+
+tagged = [(instance, DEVICES.get(roles)) for instance, roles in placed]
+for device in dict.fromkeys(name for instance, name in tagged if name):
+    units = [instance for instance, name in tagged if name == device]
+    split = len(units) > 1 and device != "dummy"
+    for index, instance in enumerate(units):
+        instance.set_property(1, device + chr(ord("A") + index) if split else device)
 
 os.makedirs(os.path.dirname(os.path.abspath(output)), exist_ok=True)
 layout.write(output)

@@ -67,7 +67,7 @@ def snap(value):
 
 
 def place(cell, x, y):
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(snap(x), snap(y))))
+    return top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(snap(x), snap(y))))
 
 
 def rect(layer, x1, y1, x2, y2):
@@ -89,6 +89,7 @@ def spans(cell, layer):
 # right end of its row.
 
 tracks = []  # (net, y, right end)
+placed = []  # (instance, roles) of every MOS unit
 
 
 def track(net, y, right):
@@ -117,7 +118,7 @@ def mos_row(y, device, w, l, ng, pattern, roles, strip_nets, gate_nets):
     x = CENTRE - width / 2
     for (letter, cell), box in zip(units, active):
         gate, source, drain = roles[letter]
-        place(cell, x, y)
+        placed.append((place(cell, x, y), roles[letter]))
         strips = sorted({(left, right) for left, right, bottom, upper in spans(cell, "Metal1")})
         for index, (left, right) in enumerate(strips):
             via(x + (left + right) / 2, strip_y[source if index % 2 == 0 else drain], "Metal1", "Metal2")
@@ -206,6 +207,38 @@ for index, net in enumerate(NETS):
 for net, track_y, right in tracks:
     x = LEFT - 2.0 - 1.0 * NETS.index(net)
     rect("Metal2", x - 0.35, track_y - TRACK / 2, right, track_y + TRACK / 2)
+
+# DEVICE TAGS
+# Every MOS instance carries its schematic name in GDS property 1, which LVS
+# ignores and scripts/placement.py reads. The name follows from the unit's
+# gate, source and drain, and the units of a split device take the schematic's
+# unit letters in placement order. A unit whose nets match no device is left
+# untagged, so the placement check refuses it.
+
+DEVICES = {  # gate, source, drain: schematic device
+    ("XL", "VSS", "DPA"): "XMNS1",
+    ("XL", "VSS", "DPB"): "XMNS2",
+    ("NCAS", "DPA", "XL"): "XMNC1",
+    ("NCAS", "DPB", "GP"): "XMNC2",
+    ("PCAS", "DNA", "XL"): "XMPC1",
+    ("PCAS", "DNB", "GP"): "XMPC2",
+    ("ISW", "VDD", "ISW"): "XMPK",
+    ("ISW", "VDD", "DNA"): "XMPK1",
+    ("ISW", "VDD", "DNB"): "XMPK2",
+    ("ISW", "VDD", "DPA"): "XMPJ1",
+    ("ISW", "VDD", "DPB"): "XMPJ2",
+    ("PFOLD", "VDD", "DNA"): "XMPS1",
+    ("PFOLD", "VDD", "DNB"): "XMPS2",
+    ("VSS", "VSS", "VSS"): "dummy",
+    ("VDD", "VDD", "VDD"): "dummy",
+}
+
+tagged = [(instance, DEVICES.get(roles)) for instance, roles in placed]
+for device in dict.fromkeys(name for instance, name in tagged if name):
+    units = [instance for instance, name in tagged if name == device]
+    split = len(units) > 1 and device != "dummy"
+    for index, instance in enumerate(units):
+        instance.set_property(1, device + chr(ord("A") + index) if split else device)
 
 os.makedirs(os.path.dirname(os.path.abspath(output)), exist_ok=True)
 layout.write(output)
