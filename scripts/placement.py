@@ -63,7 +63,7 @@ def tag_findings(cell, units, schematic):
         if count > 1:
             findings.append((False, f"{name} is placed {count} times"))
         if not known(name, schematic):
-            findings.append((False, f"{name} is no instance of the schematic of {cell}"))
+            findings.append((False, f"{name} is not an instance in the schematic of {cell}"))
     return findings
 
 

@@ -3,9 +3,13 @@ import subprocess
 import sys
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+import layout_rules  # noqa: E402
+
 SCRIPT = ROOT / "scripts" / "layout_rules.py"
 GENERATOR = ROOT / "tests" / "cases" / "layout_rules" / "make_cases.py"
 RULES = ["LU.b", "M1.e", "M1.f", "M2.e", "M3.e", "M4.e", "M5.e", "M2.f", "M3.f", "M4.f", "M5.f", "TM2.bR"]
@@ -112,3 +116,81 @@ def test_unknown_top_cell_fails(cases):
     code, output = run("--top", "third", cases / "two_tops.gds")
     assert code == 1
     assert "no cell named third" in output
+
+
+# RULE VALUES
+# Each wide-metal rule is measured on line pairs built here from the kit's own
+# values, so a changed width, run or space in SPACING_RULES fails at least one
+# case. The lines are 20 nm off each threshold.
+
+KIT_RULES = {  # rule: layer, width above, run above, space (um)
+    "M1.e": ("Metal1", 0.3, 1.0, 0.22),
+    "M1.f": ("Metal1", 10.0, 10.0, 0.6),
+    **{f"M{n}.e": (f"Metal{n}", 0.39, 1.0, 0.24) for n in range(2, 6)},
+    **{f"M{n}.f": (f"Metal{n}", 10.0, 10.0, 0.6) for n in range(2, 6)},
+    "TM2.bR": ("TopMetal2", 5.0, 50.0, 5.0),
+}
+MARGIN = 0.02
+
+
+# Two vertical lines, their facing edges space apart, side by side over run.
+def flagged(layer, first, second, space, run, length):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("pair")
+    shapes = cell.shapes(layout.layer(*layout_rules.METALS[layer]))
+    shapes.insert(db.DBox(0, 0, first, length))
+    offset = length - run
+    shapes.insert(db.DBox(first + space, offset, first + space + second, offset + length))
+    return {rule: layout_rules.spacing(layout, cell, rule_layer, width, rule_run, rule_space)[0]
+            for rule, rule_layer, width, rule_run, rule_space in layout_rules.SPACING_RULES}
+
+
+def only(rule=None):
+    table = dict.fromkeys(KIT_RULES, 0)
+    if rule:
+        table[rule] = 1
+    return table
+
+
+def test_every_wide_metal_rule_is_measured():
+    assert [rule for rule, *values in layout_rules.SPACING_RULES] == list(KIT_RULES)
+
+
+@pytest.mark.parametrize("rule", KIT_RULES)
+def test_wide_lines_inside_the_space_are_flagged(rule):
+    layer, width, run, space = KIT_RULES[rule]
+    wide = width + MARGIN
+    assert flagged(layer, wide, wide, space - MARGIN, run + MARGIN, run + MARGIN) == only(rule)
+
+
+@pytest.mark.parametrize("rule", KIT_RULES)
+@pytest.mark.parametrize("wide_first", [True, False], ids=["wide_left", "wide_right"])
+def test_one_wide_line_is_enough(rule, wide_first):
+    layer, width, run, space = KIT_RULES[rule]
+    wide, narrow = width + MARGIN, min(width, 0.3) - MARGIN
+    first, second = (wide, narrow) if wide_first else (narrow, wide)
+    assert flagged(layer, first, second, space - MARGIN, run + MARGIN, run + MARGIN) == only(rule)
+
+
+@pytest.mark.parametrize("rule", KIT_RULES)
+def test_wide_lines_at_the_space_pass(rule):
+    layer, width, run, space = KIT_RULES[rule]
+    wide = width + MARGIN
+    assert flagged(layer, wide, wide, space, run + MARGIN, run + MARGIN) == only()
+
+
+@pytest.mark.parametrize("rule", KIT_RULES)
+@pytest.mark.parametrize("below", [MARGIN, 0], ids=["under", "at"])
+def test_lines_not_wider_than_the_threshold_pass(rule, below):
+    layer, width, run, space = KIT_RULES[rule]
+    narrow = width - below
+    assert flagged(layer, narrow, narrow, space - MARGIN, run + MARGIN, run + MARGIN) == only()
+
+
+@pytest.mark.parametrize("rule", KIT_RULES)
+@pytest.mark.parametrize("below", [MARGIN, 0], ids=["under", "at"])
+def test_runs_not_longer_than_the_threshold_pass(rule, below):
+    layer, width, run, space = KIT_RULES[rule]
+    wide = width + MARGIN
+    assert flagged(layer, wide, wide, space - MARGIN, run - below, run + 1.0) == only()

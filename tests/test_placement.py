@@ -101,7 +101,7 @@ def test_unit_outside_the_schematic_fails():
     cell, units = placement.read_units(CASES / "input_abba.json")
     schematic = placement.read_schematic(cell, ROOT / "cells")
     findings = placement.judge(cell, units + [("XMP1E", 30.0, 54.75)], schematic)
-    assert "XMP1E is no instance of the schematic of jonbuf_input" in failures(findings)
+    assert "XMP1E is not an instance in the schematic of jonbuf_input" in failures(findings)
     assert "XMP1 has 5 units, the schematic 4" in failures(findings)
 
 
