@@ -9,7 +9,7 @@ XCORE VDD VSS VDD VSS IBIAS INP INN OUT jonbuf_core
 XBIAS VDD VSS IBIAS PTAIL PFOLD PCAS NCAS VSW jonbuf_bias
 XINPUT VDD VSS INP INN PTAIL VSW DPA DPB DNA DNB ISW jonbuf_input
 XSUM VDD VSS PFOLD PCAS NCAS DPA DPB DNA DNB GP ISW jonbuf_sum
-XCOMP VSS OUT GP jonbuf_comp
+XCOMP VSS OUT DPB jonbuf_comp
 XOUT VDD VSS VDDO VSSO GP OUT IBIAS PFOLD PCAS jonbuf_out
 
 * WIRE LOAD ESTIMATES

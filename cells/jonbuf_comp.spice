@@ -1,9 +1,10 @@
 * jonbuf_comp
-.subckt jonbuf_comp VSS OUT GP
+.subckt jonbuf_comp VSS OUT DPB
 
-* MILLER CAPACITOR WITH NULLING RESISTOR
-* GN follows GP through the battery's CB, so the whole Miller capacitance
-* goes to GP.
-XCC OUT CZ cap_cmim w=62u l=62u                                ; 5.8 pF, UGF 16.6 to 19.7 MHz at tt_1v20_27c with gm1 0.61 to 0.67 mS
-XRZ CZ GP VSS rppd w=1u l=5u                                   ; 1.35 kOhm, left-half-plane zero
+* CASCODED MILLER CAPACITOR
+* The Miller current enters DPB, the source of the cascode XMNC2 that feeds GP,
+* so GP is not tied to OUT above the dominant pole and the supply ripple
+* that MPO and MNO see does not divide onto OUT.
+XCC OUT CZ cap_cmim w=62u l=62u                                ; 5.8 pF
+XRZ CZ DPB VSS rppd w=2u l=0.5u                                ; 100 Ohm, keeps the Miller path's pole with 1/gm(XMNC2) above 1 GHz
 .ends

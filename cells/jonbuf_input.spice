@@ -14,23 +14,32 @@ XMP2C DPB INP SP SP sg13_lv_pmos w=25u l=0.5u ng=2
 XMP2D DPB INP SP SP sg13_lv_pmos w=25u l=0.5u ng=2
 
 * TAIL SWITCH
-* Steals the P tail into the N tail mirror once the common mode is above VSW.
-XMSW SWD VSW SP SP sg13_lv_pmos w=100u l=0.5u ng=8            ; same density as the pair
-XMNMA SWD SWD VSS VSS sg13_lv_nmos w=25u l=1u ng=2        ; N tail mirror input, 100u in all, 1 um against DIBL at 105 C
-XMNMB SWD SWD VSS VSS sg13_lv_nmos w=25u l=1u ng=2
-XMNMC SWD SWD VSS VSS sg13_lv_nmos w=25u l=1u ng=2
-XMNMD SWD SWD VSS VSS sg13_lv_nmos w=25u l=1u ng=2
+* Steals the P tail once the common mode is above VSW. Four fifths of the
+* stolen current go straight into the sink nodes, where the P pair's drain
+* current was, and one fifth sets the N tail, so the sinks keep their current
+* without a copy from VDD.
+XMSWA DPA VSW SP SP sg13_lv_pmos w=40u l=0.5u ng=4            ; two fifths into DPA, same density as the pair
+XMSWB DPB VSW SP SP sg13_lv_pmos w=40u l=0.5u ng=4            ; two fifths into DPB
+XMSWM SWD VSW SP SP sg13_lv_pmos w=20u l=0.5u ng=2            ; one fifth, the N tail reference
+XMNMA SWD SWD VSS VSS sg13_lv_nmos w=12.5u l=1u ng=1       ; N tail mirror input, two units, 1 um against DIBL at 105 C
+XMNMB SWD SWD VSS VSS sg13_lv_nmos w=12.5u l=1u ng=1
 
 * SWITCH COMPENSATION COPY
-* Returns a quarter of the switched current to the summing stage, so the summing
-* branch and the class-AB bias stay constant while the N pair takes its share.
-XMNK ISW SWD VSS VSS sg13_lv_nmos w=25u l=1u ng=2         ; 1/4 of the N tail
+* Returns a tenth of the N tail to the summing stage, which hands half of it
+* to each fold node five times over and one tenth to each sink node.
+XMNK ISW SWD VSS VSS sg13_lv_nmos w=12.5u l=1u ng=1       ; I_N/10
 
 * N PAIR AND TAIL
-XMNTA SN SWD VSS VSS sg13_lv_nmos w=25u l=1u ng=2         ; 1:1 copy of the switched current, 100u in all
-XMNTB SN SWD VSS VSS sg13_lv_nmos w=25u l=1u ng=2
-XMNTC SN SWD VSS VSS sg13_lv_nmos w=25u l=1u ng=2
-XMNTD SN SWD VSS VSS sg13_lv_nmos w=25u l=1u ng=2
+XMNTA SN SWD VSS VSS sg13_lv_nmos w=12.5u l=1u ng=1         ; five times the reference, ten units
+XMNTB SN SWD VSS VSS sg13_lv_nmos w=12.5u l=1u ng=1
+XMNTC SN SWD VSS VSS sg13_lv_nmos w=12.5u l=1u ng=1
+XMNTD SN SWD VSS VSS sg13_lv_nmos w=12.5u l=1u ng=1
+XMNTE SN SWD VSS VSS sg13_lv_nmos w=12.5u l=1u ng=1
+XMNTF SN SWD VSS VSS sg13_lv_nmos w=12.5u l=1u ng=1
+XMNTG SN SWD VSS VSS sg13_lv_nmos w=12.5u l=1u ng=1
+XMNTH SN SWD VSS VSS sg13_lv_nmos w=12.5u l=1u ng=1
+XMNTI SN SWD VSS VSS sg13_lv_nmos w=12.5u l=1u ng=1
+XMNTJ SN SWD VSS VSS sg13_lv_nmos w=12.5u l=1u ng=1
 XMN1A DNA INN SN VSS sg13_lv_nmos w=14u l=1u ng=2             ; 56u in all, IC 0.25, area for offset
 XMN1B DNA INN SN VSS sg13_lv_nmos w=14u l=1u ng=2
 XMN1C DNA INN SN VSS sg13_lv_nmos w=14u l=1u ng=2
