@@ -1,4 +1,4 @@
-// jonbuf two-stage Miller macromodel, with parameters from the block benches.
+// jonbuf two-stage macromodel with cascoded Miller compensation, with parameters from the block benches.
 //
 // No parameter has a usable default. Each defaults to UNSET, which lies
 // outside its range (or is excluded from it), so a card that leaves an entry
@@ -10,11 +10,12 @@
 `include "disciplines.vams"
 
 `define UNSET -1.0e30
+`define GBUFFER 1.0   // S, the cascode's input conductance, taken as ideal
 
 module jonbuf(vdd, vss, ibias, inp, inn, out);
     inout vdd, vss, ibias, inp, inn, out;
     electrical vdd, vss, ibias, inp, inn, out;
-    electrical gp, cz;
+    electrical gp, cz, dpb;
 
     // INPUT AND FIRST STAGE
     parameter real vos = `UNSET from (-inf:inf) exclude `UNSET;  // input offset, V
@@ -29,8 +30,9 @@ module jonbuf(vdd, vss, ibias, inp, inn, out);
     parameter real c1 = `UNSET from [0:inf);        // capacitance at GP, F
 
     // COMPENSATION
-    parameter real cc = `UNSET from (0:inf);        // Miller capacitor, F
-    parameter real rz = `UNSET from [0:inf);        // nulling resistor, Ohm
+    parameter real cc = `UNSET from (0:inf);        // Miller capacitor, OUT to CZ, F
+    parameter real rz = `UNSET from [0:inf);        // series resistor, CZ to DPB, Ohm
+    parameter real hc = `UNSET from (0:inf);        // share of DPB's current that the cascode carries into GP
     parameter real cf = `UNSET from [0:inf);        // output block, GP to OUT, F
     parameter real gf = `UNSET from (-inf:inf) exclude `UNSET;   // output block, GP to OUT, S
 
@@ -72,7 +74,8 @@ module jonbuf(vdd, vss, ibias, inp, inn, out);
     analog begin
         defaulted = !$param_given(vos) + !$param_given(gm1) + !$param_given(gm1_low) + !$param_given(gm1_high)
             + !$param_given(level_low) + !$param_given(level_high) + !$param_given(i1max_rise) + !$param_given(i1max_fall)
-            + !$param_given(r1) + !$param_given(c1) + !$param_given(cc) + !$param_given(rz) + !$param_given(cf)
+            + !$param_given(r1) + !$param_given(c1) + !$param_given(cc) + !$param_given(rz) + !$param_given(hc)
+            + !$param_given(cf)
             + !$param_given(gf) + !$param_given(gm2) + !$param_given(r2) + !$param_given(c2) + !$param_given(swing_low)
             + !$param_given(swing_high) + !$param_given(knee) + !$param_given(glimit) + !$param_given(iq) + !$param_given(iqo)
             + !$param_given(rbias);
@@ -100,12 +103,15 @@ module jonbuf(vdd, vss, ibias, inp, inn, out);
         // GP stays between the rails.
         I(gp, vss) <+ glimit * (ramp(V(gp) - V(vdd), knee) - ramp(V(vss) - V(gp), knee));
 
-        // Miller path
+        // Cascoded Miller path: OUT through cc and rz into DPB, held near AC
+        // ground by the cascode, which carries the current into GP.
         if (rz > 0.0)
-            I(gp, cz) <+ V(gp, cz) / rz;
+            I(dpb, cz) <+ V(dpb, cz) / rz;
         else
-            V(gp, cz) <+ 0.0;
+            V(dpb, cz) <+ 0.0;
         I(cz, out) <+ cc * ddt(V(cz, out));
+        I(dpb, vss) <+ `GBUFFER * V(dpb, vss);
+        I(gp, vss) <+ -hc * `GBUFFER * V(dpb, vss);
         I(gp, out) <+ cf * ddt(V(gp, out));
         I(gp, out) <+ gf * V(gp, out);
 

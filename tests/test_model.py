@@ -17,7 +17,7 @@ needs_openvaf = pytest.mark.skipif(shutil.which("openvaf") is None, reason="open
 
 BLOCK_FIGURES = {
     "iqo_ua": 270.0, "vbias_v": 0.36, "gm1_us": 650.0, "r1_mohm": 0.87, "csum_pf": 0.13, "cout_gp_pf": 0.5,
-    "gm1_low_us": 630.0, "gm1_high_us": 750.0, "cf_pf": 0.07, "gf_us": 0.0, "cc_pf": 5.8, "rz_kohm": 1.35, "gm2_ms": 7.2, "r2_kohm": 4.4, "cout_out_pf": 3.5,
+    "gm1_low_us": 630.0, "gm1_high_us": 750.0, "cf_pf": 0.07, "gf_us": 0.0, "cc_pf": 5.8, "rz_kohm": 0.1, "hc_ratio": 0.98, "gm2_ms": 7.2, "r2_kohm": 4.4, "cout_out_pf": 3.5,
     "i1max_rise_ua": 70.0, "i1max_fall_ua": 66.0, "iq_ua": 522.0, "swing_low_mv": 13.0, "swing_high_mv": 12.0,
     "offset_mid_mv": 0.34,
 }
@@ -71,6 +71,8 @@ def test_parameters_convert_units_and_add_the_wire_loads():
     assert values["gm1"] == pytest.approx(650e-6)
     assert values["r1"] == pytest.approx(0.87e6)
     assert values["cc"] == pytest.approx(5.8e-12)
+    assert values["hc"] == pytest.approx(0.98)
+    assert values["rz"] == pytest.approx(100)
     assert values["c1"] == pytest.approx(0.63e-12 + 40e-15)
     assert values["c2"] == pytest.approx(3.5e-12 + 40e-15)
     assert values["vos"] == pytest.approx(0.34e-3)
@@ -111,7 +113,7 @@ def instances(text, subckt):
 def test_probed_core_equals_the_core():
     core = instances((ROOT / "cells" / "jonbuf.spice").read_text(), "jonbuf_core")
     probed = instances((ROOT / "benches" / "model" / "core_probed.sp").read_text(), "jonbuf_core_probed")
-    renamed = {"GP_SUM": "GP", "GP_COMP": "GP", "GP_OUT": "GP", "OUT_COMP": "OUT", "OUT_OUT": "OUT", "VDDO": "VDD"}
+    renamed = {"GP_SUM": "GP", "DPB_COMP": "DPB", "GP_OUT": "GP", "OUT_COMP": "OUT", "OUT_OUT": "OUT", "VDDO": "VDD"}
     probed = {name: [renamed.get(node.upper(), node.upper()) for node in nodes] for name, nodes in probed.items()}
     core = {name: [node.upper() for node in nodes] for name, nodes in core.items()}
     # The core's VSSO pin is VSS in the top cell.
@@ -132,7 +134,8 @@ def test_block_algebra_recovers_a_linear_core(tmp_path):
     names = model.DECKS["blocks_ac"][1]
     found = model.simulate("blocks_ac", model.with_includes(source, [HEADER]), tmp_path, names)
     expected = {"gm1_us": 650, "gm1_low_us": 650, "gm1_high_us": 650, "r1_mohm": 1 / (1 + 0.01), "csum_pf": 0.13, "cout_gp_pf": 0.5, "cf_pf": 0.07,
-                "gf_us": 0.02, "cc_pf": 5.8, "rz_kohm": 1.35, "gm2_ms": 7, "r2_kohm": 4.4, "cout_out_pf": 3}
+                "gf_us": 0.02, "cc_pf": 5.8, "rz_kohm": 0.1, "hc_ratio": 1.15e-3 * 833.33, "gm2_ms": 7, "r2_kohm": 4.4,
+                "cout_out_pf": 3}
     for name, value in expected.items():
         assert found[name] == pytest.approx(value, rel=0.01), name
 
@@ -141,7 +144,8 @@ def test_block_algebra_recovers_a_linear_core(tmp_path):
 @needs_openvaf
 def test_one_pole_model_crosses_at_gm1_over_cc(tmp_path):
     values = model.parameters(BLOCK_FIGURES, WIRES, 1.2) | {
-        "gm1": 100e-6, "gm1_low": 100e-6, "gm1_high": 100e-6, "r1": 1e6, "cc": 10e-12, "rz": 0.0, "c1": 0.0, "c2": 0.0, "cf": 0.0, "gf": 0.0,
+        "gm1": 100e-6, "gm1_low": 100e-6, "gm1_high": 100e-6, "r1": 1e6, "cc": 10e-12, "rz": 0.0, "hc": 1.0,
+        "c1": 0.0, "c2": 0.0, "cf": 0.0, "gf": 0.0,
         "gm2": 1.0, "r2": 1e3}
     found = model.run_model(tmp_path, HEADER, model.model_card(values))
     assert found["defaulted"] == 0

@@ -1,4 +1,5 @@
 import math
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -149,12 +150,24 @@ def test_model_follows_its_open_loop_gain_and_time_constant(model, tmp_path):
     values = card()
     load = values["r2"] * LOAD / (values["r2"] + LOAD)
     gain = values["gm1"] * values["r1"] * values["gm2"] * load
-    delay = (values["cc"] / values["gm1"] + values["r1"] * (values["c1"] + values["cc"]) / gain
-             + load * (values["c2"] + CLOAD + values["cc"]) / gain - values["cc"] * (values["rz"] - 1 / values["gm2"]) / gain)
+    # With the Miller current carried into GP by the cascode, cc loads GP only
+    # through the output stage, so it enters the delay as hc cc / gm1 and at OUT.
+    delay = (values["hc"] * values["cc"] / values["gm1"] + values["r1"] * values["c1"] / gain
+             + load * (values["c2"] + CLOAD + values["cc"]) / gain)
 
-    slow = model_records.run_record(tmp_path / "slow", "thd", model, {"vdd": 1.2, "freq": 1e4, "amplitude": 0.2})
+    # The first stage's gm is held at its mid-supply value, so the records show
+    # the loop alone, free of the distortion that gm's level dependence adds.
+    flat = tmp_path / "flat"
+    flat.mkdir()
+    shutil.copy(model / model_records.OSDI, flat / model_records.OSDI)
+    text = (model / model_records.CARD).read_text()
+    text = re.sub(r"(?m)^\+ gm1_(low|high)=\S+$", f"+ gm1_\\1={values['gm1']:.6e}", text)
+    assert text.count(f"={values['gm1']:.6e}") == 3
+    (flat / model_records.CARD).write_text(text)
+
+    slow = model_records.run_record(tmp_path / "slow", "thd", flat, {"vdd": 1.2, "freq": 1e4, "amplitude": 0.2})
     assert slow["amplitude_error_pct"] == pytest.approx(-100 / gain, rel=0.03)
-    fast = model_records.run_record(tmp_path / "fast", "thd", model, {"vdd": 1.2, "freq": 1e5, "amplitude": 0.2})
+    fast = model_records.run_record(tmp_path / "fast", "thd", flat, {"vdd": 1.2, "freq": 1e5, "amplitude": 0.2})
     assert fast["phase_lag_deg"] == pytest.approx(360 * 1e5 * delay, rel=0.03)
     assert fast["thd_db"] < -100
 

@@ -2,7 +2,7 @@
 .include benches/model/core_probed.sp
 .csparam supply = {vdd}
 
-X1 vdd 0 ib inp inn out gp jonbuf_core_probed
+X1 vdd 0 ib inp inn out gp dpb jonbuf_core_probed
 
 * SUPPLY AND BIAS
 VDD vdd 0 {vdd}
@@ -19,9 +19,10 @@ LB out inn 1G
 CB probe inn 1
 VAC probe 0 dc 0 ac 1
 
-* TEST CURRENTS INTO GP AND OUT
+* TEST CURRENTS INTO GP, OUT AND DPB
 ITESTGP 0 gp dc 0 ac 0
 ITESTOUT 0 out dc 0 ac 0
+ITESTDPB 0 dpb dc 0 ac 0
 
 * LOAD
 VMID mid 0 {vdd/2}
@@ -29,7 +30,7 @@ RL out mid 2k
 CL out mid 20p
 
 .control
-save out inn inp gp ib i(v.x1.vsum) i(v.x1.vcomp) i(v.x1.voutgp) i(v.x1.voutout) i(v.x1.voutvdd)
+save out inn inp gp dpb ib i(v.x1.vsum) i(v.x1.vcomp) i(v.x1.voutgp) i(v.x1.voutout) i(v.x1.voutvdd)
 
 * OPERATING POINT
 op
@@ -44,8 +45,10 @@ ac dec 1 10 1meg
 let a_vid = v(inp) - v(inn)
 let a_gp = v(gp)
 let a_out = v(out)
+let a_dpb = v(dpb)
 let a_sum = i(v.x1.vsum)
 let a_comp = -i(v.x1.vcomp)
+let a_id = i(v.x1.vcomp)
 let a_outgp = -i(v.x1.voutgp)
 let a_outout = i(v.x1.voutout)
 let a_loop = -v(out)/v(inn)
@@ -56,7 +59,9 @@ alter itestgp ac = 1
 ac dec 1 10 1meg
 let b_gp = v(gp)
 let b_out = v(out)
+let b_dpb = v(dpb)
 let b_sum = i(v.x1.vsum)
+let b_id = i(v.x1.vcomp)
 let b_outgp = -i(v.x1.voutgp)
 let b_outout = i(v.x1.voutout)
 
@@ -69,19 +74,32 @@ let c_out = v(out)
 let c_outgp = -i(v.x1.voutgp)
 let c_outout = i(v.x1.voutout)
 
-* TWO-PORT ALGEBRA
-* Summing stage: current out into GP = ysum_in vid + ysum_out v(gp).
-* Output block: current into GP = y11 v(gp) + y12 v(out), current out at
-* OUT = y21 v(gp) + y22 v(out). Runs B and C have no signal at the input,
-* and the vectors of runs A and B are read from their plots, ac1 and ac2.
-let ysum_out = ac2.b_sum/ac2.b_gp
-let ysum_in = (ac1.a_sum - ysum_out*ac1.a_gp)/ac1.a_vid
-let det = ac2.b_gp*c_out - c_gp*ac2.b_out
-let y11 = (ac2.b_outgp*c_out - c_outgp*ac2.b_out)/det
-let y12 = (ac2.b_gp*c_outgp - c_gp*ac2.b_outgp)/det
-let y21 = (ac2.b_outout*c_out - c_outout*ac2.b_out)/det
-let y22 = (ac2.b_gp*c_outout - c_gp*ac2.b_outout)/det
-let zcomp = (ac1.a_gp - ac1.a_out)/ac1.a_comp
+* RUN D: CURRENT INTO DPB
+alter itestout ac = 0
+alter itestdpb ac = 1
+ac dec 1 10 1meg
+let d_gp = v(gp)
+let d_dpb = v(dpb)
+let d_sum = i(v.x1.vsum)
+let d_id = 1 + i(v.x1.vcomp)
+
+* BLOCK ALGEBRA
+* Summing stage: current out into GP = ysum_in vid + ysum_out v(gp) + hc id,
+* where id is the current into DPB from the compensation (and from the test
+* source in run D), which the cascode XMNC2 carries into GP. Output block: current into GP = y11 v(gp)
+* + y12 v(out), current out at OUT = y21 v(gp) + y22 v(out). Runs B, C and D
+* have no signal at the input, and the vectors of runs A, B and C are read
+* from their plots, ac1, ac2 and ac3.
+let detd = ac2.b_gp*d_id - d_gp*ac2.b_id
+let ysum_out = (ac2.b_sum*d_id - d_sum*ac2.b_id)/detd
+let hc = (ac2.b_gp*d_sum - d_gp*ac2.b_sum)/detd
+let ysum_in = (ac1.a_sum - ysum_out*ac1.a_gp - hc*ac1.a_id)/ac1.a_vid
+let det = ac2.b_gp*ac3.c_out - ac3.c_gp*ac2.b_out
+let y11 = (ac2.b_outgp*ac3.c_out - ac3.c_outgp*ac2.b_out)/det
+let y12 = (ac2.b_gp*ac3.c_outgp - ac3.c_gp*ac2.b_outgp)/det
+let y21 = (ac2.b_outout*ac3.c_out - ac3.c_outout*ac2.b_out)/det
+let y22 = (ac2.b_gp*ac3.c_outout - ac3.c_gp*ac2.b_outout)/det
+let zcomp = (ac1.a_dpb - ac1.a_out)/ac1.a_comp
 let w = 2*pi*real(frequency)
 
 * MODEL FIGURES
@@ -97,16 +115,18 @@ let gf_us = -1e6*real(y12[0])
 let cout_gp_pf = 1e12*imag(y11[5] + y12[5])/w[5]
 let cc_pf = -1e12/(w[5]*imag(zcomp[5]))
 let rz_kohm = 1e-3*real(zcomp[5])
+let hc_ratio = real(hc[0])
 let gm2_ms = -1e3*real(y21[0])
 let r2_kohm = -1e-3/real(y22[0])
 let cout_out_pf = -1e12*imag(y22[5])/w[5] - cf_pf
 let loop_low_db = db(ac1.a_loop[0])
-print gm1_us gsum_us gout_gp_us r1_mohm csum_pf cout_gp_pf cf_pf gf_us cc_pf rz_kohm gm2_ms r2_kohm cout_out_pf loop_low_db
+print gm1_us gsum_us gout_gp_us r1_mohm csum_pf cout_gp_pf cf_pf gf_us cc_pf rz_kohm hc_ratio gm2_ms r2_kohm cout_out_pf loop_low_db
 
 * FIRST STAGE AT THE INPUT ENDS
-* Runs A and B again with the input at 0.2 V (plots ac4 and ac5) and at
-* VDD - 0.2 V (ac6 and ac7).
-alter itestout ac = 0
+* Runs A and B again with the input at 0.2 V (plots ac5 and ac6) and at
+* VDD - 0.2 V (ac7 and ac8). At 10 Hz the Miller path carries nothing, so
+* DPB's share drops out.
+alter itestdpb ac = 0
 alter vin dc = 0.2
 alter vac ac = 1
 alter itestgp ac = 0
@@ -119,7 +139,7 @@ alter vac ac = 0
 alter itestgp ac = 1
 ac dec 1 10 1meg
 let ysum_out = i(v.x1.vsum)/v(gp)
-let ysum_in = (ac4.a_sum - ysum_out*ac4.a_gp)/ac4.a_vid
+let ysum_in = (ac5.a_sum - ysum_out*ac5.a_gp)/ac5.a_vid
 let gm1_low_us = -1e6*real(ysum_in[0])
 print gm1_low_us
 
@@ -135,7 +155,7 @@ alter vac ac = 0
 alter itestgp ac = 1
 ac dec 1 10 1meg
 let ysum_out = i(v.x1.vsum)/v(gp)
-let ysum_in = (ac6.a_sum - ysum_out*ac6.a_gp)/ac6.a_vid
+let ysum_in = (ac7.a_sum - ysum_out*ac7.a_gp)/ac7.a_vid
 let gm1_high_us = -1e6*real(ysum_in[0])
 print gm1_high_us
 .endc

@@ -2,7 +2,7 @@
 .include benches/model/core_probed.sp
 .csparam supply = {vdd}
 
-X1 vdd 0 ib inp out out gp jonbuf_core_probed
+X1 vdd 0 ib inp out out gp dpb jonbuf_core_probed
 
 * SUPPLY AND BIAS
 VDD vdd 0 {vdd}

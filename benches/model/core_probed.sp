@@ -2,17 +2,17 @@
 * The instances and wire loads of jonbuf_core, with zero-volt sources as
 * ammeters on the signal pins of the summing, compensation and output blocks
 * and on the output stage's supply. Each block is loaded by its next stage,
-* and GP is brought out for a test current.
-.subckt jonbuf_core_probed VDD VSS IBIAS INP INN OUT GP
+* and GP and DPB are brought out for test currents.
+.subckt jonbuf_core_probed VDD VSS IBIAS INP INN OUT GP DPB
 XBIAS VDD VSS IBIAS PTAIL PFOLD PCAS NCAS VSW jonbuf_bias
 XINPUT VDD VSS INP INN PTAIL VSW DPA DPB DNA DNB ISW jonbuf_input
 XSUM VDD VSS PFOLD PCAS NCAS DPA DPB DNA DNB GP_SUM ISW jonbuf_sum
-XCOMP VSS OUT_COMP GP_COMP jonbuf_comp
+XCOMP VSS OUT_COMP DPB_COMP jonbuf_comp
 XOUT VDD VSS VDDO VSS GP_OUT OUT_OUT IBIAS PFOLD PCAS jonbuf_out
 
 * AMMETERS
 VSUM GP_SUM GP 0
-VCOMP GP_COMP GP 0
+VCOMP DPB_COMP DPB 0
 VCOMPOUT OUT_COMP OUT 0
 VOUTGP GP_OUT GP 0
 VOUTOUT OUT_OUT OUT 0

@@ -1,18 +1,20 @@
 # jonbuf Verilog-A model
 
-models/jonbuf.va is a two-stage Miller macromodel of jonbuf for OpenVAF. Its ports are those of the transistor cell (VDD, VSS, IBIAS, INP, INN, OUT), so a deck can take either. Every parameter comes from block benches on the transistors at one corner, which the sign-off runs at each corner as the bench `model`.
+models/jonbuf.va is a two-stage macromodel of jonbuf with cascoded Miller compensation, for OpenVAF. Its ports are those of the transistor cell (VDD, VSS, IBIAS, INP, INN, OUT), so a deck can take either. Every parameter comes from block benches on the transistors at one corner, which the sign-off runs at each corner as the bench `model`.
 
 ## Equations
 
-The model has two inner nodes, GP (the summing node) and CZ (between the nulling resistor and the Miller capacitor). With vid = V(INP) - V(INN) + vos and the input level x = (V(INP) + V(INN))/2:
+The model has three inner nodes: GP (the summing node), DPB (the source of the summing stage's cascode XMNC2, where the Miller current enters) and CZ (between the Miller capacitor and its series resistor). With vid = V(INP) - V(INN) + vos and the input level x = (V(INP) + V(INN))/2:
 
 - First stage: a current i1 = I1 tanh(gm1(x) vid / I1) leaves GP, where I1 is i1max_rise for vid > 0 and i1max_fall otherwise. gm1(x) is the parabola through gm1_low at level_low, gm1 at mid-supply and gm1_high at level_high, held at its end values outside them.
 - GP: r1 to mid-supply, c1 to VSS, and a clamp of conductance glimit beyond either rail.
-- Miller path: rz from GP to CZ and cc from CZ to OUT, and beside them cf and gf from GP to OUT (the output block's own coupling).
+- Miller path: cc from OUT to CZ and rz from CZ to DPB. DPB is held near ground by a 1 S conductance, the cascode taken as an ideal current buffer, and the current that enters it, times hc, flows into GP. Beside them cf and gf couple GP to OUT (the output block's own coupling).
 - Output stage: io = -gm2 (V(GP) - Vmid) - (V(OUT) - Vmid)/r2 - ilimit flows into OUT, where ilimit is glimit times a smooth ramp (knee 2 mV) beyond VDD - swing_high and below VSS + swing_low. c2 loads OUT. knee and glimit (1 S) are not measured: the model bench writes them to the card as set in scripts/measure/model.py.
 - Supply: the output current is split class-AB, with isource - isink = io and isource isink = iqo^2, isource from VDD and isink to VSS. The rest of the quiescent current, iq - iqo, flows from VDD to VSS. IBIAS is a resistor rbias to VSS.
 
-The loop gain is then gm1 R1 gm2 (r2 || RL) at low frequency, and it crosses unity near gm1/(2 pi cc).
+The loop gain is then gm1 R1 gm2 (r2 || RL) at low frequency, and it crosses unity near gm1/(2 pi hc cc). Because cc returns its current into GP through the cascode rather than tying GP to OUT, GP carries only c1 of its own, and above the dominant pole the output devices see the supply through their gates far less than with cc on GP.
+
+XMNC2's own input conductance at DPB (about 1.1 mS at tt_1v20_27c, gm of XMNC2) is left out. A model that put it in series with rz crossed unity at 24.9 MHz against the transistors' 17.3 MHz at tt_1v20_27c (schematic, `signoff sim signoff/jonbuf.toml model --corner tt_1v20_27c --schematic`), while the ideal buffer lands within 6 % at every corner.
 
 ## Parameters and their block benches
 
@@ -20,10 +22,11 @@ scripts/measure/model.py runs these decks with the corner's header ($SIGNOFF_HEA
 
 | Parameter | Deck | How it is measured |
 |---|---|---|
-| gm1, gm1_low, gm1_high | benches/model/blocks_ac.sp | current out of jonbuf_sum into GP per volt at the input, at 10 Hz, with GP's voltage taken out by a second run with a test current into GP; at mid-supply, 0.2 V and VDD - 0.2 V |
+| gm1, gm1_low, gm1_high | benches/model/blocks_ac.sp | current out of jonbuf_sum into GP per volt at the input, at 10 Hz, with GP's voltage and the Miller current into DPB taken out by runs with test currents into GP and into DPB; at mid-supply, 0.2 V and VDD - 0.2 V |
 | r1 | blocks_ac.sp | 1 / (jonbuf_sum's output conductance plus jonbuf_out's conductance at GP), at 10 Hz |
 | c1 | blocks_ac.sp | jonbuf_sum's and jonbuf_out's capacitance at GP at 1 MHz, plus the core's wire load on GP |
-| cc, rz | blocks_ac.sp | the impedance of jonbuf_comp between GP and OUT at 1 MHz |
+| cc, rz | blocks_ac.sp | the impedance of jonbuf_comp between DPB and OUT at 1 MHz |
+| hc | blocks_ac.sp | the share of a test current into DPB that leaves jonbuf_sum at GP, at 10 Hz, from a fourth run with the current into DPB |
 | cf, gf | blocks_ac.sp | jonbuf_out's transadmittance from OUT back to its GP pin |
 | gm2, r2, c2 | blocks_ac.sp | jonbuf_out's transadmittance from GP to OUT and its output admittance, from runs with test currents into GP and into OUT, with the stated load; c2 adds the wire load on OUT |
 | iqo, rbias | blocks_ac.sp | operating point: current into jonbuf_out's VDDO pin, and V(IBIAS) at 10 uA |
@@ -31,7 +34,7 @@ scripts/measure/model.py runs these decks with the corner's header ($SIGNOFF_HEA
 | swing_low, swing_high, iq | benches/model/swing.sp | OUT with 2 kOhm to mid-supply and the input driven to each rail through 1 kOhm; VDD current at mid-supply, bias current excluded |
 | vos | benches/offset.sp | the offset bench at mid-supply |
 
-The block benches use benches/model/core_probed.sp, which is jonbuf_core with zero-volt sources as ammeters on the signal pins of jonbuf_sum, jonbuf_comp and jonbuf_out. Every block is loaded by its next stage, and tests/test_model.py checks that its instances and wire loads are those of jonbuf_core. The loop is broken at INN as in the ac bench.
+The block benches use benches/model/core_probed.sp, which is jonbuf_core with zero-volt sources as ammeters on the signal pins of jonbuf_sum, jonbuf_comp and jonbuf_out, and GP and DPB brought out for test currents. Every block is loaded by its next stage, and tests/test_model.py checks that its instances and wire loads are those of jonbuf_core. The loop is broken at INN as in the ac bench.
 
 ## The card and its defaults
 
@@ -42,7 +45,7 @@ The model bench fails when:
 - ngspice reports a parameter out of bounds;
 - the compiled model reports `defaulted` other than 0.
 
-tests/test_model.py drops each entry in turn from a card and expects the bench's check and, separately, the compiled model to fail, and checks with a model copy whose gm1, cc, gm2, r1 or r2 falls back to a typical value again that the count of defaulted entries alone fails the bench.
+tests/test_model.py drops each entry in turn from a card and expects the bench's check and, separately, the compiled model to fail, and checks with a model copy whose gm1, cc, gm2, r1 or r2 falls back to a typical value again that the count of defaulted entries alone fails the bench. A linear stand-in core with known admittances (tests/cases/model/linear_core.sp, a cascode of 1.15 mA/V into 833 Ohm at DPB) must come back within 1 %.
 
 ## The model deck
 
