@@ -10,7 +10,11 @@ Every operating point of the buffer starts with a failed Newton solve and conver
 
 ## Fix
 
-- Every configuration now sets rshunt=1e12 with its other ngspice options. The 1 TOhm from every node to ground takes the singular rows out of the matrix, so gmin and source stepping always finish. It adds 1 pA per volt to each node, which is below every current in the design.
+- Every configuration now sets rshunt=1e10 with its other ngspice options. The 10 GOhm from every node to ground takes the singular rows out of the matrix, so gmin and source stepping finish. It adds 0.1 nA per volt to each node, below every current in the design (the smallest, an IB/8 unit at ss_1v14_0c, is 0.23 uA).
 - make test ends with `make op-check` (scripts/check_op.py), which reads every run log of the sign-off run and fails on any operating point that fell back to a transient.
 
 The gmin stepping itself stays, because it comes from the compiled model and not from the circuit. The 29 design-review runs of `make review` needed gmin stepping in every run and source stepping in 14, and none fell back to a transient.
+
+## The revised output stage
+
+With the output-stage repairs, 1 TOhm was no longer enough at ss_1v14_0c: the start-up bench's operating point and 7 of 30 mismatch samples of the offset bench failed every stepping method and fell back to a transient, and the start-up bench read a supply current of -63 uA as its reference. More iterations (itl1, itl6) and more steps (gminsteps, srcsteps) did not help, and gmin=1e-10 did not either. rshunt=1e10 made every operating point converge, in the start-up bench at the five corners and in 30 samples of the offset bench at ss_1v14_0c, ss_1v14_105c and tt_1v20_27c (`make op-check` on those runs).

@@ -28,3 +28,34 @@ A fourth change, long inverting devices in the FVF loops, made the loops unstabl
 ## What would close it
 
 The mirror needs its gate lifted above its cascode's drain. An NMOS follower from XL to the sink gates does that, but it must carry about 20 uA to keep the mirror pole (now 82 MHz, 4.2 times the UGF at tt_1v20_27c) where it is, which takes the supply current at tt_1v20_27c from about 538 uA to 558 uA against the 560 uA budget. This is left for the next revision of the summing stage. The two rows stay on the pending list with their best figures.
+
+## Second revision, with the output-stage repairs
+
+The output-stage repairs (three-finger replicas, larger IB units, recycled tail-switch current) left the offset at 0.70, 0.49 and 0.51 mV at tt_1v20_27c and 1.52, 0.85 and 0.96 mV at ff_1v26_105c (0.2 V, mid-supply and VDD - 0.2 V, schematic). The mid-supply row was then missed at three corners too. Each attempt below is `signoff sim signoff/jonbuf.toml offset --samples 0 --schematic` at the five corners.
+
+| Attempt | tt_1v20_27c | ff_1v26_105c | Kept |
+|---|---|---|---|
+| 4. A resistor (2.6 kOhm) between XMPC1's drain and XL, lifting the PMOS cascode's drain towards GP's level | 0.67, 0.45, 0.44 | 1.48, 0.81, 0.88 | no |
+| 5. Summing cascodes 1 um long and twice as wide (XMNC 192 um, XMPC 136 um) | 0.55, 0.35, 0.35 | 1.23, 0.47, 0.52 | as part of 7 |
+| 6. Summing mirror units 6 um x 3 um instead of 12 um x 3 um, so that XL, the mirror gate and XMNC1's drain, sits higher above DPA | 0.46, 0.29, 0.27 | 2.07, 1.36, 1.22 | no, the sinks leave saturation at ff_1v26_105c |
+| 7. Both 5 and mirror units of 9 um x 3 um | 0.40, 0.24, 0.24 | 0.95, 0.30, 0.33 | yes |
+
+A resistor in the mirror's own input branch can lift XMPC1's drain above XMNC1's (attempt 4), but not XMNC1's drain above the mirror gate, because the gate draws no current. The lift was therefore taken from the mirror itself: narrower units raise XL by their larger VGS, which gives XMNC1 its VDS back (it still sits 22 to 28 mV into triode at ff_1v26_105c). With attempt 7 every row is met at every corner except 0.2 V at ff_1v26_105c (0.95 mV), where the loop gain at 0.2 V is 64 dB with the output sinking 200 uA. The offset's mismatch sigma at tt_1v20_27c is 0.97, 0.90 and 1.01 mV (30 samples).
+
+The rising edge of the rail-recovery bench from VDD got slower with attempt 7 (doc/failures/rail-recovery.md).
+
+## Nominal offset against temperature
+
+The trim nulls the offset at one temperature, so its drift between 0 and 105 C stays after trim. Nominal devices, schematic, attempt 7 (`signoff sim signoff/jonbuf.toml offset --corner tt_1v20_27c --at temp=0,27,105 --samples 0 --schematic`, and the four other sign-off corners):
+
+| Process and supply | Temperature | 0.2 V | Mid-supply | VDD - 0.2 V |
+|---|---|---|---|---|
+| tt, 1.20 V | 0 C | 0.36 | 0.22 | 0.22 |
+| tt, 1.20 V | 27 C | 0.40 | 0.24 | 0.24 |
+| tt, 1.20 V | 105 C | 0.69 | 0.33 | 0.32 |
+| ss, 1.14 V, worst-case passives | 0 C | 0.22 | 0.12 | 0.10 |
+| ss, 1.14 V, worst-case passives | 105 C | 0.42 | 0.21 | 0.16 |
+| ff, 1.26 V, best-case passives | 0 C | 0.47 | 0.29 | 0.30 |
+| ff, 1.26 V, best-case passives | 105 C | 0.95 | 0.30 | 0.33 |
+
+All figures in mV. From 27 C to 105 C the offset at 0.2 V rises by 0.29 mV at tt and by up to 0.48 mV at ff, the drift a 27 C trim cannot follow.
