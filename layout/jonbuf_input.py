@@ -8,11 +8,11 @@ KITS = {"ihp-sg13g2": ("SG13_dev", "sg13g2")}  # kit folder: PCell library, tech
 # UNIT SIZES
 # One unit of each row: PCell, width and length in um, fingers.
 UNITS = {
-    "mirror": ("nmos", 25, 1, 2),     # XMNM, XMNT, XMNK
-    "npair": ("nmos", 14, 1, 2),      # XMN1, XMN2
-    "ppair": ("pmos", 25, 0.5, 2),    # XMP1, XMP2
-    "switch": ("pmos", 100, 0.5, 8),  # XMSW
-    "tail": ("pmos", 150, 0.5, 10),   # XMPT
+    "mirror": ("nmos", 12.5, 1, 1),    # XMNM, XMNT, XMNK
+    "npair": ("nmos", 14, 1, 2),       # XMN1, XMN2
+    "ppair": ("pmos", 25, 0.5, 2),     # XMP1, XMP2
+    "switch": ("pmos", 40, 0.5, 4),    # XMSWA, XMSWB, and XMSWM in two fingers
+    "tail": ("pmos", 150, 0.5, 10),    # XMPT
 }
 
 
@@ -100,12 +100,13 @@ def track(net, y, right):
 # Units are placed left to right. Strips alternate source and drain, and each
 # one drops a via on the track of its net inside the active area. Gates are
 # strapped in poly above the active area and climb in Metal1 to their track.
+# A letter listed in fingers gets that many fingers of the row's finger width.
 
-def mos_row(y, device, w, l, ng, pattern, roles, strip_nets, gate_nets, centre):
+def mos_row(y, device, w, l, ng, pattern, roles, strip_nets, gate_nets, centre, fingers=None):
     finger = w / ng
     units = []
     for letter in pattern:
-        count = ng if letter != "d" else 1  # dummies are one finger of the same size
+        count = (fingers or {}).get(letter, ng) if letter != "d" else 1  # dummies are one finger of the same size
         units.append((letter, pcell(device, w=f"{finger * count:.3f}u", l=f"{l}u", ng=count)))
     active = [cell.dbbox_per_layer(LAYERS["Activ"]) for letter, cell in units]
     width = sum(box.width() for box in active) + GAP * (len(units) - 1)
@@ -153,18 +154,19 @@ CENTRE = 21.0
 LEFT, RIGHT = CENTRE - 21.5, CENTRE + 21.5
 
 # N SIDE
-# XMNM, XMNT and XMNK are two-finger units of one size in one row, so their
-# 4:4:1 ratio is set by count and they share one centroid. This row sets the
-# width of the array. The N pair is ABBA
-# over BAAB. Every row ends in dummies, and ties between the rows keep each
-# N+ area well within 20 um of the substrate tie (LU.b).
+# XMNM, XMNT and XMNK are single-finger units of one size in one row, so their
+# 2:10:1 ratio is set by count and they share one centroid at XMNK. The XMNM
+# units sit fourth from the centre, where their spread about it comes closest
+# to that of the XMNT units. The N pair is ABBA over BAAB. Every row ends in
+# dummies, and ties between the rows keep each N+ area well within 20 um of
+# the substrate tie (LU.b).
 
 MIRROR = {"M": ("SWD", "VSS", "SWD"), "T": ("SWD", "VSS", "SN"), "K": ("SWD", "VSS", "ISW"),
           "d": ("VSS", "VSS", "VSS")}
 NPAIR = {"A": ("INN", "SN", "DNA"), "B": ("INP", "SN", "DNB"), "d": ("VSS", "VSS", "VSS")}
 
 y = tie(0.0, "ptap1", "VSS", LEFT, RIGHT) + 1.0
-y = mos_row(y, *UNITS["mirror"], "dMTMTKTMTMd", MIRROR, ["VSS", "SWD", "SN", "ISW"], ["SWD", "VSS"], CENTRE)
+y = mos_row(y, *UNITS["mirror"], "dTTMTTTKTTTMTTd", MIRROR, ["VSS", "SWD", "SN", "ISW"], ["SWD", "VSS"], CENTRE)
 y = tie(y + 0.8, "ptap1", "VSS", LEFT, RIGHT) + 1.0
 y = mos_row(y, *UNITS["npair"], "dBAABd", NPAIR, ["VSS", "SN", "DNA", "DNB"], ["INN", "INP", "VSS"], CENTRE)
 y = tie(y + 0.8, "ptap1", "VSS", LEFT, RIGHT) + 1.0
@@ -174,16 +176,20 @@ y = tie(y + 0.8, "ptap1", "VSS", LEFT, RIGHT)
 # P PAIR WELL
 # The P pair, its dummies and the tail switch share one n-well tied to SP, the
 # pair's common source, as in the schematic. The pair units are 25 um in two
-# 12.5 um fingers, four to a device, and XMSW keeps the same finger.
+# 12.5 um fingers, four to a device. The switch row is XMSWA, XMSWM, XMSWB in
+# 10 um fingers, so XMSWA and XMSWB sit mirrored about the centre.
 
 well_bottom = y + 1.5
 PPAIR = {"A": ("INN", "SP", "DPA"), "B": ("INP", "SP", "DPB"), "d": ("SP", "SP", "SP")}
+SWITCH = {"A": ("VSW", "SP", "DPA"), "B": ("VSW", "SP", "DPB"), "M": ("VSW", "SP", "SWD"),
+          "d": ("SP", "SP", "SP")}
 y = tie(well_bottom + 1.0, "ntap1", "SP", LEFT, RIGHT) + 1.0
 y = mos_row(y, *UNITS["ppair"], "dBAABd", PPAIR, ["SP", "DPA", "DPB"], ["INN", "INP", "SP"], CENTRE)
 y = tie(y + 0.8, "ntap1", "SP", LEFT, RIGHT) + 1.0
 y = mos_row(y, *UNITS["ppair"], "dABBAd", PPAIR, ["SP", "DPA", "DPB"], ["INN", "INP", "SP"], CENTRE)
 y = tie(y + 0.8, "ntap1", "SP", LEFT, RIGHT) + 1.0
-y = mos_row(y, *UNITS["switch"], "S", {"S": ("VSW", "SP", "SWD")}, ["SP", "SWD"], ["VSW"], CENTRE)
+y = mos_row(y, *UNITS["switch"], "dAMBd", SWITCH, ["SP", "DPA", "SWD", "DPB"], ["VSW", "SP"], CENTRE,
+            fingers={"M": 2})
 y = tie(y + 0.8, "ntap1", "SP", LEFT, RIGHT)
 rect("NWell", LEFT - 1.0, well_bottom, RIGHT + 1.0, y + 1.0)
 
@@ -232,7 +238,9 @@ DEVICES = {  # gate, source, drain: schematic device
     ("INP", "SN", "DNB"): "XMN2",
     ("INN", "SP", "DPA"): "XMP1",
     ("INP", "SP", "DPB"): "XMP2",
-    ("VSW", "SP", "SWD"): "XMSW",
+    ("VSW", "SP", "DPA"): "XMSWA",
+    ("VSW", "SP", "DPB"): "XMSWB",
+    ("VSW", "SP", "SWD"): "XMSWM",
     ("PTAIL", "VDD", "SP"): "XMPT",
     ("VSS", "VSS", "VSS"): "dummy",
     ("SP", "SP", "SP"): "dummy",

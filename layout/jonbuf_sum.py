@@ -8,9 +8,9 @@ KITS = {"ihp-sg13g2": ("SG13_dev", "sg13g2")}  # kit folder: PCell library, tech
 # UNIT SIZES
 # One unit of each row: PCell, width and length in um, fingers.
 UNITS = {
-    "mirror": ("nmos", 12, 3, 1),       # XMNS1, XMNS2
-    "ncascode": ("nmos", 96, 0.5, 8),   # XMNC1, XMNC2
-    "pcascode": ("pmos", 68, 0.5, 4),   # XMPC1, XMPC2
+    "mirror": ("nmos", 9, 3, 1),        # XMNS1, XMNS2
+    "ncascode": ("nmos", 192, 1, 16),   # XMNC1, XMNC2
+    "pcascode": ("pmos", 136, 1, 8),    # XMPC1, XMPC2
     "copy": ("pmos", 20, 1, 2),         # XMPK, XMPK1, XMPK2, XMPJ1, XMPJ2
     "fold": ("pmos", 20, 1, 2),         # XMPS1, XMPS2
 }
@@ -149,8 +149,8 @@ def tie(y, kind, net):
     return y + 1.0
 
 
-CENTRE = 23.5
-LEFT, RIGHT = CENTRE - 23.5, CENTRE + 23.5
+CENTRE = 29.0
+LEFT, RIGHT = CENTRE - 29.0, CENTRE + 29.0
 
 # N SIDE
 # The summing mirror is ABBA in single-finger units and the cascodes sit side
@@ -168,8 +168,11 @@ y = tie(y + 0.8, "ptap1", "VSS")
 
 # P SIDE
 # Every PMOS, the cascodes too, has its body at VDD, so one n-well holds them
-# all. XMPK sits at the centre of the copy row and each copy pair is
-# mirrored about it. The fold sources are interdigitated ABBA in two-finger
+# all. XMPK sits at the centre of the copy row, which sets the width of the
+# array. Every XMPK1 unit faces an XMPK2 unit across it, and XMPJ1 faces
+# XMPJ2. The five XMPK1 units sit at -5, -3, -2, +4 and +6 unit places from
+# XMPK, so XMPK1 and XMPK2 share its centroid, and XMPJ1 and XMPJ2 take the
+# places beside it. The fold sources are interdigitated ABBA in two-finger
 # units, five to a device.
 
 PCASCODE = {"A": ("PCAS", "DNA", "XL"), "B": ("PCAS", "DNB", "GP"), "d": ("VDD", "VDD", "VDD")}
@@ -181,7 +184,7 @@ well_bottom = y + 1.5
 y = tie(well_bottom + 1.0, "ntap1", "VDD") + 1.0
 y = mos_row(y, *UNITS["pcascode"], "dABd", PCASCODE, ["DNA", "XL", "GP", "DNB", "VDD"], ["PCAS", "VDD"])
 y = tie(y + 0.8, "ntap1", "VDD") + 1.0
-y = mos_row(y, *UNITS["copy"], "dABCDKDCBAd", COPY, ["VDD", "ISW", "DNA", "DNB", "DPA", "DPB"], ["ISW", "VDD"])
+y = mos_row(y, *UNITS["copy"], "dBABAACKDBBABAd", COPY, ["VDD", "ISW", "DNA", "DNB", "DPA", "DPB"], ["ISW", "VDD"])
 y = tie(y + 0.8, "ntap1", "VDD") + 1.0
 y = mos_row(y, *UNITS["fold"], "dABBAABBAABd", FOLD, ["VDD", "DNA", "DNB"], ["PFOLD", "VDD"])
 y = tie(y + 0.8, "ntap1", "VDD")
