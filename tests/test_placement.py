@@ -121,19 +121,19 @@ def test_replica_inside_the_row_passes():
         "XMPRA at (9.000, 201.600) sits between XMPO units",
         "XMPRB at (17.000, 201.600) sits between XMPO units",
         "XMPRC at (19.000, 201.600) sits between XMPO units",
-        "XMNR at (16.000, 11.500) sits between XMNO units",
+        "XMNRA at (16.000, 11.500) sits between XMNO units",
     ]
     code, output = run(CASES / "out_replica_inside.json")
     assert code == 0, output
 
 
 def test_replica_beside_the_row_fails():
-    assert failures(judged("out_replica_beside")) == ["XMNR at (16.000, 17.500) is in no row of XMNO"]
+    assert failures(judged("out_replica_beside")) == ["XMNRA at (16.000, 17.500) is in no row of XMNO"]
 
 
 def test_replica_at_the_row_end_fails():
-    assert failures(judged("out_replica_row_end")) == ["XMPR at (24.150, 201.600) has no XMPO unit on its right",
-                                                       "XMNR at (25.050, 11.500) has no XMNO unit on its right"]
+    assert failures(judged("out_replica_row_end")) == ["XMPRA at (24.150, 201.600) has no XMPO unit on its right",
+                                                       "XMNRA at (25.050, 11.500) has no XMNO unit on its right"]
 
 
 def test_replica_at_the_left_end_fails():
@@ -342,7 +342,7 @@ def test_built_input_pairs(tmp_path, planted):
                                capture_output=True, text=True)
         assert patch.returncode == 0, patch.stdout + patch.stderr
     code, output = run(build(script, tmp_path))
-    assert "jonbuf_input, 37 MOS units, 37 tagged" in output
+    assert "jonbuf_input, 45 MOS units, 45 tagged" in output
     assert "XMN1 and XMN2 share a centroid" in output
     if planted:
         assert code == 1
