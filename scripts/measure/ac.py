@@ -1,14 +1,3 @@
-"""The ac bench: loop gain across the input range, read at every 0 dB crossing.
-
-benches/ac.sp writes ac_steps.txt (one line for the mid-supply point and one for
-each step of the sweep, with the first crossing from ngspice meas) and the loop
-gain of each point, ac_loop_mid.txt and ac_loop_0.txt, ac_loop_1.txt and so on
-in the order of the step lines. The phase margin is the least over every 0 dB
-crossing of every point, so a loop gain that rises back above 0 dB past the
-unity-gain frequency is judged at each of its crossings; unity_crossings is the
-most crossings at one point (1 for a loop gain without a hump). The unity-gain
-frequency stays the first crossing.
-"""
 from . import MeasureError, main, read_text, read_wave, number, run_folder
 
 SWEEP_START = 0.2  # V

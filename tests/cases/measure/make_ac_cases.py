@@ -1,23 +1,3 @@
-"""Loop-gain files for the ac cases: `python3 make_ac_cases.py` in this folder.
-
-The ac bench writes, beside ac_steps.txt, the loop gain of each point as
-ac_loop_mid.txt, ac_loop_0.txt, ac_loop_1.txt and so on (wrdata of loop_db and
-loop_deg against frequency). This script writes
-
-- the loop files of the hand-written ac_* cases that pass (ac_low_end_worst,
-  ac_high_end_worst, ac_inner_worst), one per line of their ac_steps.txt: a
-  loop gain that falls from the line's gain to 0 dB at exactly the line's
-  unity-gain frequency and phase, and crosses nowhere else;
-- the whole of the generated cases ac_one_crossing, ac_hump_second_fall and
-  ac_hump_first_worst: loop gains of known transfer functions, sampled at 100
-  points a decade, with step lines that carry the first crossing as ngspice meas
-  finds it (linear interpolation in frequency), printed to six digits as the
-  deck's echo does.
-
-Neither kind may be edited by hand. The crossings and margins that the tests
-expect are those that this script prints, found on the transfer functions
-themselves by bisection.
-"""
 import cmath
 import math
 from pathlib import Path
