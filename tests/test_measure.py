@@ -315,8 +315,8 @@ def test_startup_us_is_the_ramp_case_when_late_bias_is_slower():
     assert found["startup_us"] < found["startup_late_bias_us"]
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
 def test_startup_input_follows_the_supply_ramp(tmp_path):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
     # The deck's own supply and input lines, on their own: the input is zero
     # until the supply passes 0.2 V and then 0.2 V below it.
     deck = (ROOT / "benches" / "startup.sp").read_text().splitlines()

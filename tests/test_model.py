@@ -1,3 +1,4 @@
+import functools
 import math
 import re
 import shutil
@@ -12,8 +13,21 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "model"
 HEADER = CASES / "header.spice"
 
-needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
-needs_openvaf = pytest.mark.skipif(shutil.which("openvaf") is None, reason="openvaf is not on PATH")
+
+
+def needs(tool):
+    """A test that needs a tool fails where the tool is missing, rather than being skipped."""
+    def mark(test):
+        @functools.wraps(test)
+        def checked(*args, **kwargs):
+            assert shutil.which(tool), f"{tool} is not on PATH"
+            return test(*args, **kwargs)
+        return checked
+    return mark
+
+
+needs_ngspice = needs("ngspice")
+needs_openvaf = needs("openvaf")
 
 BLOCK_FIGURES = {
     "iqo_ua": 270.0, "vbias_v": 0.36, "gm1_us": 650.0, "r1_mohm": 0.87, "csum_pf": 0.13, "cout_gp_pf": 0.5,
@@ -242,8 +256,7 @@ def test_garbled_card_fails(card):
 
 @pytest.fixture(scope="module")
 def compiled(tmp_path_factory):
-    if shutil.which("ngspice") is None or shutil.which("openvaf") is None:
-        pytest.skip("ngspice or openvaf is not on PATH")
+    assert shutil.which("ngspice") and shutil.which("openvaf"), "ngspice or openvaf is not on PATH"
     folder = tmp_path_factory.mktemp("compiled")
     return model.compile_model(folder)
 

@@ -164,7 +164,6 @@ def test_level_ramp_short_of_its_range_fails(run, old, new):
 
 
 def test_level_plot_is_written(tmp_path):
-    pytest.importorskip("matplotlib")
     curve = plot_datasheet.read_iq_level(corner(RUN, "datasheet_iq_level"))
     plot_datasheet.plot_iq_level(curve, tmp_path / "plots")
     assert (tmp_path / "plots" / "supply_current_level.png").stat().st_size > 0

@@ -148,7 +148,7 @@ Other targets: `make tables` (gm/ID tables), `make gds` (every drawn block), `ma
 
 ## Tools
 
-The project needs `signoff`, the installed sign-off command, and only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that fails is listed in signoff/pending. It also needs ngspice 45 with the PSP OSDI models, OpenVAF (the model bench compiles models/jonbuf.va with it), KLayout 0.30 (run as `klayout -zz`), the IHP SG13G2 PDK under $PDK_ROOT, and Python 3.11 with numpy, pytest and the klayout module (requirements.txt). matplotlib is needed only by `make plots` and `make datasheet`, so it is not in requirements.txt. `.ci/run` installs the Python packages and any missing system tools and then runs `make test`.
+The project needs `signoff`, the installed sign-off command, and only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that fails is listed in signoff/pending. It also needs ngspice 45 with the PSP OSDI models, OpenVAF (the model bench compiles models/jonbuf.va with it), KLayout 0.30 (run as `klayout -zz`), the IHP SG13G2 PDK under $PDK_ROOT, and Python 3.11 with numpy, pytest, matplotlib and the klayout module (requirements.txt); the datasheet plots and their tests need matplotlib. `.ci/run` installs the Python packages and any missing system tools and then runs `make test`.
 
 Every configuration runs ngspice with rshunt=1e12. The kit's compiled MOS model limits no voltage between Newton iterations, so every operating point needs gmin stepping, and without the 1 TOhm shunts a few of them fell back to a transient (doc/failures/op-convergence.md).
 
