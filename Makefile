@@ -1,5 +1,5 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := ac offset thd settle iq psrr track startup
+BENCHES := ac offset thd settle iq psrr track startup supply_step rail
 BENCH ?= ac
 CORNER ?= tt_1v20_27c
 PYTHON ?= python3

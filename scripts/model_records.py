@@ -297,7 +297,7 @@ def document(command, corners, records, model_status, seconds):
         "Its temperature and process enter only through the card of each corner.",
         "",
         "The rail limits are soft. "
-        "Their conductance across OUT falls by a factor of e for every knee (2 mV unless the card sets it) inside each swing limit, "
+        "Their conductance across OUT falls by a factor of e for every knee (2 mV, written on the card by the model bench) inside each swing limit, "
         "from 1 S beyond it, so they load OUT only within about 20 mV of a swing limit. "
         "A record that takes OUT there settles more slowly and distorts more than one at mid-supply. "
         "The first records were made with a 10 mV knee, which loaded OUT far inside the limits (doc/failures/model-rail-knee.md).",
