@@ -7,8 +7,9 @@ KITS = {"ihp-sg13g2": ("SG13_dev", "sg13g2")}  # kit folder: PCell library, tech
 
 # SIZES
 CAP = 62.0         # XCC side, 5.8 pF
-RZ_W = 1.0         # XRZ width
-RZ_L = 5.0         # XRZ length, 1.35 kOhm
+RZ_W = 2.0         # XRZ width
+RZ_L = 0.5         # XRZ length, 100 Ohm
+TIE_L = 3.0        # substrate tie length
 
 
 def stop(message):
@@ -81,7 +82,7 @@ via(out_x, out_y, "Metal3", "TopMetal1", top_columns=2, top_rows=2)
 port("OUT", out_x, out_y)
 
 # NULLING RESISTOR
-# XRZ stands left of the capacitor, CZ at its upper contact and GP at its
+# XRZ stands left of the capacitor, CZ at its upper contact and DPB at its
 # lower one. The bottom plate reaches it through a Metal5 tab.
 
 rz_x, rz_y = -6.0, 4.0
@@ -92,19 +93,19 @@ rect("Metal5", cz_x - 0.5, cz_y - 0.5, 0.0, cz_y + 0.5)
 via(cz_x, cz_y, "Metal1", "Metal5")
 rect("Metal1", rz_x, cz_y - 0.4, cz_x + 0.4, cz_y + 0.4)
 
-gp_x, gp_y = rz_x + RZ_W / 2, rz_y - 2.5
-rect("Metal1", rz_x + 0.02, gp_y, rz_x + RZ_W - 0.02, rz_y - 0.15)
-via(gp_x, gp_y, "Metal1", "Metal3")
-port("GP", gp_x, gp_y)
+dpb_x, dpb_y = rz_x + RZ_W / 2, rz_y - 2.5
+rect("Metal1", rz_x + 0.02, dpb_y, rz_x + RZ_W - 0.02, rz_y - 0.15)
+via(dpb_x, dpb_y, "Metal1", "Metal3")
+port("DPB", dpb_x, dpb_y)
 
 # SUBSTRATE TIE
 # XRZ's bulk terminal is the substrate, tied to VSS beside it.
 
 tie_x = rz_x - 3.0
-place(pcell("ptap1", w="1u", l=f"{RZ_L}u"), tie_x, rz_y)
-via(tie_x + 0.5, rz_y + RZ_L / 2, "Metal1", "Metal3")
-rect("Metal3", tie_x - 0.3, rz_y + RZ_L / 2, tie_x + 1.3, gp_y - 0.8)
-port("VSS", tie_x + 0.5, gp_y)
+place(pcell("ptap1", w="1u", l=f"{TIE_L}u"), tie_x, rz_y)
+via(tie_x + 0.5, rz_y + TIE_L / 2, "Metal1", "Metal3")
+rect("Metal3", tie_x - 0.3, rz_y + TIE_L / 2, tie_x + 1.3, dpb_y - 0.8)
+port("VSS", tie_x + 0.5, dpb_y)
 
 os.makedirs(os.path.dirname(os.path.abspath(output)), exist_ok=True)
 layout.write(output)
