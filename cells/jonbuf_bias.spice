@@ -31,7 +31,9 @@ XMP4A NCAS PFOLD VDD VDD sg13_lv_pmos w=9.33u l=1u ng=1       ; NMOS cascode bia
 XRPC VDD PCASS VSS rppd w=1u l=116u                            ; 5.5 uA x 30 kOhm, fold-source VSD
 XMPCR PCAS PCAS PCASS VDD sg13_lv_pmos w=8.5u l=0.5u ng=1      ; half a finger of MPC, same density
 XMNCR NCAS NCAS NCASS VSS sg13_lv_nmos w=8u l=0.5u ng=1        ; two thirds of a finger of MNC, same density
-XRNC NCASS VSS VSS rppd w=1u l=285u                            ; 3.7 uA x 75 kOhm, sink VDS
+XRNCA NCASS NCTAP1 VSS rppd w=1u l=95u                         ; 3.7 uA x 75 kOhm in three equal segments, sink VDS
+XRNCB NCTAP1 NCTAP2 VSS rppd w=1u l=95u
+XRNCC NCTAP2 VSS VSS rppd w=1u l=95u
 
 * SWITCH REFERENCE
 * VSW sits one pair VSG plus the tail's saturation drop below VDD, so the switch

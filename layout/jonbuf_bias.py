@@ -6,27 +6,35 @@ import pya
 KITS = {"ihp-sg13g2": ("SG13_dev", "sg13g2")}  # kit folder: PCell library, technology
 
 # SIZES
-# Each letter of a row pattern draws one unit of its device.
+# Each letter of a row pattern draws one unit of its device. The schematic
+# names the units of a mirror device by letter (XMNBA, XMNBB).
 MOS = {  # PCell, unit w, l, ng (um)
     "XMNB": ("nmos", 3.0, 2.0, 1),    # two units
     "XMN1": ("nmos", 3.0, 2.0, 1),    # two units
     "XMN2": ("nmos", 3.0, 2.0, 1),    # two units
-    "XMN3": ("nmos", 3.0, 2.0, 1),    # two units
-    "XMN5": ("nmos", 3.0, 2.0, 1),    # two units
+    "XMN3": ("nmos", 3.0, 2.0, 1),    # one unit
+    "XMN5": ("nmos", 3.0, 2.0, 1),    # one unit
     "DN": ("nmos", 3.0, 2.0, 1),
-    "XMNCR": ("nmos", 24.0, 0.5, 2),
+    "XMNCR": ("nmos", 8.0, 0.5, 1),
     "XMPF": ("pmos", 9.33, 1.0, 1),   # three units
-    "XMP4": ("pmos", 9.33, 1.0, 1),   # three units
+    "XMP4": ("pmos", 9.33, 1.0, 1),   # one unit
     "DP": ("pmos", 9.33, 1.0, 1),
     "XMPT": ("pmos", 30.0, 0.5, 2),
-    "XMPW": ("pmos", 30.0, 0.5, 3),
-    "XMPCR": ("pmos", 17.0, 0.5, 1),
+    "XMPW": ("pmos", 15.0, 0.5, 1),
+    "XMPCR": ("pmos", 8.5, 0.5, 1),
     "XMFL": ("pmos", 0.15, 20.0, 1),
 }
-RESISTORS = [  # name, w, l (um), upper net, lower net; longest first
-    ("XRNC", 1.0, 95.0, "NCASS", "VSS"),
-    ("XRPC", 1.0, 58.0, "VDD", "PCASS"),
-    ("XRW", 1.0, 44.0, "VSWA", "VSW"),
+LETTERED = {"XMNB", "XMN1", "XMN2", "XMN3", "XMN5", "XMPF", "XMP4"}
+DUMMIES = {"DN", "DP"}
+
+# XRNC is three equal segments in series, as the schematic lists it, so that
+# no bar is taller than XRPC.
+RESISTORS = [  # name, w, l (um), upper net, lower net; left to right
+    ("XRPC", 1.0, 116.0, "VDD", "PCASS"),
+    ("XRNCC", 1.0, 95.0, "NCTAP2", "VSS"),
+    ("XRNCB", 1.0, 95.0, "NCTAP2", "NCTAP1"),
+    ("XRNCA", 1.0, 95.0, "NCASS", "NCTAP1"),
+    ("XRW", 1.0, 88.0, "VSWA", "VSW"),
 ]
 
 
@@ -81,7 +89,7 @@ def snap(value):
 
 
 def place(cell, x, y):
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(snap(x), snap(y))))
+    return top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(snap(x), snap(y))))
 
 
 def rect(layer, x1, y1, x2, y2):
@@ -99,7 +107,8 @@ def spans(cell, layer):
 
 
 tracks = []  # (net, y, right end), Metal2 from the net's spine
-stubs = []   # (net, y, left end), Metal1 from a resistor to the net's spine
+stubs = []   # (net, y), Metal1 from a resistor to the net's spine
+placed = {}  # device: units placed so far
 
 
 def track(net, y, right):
@@ -126,15 +135,17 @@ def mos_row(y, pattern, roles, strip_nets, gate_nets, centre):
     gate_y = {net: y + height + 1.0 + PITCH * i for i, net in enumerate(gate_nets)}
 
     x = centre - width / 2
-    for (cell, gate, source, drain), box in zip(units, active):
-        place(cell, x, y)
+    for letter, (cell, gate, source, drain), box in zip(pattern, units, active):
+        tag(place(cell, x, y), roles[letter][0])
         strips = sorted({(left, right, bottom) for left, right, bottom, upper in spans(cell, "Metal1")})
         for index, (left, right, bottom) in enumerate(strips):
             net = source if index % 2 == 0 else drain
             rect("Metal1", x + left, strip_y[net], x + right, y + bottom + 0.05)
             via(x + (left + right) / 2, strip_y[net], "Metal1", "Metal2")
         poly = spans(cell, "GatPoly")
-        strap_bottom = y + poly[0][3]
+        # Some gate ends lie on the 5 nm grid, so the strap starts 10 nm lower
+        # and still overlaps them after snapping.
+        strap_bottom = y + poly[0][3] - 0.01
         rect("GatPoly", x + poly[0][0], strap_bottom, x + poly[-1][1], strap_bottom + 0.3)
         middle = x + (poly[0][0] + poly[-1][1]) / 2
         via(middle, strap_bottom + 0.15, "GatPoly", "Metal1", columns=2, rows=1)
@@ -145,6 +156,22 @@ def mos_row(y, pattern, roles, strip_nets, gate_nets, centre):
     for net, track_y in list(strip_y.items()) + list(gate_y.items()):
         track(net, track_y, centre + width / 2 + 0.5)
     return y + height + 1.0 + PITCH * (len(gate_nets) - 1) + 0.2
+
+
+# DEVICE TAGS
+# Every MOS instance carries its schematic name in GDS property 1, which LVS
+# ignores and scripts/placement.py reads.
+
+def tag(instance, device):
+    count = placed.setdefault(device, 0)
+    placed[device] = count + 1
+    if device in DUMMIES:
+        name = "dummy"
+    elif device in LETTERED:
+        name = device + chr(ord("A") + count)
+    else:
+        name = device
+    instance.set_property(1, name)
 
 
 # TIE STRIP
@@ -161,11 +188,13 @@ def tie(y, kind, net, left, right):
 
 
 CENTRE = 0.0
-LEFT, RIGHT = CENTRE - 23.0, CENTRE + 23.0
+LEFT, RIGHT = CENTRE - 19.0, CENTRE + 19.0
 
 # NMOS MIRRORS
-# XMNB and its four copies are two units each, placed symmetrically about the
-# centre of one row, so every copy shares the diode's centroid.
+# One row of equal units between dummies. XMN1 and XMN2 are two units each,
+# placed symmetrically about the centre, and share the centroid of XMNB. The
+# single units of XMN3 and XMN5 take the two middle places, half a unit pitch
+# from it.
 
 MIRROR = {"B": ("XMNB", "IBIAS", "VSS", "IBIAS"), "1": ("XMN1", "IBIAS", "VSS", "PTAIL"),
           "2": ("XMN2", "IBIAS", "VSS", "PFOLD"), "3": ("XMN3", "IBIAS", "VSS", "PCAS"),
@@ -173,14 +202,14 @@ MIRROR = {"B": ("XMNB", "IBIAS", "VSS", "IBIAS"), "1": ("XMN1", "IBIAS", "VSS", 
 NCASCODE = {"C": ("XMNCR", "NCAS", "NCASS", "NCAS")}
 
 y = tie(0.0, "ptap1", "VSS", LEFT, RIGHT)
-y = mos_row(y + 0.9, "d1235BB5321d", MIRROR, ["VSS", "IBIAS", "PTAIL", "PFOLD", "PCAS", "VSW"],
+y = mos_row(y + 0.9, "d12B35B21d", MIRROR, ["VSS", "IBIAS", "PTAIL", "PFOLD", "PCAS", "VSW"],
             ["IBIAS", "VSS"], CENTRE)
 y = tie(y + 0.8, "ptap1", "VSS", LEFT, RIGHT)
 y = mos_row(y + 0.9, "C", NCASCODE, ["NCASS", "NCAS"], ["NCAS"], CENTRE)
 y = tie(y + 0.8, "ptap1", "VSS", LEFT, RIGHT)
 
 # PMOS WELL
-# XMPF and XMP4 alternate unit by unit between dummies. The replicas XMPT,
+# XMP4 sits between two units of XMPF, inside dummies. The replicas XMPT,
 # XMPW and XMPCR keep the finger of the devices they copy in the other blocks.
 
 PMIRROR = {"F": ("XMPF", "PFOLD", "VDD", "PFOLD"), "4": ("XMP4", "PFOLD", "VDD", "NCAS"),
@@ -190,7 +219,7 @@ REPLICAS = {"T": ("XMPT", "PTAIL", "VDD", "PTAIL"), "W": ("XMPW", "VSWA", "VDD",
 
 well_bottom = y + 1.5
 y = tie(well_bottom + 1.0, "ntap1", "VDD", LEFT, RIGHT)
-y = mos_row(y + 0.9, "dF4F4F4d", PMIRROR, ["VDD", "PFOLD", "NCAS"], ["PFOLD", "VDD"], CENTRE)
+y = mos_row(y + 0.9, "dF4FFd", PMIRROR, ["VDD", "PFOLD", "NCAS"], ["PFOLD", "VDD"], CENTRE)
 y = tie(y + 0.8, "ntap1", "VDD", LEFT, RIGHT)
 y = mos_row(y + 0.9, "TWCL", REPLICAS, ["VDD", "PTAIL", "VSWA", "PCASS", "PCAS", "IBIAS"],
             ["PTAIL", "VSWA", "PCAS", "VSS"], CENTRE)
@@ -210,27 +239,40 @@ def spine_x(net):
 
 
 # RESISTORS
-# XRNC, XRPC and XRW stand in a column left of the spines, upper ends at the
-# top. Upper ends reach their spines in Metal1 straight across, and lower ends
-# drop to their own level first, the leftmost resistor lowest.
+# The bars stand in a row left of the spines, bottom-aligned, none taller than
+# a bar on its left. Upper ends reach their spines in Metal1 straight across,
+# and lower ends drop to their own level first, the leftmost resistor lowest.
+# Neighbouring segments of XRNC are joined in Metal1 at their contacts.
 
 column = spine_x(NETS[-1]) - 2.5 - 3.0 * (len(RESISTORS) - 1)
-bottom = 2.0
+bottom = 1.0
+dropped = [index for index, resistor in enumerate(RESISTORS) if resistor[4] in NETS]
 for index, (name, w, l, upper_net, lower_net) in enumerate(RESISTORS):
     x = column + 3.0 * index
     place(pcell("rppd", w=f"{w}u", l=f"{l}u", b="0"), x, bottom)
     upper_y = bottom + l + 0.28
-    rect("Metal1", x + 0.02, upper_y - 0.2, spine_x(upper_net) + 0.3, upper_y + 0.2)
-    stubs.append((upper_net, upper_y))
-    lower_y = bottom - 1.3 - 0.9 * (len(RESISTORS) - 1 - index)
-    rect("Metal1", x + 0.02, lower_y - 0.2, x + w - 0.02, bottom - 0.13)
-    rect("Metal1", x + 0.02, lower_y - 0.2, spine_x(lower_net) + 0.3, lower_y + 0.2)
-    stubs.append((lower_net, lower_y))
+    if upper_net in NETS:
+        rect("Metal1", x + 0.02, upper_y - 0.2, spine_x(upper_net) + 0.3, upper_y + 0.2)
+        stubs.append((upper_net, upper_y))
+    if lower_net in NETS:
+        lower_y = bottom - 1.3 - 0.9 * (len(dropped) - 1 - dropped.index(index))
+        rect("Metal1", x + 0.02, lower_y - 0.2, x + w - 0.02, bottom - 0.13)
+        rect("Metal1", x + 0.02, lower_y - 0.2, spine_x(lower_net) + 0.3, lower_y + 0.2)
+        stubs.append((lower_net, lower_y))
+
+for index, (left, right) in enumerate(zip(RESISTORS, RESISTORS[1:])):
+    x = column + 3.0 * index
+    if left[3] == right[3] and left[3] not in NETS:
+        if left[2] != right[2]:
+            stop(f"{left[0]} and {right[0]} share an upper net but differ in length")
+        rect("Metal1", x + 0.02, bottom + left[2] + 0.13, x + 3.0 + right[1] - 0.02, bottom + left[2] + 0.43)
+    if left[4] == right[4] and left[4] not in NETS:
+        rect("Metal1", x + 0.02, bottom - 0.43, x + 3.0 + right[1] - 0.02, bottom - 0.13)
 
 for net, stub_y in stubs:
     for other, track_y, right in tracks:
-        if other != net and spine_x(other) < spine_x(net) + 1.0 and abs(track_y - stub_y) < PITCH:
-            stop(f"the stub of {net} at y={stub_y:.2f} meets the track of {other} at y={track_y:.2f}")
+        if (other == net or spine_x(other) < spine_x(net) + 1.0) and abs(track_y - stub_y) < PITCH:
+            stop(f"the stub of {net} at y={stub_y:.2f} meets a track of {other} at y={track_y:.2f}")
     via(spine_x(net), stub_y, "Metal1", "Metal3", columns=2, rows=2)
 
 # PORTS
