@@ -4,8 +4,16 @@
 * OUTPUT DEVICES
 * Short channels keep VSG(MPO) and VGS(MNO) high at the fast hot corner, where
 * the IB source above GP and the sink below GN need their headroom.
-XMPO OUT GP VDDO VDDO sg13_lv_pmos w=135u l=0.3u ng=27        ; 27 fingers of 5 um, 270 uA near gm/ID 13
-XMNO OUT GN VSSO VSSO sg13_lv_nmos w=40.5u l=0.26u ng=27      ; 27 fingers of 1.5 um, 270 uA near gm/ID 12
+* Each is listed as the four groups that the layout draws, with a replica unit
+* between each two groups.
+XMPOA OUT GP VDDO VDDO sg13_lv_pmos w=35u l=0.3u ng=7         ; 27 fingers of 5 um in all, 270 uA near gm/ID 13
+XMPOB OUT GP VDDO VDDO sg13_lv_pmos w=35u l=0.3u ng=7
+XMPOC OUT GP VDDO VDDO sg13_lv_pmos w=30u l=0.3u ng=6
+XMPOD OUT GP VDDO VDDO sg13_lv_pmos w=35u l=0.3u ng=7
+XMNOA OUT GN VSSO VSSO sg13_lv_nmos w=10.5u l=0.26u ng=7      ; 27 fingers of 1.5 um in all, 270 uA near gm/ID 12
+XMNOB OUT GN VSSO VSSO sg13_lv_nmos w=10.5u l=0.26u ng=7
+XMNOC OUT GN VSSO VSSO sg13_lv_nmos w=9u l=0.26u ng=6
+XMNOD OUT GN VSSO VSSO sg13_lv_nmos w=10.5u l=0.26u ng=7
 
 * FLOATING BATTERY
 * GP - GN = IB * RB. CB holds the charge for fast signals, so MNO is driven

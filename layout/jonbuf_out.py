@@ -25,14 +25,13 @@ if pya.Library.library_by_name(library) is None:
     stop(f"PCell library {library} is not loaded; set KLAYOUT_PATH=$PDK_ROOT/{kit}/libs.tech/klayout")
 
 # DEVICE SIZES
-# Total width and length in um, and fingers. A unit row repeats its unit.
+# Total width and length in um, and fingers. A unit row repeats its unit, and
+# an output row repeats one finger of its output device.
 
 SIZES = {
-    "MPO": ("pmos", 135, 0.3, 27),
-    "MPR": ("pmos", 5, 0.3, 1),
-    "MNO": ("nmos", 40.5, 0.26, 27),
-    "MNR": ("nmos", 1.5, 0.26, 1),
-    "NUNIT": ("nmos", 3, 1, 1),      # IB/8 unit
+    "MPO": ("pmos", 5, 0.3, 1),      # one finger of XMPO, also a unit of XMPR and a dummy beside it
+    "MNO": ("nmos", 1.5, 0.26, 1),   # one finger of XMNO, also a unit of XMNR and a dummy beside it
+    "NUNIT": ("nmos", 12, 3, 1),     # IB/8 unit
     "PUNIT": ("pmos", 10, 1, 1),     # IB/8 unit
     "NCASC": ("nmos", 2, 1, 1),
     "PCASC": ("pmos", 2, 0.5, 1),
@@ -40,16 +39,20 @@ SIZES = {
     "MIP": ("pmos", 4, 0.5, 1),
     "MBN2": ("pmos", 5.6, 1, 1),
     "MGF": ("pmos", 0.5, 1, 1),
-    "MRD": ("pmos", 23.1, 1, 3),
+    "MRD": ("pmos", 66.6, 1, 9),
     "MX": ("pmos", 10, 2, 2),
+    "MKN": ("pmos", 12, 0.5, 1),
     "MCN": ("nmos", 16, 0.5, 2),
-    "MIN": ("nmos", 2, 0.5, 1),
+    "MIN": ("nmos", 0.5, 0.3, 1),
     "MBP2": ("nmos", 1.2, 2, 1),
-    "MRA": ("nmos", 5, 2, 1),
-    "MCD": ("nmos", 100, 10, 10),    # one of the two halves of XMCD
+    "MRA": ("nmos", 14.4, 2, 3),
+    "MKP": ("nmos", 1, 0.5, 1),
+    "MCD": ("pmos", 100, 10, 10),    # one of the six rows of XMCD
 }
-SEGMENT = 105.0   # rppd unit segment, 1 um wide: RB is two in series, RR four
-CAPS = [("XCB", 26, "GP", "GN"), ("XCFP", 26, "YP", "ZP"), ("XCFN", 18, "YN", "ZN")]  # side, top plate, bottom plate
+OUTPUT_GROUPS = (7, 7, 6, 7)  # fingers of XMPOA to XMPOD and of XMNOA to XMNOD, a replica unit between each two
+MCD_ROWS = 6      # rows of XMCD, 600 um in all
+SEGMENT = 105.0   # rppd unit segment, 1 um wide: RB and RX are two in series, RR four
+CAPS = [("XCB", 26, "GP", "GN"), ("XCFP", 18, "YP", "ZP"), ("XCFN", 15.5, "YN", "ZN")]  # side, top plate, bottom plate
 
 layout = pya.Layout()
 layout.technology_name = technology
@@ -86,9 +89,7 @@ def snap(value):
 
 
 def place(cell, x, y, rotation=0):
-    transform = pya.DTrans(rotation, False, snap(x), snap(y))
-    top.insert(pya.DCellInstArray(cell.cell_index(), transform))
-    return transform
+    return top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(rotation, False, snap(x), snap(y))))
 
 
 def rect(layer, x1, y1, x2, y2):
@@ -114,6 +115,7 @@ def unique(nets):
 # its right end.
 
 tracks = []  # (net, y, right end)
+placed = []  # (instance, (gate, source, drain)) of every MOS unit
 
 
 def track(net, y, right):
@@ -124,7 +126,8 @@ def track(net, y, right):
 # Devices sit left to right on one baseline. Source and drain strips run down
 # in Metal1 to one track a net below the row, and each gate strap climbs in
 # Metal1 to its gate track above the tallest device. Items are (size, gate,
-# source, drain) or a float, which is extra space.
+# source, drain), with a count of the size's fingers as a fifth entry where a
+# device repeats them, or a float, which is extra space.
 
 def row(y, items):
     units, x = [], 0.0
@@ -132,21 +135,24 @@ def row(y, items):
         if isinstance(item, float):
             x += item
             continue
-        size, gate, source, drain = item
+        size, gate, source, drain, *count = item
         device, w, l, fingers = SIZES[size]
+        repeat = count[0] if count else 1
+        w, fingers = w * repeat, fingers * repeat
         cell = pcell(device, w=f"{w:.3f}u", l=f"{l}u", ng=fingers)
         width = cell.dbbox_per_layer(LAYERS["Activ"]).width()
         strips = [source if index % 2 == 0 else drain for index in range(fingers + 1)]
-        units.append((cell, x, width, w / fingers, gate, strips))
+        units.append((cell, x, width, w / fingers, (gate, source, drain), strips))
         x += width + GAP
     low = {net: y + PITCH * index for index, net in enumerate(unique(n for u in units for n in u[5]))}
     base = max(low.values()) + 1.0
     height = max(unit[3] for unit in units)
-    high = {net: base + height + 1.2 + PITCH * index for index, net in enumerate(unique(u[4] for u in units))}
+    high = {net: base + height + 1.2 + PITCH * index for index, net in enumerate(unique(u[4][0] for u in units))}
 
     end = x - GAP
-    for cell, x, width, finger, gate, strips in units:
-        place(cell, x, base)
+    for cell, x, width, finger, roles, strips in units:
+        gate = roles[0]
+        placed.append((place(cell, x, base), roles))
         edges = sorted({(left, right) for left, right, bottom, upper in spans(cell, "Metal1")})
         if len(edges) != len(strips):
             stop(f"{cell.name} has {len(edges)} strips, expected {len(strips)}")
@@ -203,17 +209,34 @@ def strip(y, kind, net, left, right, routed=True):
     return y + 1.0
 
 
+# OUTPUT ROWS
+# Each output device is a row of groups of its own finger, and a replica unit
+# of that finger sits between each two groups with a dummy on either side of
+# it. Dummies of the same finger close the row's ends. The groups of 7, 7, 6
+# and 7 fingers put the three units' centroid within 0.25 um of the device's.
+
+def output_row(y, size, gate, source, drain, replica, rail, extra=()):
+    dummy = (size, rail, rail, rail)
+    items = [dummy]
+    for index, fingers in enumerate(OUTPUT_GROUPS):
+        if index:
+            items += [dummy, (size, *replica), dummy]
+        items.append((size, gate, source, drain, fingers))
+    return row(y, items + [dummy, *extra])
+
+
 # OUTPUT NMOS
-# MNO sits in an isolated p-well (the kit's isolbox) tied to VSSO, because the
-# substrate is one net with VSS and would short VSSO to it. The box's n-ring is
-# tied to VDDO. MNR stays on the substrate beside it, with the same finger.
+# MNO and its replica units sit in an isolated p-well (the kit's isolbox) tied
+# to VSSO, because the substrate is one net with VSS and would short VSSO to
+# it. The replicas' sources reach VSS on their own track. The box's n-ring is
+# tied to VDDO.
 
 RING = 1.05        # isolbox well width
 RING_METAL = 0.54  # centre line of its Metal1 ring, out from the well's inner edge
 y = tie(0.0, "ptap1", "VSS") + 2.0
 inner = y + RING
-mno_top, extents = row(inner + 3.0, [("MNO", "GN", "VSSO", "OUT"), 6.0, ("MNR", "B", "VSS", "D")])[:2]
-left, right = extents[0][0] - 1.5, extents[0][1] + 1.5
+mno_top, extents = output_row(inner + 3.0, "MNO", "GN", "VSSO", "OUT", ("B", "VSS", "D"), "VSSO")[:2]
+left, right = extents[0][0] - 1.5, extents[-1][1] + 1.5
 strip(inner + 1.0, "ptap1", "VSSO", left + 1.0, right - 1.0)
 box_height = mno_top + 0.5 - inner
 place(pcell("isolbox", l=f"{right - left + 2 * RING:.2f}u", w=f"{box_height + 2 * RING:.2f}u",
@@ -225,14 +248,14 @@ y = tie(inner + box_height + RING + 2.0, "ptap1", "VSS") + 1.5
 # NMOS ROWS
 
 y = row(y, [("MCN", "ZN", "SN", "GN"), ("MIN", "YN", "VSS", "ZN"), ("MBP2", "NBIAS", "VSS", "ZP"),
-            ("MRA", "NBIAS", "VSS", "A")])[0]
+            ("MRA", "NBIAS", "VSS", "A"), ("MKP", "PQ", "ZP", "VDD")])[0]
 y = tie(y, "ptap1", "VSS") + 1.5
 NCASCODES = {"b": ("GNB", "BP1", "YP"), "f": ("GNB", "SN", "YN"), "g": ("GNB", "GS", "GNB"),
              "n": ("GNB", "RNS", "B"), "q": ("GNB", "RQS", "PQ")}
 y = unit_row(y, "NCASC", mirrored("", "nqnq", "bfg", ""), NCASCODES, "VSS")
 y = tie(y, "ptap1", "VSS") + 1.5
 
-# The IB sinks and their NB diode share one row of 3 um units, mirrored about
+# The IB sinks and their NB diode share one row of 12 um units, mirrored about
 # the centre, with the follower bias and the hold unit at the ends.
 NUNITS = {"S": ("NB", "VSS", "SN"), "Y": ("NB", "VSS", "NB"), "N": ("NB", "VSS", "RNS"),
           "Q": ("NB", "VSS", "RQS"), "B": ("NB", "VSS", "BP1"), "G": ("GS", "VSS", "GS")}
@@ -240,24 +263,25 @@ y = unit_row(y, "NUNIT", mirrored("G", "SYNQSYSNQS", "S", "B"), NUNITS, "VSS")
 y = tie(y, "ptap1", "VSS") + 1.5
 
 # RESISTOR ARRAY
-# Horizontal rppd segments, RB's two interleaved with RR's four on one
-# centroid, and a dummy on VSS at each end. Left ends carry the terminals and
-# RR's lower link, right ends the upper links in Metal2 columns.
+# Horizontal rppd segments: RX's two at the ends, RB's two interleaved with
+# RR's four between them, all on one centroid, and a dummy on VSS at each end.
+# Left ends carry the terminals and RR's lower link, right ends the upper
+# links in Metal2 columns.
 
-PATTERN = "dRBRRBRd"
-TERMINALS = {1: "A", 2: "GP", 5: "GN", 6: "B"}
-LINKS = [(1, 3, 1.0), (4, 6, 1.0), (2, 5, 2.0)]  # segments joined at their right ends, column offset
+PATTERN = "dXRBRRBRXd"
+TERMINALS = {1: "VDD", 2: "A", 3: "GP", 6: "GN", 7: "B", 8: "XS"}
+LINKS = [(2, 4, 1.0), (5, 7, 1.0), (3, 6, 2.0), (1, 8, 3.0)]  # segments joined at their right ends, column offset
 segment = pcell("rppd", w="1u", l=f"{SEGMENT}u")
 pads = []
 for index in range(len(PATTERN)):
-    transform = place(segment, 1.0, y + 2.0 * index + 1.0, rotation=3)
+    transform = place(segment, 1.0, y + 2.0 * index + 1.0, rotation=3).dcplx_trans
     pads.append(sorted((shape.dbbox().transformed(transform) for shape in segment.each_shape(LAYERS["Metal1"])),
                        key=lambda box: box.left))
 for index, net in TERMINALS.items():
     pad = pads[index][0]
     via(pad.center().x, pad.center().y, "Metal1", "Metal2", rows=2)
     track(net, pad.center().y, pad.center().x)
-rect("Metal1", pads[3][0].left, pads[3][0].bottom, pads[4][0].right, pads[4][0].top)
+rect("Metal1", pads[4][0].left, pads[4][0].bottom, pads[5][0].right, pads[5][0].top)
 for first, second, offset in LINKS:
     column = pads[first][1].right + offset
     for index in (first, second):
@@ -273,20 +297,17 @@ for pad in pads[-1]:
     rect("Metal1", pad.left, pad.bottom, pad.right, upper + 0.5)
 y = tie(upper, "ptap1", "VSS") + 1.5
 
-# MOS CAPACITOR
-# XMCD is drawn as two halves of ten 10 um fingers, one row each.
-
-for _ in range(2):
-    y = row(y, [("MCD", "D", "VSS", "VSS")])[0]
-    y = tie(y, "ptap1", "VSS") + 1.5
-
 # PMOS ROWS
-# One n-well on VDD. The IB sources and their PQ diode share one row of
-# 10 um units, mirrored about the centre as the sinks are.
+# One n-well on VDD. XMCD is drawn as six rows of ten 10 um fingers at the
+# bottom. The IB sources and their PQ diode share one row of 10 um units,
+# mirrored about the centre as the sinks are.
 
 well_bottom = y
 y = tie(y + 1.0, "ntap1", "VDD") + 1.5
 first = len(sequence)
+for _ in range(MCD_ROWS):
+    y = row(y, [("MCD", "D", "VDD", "VDD")])[0]
+    y = tie(y, "ntap1", "VDD") + 1.5
 PUNITS = {"S": ("PQ", "VDD", "SP"), "Q": ("PQ", "VDD", "RQD"), "R": ("PQ", "VDD", "RPS"),
           "N": ("PQ", "VDD", "BN1"), "G": ("PQ", "VDD", "GIS")}
 y = unit_row(y, "PUNIT", mirrored("N", "SQRSSRQS", "S", "G"), PUNITS, "VDD")
@@ -296,29 +317,31 @@ PCASCODES = {"p": ("PCAS", "SP", "YP"), "b": ("PCAS", "BN1", "YN"), "g": ("PCAS"
 y = unit_row(y, "PCASC", mirrored("", "qrqr", "pbg", ""), PCASCODES, "VDD")
 y = tie(y, "ntap1", "VDD") + 1.5
 y = row(y, [("MCP", "ZP", "SP", "GP"), ("MIP", "YP", "VDD", "ZP"), ("MBN2", "PBIAS", "VDD", "ZN"),
-            ("MGF", "PBIAS", "VDD", "GNB"), ("MRD", "PBIAS", "VDD", "D"), ("MX", "D", "VDD", "NB")])[0]
+            ("MGF", "PBIAS", "VDD", "GNB"), ("MRD", "PBIAS", "VDD", "D"), ("MX", "D", "XS", "NB")])[0]
 y = tie(y, "ntap1", "VDD")
 pmos_right = max(entry[1] for entry in sequence[first:] if entry[0] == "row")
 sequence.append(("edge",))
 rect("NWell", -2.0, well_bottom, pmos_right + 1.5, y + 1.0)
 
 # OUTPUT PMOS
-# MPO's n-well is VDDO and MPR's is VDD, so MPR sits beside it in a well of
-# its own. MPR's tie shares the tie row's height and reaches its source track
-# in Metal1, because a second tie track there would cross MPO's.
+# MPO and its replica units share one n-well on VDDO, and the replicas'
+# sources reach VDD on their own track. The ZN clamp XMKN sits beside it in a
+# well of its own on ZN, whose tie shares the tie row's height and reaches its
+# track in Metal1, because a second tie track there would cross MPO's.
 
 well_bottom = y + 3.0
 start = well_bottom + 1.0
 tie_top = start + 1.0 + 1.5
-mpo_top, extents, low = row(tie_top, [("MPO", "GP", "VDDO", "OUT"), 4.0, ("MPR", "A", "VDD", "A")])
-(mpo_left, mpo_right), (mpr_left, mpr_right) = extents
+mpo_top, extents, low = output_row(tie_top, "MPO", "GP", "VDDO", "OUT", ("A", "VDD", "A"), "VDDO",
+                                   extra=[4.0, ("MKN", "GS", "ZN", "VSS")])
+(mpo_left, mpo_right), (mkn_left, mkn_right) = (extents[0][0], extents[-2][1]), extents[-1]
 strip(start, "ntap1", "VDDO", mpo_left - 0.5, mpo_right + 0.5)
 strip(mpo_top, "ntap1", "VDDO", mpo_left - 0.5, mpo_right + 0.5)
-strip(start, "ntap1", "VDD", mpr_left - 0.5, mpr_right + 1.5, routed=False)
-rect("Metal1", mpr_right + 0.3, start + 0.5, mpr_right + 0.7, low["VDD"] + 0.2)
-via(mpr_right + 0.5, low["VDD"], "Metal1", "Metal2", rows=1)
+strip(start, "ntap1", "ZN", mkn_left - 0.5, mkn_right + 1.5, routed=False)
+rect("Metal1", mkn_right + 0.3, start + 0.5, mkn_right + 0.7, low["ZN"] + 0.2)
+via(mkn_right + 0.5, low["ZN"], "Metal1", "Metal2", rows=1)
 rect("NWell", mpo_left - 1.5, well_bottom, mpo_right + 1.5, mpo_top + 2.0)
-rect("NWell", mpr_left - 1.5, well_bottom, mpr_right + 2.5, mpo_top)
+rect("NWell", mkn_left - 1.5, well_bottom, mkn_right + 2.5, mpo_top)
 y = mpo_top + 4.0
 
 # MIM CAPACITORS
@@ -369,6 +392,46 @@ for net, track_y, right in tracks:
 missing = [port for port in PORTS + PROBES if port not in nets]
 if missing:
     stop(f"ports without a track: {', '.join(missing)}")
+
+# DEVICE TAGS
+# Every MOS instance carries its schematic name in GDS property 1, which LVS
+# ignores and scripts/placement.py reads. The name follows from the unit's
+# gate, source and drain. Units of one family take its numbers (#) in placement
+# order, and the units of one split device its letters. A unit with one net on
+# all three is a dummy.
+
+DEVICES = {  # gate, source, drain: schematic device
+    ("GP", "VDDO", "OUT"): "XMPO", ("A", "VDD", "A"): "XMPR",
+    ("GN", "VSSO", "OUT"): "XMNO", ("B", "VSS", "D"): "XMNR",
+    ("ZN", "SN", "GN"): "XMCN", ("YN", "VSS", "ZN"): "XMIN", ("NBIAS", "VSS", "ZP"): "XMBP2",
+    ("NBIAS", "VSS", "A"): "XMRA", ("PQ", "ZP", "VDD"): "XMKP",
+    ("GNB", "BP1", "YP"): "XMBP1C", ("GNB", "SN", "YN"): "XMFN", ("GNB", "GS", "GNB"): "XMGB",
+    ("GNB", "RNS", "B"): "XMRNC#", ("GNB", "RQS", "PQ"): "XMRQN#",
+    ("NB", "VSS", "SN"): "XMSN#", ("NB", "VSS", "NB"): "XMY#", ("NB", "VSS", "RNS"): "XMRN#",
+    ("NB", "VSS", "RQS"): "XMRQ#", ("NB", "VSS", "BP1"): "XMBP1", ("GS", "VSS", "GS"): "XMGS",
+    ("D", "VDD", "VDD"): "XMCD",
+    ("PQ", "VDD", "SP"): "XMSP#", ("PQ", "VDD", "RQD"): "XMRQB#", ("PQ", "VDD", "RPS"): "XMRP#",
+    ("PQ", "VDD", "BN1"): "XMBN1", ("PQ", "VDD", "GIS"): "XMGI",
+    ("PCAS", "SP", "YP"): "XMFP", ("PCAS", "BN1", "YN"): "XMBN1C", ("PCAS", "GIS", "GNB"): "XMGIC",
+    ("PCAS", "RQD", "PQ"): "XMRQC#", ("PCAS", "RPS", "A"): "XMRPC#",
+    ("ZP", "SP", "GP"): "XMCP", ("YP", "VDD", "ZP"): "XMIP", ("PBIAS", "VDD", "ZN"): "XMBN2",
+    ("PBIAS", "VDD", "GNB"): "XMGF", ("PBIAS", "VDD", "D"): "XMRD", ("D", "XS", "NB"): "XMX",
+    ("GS", "ZN", "VSS"): "XMKN",
+}
+
+for roles in unique(roles for instance, roles in placed):
+    units = [instance for instance, unit_roles in placed if unit_roles == roles]
+    device = "dummy" if len(set(roles)) == 1 else DEVICES.get(roles)
+    if device is None:
+        stop(f"no schematic device has gate, source and drain {', '.join(roles)}")
+    for index, instance in enumerate(units):
+        if device.endswith("#"):
+            name = device[:-1] + str(index + 1)
+        elif len(units) > 1 and device != "dummy":
+            name = device + chr(ord("A") + index)
+        else:
+            name = device
+        instance.set_property(1, name)
 
 os.makedirs(os.path.dirname(os.path.abspath(output)), exist_ok=True)
 layout.write(output)
