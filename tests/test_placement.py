@@ -127,6 +127,14 @@ def test_replica_inside_the_row_passes():
     assert code == 0, output
 
 
+def test_drawn_output_rows_pass():
+    # The positions of the drawn jonbuf_out: four finger groups per output
+    # device, a replica unit between each two.
+    findings = judged("out_replica_groups")
+    assert failures(findings) == []
+    assert sum("sits between" in message for passed, message in findings) == 6
+
+
 def test_replica_beside_the_row_fails():
     assert failures(judged("out_replica_beside")) == ["XMNRA at (16.000, 17.500) is in no row of XMNO"]
 
