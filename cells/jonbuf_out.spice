@@ -37,7 +37,7 @@ XMIP ZP YP VDD VDD sg13_lv_pmos w=4u l=0.5u ng=1              ; inverting gain s
 XMBP1 BP1 NB VSS VSS sg13_lv_nmos w=12u l=3u ng=1             ; follower bias, one IB/8 unit
 XMBP1C YP GNB BP1 VSS sg13_lv_nmos w=2u l=1u ng=1             ; one NMOS cascode unit
 XMBP2 ZP NBIAS VSS VSS sg13_lv_nmos w=1.2u l=2u ng=1          ; inverter bias, IBIAS/5
-XCFP YP ZP cap_cmim w=18u l=18u                               ; 0.5 pF Miller, YP dominant
+XCFP YP ZP cap_cmim w=21u l=21u                               ; 0.65 pF Miller, YP dominant
 * ZP falls to VSS while MPO is off with the output at a rail. The clamp holds it
 * one NMOS VGS below PQ.
 XMKP VDD PQ ZP VSS sg13_lv_nmos w=1u l=0.5u ng=1              ; ZP clamp, off in normal operation
@@ -54,11 +54,11 @@ XMSN8 SN NB VSS VSS sg13_lv_nmos w=12u l=3u ng=1
 XMSN9 SN NB VSS VSS sg13_lv_nmos w=12u l=3u ng=1
 XMCN GN ZN SN VSS sg13_lv_nmos w=16u l=0.5u ng=2              ; shunt device, low VDSsat for GN's range
 XMFN YN GNB SN VSS sg13_lv_nmos w=2u l=1u ng=1                ; follower, one NMOS cascode unit, holds SN
-XMIN ZN YN VSS VSS sg13_lv_nmos w=0.5u l=0.3u ng=1            ; inverting gain stage of the FVF loop, short and narrow for XMFN's VDS
+XMIN ZN YN VSS VSS sg13_lv_nmos w=1u l=0.3u ng=1              ; inverting gain stage of the FVF loop, short for XMFN's VDS
 XMBN1 BN1 PQ VDD VDD sg13_lv_pmos w=10u l=1u ng=1             ; follower bias, one IB/8 unit
 XMBN1C YN PCAS BN1 VDD sg13_lv_pmos w=2u l=0.5u ng=1          ; one PMOS cascode unit
 XMBN2 ZN PBIAS VDD VDD sg13_lv_pmos w=5.6u l=1u ng=1          ; inverter bias, IBIAS/5
-XCFN YN ZN cap_cmim w=15.5u l=15.5u                           ; 0.36 pF Miller, YN dominant
+XCFN YN ZN cap_cmim w=21u l=21u                               ; 0.65 pF Miller, YN dominant
 * ZN rails at VDD while MNO is off with the output at a rail, and then slews
 * back through XCFN. The clamp holds ZN one PMOS VSG above GS, the level that
 * SN rests at, so the loop comes back from just above its operating point.

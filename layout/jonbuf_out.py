@@ -43,7 +43,7 @@ SIZES = {
     "MX": ("pmos", 10, 2, 2),
     "MKN": ("pmos", 12, 0.5, 1),
     "MCN": ("nmos", 16, 0.5, 2),
-    "MIN": ("nmos", 0.5, 0.3, 1),
+    "MIN": ("nmos", 1, 0.3, 1),
     "MBP2": ("nmos", 1.2, 2, 1),
     "MRA": ("nmos", 14.4, 2, 3),
     "MKP": ("nmos", 1, 0.5, 1),
@@ -52,7 +52,7 @@ SIZES = {
 OUTPUT_GROUPS = (7, 7, 6, 7)  # fingers of XMPOA to XMPOD and of XMNOA to XMNOD, a replica unit between each two
 MCD_ROWS = 6      # rows of XMCD, 600 um in all
 SEGMENT = 105.0   # rppd unit segment, 1 um wide: RB and RX are two in series, RR four
-CAPS = [("XCB", 26, "GP", "GN"), ("XCFP", 18, "YP", "ZP"), ("XCFN", 15.5, "YN", "ZN")]  # side, top plate, bottom plate
+CAPS = [("XCB", 26, "GP", "GN"), ("XCFP", 21, "YP", "ZP"), ("XCFN", 21, "YN", "ZN")]  # side, top plate, bottom plate
 
 layout = pya.Layout()
 layout.technology_name = technology
