@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed three times. The first review found R1 to R9, fixed in the plan before any design work, and the second (C1 to C4) was done by reading the plan and the specification. The third read the first cut as a design review (F1 to F5) and then reviewed the revised output stage, the FVF dynamic floating battery (R10 to R14). Each entry below gives the failing case, its severity, what the design does about it, and the run that covers it with that run's result.
+The plan was reviewed four times. The first review found R1 to R9, fixed in the plan before any design work, and the second (C1 to C4) was done by reading the plan and the specification. The third read the first cut as a design review (F1 to F5) and then reviewed the revised output stage, the FVF dynamic floating battery (R10 to R14). The fourth read the drawn core (F6 to F14), with a trial of cascoded Miller compensation (R15), and then reviewed the revised plan (R16 to R19). Each entry below gives the failing case, its severity, what the design does about it, and the run that covers it with that run's result.
 
-The sign-off figures are from one ``signoff run -j 6 signoff/jonbuf.toml`` at every corner, with all five leaf blocks drawn and simulated from their extracted layouts. The review runs are ``make review`` (the review benches of signoff/jonbuf.toml run by ``signoff sim --schematic``, written up by scripts/review.py, results in doc/review/), so their operating points are from the schematic. The first-review entries that the battery change makes moot say so.
+The results of the first three reviews are from the sign-off run of the revision before the output-stage repairs (commit 61da462), and where the fourth review changed a fix, its own entry says so. The fourth review's results are from one ``signoff run -j 6 signoff/jonbuf.toml`` on the committed tree at every corner, with all five leaf blocks drawn and simulated from their extracted layouts. The review runs are ``make review`` (the review benches of signoff/jonbuf.toml run by ``signoff sim --schematic``, written up by scripts/review.py, results in doc/review/), so their operating points are from the schematic. The first-review entries that the battery change makes moot say so.
 
 First review
 ------------
@@ -63,7 +63,7 @@ First review
    * - R8
      - The summing mirror current follows the tail switch, so headroom at one end is short.
      - Fails a budget, gain and offset at risk
-     - Mirror on the NMOS side. Two copies of half the N tail (XMPJ1, XMPJ2) feed the sink nodes, so the mirror carries 70 to 84 uA at every input level and its headroom and pole no longer follow the switch.
+     - Mirror on the NMOS side. Two copies of half the N tail (XMPJ1, XMPJ2) fed the sink nodes, so the mirror carries 70 to 84 uA at every input level and its headroom and pole no longer follow the switch. Since the fourth review four fifths of the stolen tail feed the sink nodes directly and XMPJ1 and XMPJ2 the remaining tenth each (R16).
      - review_op at both ends, offset bench
      - Mirror pole about 4 times the UGF (review_poles). Systematic offset 0.52, 0.34 and 0.38 mV at 0.2 V, mid-supply and 1.0 V at tt_1v20_27c (extracted). At the input ends it exceeds 0.5 mV at ff_1v26_105c (R14).
    * - R9
@@ -89,7 +89,7 @@ Second review
    * - C1
      - The 1 us ramp pushes current through the Miller capacitors into GP and GN, which can start a battery that a 1 ms processor supply ramp would leave off.
      - Possible stuck state
-     - The startup bench also runs a 1 ms supply ramp and a case where IBIAS arrives 5 us after the supply. startup_us is the worst case. The two cases are also project rows (start_up_slow_supply, start_up_late_bias).
+     - The startup bench also runs a 1 ms supply ramp and a case where IBIAS arrives 5 us after the supply, as project rows of their own (start_up_slow_supply, start_up_late_bias). Since the fourth review startup_us is the 1 us ramp that the start_up row describes, and the input follows the supply 0.2 V below it during every ramp.
      - startup bench at every corner
      - Both cases are in band as soon as their ramp ends (0 us) at every corner. With IBIAS absent the floor current alone keeps the buffer following its input.
    * - C2
@@ -101,13 +101,13 @@ Second review
    * - C3
      - Feedback from the far end of a 150 Ohm sense line adds about 13 deg of lag, which no bench includes.
      - Fails phase_margin in use
-     - The sense line is limited to 150 Ohm, and the ac bench takes a line resistance as a parameter. A project row holds the margin with 150 Ohm at every corner.
+     - The sense line is limited to 150 Ohm, and the ac bench takes a line resistance as a parameter, since the fourth review as four RC sections with the line's capacitance (0.2 fF per um of a 0.2 um Metal3 line). The phase margin is read at every 0 dB crossing. A project row holds the margin with 150 Ohm at every corner.
      - phase_margin_sense_line (ac bench with rline = 150)
      - 80.9 deg at tt_1v20_27c, 71.5 deg worst (ff_1v26_105c), extracted, limit 55 deg.
    * - C4
      - With a 120 uA budget the N pair takes 30 uA from each fold source at VDD - 0.2 V, so the cascode branches starve.
      - No gain at high inputs
-     - The switch compensation (XMNK, XMPK1, XMPK2) returns half of the N tail to each fold node, so the fold sources need carry only the branch, which is 40 uA at every input level. XMPJ1 and XMPJ2 do the same for the sink nodes, so the mirror carries 70 to 84 uA.
+     - The switch compensation (XMNK, XMPK1, XMPK2) returns half of the N tail to each fold node, so the fold sources need carry only the branch, which is 40 uA at every input level. XMPJ1 and XMPJ2 did the same for the sink nodes, so the mirror carries 70 to 84 uA (since the fourth review the tail switch feeds the sink nodes itself, R16).
      - review_sweep and review_op, iq bench
      - Supply current 532 uA at tt_1v20_27c with the input at mid-supply, extracted (budget 560 uA, limit 600 uA).
 
@@ -133,7 +133,7 @@ Third review
    * - F2
      - The output devices carried 192 to 373 uA over the corners for a 270 uA design.
      - The battery did not set Iq
-     - The replica sets IB so that the battery equals VDD - VSG(MPR) - VGS(MNR) at Iref. Iref is 9.3 uA, so that the drain-voltage difference between the replicas and the output devices (about 6 %) leaves 270 uA at the typical corner.
+     - The replica sets IB so that the battery equals VDD - VSG(MPR) - VGS(MNR) at Iref. Iref is 9.3 uA (since the fourth review the replicas carry 3 Iref, F8), so that the drain-voltage difference between the replicas and the output devices (about 6 %) leaves 270 uA at the typical corner.
      - output_stage_current (iqout bench, 1.14 and 1.26 V at every corner); a 30-sample mismatch run of the same bench
      - -5.6 % to +7.6 % of 270 uA, extracted. The mismatch sigma is 7.4 % (30 samples, schematic), MNR, a 1.5 um by 0.26 um finger, has the largest threshold sigma of the replica devices (6.2 mV by the kit's constants).
    * - F3
@@ -145,7 +145,7 @@ Third review
    * - F4
      - Every operating point needed gmin stepping, and the rppd models printed vmax warnings.
      - A wrong operating point could pass silently
-     - The cause is in the kit's compiled MOS model, which limits no voltage between Newton iterations; the vmax warnings mark iterations beyond 9.9e9 V. rshunt=1e12 in every configuration, and make op-check fails any run whose operating point fell back to a transient (doc/failures/op-convergence.md).
+     - The cause is in the kit's compiled MOS model, which limits no voltage between Newton iterations; the vmax warnings mark iterations beyond 9.9e9 V. rshunt=1e12 in every configuration (1e10 since the fourth review, doc/failures/op-convergence.md), and make op-check fails any run whose operating point fell back to a transient (doc/failures/op-convergence.md).
      - make op-check after the sign-off runs; make review
      - No fallback in the sign-off runs or in the 29 review runs. The gmin stepping stays, stated in signoff/pending.
    * - F5
@@ -157,7 +157,7 @@ Third review
    * - R10
      - The first revision's P-type two-FVF converter left its B follower in deep triode at the fast corners, and Iq near 1 mA.
      - The replica did not set Iq at the fast corners
-     - The servoed replica is used (MPR diode at Iref, RR of two RB carrying IB/2 to MNR's gate, MNR's Iref-loaded drain D driving the IB copies). D drives only XMX, and every IB copy takes its gate from NB or from PQ, so the loop has no positive branch (doc/failures/replica-loop-stability.md). XMCD (24 pF) on D sets its dominant pole.
+     - The servoed replica is used (MPR diode at Iref, RR of two RB carrying IB/2 to MNR's gate, MNR's Iref-loaded drain D driving the IB copies). D drives only XMX, and every IB copy takes its gate from NB or from PQ, so the loop has no positive branch (doc/failures/replica-loop-stability.md). XMCD (24 pF) on D set its dominant pole; since the fourth review it is a PMOS capacitor of about 70 pF to VDD (F6, R17).
      - review_op at ss_1v14_0c and ff_1v26_105c at 1.14 and 1.26 V with the output at 0.2 V and VDD - 0.2 V (doc/review/op_*_1v14.md, op_*_1v26.md); replica_loop_step; output_stage_current
      - Iq row met. The replica loop's step overshoot is under 0.1 % at the five corners, extracted, and 3.3 % at the fast cold crossing with worst-case resistors (doc/crossings.md). The replica devices and the loop's cascodes keep their saturation at both corners and supplies, apart from the PMOS low-voltage diode XMRQC and the N follower XMFN (below).
    * - R11
@@ -185,3 +185,101 @@ Third review
      - offset_systematic_low, _mid, _high at every corner; dc_gain
      - dc_gain kept (69.5 dB worst). The systematic offset is at most 0.46 mV at mid-supply, but 1.07 mV at 0.2 V and 0.75 mV at VDD - 0.2 V at ff_1v26_105c after three recorded attempts (doc/failures/systematic-offset.md). Both rows stay on signoff/pending.
 
+
+Fourth review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 10 24 18 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Run
+     - Result
+   * - F6
+     - A 100 mV, 5 ns supply step took the output devices from 274 uA to 8 to 92 uA and put 40 to 50 mV on OUT for 350 to 380 ns, because D's 24 pF went to VSS while XMX takes its VSG from VDD.
+     - Hazard in use
+     - D's capacitor XMCD is a PMOS gate capacitor to VDD (about 70 pF, grown for R17), and the Miller capacitor on DPB (R15) takes the supply out of GP.
+     - supply_step rows at every corner (50 mV, 10 ns edges, up and down)
+     - OUT moves 4.4 mV at most and is back within 1 mV in 106 ns at most; MPO and MNO keep 168 uA or more (half of 27 Iref is 135 uA).
+   * - F7
+     - With INP at VDD, ZN rails and MNO turns off, and the step back to mid-supply took 425 to 704 ns to settle within 1 mV.
+     - Hazard in use
+     - XMKN and XMKP clamp the FVF loops' shunt gates near their operating points, referred to GS and PQ so that they track the corners; the FVF Miller capacitors are 0.65 pF; XMIN is short so that XMFN keeps its VDS (doc/failures/fvf-follower-headroom.md). A clamp on GP or GN would leak into the battery (doc/failures/rail-recovery.md).
+     - rail_recovery_low and rail_recovery_high at every corner
+     - From 0 V 261 ns worst; from VDD 317 ns at ss_1v14_0c and 282 ns or less elsewhere. rail_recovery_high stays on signoff/pending after the recorded attempts.
+   * - F8
+     - The quiescent current rested on single-finger replicas drawn outside their arrays, with a mismatch sigma of 7.4 %.
+     - Hazard in use (Iq, gain, UGF)
+     - Three fingers each of MPO and MNO at 3 Iref, inside the output rows between finger groups with dummies beside them, bodies on VDDO and VSSO and sources on VDD and VSS. The dominant spread was the IB copy ratio, so the NMOS IB units are 12 um by 3 um (doc/failures/output-current-mismatch.md).
+     - output_stage_current_mismatch (30 samples at tt_1v20_27c); make placement on the built GDS
+     - Mean and 3 sigma within -9.5 % to +10.2 %. Each replica unit sits between two output groups (make placement).
+   * - F9
+     - The model's parameters defaulted to typical values, so a card without cc could still agree with the transistors.
+     - The model row would not catch a broken model bench
+     - Every parameter defaults outside its range; the bench refuses a card that lacks an entry, and the model counts defaulted entries.
+     - tests/test_model.py (each entry dropped in turn); the model bench under the miller_cap_half_area fault (doc/model.md)
+     - The tests pass. Under the fault the model's cc reads 2.89 pF at tt_1v20_27c (5.78 pF without it) and its UGF 34.0 MHz against the transistors' 34.8 MHz.
+   * - F10
+     - The systematic offset at the input ends had a second cause, XMNC1 in triode at ff_1v26_105c.
+     - The project's systematic-offset rows
+     - Summing cascodes 1 um long and twice as wide, and mirror units of 9 um by 3 um, which raise the mirror gate and give XMNC1 its VDS back. A resistor lift of XMNC1's drain cannot be drawn without a current of its own (doc/failures/systematic-offset.md).
+     - offset_systematic_low, _mid, _high at every corner
+     - 0.85 mV at 0.2 V at ff_1v26_105c, 0.46 mV or less at every other corner and level; offset_systematic_low stays on signoff/pending.
+   * - F11
+     - PSRR was 22.8 dB at 1 MHz and 6.7 dB at 10 MHz, because the Miller capacitor tied GP to OUT.
+     - Hazard in use
+     - The Miller capacitor goes into DPB (R15).
+     - psrr_1mhz and psrr_10mhz at every corner; datasheet supply-rejection curve
+     - 35.6 dB and 24.8 dB worst (ss_1v14_105c), 37.9 dB and 27.5 dB at tt_1v20_27c. The stretch row at 1 kHz is 63.2 dB.
+   * - F12
+     - The whole amplifier is not drawn.
+     - A requirement missing
+     - Not done in this revision. jonbuf_core stands on signoff/pending as unbuilt.
+     - none yet
+     - Open.
+   * - F13
+     - A shorted output would push 13.3 mA through narrow output wiring.
+     - Hazard in use
+     - Belongs to the whole-core layout's straps (F12), not done in this revision.
+     - none yet
+     - Open, with F12.
+   * - F14
+     - Nothing checked placement, and the layout-rule tests missed factor-of-two changes.
+     - A verification gap
+     - make placement reads the tags of every built GDS (centroids of the input pairs and the summing mirror, replicas inside their rows), with cases in tests/cases/placement/ that must fail (AABB, a replica beside or at the end of its row). tests/test_layout_rules.py has cases on every metal for .e and .f, M1.f and TopMetal2's width threshold.
+     - make placement in make test; tests/test_placement.py, tests/test_layout_rules.py
+     - Pass. Halving or doubling each value of the measured rules, one at a time on a scratch copy (66 mutants), failed a test every time.
+   * - R15
+     - A trial moved the Miller capacitor from GP into DPB and gained about 13 dB of PSRR, with a starved cascode on rising edges and 60 deg with the sense line left.
+     - None as tried
+     - jonbuf_comp is XCC (5.8 pF) through XRZ (100 Ohm) into DPB; no capacitor goes to DNB. The model takes the cascode as an ideal buffer of measured share hc (doc/failures/cascode-model-conductance.md).
+     - ac, psrr, supply_step, settle, phase_margin_sense_line, model_ugf_agreement at every corner
+     - Phase margin 76.5 deg worst without the line and 59.8 deg with it (ff_1v26_0c); model within 5.0 %.
+   * - R16
+     - The repairs did not fit the current budget, and standing current in the fold branches for the Miller edge would break 600 uA; near VDD the supply current was 672 uA.
+     - Breaks a budget and a hazard in use
+     - Four fifths of the stolen tail go straight into the sink nodes; the PCAS, NCAS and VSW bias branches carry a half, a third and a half of IBIAS. A floor for XMNC2 was tried three ways and taken back (doc/failures/miller-edge-starvation.md).
+     - quiescent_current, quiescent_current_high_input; a probe deck of a step near VDD
+     - 545 uA at mid-supply and 639 uA at VDD - 0.2 V (tt_1v20_27c); quiescent_current_high_input and the Miller edge stay on signoff/pending.
+   * - R17
+     - Three-finger replicas triple the replica loop's crossover onto the NB and B poles.
+     - Breaks replica_loop_step
+     - XMX is degenerated by XRX (54 kOhm) and D's capacitor is about 70 pF, because the larger IB units also lowered the NB pole (doc/failures/replica-loop-nb-pole.md). MNR is not degenerated.
+     - replica_loop_step at every corner and at the crossing ff_1v26_0c_wcs
+     - 4.7 % worst (ss_1v14_0c), 0.0 % at ff_1v26_0c_wcs (extracted, signoff/crossings/jonbuf_crossings.toml).
+   * - R18
+     - A trim made at 27 C cannot follow the offset's drift to 105 C.
+     - Breaks the trim's drift target
+     - F10 repaired first; the nominal offset against temperature is recorded.
+     - offset bench at 0, 27 and 105 C (doc/failures/systematic-offset.md)
+     - From 27 C to 105 C the offset at 0.2 V rises by 0.29 mV at tt and up to 0.48 mV at ff (schematic).
+   * - R19
+     - No clamp on ZN alone keeps the sink loop linear with the input at VDD at ss_1v14_0c.
+     - The rail-recovery repair fails
+     - The ZN clamp follows GS, the level SN rests at, so it tracks ZN's operating level over the corners; GP and GN are not clamped, because GN rests only about 70 mV above what the sink needs at tt_1v20_27c.
+     - rail_recovery_high at every corner
+     - See F7: 317 ns at ss_1v14_0c, pending.

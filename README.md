@@ -14,14 +14,16 @@ jonbuf is a rail-to-rail class-AB unity-gain buffer built from the 1.2 V core de
          | ISW copy      |->| mirror, one    |  | floating battery, IB set by|
          +---------------+  | output node GP |  | a servoed replica          |
                             +-------^--------+  | GN -> MNO (source at VSSO) |
-                                    |           +-------------+--------------+
+                                    | DPB       +-------------+--------------+
                                     +------ jonbuf_comp <-----+
-                                        (Miller, OUT to GP)
+                                  (cascoded Miller, OUT to DPB)
 ```
 
-Both input pairs run in weak inversion, and a tail switch hands one 60 uA tail from the P pair to the N pair as the input rises. A quarter-size copy of the switched current returns half of the N tail to each fold node and to each sink node, so the 40 uA summing branch and the summing mirror carry the same current at every input level. The summing stage ends in one node, GP, which drives MPO directly.
+Both input pairs run in weak inversion, and a tail switch hands one 60 uA tail from the P pair to the N pair as the input rises. Four fifths of the stolen tail go straight into the sink nodes, where the P pair's drain current was, and one fifth sets the N tail through a 1:5 mirror. A tenth-size copy of the N tail returns half of it to each fold node and the missing tenth to each sink node, so the 40 uA summing branches and the 70 uA summing mirror carry the same current at every input level. The summing stage ends in one node, GP, which drives MPO directly.
 
-MNO's gate GN hangs below GP on a flipped-voltage-follower dynamic floating battery. An rppd RB of 54 kOhm with a 1 pF MIM CB across it carries IB (about 5 uA) from an IB source into GP to an IB sink out of GN, and both are FVF super-cascodes. CB holds the battery's charge, so MPO and MNO are driven in push-pull from GP. The battery is a voltage-controlled floating source: a servoed replica sets IB so that IB * RB = VDD - VSG(MPR) - VGS(MNR), where MPR and MNR are single fingers of MPO and MNO at Iref, and the output devices then carry 27 Iref (270 uA) at any supply, process and temperature. The value runs from about 0.1 V at ss_1v14_0c to 0.53 V at ff_1v26_105c. It follows the supply and the replica, not the output signal. The design notes are in doc/ (offset budget, gm/ID method, design review, crossings, planted faults, failure notes).
+The Miller capacitor (5.8 pF) goes from OUT through 100 Ohm into DPB, the source of the NMOS cascode XMNC2 that feeds GP, so its current reaches GP through the cascode and GP is not tied to OUT above the dominant pole. With the capacitor on GP, MPO and MNO acted as diodes from VDD and VSS at high frequency and a supply ripple divided onto OUT. The cascoded compensation raised the supply rejection at 1 MHz from 22.8 dB to 37.9 dB and at 10 MHz from 6.7 dB to 27.5 dB (tt_1v20_27c, extracted).
+
+MNO's gate GN hangs below GP on a flipped-voltage-follower dynamic floating battery. An rppd RB of 54 kOhm with a 1 pF MIM CB across it carries IB (about 5 uA) from an IB source into GP to an IB sink out of GN, and both are FVF super-cascodes. In the terms of the doctoral thesis on low-voltage, low-power analog cells with floating batteries and the flipped voltage follower (sections 2.3 and 2.4), the battery is a voltage-controlled floating source whose value a servoed replica programs from the supply, process and temperature, and CB holds that value against the signal. For the signal it is therefore a static floating battery driven by slowly varying replica voltages, and MPO and MNO are driven in push-pull from GP. The replica sets IB so that IB * RB = VDD - VSG(MPR) - VGS(MNR), where MPR and MNR are three fingers each of MPO and MNO at 3 Iref, drawn inside the output devices' rows, and the output devices then carry 27 Iref (270 uA) at any supply, process and temperature. The value runs from about 0.1 V at ss_1v14_0c to 0.53 V at ff_1v26_105c. It follows the supply and the replica, not the output signal. The replica loop's dominant node D holds its capacitance to VDD, because XMX takes its gate voltage from VDD and a capacitor to VSS turned every supply step into a step of IB. The FVF loops' shunt gates are clamped, so that with an input or the output at a rail neither loop runs to a rail. The design notes are in doc/ (offset budget, gm/ID method, design review, crossings, planted faults, failure notes).
 
 ## Ports
 
@@ -38,96 +40,86 @@ The core cell jonbuf_core brings out the output devices' own supplies, VDDO and 
 
 ## Results
 
-Every figure below is from one `signoff run -j 6 signoff/jonbuf.toml` on the committed tree (8 min 58 s of wall time on 8 cores, the two planted faults included). All five leaf blocks are drawn and simulated from their extracted layouts (devices and wiring capacitance, parasitics = "c"), and the top cell from its schematic with estimated wire loads between the blocks, so every figure here is from the extracted layout. The worst value is over the five corners of signoff/jonbuf.limits.toml, and rows that the specification sets at the typical corner are judged there alone. Offset sigmas are over 30 fixed-seed mismatch samples at tt_1v20_27c.
+Every figure below is from one `signoff run -j 6 signoff/jonbuf.toml` on the committed tree (about 10 minutes of wall time on 8 cores, 470 s of rows and 135 s of planted faults). All five leaf blocks are drawn and simulated from their extracted layouts (devices and wiring capacitance, parasitics = "c"), and the top cell from its schematic with estimated wire loads between the blocks, so every figure here is from the extracted leaves. The worst value is over the five corners of signoff/jonbuf.limits.toml, and rows that the specification sets at the typical corner are judged there alone. Offset sigmas are over 30 fixed-seed mismatch samples at tt_1v20_27c. The run ends in SIGNOFF OPEN: everything that fails is on signoff/pending.
 
 | Row | Limit | tt_1v20_27c | Worst | Where | Status |
 |---|---|---|---|---|---|
-| dc_gain | at least 65 dB | 74.9 dB | 69.5 dB | ss_1v14_105c | met |
-| unity_gain_frequency | at least 8 MHz | 16.6 MHz | 11.1 MHz | ss_1v14_105c | met |
-| phase_margin | at least 55 deg | 90.7 deg | 80.5 deg | ff_1v26_105c | met |
-| offset_sigma_low | at most 3 mV | 0.98 mV | | | met |
-| offset_sigma_mid | at most 3 mV | 0.91 mV | | | met |
-| offset_sigma_high | at most 3 mV | 1.25 mV | | | met |
-| thd | at most -55 dB | -68.6 dB | -64.7 dB | ff_1v26_105c | met |
-| settling_rise | at most 300 ns | 110 ns | 140 ns | ss_1v14_105c | met |
-| settling_fall | at most 300 ns | 110 ns | 139 ns | ss_1v14_105c | met |
-| quiescent_current | at most 600 uA | 532 uA | | | met |
-| model_ugf_agreement | at most 15 % | 4.2 % | 4.5 % | ff_1v26_105c | met |
-| tracking_typical | at most 5 mV | 0.52 mV | | | met |
-| tracking | at most 5 mV | 0.52 mV | 1.07 mV | ff_1v26_105c | met |
-| start_up | at most 5 us | 1.43 us | 1.71 us | ff_1v26_105c | met |
-| psrr (stretch) | at least 50 dB | 69.3 dB | | | met |
+| dc_gain | at least 65 dB | 77.8 dB | 72.7 dB | ss_1v14_105c | met |
+| unity_gain_frequency | at least 8 MHz | 16.3 MHz | 11.7 MHz | ss_1v14_105c | met |
+| phase_margin | at least 55 deg | 80.0 deg | 76.5 deg | ff_1v26_105c | met |
+| offset_sigma_low | at most 3 mV | 1.04 mV | | | met |
+| offset_sigma_mid | at most 3 mV | 0.97 mV | | | met |
+| offset_sigma_high | at most 3 mV | 1.11 mV | | | met |
+| thd | at most -55 dB | -69.3 dB | -68.3 dB | ff_1v26_105c | met |
+| settling_rise | at most 300 ns | 146 ns | 164 ns | ss_1v14_105c | met |
+| settling_fall | at most 300 ns | 82 ns | 105 ns | ss_1v14_105c | met |
+| quiescent_current | at most 600 uA | 545 uA | | | met |
+| model_ugf_agreement | at most 15 % | 2.2 % | 5.0 % | ss_1v14_105c | met |
+| tracking_typical | at most 5 mV | 0.39 mV | | | met |
+| tracking | at most 5 mV | 0.39 mV | 0.85 mV | ff_1v26_105c | met |
+| start_up | at most 5 us | 0.44 us | 0.69 us | ss_1v14_0c | met |
+| psrr (stretch) | at least 50 dB | 63.2 dB | | | met |
+| trim register rows (7) | | | | | not built, pending |
 | start_up_slow_supply (project) | at most 5 us | 0 us | 0 us | | met |
-| start_up_late_bias (project) | at most 5 us | 1.14 us | 1.64 us | ff_1v26_105c | met |
-| phase_margin_sense_line (project) | at least 55 deg | 80.9 deg | 71.5 deg | ff_1v26_105c | met |
-| output_stage_current (project) | within 15 % of 270 uA | -2.1 % and +3.0 % at 1.14 and 1.26 V | -5.6 % to +7.6 % | ss_1v14_105c at 1.14 V, ff_1v26_0c at 1.26 V | met |
-| replica_loop_step (project) | overshoot at most 10 % | 0.0 % | 0.0 % | ff_1v26_105c | met |
-| source_fvf_step (project) | overshoot at most 10 % | 0.0 % | 2.0 % | ff_1v26_105c | met |
-| sink_fvf_step (project) | overshoot at most 10 % | 0.0 % | 1.5 % | ff_1v26_0c | met |
-| offset_systematic_low (project) | within 0.5 mV | 0.52 mV | 1.07 mV | ff_1v26_105c | missed, pending |
-| offset_systematic_mid (project) | within 0.5 mV | 0.34 mV | 0.46 mV | ff_1v26_105c | met |
-| offset_systematic_high (project) | within 0.5 mV | 0.38 mV | 0.75 mV | ff_1v26_105c | missed, pending |
+| start_up_late_bias (project) | at most 5 us | 1.03 us | 1.17 us | ss_1v14_0c | met |
+| phase_margin_sense_line (project) | at least 55 deg | 65.9 deg | 59.8 deg | ff_1v26_0c | met |
+| output_stage_current (project) | within 15 % of 270 uA | -2.8 % and +3.2 % at 1.14 and 1.26 V | -7.9 % to +10.5 % | ss_1v14_0c at 1.14 V, ff_1v26_105c at 1.26 V | met |
+| output_stage_current_mismatch (project) | 3 sigma within 15 % | mean and 3 sigma from -9.5 % to +10.2 % | | | met |
+| replica_loop_step (project) | overshoot at most 10 % | 0.0 % | 4.7 % | ss_1v14_0c | met |
+| source_fvf_step (project) | overshoot at most 10 % | 0.0 % | 3.3 % | ff_1v26_0c | met |
+| sink_fvf_step (project) | overshoot at most 10 % | 0.4 % | 3.3 % | ff_1v26_0c | met |
+| offset_systematic_low (project) | within 0.5 mV | 0.39 mV | 0.85 mV | ff_1v26_105c | missed, pending |
+| offset_systematic_mid (project) | within 0.5 mV | 0.23 mV | 0.28 mV | ff_1v26_0c | met |
+| offset_systematic_high (project) | within 0.5 mV | 0.23 mV | 0.29 mV | ff_1v26_0c | met |
+| supply_step_up_move, _down_move (project) | at most 10 mV | 3.3 mV, 3.7 mV | 4.1 mV, 4.4 mV | ss_1v14_105c | met |
+| supply_step_up_settling, _down_settling (project) | at most 300 ns | 14 ns, 16 ns | 77 ns, 106 ns | ss_1v14_0c, ss_1v14_105c | met |
+| supply_step_mpo_current, _mno_current (project) | at least 135 uA | 194 uA, 192 uA | 171 uA, 168 uA | ss_1v14_0c | met |
+| rail_recovery_low (project) | at most 300 ns | 261 ns | 261 ns | tt_1v20_27c | met |
+| rail_recovery_high (project) | at most 300 ns | 255 ns | 317 ns | ss_1v14_0c | missed, pending |
+| psrr_1mhz (project) | at least 30 dB | 37.9 dB | 35.6 dB | ss_1v14_105c | met |
+| psrr_10mhz (project) | at least 10 dB | 27.5 dB | 24.8 dB | ss_1v14_105c | met |
+| quiescent_current_high_input (project) | at most 600 uA | 639 uA | | | missed, pending |
 
-Every binding row is met at every corner with every block extracted, and so are the design targets that leave room (dc_gain at least 68 dB, UGF at least 9.5 MHz, phase margin at least 60 deg and 55 deg with the sense line, settling at most 250 ns, THD at most -60 dB). A start-up figure of 0 us means that the output and the supply current were already in band when the ramp ended. The systematic offset at the input ends is missed at the fast hot corner after three recorded attempts (doc/failures/systematic-offset.md), and it stays on signoff/pending, which CI prints. model_ugf_agreement compares the Verilog-A model, set by block benches at the same corner, with the extracted transistors (see Model below). Two planted circuit faults in signoff/jonbuf.toml, XCC drawn at half its area and RR drawn as two segments, fail phase_margin (49.7 deg at ff_1v26_105c) and output_stage_current (down to -98.7 %), and the same run's faults check passed both (doc/faults.md).
+Every binding row is met at every corner with every block extracted, and so are the design targets that leave room (dc_gain at least 68 dB, UGF at least 9.5 MHz, phase margin at least 70 deg without the sense line, settling at most 250 ns, THD at most -60 dB). A start-up figure of 0 us means that the output and the supply current were already in band when the ramp ended. Three project rows are missed after their recorded attempts and stay on signoff/pending with their best figures, which CI prints: the systematic offset at 0.2 V at the fast hot corner (doc/failures/systematic-offset.md), the recovery from an input held at VDD at the slow cold corner (doc/failures/rail-recovery.md) and the supply current with the input at VDD - 0.2 V (doc/failures/supply-current-top.md). model_ugf_agreement compares the Verilog-A model, set by block benches at the same corner, with the extracted transistors (see Model below). Two planted circuit faults in signoff/jonbuf.toml, XCC drawn at half its area and RR drawn as two segments, fail phase_margin and output_stage_current, and the same run's faults check passed both (doc/faults.md).
 
-Outside CI: `make offset300` (300 mismatch samples at tt_1v20_27c, extracted, on the committed tree) gives offset sigmas of 0.92, 0.85 and 1.10 mV before trim, against a root-sum-square budget of 0.85, 0.82 and 1.09 mV (doc/datasheet.md, Offset error budget), and a 30-sample mismatch run of the output-stage current on the schematic (`signoff sim signoff/jonbuf.toml iqout --schematic --corner tt_1v20_27c --samples 30`, made before XMCD grew to 24 pF) gives a sigma of 7.4 % (19.9 uA), with samples from 231 to 299 uA. The corners beyond the sign-off five are in doc/crossings.md, and the settle tail of the RB*CB doublet at ss_1v14_105c is in doc/plots/settle_tail.png (`make plots`, extracted).
+The supply current is 545 uA at mid-supply at tt_1v20_27c, which leaves 45 uA under the 600 uA limit for the trims. With the input at VDD - 0.2 V it is 639 uA, because the N pair draws its tail from VDD through the fold-node copies; the datasheet gives its curve against the input level. A rising output edge near the top of the input range still starves XMNC2 for some 20 ns (doc/failures/miller-edge-starvation.md); no row fails, and the item is listed on signoff/pending.
+
+Outside CI: the nominal offset against temperature at each input level, which a trim at 27 C cannot follow, is in doc/failures/systematic-offset.md (schematic), and the replica loop at the crossing ff_1v26_0c_wcs, fast transistors with worst-case passives, overshoots by 0.0 % (`signoff sim signoff/crossings/jonbuf_crossings.toml loops --corner ff_1v26_0c_wcs`, extracted). The other corners beyond the sign-off five in doc/crossings.md are from the revision before the output-stage repairs.
 
 The datasheet, doc/datasheet.md, lists these rows with the pins and operating conditions and adds the main curves at the typical corner (`make datasheet`).
 
 ## Model
 
-models/jonbuf.va is a two-stage Miller macromodel for OpenVAF with the cell's ports: offset, a first-stage gm1 that follows the input level, with a current limit, into GP with its resistance and capacitance, the Miller capacitor with its nulling resistor, an output stage gm2 with its output resistance, limits near each rail, and the class-AB supply current. The bench `model` (scripts/measure/model.py) runs block benches on the extracted transistors at each corner (benches/model/: the blocks' admittances in place with ammeters on their pins, the first-stage current limit from a step, the swing into 2 kOhm with the input at each rail, and the offset bench), writes the model's card, compiles the model and compares its unity-gain frequency at mid-supply with the transistors'. In the run above it is 20.1 MHz against 19.3 MHz at tt_1v20_27c and agrees within 4.5 % at every corner. doc/model.md gives the equations, every parameter at each corner and what the model leaves out. `make model-records` runs THD against frequency and amplitude and settling across the input range on the model at three corners (doc/model_records.md).
+models/jonbuf.va is a two-stage macromodel with cascoded Miller compensation, for OpenVAF, with the cell's ports: offset, a first-stage gm1 that follows the input level, with a current limit, into GP with its resistance and capacitance, the Miller capacitor with its series resistor into DPB, from where the cascode carries the current into GP, an output stage gm2 with its output resistance, limits near each rail, and the class-AB supply current. Every parameter defaults to a value outside its range, so a card that leaves one out stops the model. The bench `model` (scripts/measure/model.py) runs block benches on the extracted transistors at each corner (benches/model/: the blocks' admittances in place with ammeters on their pins, the first-stage current limit from a step, the swing into 2 kOhm with the input at each rail, and the offset bench), writes the model's card, compiles the model and compares its unity-gain frequency at mid-supply with the transistors'. In the run above it is 17.75 MHz against 17.36 MHz at tt_1v20_27c and agrees within 5.0 % at every corner. doc/model.md gives the equations, every parameter at each corner and what the model leaves out. `make model-records` runs THD against frequency and amplitude and settling across the input range on the model at three corners (doc/model_records.md).
 
 ## Layout
 
-Each drawn block is a short KLayout script in layout/ that places the kit's device cells (SG13_dev) and wires them by hand, and `make gds` writes its GDS to build/gds/. The unit sizes of each row sit in a table at the top of its script. Every drawn block has a configuration signoff/jonbuf_LEAF.toml that checks DRC and LVS, extracts the block and runs the tracking bench on it with the other blocks as schematics.
+Each drawn block is a short KLayout script in layout/ that places the kit's device cells (SG13_dev) and wires them by hand, and `make gds` writes its GDS to build/gds/. The unit sizes of each row sit in a table at the top of its script, and every MOS instance carries its schematic instance name as GDS property 1 (dummies as "dummy"). Every drawn block has a configuration signoff/jonbuf_LEAF.toml that checks DRC and LVS, extracts the block and runs the tracking bench on it with the other blocks as schematics. `make placement` (scripts/placement.py) reads the tags of the built GDS and checks that the input pairs' units and the summing mirror's share their centroids and that every replica unit sits between units of its output device in the same row, because LVS compares connectivity only.
 
-- jonbuf_input has both input pairs in common-centroid rows (ABBA over BAAB, four units a device, dummies at the row ends) and the P pair in its own n-well tied to SP. The tail mirror XMNM, XMNT and XMNK is one row of equal two-finger units (25 um, 1 um long), interleaved M T M T K T M T M between dummies, and this row sets the width of the array.
+- jonbuf_input has both input pairs in common-centroid rows (ABBA over BAAB, four units a device, dummies at the row ends) and the P pair in its own n-well tied to SP, with the tail switch's three parts XMSWA, XMSWM and XMSWB in a row of their own in that well, XMSWA and XMSWB mirrored about its centre. The tail mirror XMNM, XMNT and XMNK is one row of fifteen equal single-finger units (12.5 um, 1 um long), interleaved d T T M T T T K T T T M T T d, and this row sets the width of the array.
 - jonbuf_sum has the summing mirror XMNS1, XMNS2 as an ABBA row of single-finger units and the NMOS cascodes side by side above it. Every PMOS sits in one n-well tied to VDD: the PMOS cascodes side by side, the switch-compensation row with XMPK at its centre and the copies XMPK1, XMPK2, XMPJ1 and XMPJ2 mirrored about it, and the fold sources XMPS1, XMPS2 interdigitated ABBAABBAAB in two-finger units. Every row ends in dummies.
+- jonbuf_comp is the 62 um square MIM XCC with its top plate on OUT, so the bottom plate's capacitance to the substrate loads CZ and not the output, and the short rppd XRZ (2 um by 0.5 um) from CZ to the pin DPB.
+- jonbuf_bias has the master diode XMNB and its copies in one row, XMN1 and XMN2 as two units each sharing XMNB's centroid and the single units of XMN3 and XMN5 in the middle, with dummies at the ends, and XMP4 between two units of XMPF in the n-well. XRPC, XRNC and XRW are straight rppd bars, XRNC as three equal segments in series, because a bent bar extracts longer than the schematic's resistor.
+- jonbuf_out is one column of rows wired to Metal3 spines on its left. MPO and MNO are each four groups of 7, 7, 6 and 7 fingers, and the three fingers of each replica sit between the groups with a dummy of the same finger on each side, MPR in MPO's n-well on VDDO and MNR in MNO's isolated p-well (the kit's isolbox) on VSSO, their sources on VDD and VSS tracks so that their current stays out of the output ammeters. The replicas' centroid is within 0.25 um of their output device's. The battery's IB copies are equal units, the NMOS units (12 um by 3 um) in one row and the PMOS units (10 um by 1 um) in another, each row mirrored about its centre so that the sinks XMSN and the sources XMSP share a centroid with their diodes. RX, RB and RR are ten 105 um rppd segments in one array that share one centroid, with dummies at the ends. D's capacitor XMCD is a PMOS gate capacitor in six 100 um rows inside the VDD n-well. The MIM capacitors sit above the output PMOS. The inner nets D, NB, SP, SN, YP and YN carry labels without pins, so the extracted netlist keeps the names that the loops bench probes.
 
-| Check | jonbuf_input | jonbuf_sum |
-|---|---|---|
-| DRC, kit deck | no violation | no violation |
-| LU.b and wide-metal spacing (`make layout-rules`) | no violation | no violation |
-| LVS, shorted dummies dropped | 27 instances and 11 ports, unique match | 27 instances and 11 ports, unique match |
-| Area | 7456 um2 | 5585 um2 |
-| Wiring capacitance | 276 fF | 277 fF |
-| tracking_drawn, tt_1v20_27c | 0.53 mV | 0.53 mV |
-| tracking_drawn, ss_1v14_0c | 0.35 mV | 0.35 mV |
-| tracking_drawn, ff_1v26_105c | 1.07 mV | 1.07 mV |
-| Planted fault | input_pair_unit_swapped, caught by LVS | fold_unit_swapped, caught by LVS |
+| Check | jonbuf_input | jonbuf_sum | jonbuf_comp | jonbuf_bias | jonbuf_out |
+|---|---|---|---|---|---|
+| DRC, kit deck | no violation | no violation | no violation | no violation | no violation |
+| LU.b and wide-metal spacing (`make layout-rules`) | no violation | no violation | no violation | no violation | no violation |
+| LVS (parallel units and series segments merged, shorted dummies dropped) | 33 devices, 11 ports | 31 devices, 11 ports | 2 devices, 3 ports | 22 devices, 8 ports | 97 devices, 9 ports |
+| Area | 7361 um2 | 6369 um2 | 4825 um2 | 7889 um2 | 50611 um2 |
+| Wiring capacitance | 284 fF | 401 fF | 52 fF | 274 fF | 2285 fF |
+| tracking_drawn, tt_1v20_27c | 0.40 mV | 0.40 mV | 0.40 mV | 0.40 mV | 0.39 mV |
+| tracking_drawn, ss_1v14_0c | 0.22 mV | 0.22 mV | 0.22 mV | 0.22 mV | 0.22 mV |
+| tracking_drawn, ff_1v26_105c | 0.95 mV | 0.95 mV | 0.95 mV | 0.95 mV | 0.85 mV |
+| Planted layout fault | input_pair_unit_swapped, caught by LVS | fold_unit_swapped, caught by LVS | | | |
+
+The figures of this table are from `signoff run -j 2 signoff/jonbuf_LEAF.toml` (jonbuf_out's with -j 3) on each block as drawn now, each ending in SIGNOFF PASS. Each configuration simulates the other four blocks from their schematics, so the tracking figures are nearly equal.
 
 ![jonbuf_input](doc/layout/jonbuf_input.png)
 ![jonbuf_sum](doc/layout/jonbuf_sum.png)
-
-jonbuf_comp is the 62 um square MIM XCC with its top plate on OUT, so the bottom plate's capacitance to the substrate loads CZ and not the output, and the straight rppd XRZ beside it. jonbuf_bias has the master diode XMNB and its copies XMN1, XMN2, XMN3 and XMN5 as two units each in one row, placed symmetrically about its centre with dummies at the ends, and XMPF and XMP4 alternating unit by unit in the n-well. The replicas keep the fingers of the devices they copy. XRPC, XRNC and XRW are straight rppd bars in one column, because a bent bar extracts longer than the schematic's resistor.
-
-| Check | jonbuf_comp | jonbuf_bias |
-|---|---|---|
-| DRC, kit deck | no violation | no violation |
-| LVS | 2 devices and 3 ports match | 24 devices and 8 ports match (shorted dummies dropped) |
-| Wiring capacitance | 53 fF | 251 fF |
-| tracking_drawn, tt_1v20_27c | 0.52 mV | 0.52 mV |
-| tracking_drawn, ss_1v14_0c | 0.34 mV | 0.34 mV |
-| tracking_drawn, ff_1v26_105c | 1.08 mV | 1.08 mV |
-
 ![jonbuf_comp](doc/layout/jonbuf_comp.png)
 ![jonbuf_bias](doc/layout/jonbuf_bias.png)
-
-jonbuf_out is one column of rows wired to Metal3 spines on its left, as jonbuf_input is. MNO sits in an isolated p-well (the kit's isolbox) tied to VSSO, with the box's n-ring on VDDO, because the p-substrate is one net with VSS and a VSSO tie on it would short the two pins. MPO has its own n-well on VDDO. The replicas MPR and MNR are single fingers of the output devices, drawn beside their arrays in wells of their own (VDD, and the substrate on VSS). The battery's IB copies are built from equal units, the NMOS units (3 um by 1 um) in one row and the PMOS units (10 um by 1 um) in another. Each row is mirrored about its centre, so the sinks XMSN and the sources XMSP share a centroid with their diodes XMY and XMRQB. The cascode units have rows of their own, and every unit row ends in dummies. RB and RR are eight 105 um rppd segments in one array (dummy, RR, RB, RR, RR, RB, RR, dummy), with RB two segments in series and RR four. The MIM capacitors sit above the output PMOS. The inner nets D, NB, SP, SN, YP and YN carry labels without pins, so the extracted netlist keeps the names that the loops bench probes. The schematic lists every matched unit as its own instance and keeps each resistor whole, because LVS merges series segments.
-
-| Check of jonbuf_out | Result |
-|---|---|
-| DRC, kit deck | no violation |
-| LVS | 50 devices and 9 ports match (parallel units and series segments merged, shorted dummies dropped) |
-| Wiring capacitance | 1265 fF, of which 257 fF is on D, measured before XCFP grew to 1 pF and XMCD to 24 pF |
-| Area | 35514 um2 |
-| tracking_drawn, tt_1v20_27c | 0.53 mV |
-| tracking_drawn, ss_1v14_0c | 0.35 mV |
-| tracking_drawn, ff_1v26_105c | 1.08 mV |
-
-The tracking figures equal those of the schematic in the same configuration, where jonbuf_input is simulated from its schematic. The figures of this section are from `signoff run -j 2 signoff/jonbuf_LEAF.toml` on each block when it was first drawn (jonbuf_out's before XCFP grew to 1 pF and XMCD to 24 pF). On the committed tree, `.ci/run` on a clean clone gave SIGNOFF PASS for all five.
-
 ![jonbuf_out](doc/layout/jonbuf_out.png)
 
 ## Commands

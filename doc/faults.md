@@ -11,43 +11,37 @@ Each planted fault is a slip that could be made in the script of a drawn leaf. I
 
 ## Circuit faults
 
-We checked each circuit fault in a clone of the committed tree with the patch applied and `make gds` run, at the five sign-off corners. The clean figures are from the same commands in an unpatched copy, with another --out folder. All figures below are from the extracted layouts of the five leaves. The commands were run at the root of the copy:
+Each circuit fault was checked in a copy of the committed tree with its patch applied and `make gds` run, at the five sign-off corners with the leaves extracted. The clean figures are those of the committed tree's `signoff run -j 6 signoff/jonbuf.toml`. The commands were run at the root of each copy:
 
 ```
-signoff sim signoff/jonbuf.toml ac --corner tt_1v20_27c,ss_1v14_0c,ss_1v14_105c,ff_1v26_0c,ff_1v26_105c -j 2 --out /tmp/jb_faults/miller_cap_half_area
-signoff sim signoff/jonbuf.toml iqout --corner tt_1v20_27c,ss_1v14_0c,ss_1v14_105c,ff_1v26_0c,ff_1v26_105c -j 2 --out /tmp/jb_faults/replica_resistor_two_segments
+signoff sim signoff/jonbuf.toml ac --corner tt_1v20_27c,ss_1v14_0c,ss_1v14_105c,ff_1v26_0c,ff_1v26_105c -j 3 --out build/fault_ac
+signoff sim signoff/jonbuf.toml iqout --corner tt_1v20_27c,ss_1v14_0c,ss_1v14_105c,ff_1v26_0c,ff_1v26_105c -j 3 --out build/fault_iq
 ```
 
 ### miller_cap_half_area
 
-XCC is drawn 43.84 um square in layout/jonbuf_comp.py, the side of half the area of the 62 um square, so the Miller capacitance falls from 5.8 pF to 2.9 pF (1.5 fF/um2 of MIM at the typical corner, and the extracted netlist shows the 43.84 um device). This is the figure Cc of the Verilog-A model. With gm1 unchanged, gm1/Cc doubles, the loop crosses unity nearer the higher poles, and the phase margin falls.
+XCC is drawn 43.84 um square in layout/jonbuf_comp.py, the side of half the area of the 62 um square, so the Miller capacitance falls from 5.8 pF to 2.9 pF. This is the figure cc of the Verilog-A model, and the model bench under the fault reads it as 2.89 pF at tt_1v20_27c (doc/model.md). With the Miller current taken into DPB, gm1 over cc still sets the crossing, so the loop crosses nearly twice as high, nearer the output pole, and the phase margin falls.
 
 | Corner | UGF clean (MHz) | UGF fault (MHz) | PM clean (deg) | PM fault (deg) |
 |---|---|---|---|---|
-| tt_1v20_27c | 16.6 | 27.6 | 90.7 | 59.6 |
-| ss_1v14_0c | 17.3 | 28.4 | 97.8 | 67.7 |
-| ss_1v14_105c | 11.1 | 19.3 | 93.7 | 64.8 |
-| ff_1v26_0c | 20.9 | 33.5 | 83.6 | 51.7 |
-| ff_1v26_105c | 14.5 | 24.1 | 80.5 | 49.7 |
+| tt_1v20_27c | 16.3 | 32.0 | 80.0 | 54.0 |
+| ss_1v14_0c | 15.2 | 30.3 | 82.0 | 60.9 |
+| ss_1v14_105c | 11.7 | 22.8 | 81.2 | 61.5 |
+| ff_1v26_0c | 20.6 | 39.9 | 77.8 | 43.1 |
+| ff_1v26_105c | 16.6 | 31.1 | 76.5 | 47.7 |
 
-The phase_margin row (at least 55 deg) fails at ff_1v26_0c and ff_1v26_105c, worst 49.7 deg, 5.3 deg short. phase_margin_sense_line fails too (42.9 deg at ff_1v26_105c), while dc_gain and unity_gain_frequency still pass. The unity-gain frequency rises by 1.60 to 1.75 times, not by 2.
+The phase_margin row (at least 55 deg) fails at tt_1v20_27c, ff_1v26_0c and ff_1v26_105c, worst 43.1 deg. phase_margin_sense_line fails at every corner (32.4 deg at ff_1v26_0c).
 
 ### replica_resistor_two_segments
 
-The B terminal of RR sits on segment 4 of the resistor array in layout/jonbuf_out.py in place of segment 6. RR then ends at the Metal1 link between segments 3 and 4, so it is two 105 um segments, equal to RB where it must be twice RB, and segments 4 and 6 hang from B with an open end. The replica loop sets IB * RR / 2 to VDD - VSG(MPR) - VGS(MNR), so IB and the battery voltage rise towards twice their values, which takes gate drive from MPO and MNO. The schematic is not changed, and LVS of jonbuf_out refuses the layout as well (3 rppd in the layout against 2, from `signoff run signoff/jonbuf_out.toml --only lvs` in the patched copy).
+The B terminal of RR sits on segment 5 of the resistor array in layout/jonbuf_out.py in place of segment 7, so RR is two 105 um segments, equal to RB where it must be twice RB, and segments 5 and 7 hang from B with an open end. The replica loop sets IB * RR / 2 to VDD - VSG(MPR) - VGS(MNR), so IB and the battery voltage rise towards twice their values, which takes gate drive from MPO and MNO. The schematic is not changed, and LVS of jonbuf_out refuses the layout as well.
 
 | Corner | Clean, 1.14 V (%) | Clean, 1.26 V (%) | Fault, 1.14 V (%) | Fault, 1.26 V (%) |
 |---|---|---|---|---|
-| tt_1v20_27c | -2.1 | +3.0 | -87.4 | -96.8 |
-| ss_1v14_0c | -5.5 | -0.4 | -60.1 | -88.4 |
-| ss_1v14_105c | -5.6 | -1.2 | -79.6 | -92.8 |
-| ff_1v26_0c | +2.2 | +7.6 | -95.7 | -98.7 |
-| ff_1v26_105c | +2.6 | +7.2 | -95.6 | -97.3 |
+| tt_1v20_27c | -2.8 | +3.2 | -85.7 | -96.0 |
+| ss_1v14_0c | -7.9 | -1.5 | -60.5 | -87.0 |
+| ss_1v14_105c | -6.8 | -1.5 | -77.8 | -91.3 |
+| ff_1v26_0c | +2.6 | +8.9 | -94.7 | -98.7 |
+| ff_1v26_105c | +4.6 | +10.5 | -94.4 | -96.4 |
 
-The output_stage_current row (within 15 % of 270 uA) fails at every corner and both supplies. The smallest error is -60.1 % at ss_1v14_0c and 1.14 V (108 uA), and the largest is -98.7 % at ff_1v26_0c and 1.26 V (3.4 uA).
-
-## Sign-off check
-
-`signoff run signoff/jonbuf.toml --only faults -j 2` passed both entries (2 of 2 items, 2322 s). Most of that time is a run of every row on the clean tree at one core, which the check makes before it plants the faults. In the planted copies phase_margin missed with 49.7 deg at ff_1v26_105c (249 s) and output_stage_current with -98.7 % at ff_1v26_0c and 1.26 V (47 s).
-
-In the whole `signoff run -j 6 signoff/jonbuf.toml` on the committed tree, the faults check took the clean figures from the same run's rows, so it added only the two planted runs, and it passed both in 96 s.
+The output_stage_current row (within 15 %) fails at every corner and supply. The same run's faults check passed both faults.

@@ -57,37 +57,31 @@ These figures are from the bench `model` in `signoff run -j 6 signoff/jonbuf.tom
 
 | Corner | UGF, transistors (MHz) | UGF, model (MHz) | Error (%) | DC gain, both (dB) | PM, transistors (deg) | PM, model (deg) |
 |---|---|---|---|---|---|---|
-| tt_1v20_27c | 19.30 | 20.11 | 4.2 | 74.9 | 94.4 | 106.6 |
-| ss_1v14_0c | 23.75 | 24.13 | 1.6 | 74.5 | 97.8 | 112.6 |
-| ss_1v14_105c | 14.16 | 14.46 | 2.1 | 69.5 | 94.2 | 106.6 |
-| ff_1v26_0c | 22.26 | 23.26 | 4.5 | 77.1 | 91.6 | 103.3 |
-| ff_1v26_105c | 16.42 | 17.17 | 4.5 | 70.4 | 85.6 | 98.3 |
+| tt_1v20_27c | 17.36 | 17.75 | 2.2 | 77.8 | 81.2 | 89.5 |
+| ss_1v14_0c | 17.24 | 17.67 | 2.5 | 77.4 | 83.2 | 90.6 |
+| ss_1v14_105c | 13.02 | 13.68 | 5.0 | 72.7 | 82.4 | 89.7 |
+| ff_1v26_0c | 20.72 | 20.93 | 1.0 | 80.0 | 78.7 | 88.8 |
+| ff_1v26_105c | 17.40 | 17.64 | 1.4 | 73.3 | 78.2 | 88.1 |
 
-model_ugf_agreement (at most 15 %) is met at every corner, worst 4.5 % at ff_1v26_105c. The model's DC gain equals the transistors' to 0.01 dB, because r1 and r2 are read in the same loop. The model crosses unity 2 to 5 % high, since it lacks the blocks' inner poles.
+model_ugf_agreement (at most 15 %) is met at every corner, worst 5.0 % at ss_1v14_105c. The model's DC gain equals the transistors', because r1 and r2 are read in the same loop. The model crosses unity 1 to 5 % high and keeps 8 to 10 deg more phase, since it lacks the blocks' inner poles.
 
 | Parameter | tt_1v20_27c | ss_1v14_0c | ss_1v14_105c | ff_1v26_0c | ff_1v26_105c |
 |---|---|---|---|---|---|
-| gm1 at 0.2 V, mid-supply, VDD - 0.2 V (uS) | 612, 646, 672 | 625, 704, 662 | 487, 544, 501 | 694, 690, 795 | 557, 572, 582 |
-| r1 (MOhm) | 0.87 | 0.75 | 0.66 | 0.94 | 0.63 |
-| c1 (pF) | 0.68 | 0.67 | 0.68 | 0.69 | 0.70 |
-| cc (pF) | 5.78 | 6.36 | 6.36 | 5.21 | 5.21 |
-| rz (kOhm) | 1.36 | 1.48 | 1.50 | 1.23 | 1.24 |
-| cf (pF) | 0.068 | 0.067 | 0.066 | 0.069 | 0.068 |
-| gm2 (mS) | 7.24 | 7.34 | 5.91 | 8.10 | 6.55 |
-| r2 (kOhm) | 4.43 | 4.39 | 4.79 | 4.29 | 4.73 |
-| c2 (pF) | 3.56 | 3.71 | 2.96 | 3.81 | 3.05 |
-| i1max_rise, i1max_fall (uA) | 70, 66 | 69, 62 | 61, 63 | 77, 68 | 67, 60 |
-| swing_low, swing_high (mV) | 12.9, 12.4 | 9.7, 12.7 | 18.5, 16.5 | 13.0, 10.6 | 36.8, 13.9 |
-| vos (mV) | 0.34 | 0.23 | 0.39 | 0.29 | 0.46 |
-| iq, iqo (uA) | 522, 271 | 538, 255 | 511, 255 | 550, 291 | 564, 289 |
+| gm1 at 0.2 V, mid-supply, VDD - 0.2 V (uS) | 610, 650, 695 | 623, 709, 678 | 486, 549, 520 | 691, 691, 824 | 556, 581, 612 |
+| r1 (MOhm) | 1.20 | 1.05 | 0.94 | 1.30 | 0.85 |
+| c1 (pF) | 0.85 | 0.83 | 0.84 | 0.86 | 0.89 |
+| cc (pF) | 5.78 | 6.36 | 6.36 | 5.20 | 5.21 |
+| rz (Ohm) | 100 | 108 | 105 | 93 | 91 |
+| hc | 0.984 | 0.985 | 0.980 | 0.984 | 0.975 |
+| cf (pF) | 0.068 | 0.067 | 0.066 | 0.069 | 0.067 |
+| gm2 (mS) | 7.23 | 7.21 | 5.86 | 8.16 | 6.69 |
+| r2 (kOhm) | 4.43 | 4.47 | 4.83 | 4.25 | 4.63 |
+| c2 (pF) | 3.46 | 3.57 | 2.87 | 3.74 | 2.98 |
+| i1max_rise, i1max_fall (uA) | 84, 117 | 82, 101 | 75, 106 | 94, 130 | 90, 116 |
+| swing_low, swing_high (mV) | 13.5, 12.5 | 9.7, 12.9 | 21.0, 16.8 | 14.0, 10.6 | 43.2, 13.9 |
+| vos (mV) | 0.23 | 0.12 | 0.19 | 0.28 | 0.21 |
+| iq, iqo (uA) | 535, 271 | 522, 249 | 513, 252 | 573, 294 | 589, 298 |
 
-The bench prints every figure of this table, and gf, which stays below 0.001 uS. iq is the VDD current without the 10 uA bias current. The cc and rz columns follow the corners' MIM and rppd values (worst-case passives at the slow corners, best-case at the fast ones).
+## Under the planted capacitor fault
 
-## What the model leaves out
-
-- The poles inside the blocks (fold nodes, the battery's FVF loops, the RB CB doublet), so its phase margin is about 12 deg higher than the transistors'.
-- The input pairs' hand-over beyond the parabola through three points, and any level dependence of gm2 and r2.
-- Start-up and the bias current: the model is biased whatever flows into IBIAS.
-- Noise, and mismatch other than the systematic offset at mid-supply.
-
-The records made on the model (THD against frequency and amplitude, settling across the input range) are in doc/model_records.md.
+The circuit fault miller_cap_half_area draws XCC at half its area. Run on a copy of the tree with the fault's patch applied and the leaves rebuilt and extracted (`signoff sim signoff/jonbuf.toml model --corner tt_1v20_27c,ff_1v26_105c -j 2`), the model bench reads cc as 2.89 pF at tt_1v20_27c and 2.61 pF at ff_1v26_105c (5.78 and 5.21 pF without the fault), and the model's UGF follows it, 33.97 MHz against the transistors' 34.82 MHz at tt_1v20_27c and 33.24 against 33.59 MHz at ff_1v26_105c. The transistors' phase margin at mid-supply falls to 56.3 and 50.0 deg there, and the fault is caught by the phase_margin row.
