@@ -68,6 +68,7 @@ DATASHEET_RUNS := \
 	"datasheet_iq --corner tt_1v20_27c --at vdd=1.14,1.17,1.2,1.23,1.26 -j 2 --out build/datasheet/datasheet_iq_supply" \
 	"datasheet_iq --corner tt_1v20_27c --at temp=0,27,55,80,105 -j 2 --out build/datasheet/datasheet_iq_temp" \
 	"datasheet_psrr --corner tt_1v20_27c --out build/datasheet/datasheet_psrr" \
+	"datasheet_psrr_gp --corner tt_1v20_27c --out build/datasheet/datasheet_psrr_gp" \
 	"datasheet_supply_step --corner tt_1v20_27c --out build/datasheet/datasheet_supply_step" \
 	"datasheet_noise --corner tt_1v20_27c --out build/datasheet/datasheet_noise" \
 	"datasheet_iq_level --corner tt_1v20_27c --out build/datasheet/datasheet_iq_level"

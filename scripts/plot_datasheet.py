@@ -129,6 +129,7 @@ def read_all(root):
         "iq_temperature": read_sweep(sweep_folders(root, "datasheet_iq_temp", "datasheet_iq"), "temp_c",
                                      TEMPERATURE_RANGE),
         "psrr": read_psrr(corner_folder(root, "datasheet_psrr")),
+        "psrr_gp": read_psrr(corner_folder(root, "datasheet_psrr_gp")),
         "supply_step": read_supply_step(corner_folder(root, "datasheet_supply_step")),
         "noise": read_noise(corner_folder(root, "datasheet_noise")),
         "iq_level": read_iq_level(corner_folder(root, "datasheet_iq_level")),
@@ -228,7 +229,9 @@ def plot_all(curves, output):
 
     # PSRR
     shown, axis = figure()
-    axis.semilogx(curves["psrr"]["time"], curves["psrr"]["psrr_db"])
+    axis.semilogx(curves["psrr"]["time"], curves["psrr"]["psrr_db"], label="Miller capacitor into DPB")
+    axis.semilogx(curves["psrr_gp"]["time"], curves["psrr_gp"]["psrr_db"], "--", label="Miller capacitor on GP")
+    axis.legend()
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("PSRR (dB)")
     save(shown, output / "psrr.png")

@@ -136,6 +136,15 @@ def test_probed_core_equals_the_core():
     assert probed == core
 
 
+def test_psrr_core_with_the_miller_capacitor_on_gp_differs_in_that_pin_alone():
+    core = instances((ROOT / "cells" / "jonbuf.spice").read_text(), "jonbuf_core")
+    variant = instances((ROOT / "benches" / "datasheet" / "psrr_gp.sp").read_text(), "jonbuf_core_gp")
+    core = {name: ["VSS" if node == "VSSO" else ("VDD" if node == "VDDO" else node) for node in nodes] for name, nodes in core.items()}
+    assert core.pop("XCOMP") == ["VSS", "OUT", "DPB", "jonbuf_comp"]
+    assert variant.pop("XCOMP") == ["VSS", "OUT", "GP", "jonbuf_comp"]
+    assert variant == core
+
+
 # DECKS ON KNOWN CIRCUITS
 
 @needs_ngspice

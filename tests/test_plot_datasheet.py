@@ -36,6 +36,7 @@ def test_every_curve_is_read():
     assert curves["loop"]["mid"]["loop_db"][0] == pytest.approx(75)
     assert curves["loop"]["low"]["loop_db"][0] == pytest.approx(71)
     assert curves["psrr"]["psrr_db"][0] == pytest.approx(69.3)
+    assert curves["psrr_gp"]["psrr_db"][0] == pytest.approx(63.3)
     assert curves["noise"]["input_nv"][3] == pytest.approx(16.9)
 
 
@@ -84,6 +85,7 @@ def test_sweeps_are_sorted_on_their_own_axis():
     ("datasheet_thd", "thd_spectrum.txt"),
     ("datasheet_track", "track_error.txt"),
     ("datasheet_psrr", "psrr.txt"),
+    ("datasheet_psrr_gp", "psrr.txt"),
     ("datasheet_supply_step", "supply_step_wave.txt"),
     ("datasheet_noise", "noise.txt"),
     ("datasheet_iq_level", "iq_level.txt"),
