@@ -38,8 +38,8 @@ HOLD_NS = 5000.0  # each edge's hold in the settle deck
 # From signoff run -j 6 signoff/jonbuf.toml, every leaf extracted, worst over
 # the five corners of signoff/jonbuf.limits.toml.
 TRANSISTOR_RUN = "signoff run -j 6 signoff/jonbuf.toml"
-TRANSISTOR_THD = {"typical": -68.6, "worst": -64.7, "where": "ff_1v26_105c"}  # dB
-TRANSISTOR_SETTLE = {"typical": 110.0, "worst": 140.0, "where": "ss_1v14_105c"}  # ns
+TRANSISTOR_THD = {"typical": -69.3, "worst": -68.3, "where": "ff_1v26_105c"}  # dB
+TRANSISTOR_SETTLE = {"typical": 146.0, "worst": 164.0, "where": "ss_1v14_105c"}  # ns
 
 
 # RUNS
@@ -274,7 +274,7 @@ def document(command, corners, records, model_status, seconds):
         "Each record is then one plain `ngspice -b deck.sp` of a deck in benches/records/ on the card of its corner, "
         "in a folder of its own under build/records/CORNER/. "
         "The decks hold the stated source (1 kOhm) and load (2 kOhm to mid-supply in parallel with 20 pF) in unity gain, "
-        "and run with the sign-off configuration's rshunt=1e12, reltol=1e-4 and gear integration, "
+        "and run with the sign-off configuration's rshunt=1e10, reltol=1e-4 and gear integration, "
         "on KLU, because SPARSE mis-solves the model in some benches. "
         "The records are not sign-off rows and gate nothing.",
         "",

@@ -4,7 +4,7 @@
 .csparam freq = {freq}
 
 * SPARSE mis-solves the model in some benches, so the model runs on KLU.
-.options rshunt=1e12 klu reltol=1e-4 method=gear
+.options rshunt=1e10 klu reltol=1e-4 method=gear
 
 N1 vdd 0 ib inp out out jonbuf_model
 

@@ -84,7 +84,7 @@ Every binding row is met at every corner with every block extracted, and so are 
 
 The supply current is 545 uA at mid-supply at tt_1v20_27c, which leaves 45 uA under the 600 uA limit for the trims. With the input at VDD - 0.2 V it is 639 uA, because the N pair draws its tail from VDD through the fold-node copies; the datasheet gives its curve against the input level. A rising output edge near the top of the input range still starves XMNC2 for some 20 ns (doc/failures/miller-edge-starvation.md); no row fails, and the item is listed on signoff/pending.
 
-Outside CI: the nominal offset against temperature at each input level, which a trim at 27 C cannot follow, is in doc/failures/systematic-offset.md (schematic), and the replica loop at the crossing ff_1v26_0c_wcs, fast transistors with worst-case passives, overshoots by 0.0 % (`signoff sim signoff/crossings/jonbuf_crossings.toml loops --corner ff_1v26_0c_wcs`, extracted). The other corners beyond the sign-off five in doc/crossings.md are from the revision before the output-stage repairs.
+Outside CI: 300 mismatch samples of the offset bench at tt_1v20_27c (the command of `make offset300` with -j 6, extracted) give sigmas of 0.85, 0.80 and 1.14 mV before trim, against a root-sum-square budget of 0.84, 0.78 and 1.05 mV (doc/datasheet.md, Offset error budget). The nominal offset against temperature at each input level, which a trim at 27 C cannot follow, is in doc/failures/systematic-offset.md (schematic), and the replica loop at the crossing ff_1v26_0c_wcs, fast transistors with worst-case passives, overshoots by 0.0 % (`signoff sim signoff/crossings/jonbuf_crossings.toml loops --corner ff_1v26_0c_wcs`, extracted). The other corners beyond the sign-off five in doc/crossings.md are from the revision before the output-stage repairs.
 
 The datasheet, doc/datasheet.md, lists these rows with the pins and operating conditions and adds the main curves at the typical corner (`make datasheet`).
 

@@ -8,9 +8,9 @@ Every record in this note is a simulation of the Verilog-A model models/jonbuf.v
 signoff sim signoff/jonbuf.toml model --corner tt_1v20_27c,ss_1v14_105c,ff_1v26_105c -j 2 --out build/records/model
 ```
 
-which writes the model card jonbuf_model.spice and compiles the model with OpenVAF into jonbuf.osdi. Each record is then one plain `ngspice -b deck.sp` of a deck in benches/records/ on the card of its corner, in a folder of its own under build/records/CORNER/. The decks hold the stated source (1 kOhm) and load (2 kOhm to mid-supply in parallel with 20 pF) in unity gain, and run with the sign-off configuration's rshunt=1e12, reltol=1e-4 and gear integration, on KLU, because SPARSE mis-solves the model in some benches. The records are not sign-off rows and gate nothing.
+which writes the model card jonbuf_model.spice and compiles the model with OpenVAF into jonbuf.osdi. Each record is then one plain `ngspice -b deck.sp` of a deck in benches/records/ on the card of its corner, in a folder of its own under build/records/CORNER/. The decks hold the stated source (1 kOhm) and load (2 kOhm to mid-supply in parallel with 20 pF) in unity gain, and run with the sign-off configuration's rshunt=1e10, reltol=1e-4 and gear integration, on KLU, because SPARSE mis-solves the model in some benches. The records are not sign-off rows and gate nothing.
 
-`make model-records` took 109 s of wall time on 2 cores, from the model bench to this note, with build/gds up to date.
+`make model-records` took 125 s of wall time on 2 cores, from the model bench to this note, with build/gds up to date.
 
 ## What the model leaves out
 
@@ -25,7 +25,7 @@ The model is a two-stage macromodel with these parts:
 
 Its distortion therefore comes from gm1's change with the input level, the first stage's current limit and the rail limits. gm2 and the output resistance are fixed, so the THD below is no full estimate of the transistors' THD. The model draws no input current and has no input capacitance, so the 1 kOhm source drops nothing in these records. Its temperature and process enter only through the card of each corner.
 
-The rail limits are soft. Their conductance across OUT falls by a factor of e for every knee (2 mV unless the card sets it) inside each swing limit, from 1 S beyond it, so they load OUT only within about 20 mV of a swing limit. A record that takes OUT there settles more slowly and distorts more than one at mid-supply. The first records were made with a 10 mV knee, which loaded OUT far inside the limits (doc/failures/model-rail-knee.md).
+The rail limits are soft. Their conductance across OUT falls by a factor of e for every knee (2 mV, written on the card by the model bench) inside each swing limit, from 1 S beyond it, so they load OUT only within about 20 mV of a swing limit. A record that takes OUT there settles more slowly and distorts more than one at mid-supply. The first records were made with a 10 mV knee, which loaded OUT far inside the limits (doc/failures/model-rail-knee.md).
 
 ## Comparison with the transistors
 
@@ -33,8 +33,8 @@ The transistor figures are the thd and settling rows of `signoff run -j 6 signof
 
 | Record | Specification | Model, tt_1v20_27c | Transistors, tt_1v20_27c | Model, worst | Transistors, worst |
 |---|---|---|---|---|---|
-| THD, 0.8 Vpp at 100 kHz | at most -55 dB | -76.6 dB | -68.6 dB | -72.1 dB at ss_1v14_105c | -64.7 dB at ff_1v26_105c |
-| Settling of the 0.5 V step at mid-supply, slower edge | at most 300 ns | 107 ns | 110 ns | 137 ns at ss_1v14_105c, rise | 140 ns at ss_1v14_105c |
+| THD, 0.8 Vpp at 100 kHz | at most -55 dB | -74.7 dB | -69.3 dB | -72.5 dB at ss_1v14_105c | -68.3 dB at ff_1v26_105c |
+| Settling of the 0.5 V step at mid-supply, slower edge | at most 300 ns | 70 ns | 146 ns | 92 ns at ss_1v14_105c, rise | 164 ns at ss_1v14_105c |
 
 ## Misses
 
@@ -50,25 +50,25 @@ THD in dB, from the model card of tt_1v20_27c:
 
 | Frequency | 0.2 Vpp | 0.4 Vpp | 0.8 Vpp | 1 Vpp |
 |---|---|---|---|---|
-| 10 kHz | -108.4 | -102.4 | -96.3 | -94.6 |
-| 20 kHz | -102.6 | -96.6 | -90.5 | -88.8 |
-| 50 kHz | -94.7 | -88.7 | -82.6 | -80.9 |
-| 100 kHz | -88.7 | -82.7 | -76.6 | -74.9 |
-| 200 kHz | -82.7 | -76.7 | -70.6 | -68.9 |
-| 500 kHz | -74.8 | -68.7 | -62.7 | -60.9 |
-| 1 MHz | -68.9 | -62.8 | -56.6 | -54.8 |
+| 10 kHz | -106.5 | -100.5 | -94.5 | -92.9 |
+| 20 kHz | -100.6 | -94.6 | -88.6 | -87.0 |
+| 50 kHz | -92.7 | -86.7 | -80.7 | -79.0 |
+| 100 kHz | -86.7 | -80.7 | -74.7 | -73.0 |
+| 200 kHz | -80.7 | -74.7 | -68.7 | -67.0 |
+| 500 kHz | -72.8 | -66.7 | -60.7 | -59.0 |
+| 1 MHz | -66.8 | -60.8 | -54.7 | -53.0 |
 
 Amplitude error and phase lag of the output against the source, from the model card of tt_1v20_27c:
 
 | Frequency | Error, 0.2 Vpp | Lag, 0.2 Vpp | Error, 1 Vpp | Lag, 1 Vpp |
 |---|---|---|---|---|
-| 10 kHz | -0.018 % | 0.04 deg | -0.018 % | 0.04 deg |
-| 20 kHz | -0.018 % | 0.07 deg | -0.018 % | 0.07 deg |
-| 50 kHz | -0.019 % | 0.18 deg | -0.019 % | 0.18 deg |
-| 100 kHz | -0.021 % | 0.36 deg | -0.021 % | 0.36 deg |
-| 200 kHz | -0.032 % | 0.73 deg | -0.032 % | 0.73 deg |
-| 500 kHz | -0.103 % | 1.81 deg | -0.105 % | 1.83 deg |
-| 1 MHz | -0.357 % | 3.62 deg | -0.373 % | 3.71 deg |
+| 10 kHz | -0.013 % | 0.03 deg | -0.013 % | 0.03 deg |
+| 20 kHz | -0.013 % | 0.06 deg | -0.013 % | 0.06 deg |
+| 50 kHz | -0.013 % | 0.16 deg | -0.013 % | 0.16 deg |
+| 100 kHz | -0.014 % | 0.32 deg | -0.014 % | 0.32 deg |
+| 200 kHz | -0.019 % | 0.65 deg | -0.019 % | 0.65 deg |
+| 500 kHz | -0.052 % | 1.62 deg | -0.052 % | 1.62 deg |
+| 1 MHz | -0.170 % | 3.24 deg | -0.173 % | 3.27 deg |
 
 ### ss_1v14_105c
 
@@ -76,25 +76,25 @@ THD in dB, from the model card of ss_1v14_105c:
 
 | Frequency | 0.2 Vpp | 0.4 Vpp | 0.8 Vpp | 1 Vpp |
 |---|---|---|---|---|
-| 10 kHz | -113.5 | -103.2 | -91.6 | -89.8 |
-| 20 kHz | -107.9 | -97.7 | -85.9 | -83.9 |
-| 50 kHz | -100.1 | -89.9 | -78.1 | -76.0 |
-| 100 kHz | -94.1 | -83.9 | -72.1 | -70.0 |
-| 200 kHz | -88.2 | -78.0 | -66.2 | -64.1 |
-| 500 kHz | -80.6 | -70.5 | -58.8 | -56.8 |
-| 1 MHz | -75.7 | -66.4 | -55.0 | -53.5 |
+| 10 kHz | -109.1 | -101.6 | -92.1 | -90.3 |
+| 20 kHz | -103.4 | -95.9 | -86.4 | -84.4 |
+| 50 kHz | -95.5 | -88.1 | -78.5 | -76.5 |
+| 100 kHz | -89.5 | -82.0 | -72.5 | -70.5 |
+| 200 kHz | -83.5 | -76.0 | -66.5 | -64.5 |
+| 500 kHz | -75.6 | -68.2 | -58.7 | -56.7 |
+| 1 MHz | -69.8 | -62.5 | -53.3 | -51.4 |
 
 Amplitude error and phase lag of the output against the source, from the model card of ss_1v14_105c:
 
 | Frequency | Error, 0.2 Vpp | Lag, 0.2 Vpp | Error, 1 Vpp | Lag, 1 Vpp |
 |---|---|---|---|---|
-| 10 kHz | -0.034 % | 0.05 deg | -0.037 % | 0.05 deg |
-| 20 kHz | -0.034 % | 0.10 deg | -0.037 % | 0.10 deg |
-| 50 kHz | -0.035 % | 0.24 deg | -0.038 % | 0.25 deg |
-| 100 kHz | -0.040 % | 0.48 deg | -0.043 % | 0.50 deg |
-| 200 kHz | -0.057 % | 0.97 deg | -0.063 % | 1.00 deg |
-| 500 kHz | -0.181 % | 2.41 deg | -0.203 % | 2.53 deg |
-| 1 MHz | -0.618 % | 4.81 deg | -0.722 % | 5.16 deg |
+| 10 kHz | -0.023 % | 0.04 deg | -0.025 % | 0.04 deg |
+| 20 kHz | -0.024 % | 0.08 deg | -0.025 % | 0.09 deg |
+| 50 kHz | -0.024 % | 0.21 deg | -0.026 % | 0.22 deg |
+| 100 kHz | -0.026 % | 0.42 deg | -0.028 % | 0.44 deg |
+| 200 kHz | -0.034 % | 0.84 deg | -0.037 % | 0.87 deg |
+| 500 kHz | -0.090 % | 2.10 deg | -0.101 % | 2.19 deg |
+| 1 MHz | -0.291 % | 4.21 deg | -0.333 % | 4.41 deg |
 
 ### ff_1v26_105c
 
@@ -102,25 +102,25 @@ THD in dB, from the model card of ff_1v26_105c:
 
 | Frequency | 0.2 Vpp | 0.4 Vpp | 0.8 Vpp | 1 Vpp |
 |---|---|---|---|---|
-| 10 kHz | -114.7 | -108.7 | -102.6 | -100.9 |
-| 20 kHz | -109.3 | -103.3 | -97.2 | -95.4 |
-| 50 kHz | -101.6 | -95.5 | -89.4 | -87.6 |
-| 100 kHz | -95.6 | -89.5 | -83.4 | -81.6 |
-| 200 kHz | -89.6 | -83.5 | -77.4 | -75.6 |
-| 500 kHz | -81.6 | -75.6 | -69.5 | -67.7 |
-| 1 MHz | -75.7 | -69.5 | -63.0 | -60.7 |
+| 10 kHz | -109.4 | -103.4 | -97.4 | -95.6 |
+| 20 kHz | -103.8 | -97.8 | -91.8 | -90.0 |
+| 50 kHz | -96.0 | -89.9 | -83.9 | -82.1 |
+| 100 kHz | -89.9 | -83.9 | -77.9 | -76.1 |
+| 200 kHz | -83.9 | -77.9 | -71.9 | -70.1 |
+| 500 kHz | -76.0 | -70.0 | -64.0 | -62.1 |
+| 1 MHz | -70.0 | -64.0 | -57.9 | -56.1 |
 
 Amplitude error and phase lag of the output against the source, from the model card of ff_1v26_105c:
 
 | Frequency | Error, 0.2 Vpp | Lag, 0.2 Vpp | Error, 1 Vpp | Lag, 1 Vpp |
 |---|---|---|---|---|
-| 10 kHz | -0.030 % | 0.04 deg | -0.030 % | 0.04 deg |
-| 20 kHz | -0.030 % | 0.07 deg | -0.030 % | 0.07 deg |
-| 50 kHz | -0.031 % | 0.19 deg | -0.031 % | 0.19 deg |
-| 100 kHz | -0.033 % | 0.37 deg | -0.033 % | 0.37 deg |
-| 200 kHz | -0.042 % | 0.75 deg | -0.042 % | 0.75 deg |
-| 500 kHz | -0.102 % | 1.87 deg | -0.103 % | 1.88 deg |
-| 1 MHz | -0.317 % | 3.73 deg | -0.331 % | 3.81 deg |
+| 10 kHz | -0.022 % | 0.03 deg | -0.022 % | 0.03 deg |
+| 20 kHz | -0.022 % | 0.07 deg | -0.022 % | 0.07 deg |
+| 50 kHz | -0.022 % | 0.16 deg | -0.022 % | 0.16 deg |
+| 100 kHz | -0.023 % | 0.33 deg | -0.023 % | 0.33 deg |
+| 200 kHz | -0.028 % | 0.65 deg | -0.028 % | 0.65 deg |
+| 500 kHz | -0.059 % | 1.63 deg | -0.059 % | 1.63 deg |
+| 1 MHz | -0.172 % | 3.25 deg | -0.173 % | 3.27 deg |
 
 ## Settling
 
@@ -132,18 +132,18 @@ Settling into 1 mV of the final value, from the model card of tt_1v20_27c:
 
 | Step | From | To | Rise | Fall |
 |---|---|---|---|---|
-| 0.1 V step at 0.35 V | 0.300 V | 0.400 V | 63 ns | 64 ns |
-| 0.2 V step at 0.35 V | 0.250 V | 0.450 V | 76 ns | 78 ns |
-| 0.5 V step at 0.35 V | 0.100 V | 0.600 V | 104 ns | 108 ns |
-| 0.1 V step at mid-supply | 0.550 V | 0.650 V | 62 ns | 63 ns |
-| 0.2 V step at mid-supply | 0.500 V | 0.700 V | 75 ns | 76 ns |
-| 0.5 V step at mid-supply | 0.350 V | 0.850 V | 102 ns | 107 ns |
-| 0.1 V step at 0.85 V | 0.800 V | 0.900 V | 61 ns | 61 ns |
-| 0.2 V step at 0.85 V | 0.750 V | 0.950 V | 73 ns | 75 ns |
-| 0.5 V step at 0.85 V | 0.600 V | 1.100 V | 102 ns | 105 ns |
-| 0.8 V step about mid-supply | 0.200 V | 1.000 V | 130 ns | 138 ns |
+| 0.1 V step at 0.35 V | 0.300 V | 0.400 V | 43 ns | 43 ns |
+| 0.2 V step at 0.35 V | 0.250 V | 0.450 V | 52 ns | 52 ns |
+| 0.5 V step at 0.35 V | 0.100 V | 0.600 V | 72 ns | 68 ns |
+| 0.1 V step at mid-supply | 0.550 V | 0.650 V | 42 ns | 42 ns |
+| 0.2 V step at mid-supply | 0.500 V | 0.700 V | 50 ns | 50 ns |
+| 0.5 V step at mid-supply | 0.350 V | 0.850 V | 70 ns | 67 ns |
+| 0.1 V step at 0.85 V | 0.800 V | 0.900 V | 40 ns | 40 ns |
+| 0.2 V step at 0.85 V | 0.750 V | 0.950 V | 48 ns | 48 ns |
+| 0.5 V step at 0.85 V | 0.600 V | 1.100 V | 69 ns | 65 ns |
+| 0.8 V step about mid-supply | 0.200 V | 1.000 V | 90 ns | 83 ns |
 
-The worst at tt_1v20_27c is 138 ns, the 0.8 V step about mid-supply, fall.
+The worst at tt_1v20_27c is 90 ns, the 0.8 V step about mid-supply, rise.
 
 ### ss_1v14_105c
 
@@ -151,18 +151,18 @@ Settling into 1 mV of the final value, from the model card of ss_1v14_105c:
 
 | Step | From | To | Rise | Fall |
 |---|---|---|---|---|
-| 0.1 V step at 0.35 V | 0.300 V | 0.400 V | 83 ns | 84 ns |
-| 0.2 V step at 0.35 V | 0.250 V | 0.450 V | 99 ns | 103 ns |
-| 0.5 V step at 0.35 V | 0.100 V | 0.600 V | 135 ns | 141 ns |
-| 0.1 V step at mid-supply | 0.520 V | 0.620 V | 81 ns | 81 ns |
-| 0.2 V step at mid-supply | 0.470 V | 0.670 V | 98 ns | 98 ns |
-| 0.5 V step at mid-supply | 0.320 V | 0.820 V | 137 ns | 136 ns |
-| 0.1 V step at 0.85 V | 0.800 V | 0.900 V | 85 ns | 83 ns |
-| 0.2 V step at 0.85 V | 0.750 V | 0.950 V | 103 ns | 99 ns |
-| 0.5 V step at 0.85 V | 0.600 V | 1.100 V | 141 ns | 133 ns |
-| 0.8 V step about mid-supply | 0.170 V | 0.970 V | 177 ns | 175 ns |
+| 0.1 V step at 0.35 V | 0.300 V | 0.400 V | 57 ns | 58 ns |
+| 0.2 V step at 0.35 V | 0.250 V | 0.450 V | 67 ns | 69 ns |
+| 0.5 V step at 0.35 V | 0.100 V | 0.600 V | 92 ns | 92 ns |
+| 0.1 V step at mid-supply | 0.520 V | 0.620 V | 55 ns | 54 ns |
+| 0.2 V step at mid-supply | 0.470 V | 0.670 V | 65 ns | 64 ns |
+| 0.5 V step at mid-supply | 0.320 V | 0.820 V | 92 ns | 87 ns |
+| 0.1 V step at 0.85 V | 0.800 V | 0.900 V | 57 ns | 55 ns |
+| 0.2 V step at 0.85 V | 0.750 V | 0.950 V | 69 ns | 64 ns |
+| 0.5 V step at 0.85 V | 0.600 V | 1.100 V | 95 ns | 83 ns |
+| 0.8 V step about mid-supply | 0.170 V | 0.970 V | 120 ns | 110 ns |
 
-The worst at ss_1v14_105c is 177 ns, the 0.8 V step about mid-supply, rise.
+The worst at ss_1v14_105c is 120 ns, the 0.8 V step about mid-supply, rise.
 
 ### ff_1v26_105c
 
@@ -170,17 +170,17 @@ Settling into 1 mV of the final value, from the model card of ff_1v26_105c:
 
 | Step | From | To | Rise | Fall |
 |---|---|---|---|---|
-| 0.1 V step at 0.35 V | 0.300 V | 0.400 V | 58 ns | 59 ns |
-| 0.2 V step at 0.35 V | 0.250 V | 0.450 V | 70 ns | 71 ns |
-| 0.5 V step at 0.35 V | 0.100 V | 0.600 V | 96 ns | 101 ns |
-| 0.1 V step at mid-supply | 0.580 V | 0.680 V | 57 ns | 58 ns |
-| 0.2 V step at mid-supply | 0.530 V | 0.730 V | 69 ns | 70 ns |
-| 0.5 V step at mid-supply | 0.380 V | 0.880 V | 96 ns | 101 ns |
-| 0.1 V step at 0.85 V | 0.800 V | 0.900 V | 57 ns | 57 ns |
-| 0.2 V step at 0.85 V | 0.750 V | 0.950 V | 69 ns | 70 ns |
-| 0.5 V step at 0.85 V | 0.600 V | 1.100 V | 95 ns | 100 ns |
-| 0.8 V step about mid-supply | 0.230 V | 1.030 V | 122 ns | 131 ns |
+| 0.1 V step at 0.35 V | 0.300 V | 0.400 V | 42 ns | 42 ns |
+| 0.2 V step at 0.35 V | 0.250 V | 0.450 V | 50 ns | 50 ns |
+| 0.5 V step at 0.35 V | 0.100 V | 0.600 V | 67 ns | 65 ns |
+| 0.1 V step at mid-supply | 0.580 V | 0.680 V | 41 ns | 41 ns |
+| 0.2 V step at mid-supply | 0.530 V | 0.730 V | 48 ns | 48 ns |
+| 0.5 V step at mid-supply | 0.380 V | 0.880 V | 66 ns | 64 ns |
+| 0.1 V step at 0.85 V | 0.800 V | 0.900 V | 40 ns | 40 ns |
+| 0.2 V step at 0.85 V | 0.750 V | 0.950 V | 47 ns | 47 ns |
+| 0.5 V step at 0.85 V | 0.600 V | 1.100 V | 65 ns | 63 ns |
+| 0.8 V step about mid-supply | 0.230 V | 1.030 V | 82 ns | 78 ns |
 
-The worst at ff_1v26_105c is 131 ns, the 0.8 V step about mid-supply, fall.
+The worst at ff_1v26_105c is 82 ns, the 0.8 V step about mid-supply, rise.
 
-The worst over every step and corner is 177 ns, at ss_1v14_105c, 0.8 V step about mid-supply, rise.
+The worst over every step and corner is 120 ns, at ss_1v14_105c, 0.8 V step about mid-supply, rise.

@@ -53,7 +53,7 @@ The gm values come from the operating point of the schematic at tt_1v20_27c with
 | Battery source and sink (mV) | 0.13 | 0.13 | 0.13 |
 | Current factors, all (mV) | 0.10 | 0.10 | 0.11 |
 | Cascodes, switch, output stage (mV) | 0.10 | 0.10 | 0.10 |
-| Total, root sum square (mV) | 0.84 | 0.79 | 1.05 |
+| Total, root sum square (mV) | 0.84 | 0.78 | 1.05 |
 
 At mid-supply the two pairs share the input, so their thresholds are weighted by their gm. The compensation sources and the tail switch's two halves only matter where the N pair carries the tail: XMSWA and XMSWB hand four fifths of the stolen tail straight to the sink nodes, so their mismatch reads as a sink mismatch, and at 1.0 V the sinks, XMPJ1, XMPJ2 and the switch come to 0.64 mV, just over their 0.6 mV share. The total stays under 1.1 mV at every level. The last row is an estimate: a cascode's error is divided by its intrinsic gain (20 to 100), and an output-stage offset by the first-stage gain (about 55 dB).
 
