@@ -81,6 +81,22 @@ def last_exit(times, excess):
     return times[last] + share * (times[last + 1] - times[last])
 
 
+def time_in_band(times, out, start, end, final, band, what):
+    """Seconds from start until out stays within band of final, over the samples from start to end.
+
+    Still outside the band at end, the figure is end - start, a lower bound, and
+    a line on stderr names what (the bench and its event) says so."""
+    window = [index for index, time in enumerate(times) if start <= time <= end]
+    if len(window) < 3:
+        raise MeasureError(f"the window of {what} holds {len(window)} samples")
+    span = [times[index] for index in window]
+    settled = last_exit(span, [abs(out[index] - final) - band for index in window])
+    if settled is None:
+        print(f"{what}: not within {band * 1e3:g} mV of {final:.6g} V by the end of its hold", file=sys.stderr)
+        settled = span[-1]
+    return settled - start
+
+
 def main(measure):
     """Run measure(), print its figures in order, and exit 1 on any fault, printing nothing."""
     try:

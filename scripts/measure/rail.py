@@ -1,6 +1,4 @@
-import sys
-
-from . import MeasureError, last_exit, main, read_labelled, read_wave, run_folder
+from . import MeasureError, main, read_labelled, read_wave, run_folder, time_in_band
 from .settle import BAND, edges
 
 # Edges of the input clipped at its last level, in order, for a visit to each rail
@@ -32,17 +30,7 @@ def recovery(times, out, source, final):
     result = {}
     for rail, start in found.items():
         end = min([later for later in starts if later > start], default=times[-1])
-        window = [index for index, time in enumerate(times) if start <= time <= end]
-        if len(window) < 3:
-            raise MeasureError(f"the window after the {rail} rail holds {len(window)} samples")
-        span = [times[index] for index in window]
-        settled = last_exit(span, [abs(out[index] - final) - BAND for index in window])
-        if settled is None:
-            # Still outside the band when the hold ends, so the hold is a lower bound.
-            print(f"rail: OUT is not within {BAND * 1e3:g} mV of {final:.6g} V by the end of the hold after the {rail} rail",
-                  file=sys.stderr)
-            settled = span[-1]
-        result[rail] = settled - start
+        result[rail] = time_in_band(times, out, start, end, final, BAND, f"rail, the return from the {rail} rail")
     return result
 
 

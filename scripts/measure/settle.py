@@ -1,6 +1,4 @@
-import sys
-
-from . import MeasureError, last_exit, main, read_labelled, read_wave, run_folder
+from . import MeasureError, main, read_labelled, read_wave, run_folder, time_in_band
 
 BAND = 1e-3  # V, either side of the final value
 EDGE_SHARE = 0.01  # share of the step that marks the start of an input edge
@@ -39,17 +37,7 @@ def settling(times, out, src, final_high, final_low):
     ends = [found[1][0], times[-1]]
     result = {}
     for (start, kind), end, final in zip(found, ends, (final_high, final_low)):
-        window = [index for index, time in enumerate(times) if start <= time <= end]
-        if len(window) < 3:
-            raise MeasureError(f"the {kind} window holds {len(window)} samples")
-        span = [times[index] for index in window]
-        excess = [abs(out[index] - final) - BAND for index in window]
-        settled = last_exit(span, excess)
-        if settled is None:
-            # Still outside the band when the hold ends, so the hold is a lower bound.
-            print(f"settle: the {kind} is not within {BAND * 1e3:g} mV of {final:.6g} V by the end of its hold", file=sys.stderr)
-            settled = span[-1]
-        result[kind] = settled - start
+        result[kind] = time_in_band(times, out, start, end, final, BAND, f"settle, the {kind}")
     return result
 
 

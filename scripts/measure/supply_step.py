@@ -1,6 +1,6 @@
 import sys
 
-from . import MeasureError, last_exit, main, read_labelled, read_wave, run_folder
+from . import MeasureError, main, read_labelled, read_wave, run_folder, time_in_band
 from .settle import BAND, edges
 
 DIRECTIONS = {"rise": "up", "fall": "down"}
@@ -26,13 +26,7 @@ def settling(times, out, supply, final_high, final_low):
                   file=sys.stderr)
             result[direction] = 0.0
             continue
-        settled = last_exit(span, excess)
-        if settled is None:
-            # Still outside the band when the hold ends, so the hold is a lower bound.
-            print(f"supply_step: OUT is not within {BAND * 1e3:g} mV of {final:.6g} V by the end of the {direction} hold",
-                  file=sys.stderr)
-            settled = span[-1]
-        result[direction] = settled - start
+        result[direction] = time_in_band(times, out, start, end, final, BAND, f"supply_step, the {direction} edge")
     return result
 
 

@@ -1,5 +1,10 @@
 import math
+import sys
 from pathlib import Path
+
+# The sampling and the file format are those of the measurement cases.
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "measure"))
+from make_cases import times, write  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 BASE = 1.2  # V, supply before its step
@@ -9,24 +14,6 @@ UP_AT, DOWN_AT, SUPPLY_END = 2e-6, 5e-6, 8e-6
 MID, TOP = 0.6, 1.2  # V, input levels
 RAIL_EDGE = 1e-9
 RAIL_END = 9.5e-6
-
-
-def times(end, marks):
-    """1 ns steps for 400 ns after each mark, 5 ns for the next 1.6 us, 50 ns elsewhere."""
-    found, time = [], 0.0
-    while time < end:
-        found.append(time)
-        since = min((time - mark for mark in marks if time >= mark), default=math.inf)
-        time += 1e-9 if since < 400e-9 else 5e-9 if since < 2e-6 else 50e-9
-        nxt = min((mark for mark in marks if mark > found[-1] + 1e-15), default=math.inf)
-        if time > nxt:
-            time = nxt
-    return found + [end]
-
-
-def write(path, header, rows):
-    lines = [" ".join(header)] + [" ".join(f"{value:.10e}" for value in row) for row in rows]
-    path.write_text("\n".join(lines) + "\n")
 
 
 def ramp(time, start, edge):

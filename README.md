@@ -130,19 +130,19 @@ Run every bench at the typical corner and print the table of its rows:
 make typical
 ```
 
-Pass the tests (gm/ID tables, the unit tests, every GDS built and measured by the own layout-rule check, `signoff run` on every configuration in signoff/, and the check that no operating point fell back to a transient):
+Pass the tests (gm/ID tables, the unit tests, every GDS built and measured by the own layout-rule check and placement check, `signoff run` on every configuration in signoff/, and the check that no operating point fell back to a transient):
 
 ```
 make test
 ```
 
-Other targets: `make tables` (gm/ID tables), `make gds` (every drawn block), `make layout-png` (the pictures in doc/layout/), `make layout-rules` (the project's own measurement of LU.b and wide-metal spacing on every GDS in build/gds/), `make bench BENCH=settle CORNER=ss_1v14_105c` (one bench at one corner), `make offset300` (300 mismatch samples), `make review` (the design-review benches through `signoff sim`, results in doc/review/), `make crossings` (the shortest benches at the crossings, doc/crossings.md), `make model-records` (THD and settling records on the Verilog-A model at three corners, doc/model_records.md), `make plots`, `make datasheet` (the datasheet's curves in doc/plots/) and `make signoff`. `.ci/run` on a clean clone with an empty HOME took 10 min 6 s on 8 cores, of which `make test` took 603 s: the unit tests 63 s, and most of the rest the six `signoff run`s, of which the whole one of signoff/jonbuf.toml ran its rows in 354 s and its two planted faults in 92 s.
+Other targets: `make tables` (gm/ID tables), `make gds` (every drawn block), `make layout-png` (the pictures in doc/layout/), `make layout-rules` (the project's own measurement of LU.b and wide-metal spacing on every GDS in build/gds/), `make placement` (centroids and replica rows read from the tags of the built GDS), `make bench BENCH=settle CORNER=ss_1v14_105c` (one bench at one corner), `make offset300` (300 mismatch samples), `make review` (the design-review benches through `signoff sim`, results in doc/review/), `make crossings` (the shortest benches at the crossings, doc/crossings.md), `make model-records` (THD and settling records on the Verilog-A model at three corners, doc/model_records.md), `make plots`, `make datasheet` (the datasheet's curves in doc/plots/) and `make signoff`. `.ci/run` on a clean clone with an empty HOME took 10 min 6 s on 8 cores, of which `make test` took 603 s: the unit tests 63 s, and most of the rest the six `signoff run`s, of which the whole one of signoff/jonbuf.toml ran its rows in 354 s and its two planted faults in 92 s.
 
 ## Tools
 
 The project needs `signoff`, the installed sign-off command, and only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that fails is listed in signoff/pending. It also needs ngspice 45 with the PSP OSDI models, OpenVAF (the model bench compiles models/jonbuf.va with it), KLayout 0.30 (run as `klayout -zz`), the IHP SG13G2 PDK under $PDK_ROOT, and Python 3.11 with numpy, pytest, matplotlib and the klayout module (requirements.txt); the datasheet plots and their tests need matplotlib. `.ci/run` installs the Python packages and any missing system tools and then runs `make test`.
 
-Every configuration runs ngspice with rshunt=1e12. The kit's compiled MOS model limits no voltage between Newton iterations, so every operating point needs gmin stepping, and without the 1 TOhm shunts a few of them fell back to a transient (doc/failures/op-convergence.md).
+Every configuration runs ngspice with rshunt=1e10. The kit's compiled MOS model limits no voltage between Newton iterations, so every operating point needs gmin stepping, and without the 10 GOhm shunts some of them fell back to a transient (doc/failures/op-convergence.md).
 
 The gm/ID look-up is our own (scripts/gmid_lookup.py). pygmid, from PyPI, was tried and its look-up agreed with ours, but its sweep scripts drive Spectre only, so it is not used (doc/gmid.md).
 
@@ -154,7 +154,7 @@ The gm/ID look-up is our own (scripts/gmid_lookup.py). pygmid, from PyPI, was tr
 | layout/ | KLayout scripts of the drawn blocks |
 | models/ | the Verilog-A model of jonbuf |
 | benches/ | ngspice testbenches, one for each bench of the sign-off configuration, the track benches of the drawn blocks, the design-review decks in benches/review/, the datasheet decks in benches/datasheet/, the model's block benches in benches/model/ and the decks of the model records in benches/records/ |
-| scripts/ | gm/ID tables, measurements run after the benches, the model bench, the model records, design-review result tables, the settle-tail plot, the datasheet's plots, layout pictures, the own layout-rule check, the operating-point check |
+| scripts/ | gm/ID tables, measurements run after the benches, the model bench, the model records, design-review result tables, the settle-tail plot, the datasheet's plots, layout pictures, the own layout-rule and placement checks, the operating-point check |
 | signoff/ | sign-off configurations, the copies of the locked limits, the pending list, and the crossings configuration in signoff/crossings/ |
 | doc/ | datasheet, model and its records, planted faults, offset budget, gm/ID method, design review, review results, crossings, layout pictures, plots, failure notes |
 | tests/ | unit tests, with their inputs in tests/cases/, and the planted faults in tests/faults/ |

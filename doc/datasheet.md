@@ -1,6 +1,6 @@
 # jonbuf datasheet
 
-jonbuf is a rail-to-rail class-AB unity-gain buffer in the 1.2 V core devices of IHP SG13G2. It drives the sense line and sampling capacitor of a processor's voltage and droop monitor, a load of 2 kOhm to mid-supply in parallel with 20 pF, from a 1 kOhm source. Two weak-inversion input pairs with a tail switch feed a folded-cascode summing stage, and a push-pull output stage is biased by a servoed floating battery, which sets the output devices' current to 270 uA (27 times the reference) across supply, process and temperature. The Miller capacitor returns its current into the summing stage's cascode, which keeps the supply out of the output at high frequencies. The input offset is untrimmed.
+jonbuf is a rail-to-rail class-AB unity-gain buffer in the 1.2 V core devices of IHP SG13G2. It drives the sense line and sampling capacitor of a processor's voltage and droop monitor, a load of 2 kOhm to mid-supply in parallel with 20 pF, from a 1 kOhm source. Two weak-inversion input pairs with a tail switch feed a folded-cascode summing stage, and a push-pull output stage is biased by a servoed floating battery, which sets the output devices' current to 270 uA (27 times the reference) across supply, process and temperature. The battery is, in the terms of the doctoral thesis on low-voltage, low-power analog cells with floating batteries and the flipped voltage follower (sections 2.3 and 2.4), a voltage-controlled floating source whose value the replica loop programs from the supply, process and temperature, held against the signal by its capacitor; its value does not follow the output signal. The Miller capacitor returns its current into the summing stage's cascode, which keeps the supply out of the output at high frequencies. The input offset is untrimmed.
 
 ## Pins
 

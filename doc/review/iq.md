@@ -6,8 +6,8 @@ Each figure is the average from 5 us to 10 us of a transient that starts from th
 
 | Corner | VDD (V) | Input | Supply (uA) | XOUT.XMPO (uA) | XOUT.XMNO (uA) | OUT - INP (mV) |
 | --- | --- | --- | --- | --- | --- | --- |
-| ff_1v26_0c | 1.26 | mid-supply (0.630 V) | 560.4 | 290.9 | 290.8 | 0.29 |
-| ff_1v26_105c | 1.26 | mid-supply (0.630 V) | 575.3 | 291.1 | 290.9 | 0.46 |
-| ss_1v14_0c | 1.14 | mid-supply (0.570 V) | 547.5 | 255.1 | 255.0 | 0.23 |
-| ss_1v14_105c | 1.14 | mid-supply (0.570 V) | 521.0 | 254.8 | 254.6 | 0.39 |
-| tt_1v20_27c | 1.2 | mid-supply (0.600 V) | 532.2 | 271.2 | 271.0 | 0.33 |
+| ff_1v26_0c | 1.26 | mid-supply (0.630 V) | 582.6 | 293.6 | 293.5 | 0.27 |
+| ff_1v26_105c | 1.26 | mid-supply (0.630 V) | 598.1 | 297.9 | 297.8 | 0.20 |
+| ss_1v14_0c | 1.14 | mid-supply (0.570 V) | 531.8 | 248.6 | 248.5 | 0.12 |
+| ss_1v14_105c | 1.14 | mid-supply (0.570 V) | 522.5 | 251.6 | 251.5 | 0.19 |
+| tt_1v20_27c | 1.2 | mid-supply (0.600 V) | 544.6 | 270.6 | 270.5 | 0.23 |

@@ -8,36 +8,36 @@ The loop is broken at INN by 1 GH from OUT, INN is driven through 1 F, and the l
 
 | Input | A0 (dB) | UGF (MHz) | PM (deg) |
 | --- | --- | --- | --- |
-| 0.2 V | 65.4 | 11.23 | 96.1 |
-| mid-supply (0.570 V) | 69.5 | 14.32 | 95.5 |
-| VDD - 0.2 V (0.940 V) | 64.4 | 12.00 | 97.0 |
+| 0.2 V | 67.3 | 11.68 | 82.4 |
+| mid-supply (0.570 V) | 72.7 | 12.93 | 83.4 |
+| VDD - 0.2 V (0.940 V) | 68.5 | 13.24 | 92.9 |
 
 ## Input at 0.2 V
 
 | Net | Conductance | g (uS) | C (fF) | Pole (MHz) | Pole / UGF |
 | --- | --- | --- | --- | --- | --- |
-| Fold node DNA | gm + gmb of XSUM.XMPC1 | 665.5 | 257.5 | 411.4 | 36.64 |
-| Fold node DNB | gm + gmb of XSUM.XMPC2 | 651.6 | 257.9 | 402.1 | 35.81 |
-| Fold node DPA | gm + gmb of XSUM.XMNC1 | 888.5 | 223.8 | 631.9 | 56.28 |
-| Fold node DPB | gm + gmb of XSUM.XMNC2 | 894.9 | 215.0 | 662.4 | 59.00 |
-| Mirror node XL | gm of XSUM.XMNS1 | 438.2 | 1094.8 | 63.7 | 5.67 |
+| Fold node DNA | gm + gmb of XSUM.XMPC1 | 672.3 | 506.3 | 211.3 | 18.09 |
+| Fold node DNB | gm + gmb of XSUM.XMPC2 | 664.0 | 508.1 | 208.0 | 17.80 |
+| Fold node DPA | gm + gmb of XSUM.XMNC1 | 899.3 | 403.2 | 355.0 | 30.38 |
+| Fold node DPB | gm + gmb of XSUM.XMNC2 | 901.9 | 797.6 | 180.0 | 15.40 |
+| Mirror node XL | gm of XSUM.XMNS1 | 387.2 | 1012.3 | 60.9 | 5.21 |
 
 ## Input at mid-supply (0.570 V)
 
 | Net | Conductance | g (uS) | C (fF) | Pole (MHz) | Pole / UGF |
 | --- | --- | --- | --- | --- | --- |
-| Fold node DNA | gm + gmb of XSUM.XMPC1 | 683.1 | 260.9 | 416.7 | 29.09 |
-| Fold node DNB | gm + gmb of XSUM.XMPC2 | 673.7 | 261.0 | 410.8 | 28.69 |
-| Fold node DPA | gm + gmb of XSUM.XMNC1 | 917.7 | 219.6 | 665.0 | 46.44 |
-| Fold node DPB | gm + gmb of XSUM.XMNC2 | 922.9 | 213.5 | 688.0 | 48.04 |
-| Mirror node XL | gm of XSUM.XMNS1 | 448.3 | 1094.9 | 65.2 | 4.55 |
+| Fold node DNA | gm + gmb of XSUM.XMPC1 | 695.4 | 509.4 | 217.3 | 16.81 |
+| Fold node DNB | gm + gmb of XSUM.XMPC2 | 690.2 | 510.5 | 215.2 | 16.64 |
+| Fold node DPA | gm + gmb of XSUM.XMNC1 | 936.6 | 401.5 | 371.2 | 28.72 |
+| Fold node DPB | gm + gmb of XSUM.XMNC2 | 938.9 | 799.1 | 187.0 | 14.47 |
+| Mirror node XL | gm of XSUM.XMNS1 | 389.9 | 1013.9 | 61.2 | 4.73 |
 
 ## Input at VDD - 0.2 V (0.940 V)
 
 | Net | Conductance | g (uS) | C (fF) | Pole (MHz) | Pole / UGF |
 | --- | --- | --- | --- | --- | --- |
-| Fold node DNA | gm + gmb of XSUM.XMPC1 | 644.5 | 271.5 | 377.8 | 31.47 |
-| Fold node DNB | gm + gmb of XSUM.XMPC2 | 639.3 | 270.2 | 376.5 | 31.37 |
-| Fold node DPA | gm + gmb of XSUM.XMNC1 | 856.2 | 212.7 | 640.8 | 53.38 |
-| Fold node DPB | gm + gmb of XSUM.XMNC2 | 862.6 | 209.0 | 656.8 | 54.72 |
-| Mirror node XL | gm of XSUM.XMNS1 | 451.2 | 1094.6 | 65.6 | 5.46 |
+| Fold node DNA | gm + gmb of XSUM.XMPC1 | 674.5 | 514.0 | 208.9 | 15.78 |
+| Fold node DNB | gm + gmb of XSUM.XMPC2 | 671.6 | 513.4 | 208.2 | 15.73 |
+| Fold node DPA | gm + gmb of XSUM.XMNC1 | 902.7 | 392.9 | 365.6 | 27.62 |
+| Fold node DPB | gm + gmb of XSUM.XMNC2 | 906.2 | 793.1 | 181.8 | 13.74 |
+| Mirror node XL | gm of XSUM.XMNS1 | 384.8 | 1011.1 | 60.6 | 4.58 |

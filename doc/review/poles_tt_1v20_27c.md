@@ -8,36 +8,36 @@ The loop is broken at INN by 1 GH from OUT, INN is driven through 1 F, and the l
 
 | Input | A0 (dB) | UGF (MHz) | PM (deg) |
 | --- | --- | --- | --- |
-| 0.2 V | 71.0 | 16.87 | 96.2 |
-| mid-supply (0.600 V) | 74.9 | 19.52 | 95.8 |
-| VDD - 0.2 V (1.000 V) | 69.9 | 19.93 | 96.4 |
+| 0.2 V | 73.3 | 16.26 | 81.4 |
+| mid-supply (0.600 V) | 77.9 | 17.24 | 82.5 |
+| VDD - 0.2 V (1.000 V) | 73.9 | 19.94 | 89.6 |
 
 ## Input at 0.2 V
 
 | Net | Conductance | g (uS) | C (fF) | Pole (MHz) | Pole / UGF |
 | --- | --- | --- | --- | --- | --- |
-| Fold node DNA | gm + gmb of XSUM.XMPC1 | 803.7 | 255.7 | 500.3 | 29.65 |
-| Fold node DNB | gm + gmb of XSUM.XMPC2 | 782.5 | 256.4 | 485.7 | 28.79 |
-| Fold node DPA | gm + gmb of XSUM.XMNC1 | 1119.5 | 213.4 | 834.7 | 49.47 |
-| Fold node DPB | gm + gmb of XSUM.XMNC2 | 1137.2 | 211.1 | 857.3 | 50.81 |
-| Mirror node XL | gm of XSUM.XMNS1 | 582.6 | 1105.1 | 83.9 | 4.97 |
+| Fold node DNA | gm + gmb of XSUM.XMPC1 | 815.4 | 509.9 | 254.5 | 15.65 |
+| Fold node DNB | gm + gmb of XSUM.XMPC2 | 802.3 | 512.4 | 249.2 | 15.32 |
+| Fold node DPA | gm + gmb of XSUM.XMNC1 | 1149.4 | 397.9 | 459.8 | 28.28 |
+| Fold node DPB | gm + gmb of XSUM.XMNC2 | 1161.0 | 858.1 | 215.3 | 13.24 |
+| Mirror node XL | gm of XSUM.XMNS1 | 513.9 | 1018.2 | 80.3 | 4.94 |
 
 ## Input at mid-supply (0.600 V)
 
 | Net | Conductance | g (uS) | C (fF) | Pole (MHz) | Pole / UGF |
 | --- | --- | --- | --- | --- | --- |
-| Fold node DNA | gm + gmb of XSUM.XMPC1 | 815.2 | 257.6 | 503.6 | 25.80 |
-| Fold node DNB | gm + gmb of XSUM.XMPC2 | 798.4 | 258.1 | 492.4 | 25.23 |
-| Fold node DPA | gm + gmb of XSUM.XMNC1 | 1139.6 | 207.7 | 873.3 | 44.75 |
-| Fold node DPB | gm + gmb of XSUM.XMNC2 | 1155.2 | 207.6 | 885.7 | 45.38 |
-| Mirror node XL | gm of XSUM.XMNS1 | 584.7 | 1101.4 | 84.5 | 4.33 |
+| Fold node DNA | gm + gmb of XSUM.XMPC1 | 829.7 | 511.2 | 258.3 | 14.98 |
+| Fold node DNB | gm + gmb of XSUM.XMPC2 | 819.6 | 513.1 | 254.2 | 14.74 |
+| Fold node DPA | gm + gmb of XSUM.XMNC1 | 1174.3 | 394.5 | 473.7 | 27.48 |
+| Fold node DPB | gm + gmb of XSUM.XMNC2 | 1184.8 | 857.3 | 220.0 | 12.76 |
+| Mirror node XL | gm of XSUM.XMNS1 | 510.9 | 1017.1 | 79.9 | 4.64 |
 
 ## Input at VDD - 0.2 V (1.000 V)
 
 | Net | Conductance | g (uS) | C (fF) | Pole (MHz) | Pole / UGF |
 | --- | --- | --- | --- | --- | --- |
-| Fold node DNA | gm + gmb of XSUM.XMPC1 | 781.3 | 268.7 | 462.9 | 23.22 |
-| Fold node DNB | gm + gmb of XSUM.XMPC2 | 770.3 | 268.3 | 457.0 | 22.93 |
-| Fold node DPA | gm + gmb of XSUM.XMNC1 | 1082.5 | 200.8 | 858.1 | 43.05 |
-| Fold node DPB | gm + gmb of XSUM.XMNC2 | 1098.0 | 202.4 | 863.4 | 43.32 |
-| Mirror node XL | gm of XSUM.XMNS1 | 608.3 | 1106.7 | 87.5 | 4.39 |
+| Fold node DNA | gm + gmb of XSUM.XMPC1 | 817.7 | 516.3 | 252.0 | 12.64 |
+| Fold node DNB | gm + gmb of XSUM.XMPC2 | 811.2 | 516.8 | 249.8 | 12.53 |
+| Fold node DPA | gm + gmb of XSUM.XMNC1 | 1153.2 | 387.7 | 473.4 | 23.74 |
+| Fold node DPB | gm + gmb of XSUM.XMNC2 | 1164.5 | 851.4 | 217.7 | 10.92 |
+| Mirror node XL | gm of XSUM.XMNS1 | 510.2 | 1016.0 | 79.9 | 4.01 |
