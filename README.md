@@ -136,7 +136,7 @@ Pass the tests (gm/ID tables, the unit tests, every GDS built and measured by th
 make test
 ```
 
-Other targets: `make tables` (gm/ID tables), `make gds` (every drawn block), `make layout-png` (the pictures in doc/layout/), `make layout-rules` (the project's own measurement of LU.b and wide-metal spacing on every GDS in build/gds/), `make placement` (centroids and replica rows read from the tags of the built GDS), `make bench BENCH=settle CORNER=ss_1v14_105c` (one bench at one corner), `make offset300` (300 mismatch samples), `make review` (the design-review benches through `signoff sim`, results in doc/review/), `make crossings` (the shortest benches at the crossings, doc/crossings.md), `make model-records` (THD and settling records on the Verilog-A model at three corners, doc/model_records.md), `make plots`, `make datasheet` (the datasheet's curves in doc/plots/) and `make signoff`. `.ci/run` on a clean clone with an empty HOME took 10 min 6 s on 8 cores, of which `make test` took 603 s: the unit tests 63 s, and most of the rest the six `signoff run`s, of which the whole one of signoff/jonbuf.toml ran its rows in 354 s and its two planted faults in 92 s.
+Other targets: `make tables` (gm/ID tables), `make gds` (every drawn block), `make layout-png` (the pictures in doc/layout/), `make layout-rules` (the project's own measurement of LU.b and wide-metal spacing on every GDS in build/gds/), `make placement` (centroids and replica rows read from the tags of the built GDS), `make bench BENCH=settle CORNER=ss_1v14_105c` (one bench at one corner), `make offset300` (300 mismatch samples), `make review` (the design-review benches through `signoff sim`, results in doc/review/), `make crossings` (the shortest benches at the crossings, doc/crossings.md), `make model-records` (THD and settling records on the Verilog-A model at three corners, doc/model_records.md), `make plots`, `make datasheet` (the datasheet's curves in doc/plots/) and `make signoff`. `.ci/run` on a clean clone with an empty HOME (commit 79c1c1a, before a README-only commit) took 10 min 9 s on 8 cores, of which `make test` took 608 s: the unit tests 57 s, and most of the rest the six `signoff run`s, of which the whole one of signoff/jonbuf.toml ran its rows in 357 s and its two planted faults in 117 s. It ended with SIGNOFF OPEN for signoff/jonbuf.toml, SIGNOFF PASS for the five leaf configurations, a passing placement and operating-point check, and signoff/pending printed.
 
 ## Tools
 
