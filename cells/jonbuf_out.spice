@@ -39,8 +39,9 @@ XMBP1C YP GNB BP1 VSS sg13_lv_nmos w=2u l=1u ng=1             ; one NMOS cascode
 XMBP2 ZP NBIAS VSS VSS sg13_lv_nmos w=1.2u l=2u ng=1          ; inverter bias, IBIAS/5
 XCFP YP ZP cap_cmim w=21u l=21u                               ; 0.65 pF Miller, YP dominant
 * ZP falls to VSS while MPO is off with the output at a rail. The clamp holds it
-* one NMOS VGS below PQ.
-XMKP VDD PQ ZP VSS sg13_lv_nmos w=1u l=0.5u ng=1              ; ZP clamp, off in normal operation
+* one NMOS VGS below PQ. What the clamps pass in normal operation only shifts
+* their inverter's current, so IB and the battery keep their balance.
+XMKP VDD PQ ZP VSS sg13_lv_nmos w=1u l=0.5u ng=1              ; ZP clamp, under 0.8 uA in normal operation
 
 * IB SINK FROM GN, FVF SUPER-CASCODE
 XMSN1 SN NB VSS VSS sg13_lv_nmos w=12u l=3u ng=1              ; nine IB/8 units
@@ -62,7 +63,7 @@ XCFN YN ZN cap_cmim w=21u l=21u                               ; 0.65 pF Miller, 
 * ZN rails at VDD while MNO is off with the output at a rail, and then slews
 * back through XCFN. The clamp holds ZN one PMOS VSG above GS, the level that
 * SN rests at, so the loop comes back from just above its operating point.
-XMKN VSS GS ZN ZN sg13_lv_pmos w=12u l=0.5u ng=1               ; ZN clamp, off in normal operation
+XMKN VSS GS ZN ZN sg13_lv_pmos w=12u l=0.5u ng=1               ; ZN clamp, under 0.5 uA in normal operation
 
 * SINK HOLD LEVEL
 * GS is the VGS of one NMOS unit at one unit's current, as NB is, and GNB is one

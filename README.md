@@ -21,9 +21,9 @@ jonbuf is a rail-to-rail class-AB unity-gain buffer built from the 1.2 V core de
 
 Both input pairs run in weak inversion, and a tail switch hands one 60 uA tail from the P pair to the N pair as the input rises. Four fifths of the stolen tail go straight into the sink nodes, where the P pair's drain current was, and one fifth sets the N tail through a 1:5 mirror. A tenth-size copy of the N tail returns half of it to each fold node and the missing tenth to each sink node, so the 40 uA summing branches and the 70 uA summing mirror carry the same current at every input level. The summing stage ends in one node, GP, which drives MPO directly.
 
-The Miller capacitor (5.8 pF) goes from OUT through 100 Ohm into DPB, the source of the NMOS cascode XMNC2 that feeds GP, so its current reaches GP through the cascode and GP is not tied to OUT above the dominant pole. With the capacitor on GP, MPO and MNO acted as diodes from VDD and VSS at high frequency and a supply ripple divided onto OUT. The cascoded compensation raised the supply rejection at 1 MHz from 22.8 dB to 37.9 dB and at 10 MHz from 6.7 dB to 27.5 dB (tt_1v20_27c, extracted).
+The Miller capacitor (5.8 pF) goes from OUT through 100 Ohm into DPB, the source of the NMOS cascode XMNC2 that feeds GP, so its current reaches GP through the cascode and GP is not tied to OUT above the dominant pole. With the capacitor on GP, MPO and MNO acted as diodes from VDD and VSS at high frequency and a supply ripple divided onto OUT. At tt_1v20_27c the cascoded compensation raised the supply rejection at 1 MHz from 22.8 dB to 37.9 dB and at 10 MHz from 6.7 dB to 27.5 dB (extracted leaves: the earlier figures from the datasheet run of the revision before, the new ones from the psrr rows of the sign-off run below).
 
-MNO's gate GN hangs below GP on a flipped-voltage-follower dynamic floating battery. An rppd RB of 54 kOhm with a 1 pF MIM CB across it carries IB (about 5 uA) from an IB source into GP to an IB sink out of GN, and both are FVF super-cascodes. In the terms of the doctoral thesis on low-voltage, low-power analog cells with floating batteries and the flipped voltage follower (sections 2.3 and 2.4), the battery is a voltage-controlled floating source whose value a servoed replica programs from the supply, process and temperature, and CB holds that value against the signal. For the signal it is therefore a static floating battery driven by slowly varying replica voltages, and MPO and MNO are driven in push-pull from GP. The replica sets IB so that IB * RB = VDD - VSG(MPR) - VGS(MNR), where MPR and MNR are three fingers each of MPO and MNO at 3 Iref, drawn inside the output devices' rows, and the output devices then carry 27 Iref (270 uA) at any supply, process and temperature. The value runs from about 0.1 V at ss_1v14_0c to 0.53 V at ff_1v26_105c. It follows the supply and the replica, not the output signal. The replica loop's dominant node D holds its capacitance to VDD, because XMX takes its gate voltage from VDD and a capacitor to VSS turned every supply step into a step of IB. The FVF loops' shunt gates are clamped, so that with an input or the output at a rail neither loop runs to a rail. The design notes are in doc/ (offset budget, gm/ID method, design review, crossings, planted faults, failure notes).
+MNO's gate GN hangs below GP on a flipped-voltage-follower dynamic floating battery. An rppd RB of 54 kOhm with a 1 pF MIM CB across it carries IB (about 5 uA) from an IB source into GP to an IB sink out of GN, and both are FVF super-cascodes. In the terms of the doctoral thesis on low-voltage, low-power analog cells with floating batteries and the flipped voltage follower (sections 2.3 and 2.4), the battery is a voltage-controlled floating source whose value a servoed replica programs from the supply, process and temperature, and CB holds that value against the signal. For the signal it is therefore a static floating battery driven by slowly varying replica voltages, and MPO and MNO are driven in push-pull from GP. The replica sets IB so that IB * RB = VDD - VSG(MPR) - VGS(MNR), where MPR and MNR are three fingers each of MPO and MNO at 3 Iref, drawn inside the output devices' rows, and the output devices then carry 27 Iref (270 uA) at any supply, process and temperature. The value runs from 0.11 V at ss_1v14_0c to 0.53 V at ff_1v26_105c (schematic operating point, input at mid-supply). It follows the supply and the replica, not the output signal. The replica loop's dominant node D holds its capacitance to VDD, because XMX takes its gate voltage from VDD and a capacitor to VSS turned every supply step into a step of IB. The FVF loops' shunt gates are clamped, so that with an input or the output at a rail neither loop runs to a rail. The design notes are in doc/ (offset budget, gm/ID method, design review, crossings, planted faults, failure notes).
 
 ## Ports
 
