@@ -1,4 +1,4 @@
-* jonbuf settling of 0.5 V steps about mid-supply
+* jonbuf settling and excursion of 0.5 V steps about mid-supply and a 0.2 V step to the top
 .include cells/jonbuf.spice
 .csparam supply = {vdd}
 
@@ -37,12 +37,25 @@ let final_high = v(out)
 alter vbase dc = supply/2 - 0.25
 op
 let final_low = v(out)
+let final_top = 0
+alter vbase dc = supply - 0.2
+op
+let final_top = v(out)
 echo "final_high $&final_high" > settle_final.txt
 echo "final_low $&final_low" >> settle_final.txt
+echo "final_top $&final_top" >> settle_final.txt
 
-* STEPS
+* STEPS ABOUT MID-SUPPLY
+alter vbase dc = supply/2 - 0.25
 tran 1n 11u 0 2n
 wrdata settle_wave.txt v(out) v(src)
+
+* STEP TO THE TOP
+* 0.2 V up to VDD - 0.2 V, where the N pair has the tail.
+alter vbase dc = supply - 0.4
+alter @vstep[pwl] = [ 0 0 1u 0 1.001u 0.2 ]
+tran 1n 4u 0 2n
+wrdata settle_top_wave.txt v(out) v(src)
 .endc
 
 .end

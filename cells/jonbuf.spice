@@ -8,8 +8,8 @@ XCORE VDD VSS VDD VSS IBIAS INP INN OUT jonbuf_core
 .subckt jonbuf_core VDD VSS VDDO VSSO IBIAS INP INN OUT
 XBIAS VDD VSS IBIAS PTAIL PFOLD PCAS NCAS VSW jonbuf_bias
 XINPUT VDD VSS INP INN PTAIL VSW DPA DPB DNA DNB ISW jonbuf_input
-XSUM VDD VSS PFOLD PCAS NCAS DPA DPB DNA DNB GP ISW jonbuf_sum
-XCOMP VSS OUT DPB jonbuf_comp
+XSUM VDD VSS PFOLD PCASF NCAS DPA DPB DNA DNB GP ISW jonbuf_sum
+XCOMP VSS OUT DPB DNB PCAS PCASF jonbuf_comp
 XOUT VDD VSS VDDO VSSO GP OUT IBIAS PFOLD PCAS jonbuf_out
 
 * WIRE LOAD ESTIMATES
@@ -27,4 +27,5 @@ CW10 PCAS VSS 40f
 CW11 NCAS VSS 20f
 CW12 VSW VSS 20f
 CW13 IBIAS VSS 40f
+CW14 PCASF VSS 40f
 .ends

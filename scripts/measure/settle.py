@@ -2,6 +2,7 @@ from . import MeasureError, main, read_labelled, read_wave, run_folder, time_in_
 
 BAND = 1e-3  # V, either side of the final value
 EDGE_SHARE = 0.01  # share of the step that marks the start of an input edge
+NEAR_SHARE = 0.05  # share of the step from the final value where the fall-back count starts
 
 
 def edges(times, signal):
@@ -41,15 +42,57 @@ def settling(times, out, src, final_high, final_low):
     return result
 
 
-def measure(folder):
-    finals = read_labelled(folder / "settle_final.txt")
+def excursion(times, out, start, end, final, initial):
+    """Volts that out moves the wrong way on its way from initial to final, over start to end.
+
+    The larger of the overshoot beyond final and the largest fall back from the
+    furthest point reached so far, counted once out is within NEAR_SHARE of the
+    step from final. Both are zero for a monotonic approach."""
+    direction = 1 if final > initial else -1
+    step = abs(final - initial)
+    window = [index for index, time in enumerate(times) if start <= time <= end]
+    if len(window) < 3:
+        raise MeasureError(f"the window of the step to {final:.6g} V holds {len(window)} samples")
+    ahead = [direction * (out[index] - final) for index in window]
+    overshoot = max(0.0, max(ahead))
+    near = [position for position, value in enumerate(ahead) if value >= -NEAR_SHARE * step]
+    if not near:
+        raise MeasureError(f"out never comes within {NEAR_SHARE:.0%} of the step to {final:.6g} V")
+    furthest, fall_back = ahead[0], 0.0
+    for position, value in enumerate(ahead):
+        furthest = max(furthest, value)
+        if position >= near[0]:
+            fall_back = max(fall_back, furthest - value)
+    return max(overshoot, fall_back)
+
+
+def finals_of(path, labels):
+    finals = read_labelled(path)
     try:
-        (final_high,), (final_low,) = finals["final_high"], finals["final_low"]
+        return [value for label in labels for (value,) in [finals[label]]]
     except (KeyError, ValueError):
-        raise MeasureError(f"{folder / 'settle_final.txt'} needs one final_high and one final_low value") from None
+        raise MeasureError(f"{path} needs one value each of {', '.join(labels)}") from None
+
+
+def measure(folder):
+    final_high, final_low, final_top = finals_of(folder / "settle_final.txt", ["final_high", "final_low", "final_top"])
     wave = read_wave(folder / "settle_wave.txt", ["v(out)", "v(src)"])
     times = settling(wave["time"], wave["v(out)"], wave["v(src)"], final_high, final_low)
-    return {"settle_rise_ns": times["rise"] * 1e9, "settle_fall_ns": times["fall"] * 1e9}
+    (rise, _), (fall, _) = edges(wave["time"], wave["v(src)"])
+    moves = {
+        "rise": excursion(wave["time"], wave["v(out)"], rise, fall, final_high, final_low),
+        "fall": excursion(wave["time"], wave["v(out)"], fall, wave["time"][-1], final_low, final_high)}
+
+    top = read_wave(folder / "settle_top_wave.txt", ["v(out)", "v(src)"])
+    found = edges(top["time"], top["v(src)"])
+    if [kind for _, kind in found] != ["rise"]:
+        raise MeasureError(f"the step to the top has the edges {[kind for _, kind in found]}, not one rise")
+    top_start = found[0][0]
+    top_initial = top["v(out)"][max(index for index, time in enumerate(top["time"]) if time <= top_start)]
+    moves["top"] = excursion(top["time"], top["v(out)"], top_start, top["time"][-1], final_top, top_initial)
+    return {"settle_rise_ns": times["rise"] * 1e9, "settle_fall_ns": times["fall"] * 1e9,
+            "excursion_rise_mv": moves["rise"] * 1e3, "excursion_fall_mv": moves["fall"] * 1e3,
+            "excursion_top_mv": moves["top"] * 1e3}
 
 
 if __name__ == "__main__":
