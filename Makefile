@@ -10,7 +10,7 @@ KIT ?= ihp-sg13g2
 KLAYOUT = mkdir -p build/tmp/$(@F) && TMPDIR=$(CURDIR)/build/tmp/$(@F) KLAYOUT_PATH=$(PDK_ROOT)/$(KIT)/libs.tech/klayout klayout -zz
 LAYOUTS := $(patsubst layout/%.py,%,$(wildcard layout/*.py))
 
-.PHONY: all tables gds layout-png plots datasheet crossings model-records bench typical offset300 review signoff layout-rules placement op-check test unit clean
+.PHONY: all tables gds layout-png plots datasheet sense-line crossings model-records bench typical offset300 review signoff layout-rules placement op-check test unit clean
 
 all: tables
 
@@ -83,6 +83,17 @@ datasheet: gds
 	$(PYTHON) -m scripts.check_op build/datasheet
 	$(PYTHON) -m scripts.plot_datasheet build/datasheet doc/plots
 	$(KLAYOUT) -rd gds_folder=build/gds -rd png=doc/plots/core_layout.png -r scripts/core_png.py
+
+# SENSE-LINE TABLE
+# The ac bench with the leaves extracted at the two corners that bound the
+# phase margin, over the sense-line resistance and the far-end capacitance.
+SENSE_LINE_RUN := signoff sim signoff/jonbuf.toml ac --corner ff_1v26_0c,ss_1v14_0c \
+	--at rline=150,300,500 --at cload=10p,15p,20p,25p,30p,40p,60p,80p -j 6 --out build/sense_line
+
+sense-line: gds
+	@mkdir -p build
+	$(SENSE_LINE_RUN) > build/sense_line.log || echo "exit status $$?, a row missed or a run failed" >> build/sense_line.log
+	$(PYTHON) -m scripts.sense_line build/sense_line | tee build/sense_line.md
 
 # CROSSINGS
 # The shortest benches at the corners beyond the sign-off five, outside CI.

@@ -2,6 +2,7 @@
 .include cells/jonbuf.spice
 .csparam supply = {vdd}
 .param rline=1m
+.param cload=20p
 
 X1 vdd 0 ib inp inn out jonbuf
 
@@ -38,9 +39,10 @@ CB probe inn 1
 VAC probe 0 dc 0 ac 1
 
 * LOAD
+* The datasheet's sense-line table sets cload to other far-end capacitances.
 VMID mid 0 {vdd/2}
 RL far mid 2k
-CL far mid 20p
+CL far mid {cload}
 
 .control
 save out far inn

@@ -86,7 +86,7 @@ def run_record(place, kind, model, parameters):
     # ngspice only warns about a card entry that the compiled model lacks.
     if ignored := IGNORED.findall(read_text(place / "run.log")):
         raise MeasureError(f"the compiled model ignores the card's {', '.join(sorted(set(ignored)))}")
-    return sine(place) if kind == "thd" else settle.measure(place)
+    return sine(place) if kind == "thd" else settle.steps(place)
 
 
 def run_corner(out, corner, vdd, pool):

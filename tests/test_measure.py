@@ -276,7 +276,7 @@ def test_settle_needs_both_edges():
 
 def test_settle_swapped_final_values_never_settle(tmp_path):
     shutil.copytree(CASES / "settle_exponential", tmp_path, dirs_exist_ok=True)
-    (tmp_path / "settle_final.txt").write_text("final_high 0.35\nfinal_low 0.85\n")
+    (tmp_path / "settle_final.txt").write_text("final_high 0.35\nfinal_low 0.85\nfinal_top 1.0\n")
     found = settle.measure(tmp_path)
     assert found["settle_rise_ns"] > 4900
 
@@ -285,6 +285,75 @@ def test_settle_without_final_values_fails(tmp_path):
     shutil.copy(CASES / "settle_exponential" / "settle_wave.txt", tmp_path)
     with pytest.raises(MeasureError):
         settle.measure(tmp_path)
+
+
+def test_excursion_is_zero_for_a_monotonic_approach():
+    found = settle.measure(CASES / "settle_exponential")
+    assert found["excursion_rise_mv"] == pytest.approx(0, abs=1e-6)
+    assert found["excursion_fall_mv"] == pytest.approx(0, abs=1e-6)
+    assert found["excursion_top_mv"] == pytest.approx(0, abs=1e-6)
+
+
+def test_excursion_takes_the_fall_back_beyond_a_smaller_overshoot():
+    found = settle.measure(CASES / "settle_ringing")
+    assert found["excursion_rise_mv"] == pytest.approx(50, abs=0.1)
+    assert found["excursion_fall_mv"] == pytest.approx(0, abs=1e-6)
+
+
+def test_excursion_sees_an_early_peak_short_of_the_final_value():
+    found = settle.measure(CASES / "settle_ringing")
+    assert found["excursion_top_mv"] == pytest.approx(84, abs=0.1)
+
+
+def test_excursion_takes_an_overshoot_that_never_turns_back():
+    found = settle.measure(CASES / "settle_held_beyond")
+    assert found["excursion_rise_mv"] == pytest.approx(5, abs=0.05)
+    assert found["excursion_fall_mv"] == pytest.approx(7, abs=0.05)
+
+
+def test_excursion_counts_no_fall_back_before_the_output_is_near_its_final_value():
+    # The fall back of the early peak starts 8 mV short of the final value,
+    # inside the 5 % band; moved 20 mV further out it is no longer counted.
+    wave = [(time * 1e9, out) for time, out in zip(*_top_columns(CASES / "settle_ringing"))]
+    moved = [(time, out - 0.02 if 1001 <= time <= 1040 else out) for time, out in wave]
+    times = [time * 1e-9 for time, _ in moved]
+    outs = [out for _, out in moved]
+    assert settle.excursion(times, outs, 1e-6, times[-1], 1.0, 0.8) == pytest.approx(0, abs=1e-6)
+
+
+def test_excursion_without_the_step_to_the_top_fails(tmp_path):
+    shutil.copytree(CASES / "settle_exponential", tmp_path, dirs_exist_ok=True)
+    (tmp_path / "settle_top_wave.txt").unlink()
+    with pytest.raises(MeasureError):
+        settle.measure(tmp_path)
+
+
+def test_excursion_without_the_top_final_value_fails(tmp_path):
+    shutil.copytree(CASES / "settle_exponential", tmp_path, dirs_exist_ok=True)
+    (tmp_path / "settle_final.txt").write_text("final_high 0.85\nfinal_low 0.35\n")
+    with pytest.raises(MeasureError):
+        settle.measure(tmp_path)
+
+
+def test_excursion_of_an_output_that_never_nears_its_final_value_fails(tmp_path):
+    shutil.copytree(CASES / "settle_exponential", tmp_path, dirs_exist_ok=True)
+    (tmp_path / "settle_final.txt").write_text("final_high 0.85\nfinal_low 0.35\nfinal_top 1.1\n")
+    with pytest.raises(MeasureError):
+        settle.measure(tmp_path)
+
+
+def test_excursion_of_a_top_wave_without_its_step_fails(tmp_path):
+    shutil.copytree(CASES / "settle_exponential", tmp_path, dirs_exist_ok=True)
+    wave = tmp_path / "settle_top_wave.txt"
+    lines = wave.read_text().splitlines()
+    wave.write_text("\n".join([lines[0]] + [" ".join(line.split()[:2] + ["8.0e-01"]) for line in lines[1:]]) + "\n")
+    with pytest.raises(MeasureError):
+        settle.measure(tmp_path)
+
+
+def _top_columns(folder):
+    wave = read_wave(folder / "settle_top_wave.txt", ["v(out)"])
+    return wave["time"], wave["v(out)"]
 
 
 def test_settle_truncated_wave_fails(tmp_path):

@@ -136,12 +136,15 @@ def test_probed_core_equals_the_core():
     assert probed == core
 
 
-def test_psrr_core_with_the_miller_capacitor_on_gp_differs_in_that_pin_alone():
+def test_psrr_core_with_the_miller_capacitor_on_gp_differs_in_the_compensation_alone():
     core = instances((ROOT / "cells" / "jonbuf.spice").read_text(), "jonbuf_core")
     variant = instances((ROOT / "benches" / "datasheet" / "psrr_gp.sp").read_text(), "jonbuf_core_gp")
     core = {name: ["VSS" if node == "VSSO" else ("VDD" if node == "VDDO" else node) for node in nodes] for name, nodes in core.items()}
-    assert core.pop("XCOMP") == ["VSS", "OUT", "DPB", "jonbuf_comp"]
-    assert variant.pop("XCOMP") == ["VSS", "OUT", "GP", "jonbuf_comp"]
+    assert core.pop("XCOMP") == ["VSS", "OUT", "DPB", "DNB", "PCAS", "PCASF", "jonbuf_comp"]
+    assert core.pop("CW14") == ["PCASF", "VSS", "40f"]
+    core["XSUM"] = ["PCAS" if node == "PCASF" else node for node in core["XSUM"]]
+    assert variant.pop("XCC") == ["OUT", "CZ", "cap_cmim", "w=62u", "l=62u"]
+    assert variant.pop("XRZ") == ["CZ", "GP", "VSS", "rppd", "w=2u", "l=0.5u"]
     assert variant == core
 
 

@@ -1,13 +1,16 @@
 * jonbuf supply rejection with the Miller capacitor returned to GP
 .include cells/jonbuf.spice
 
-* The core as in cells/jonbuf.spice, with jonbuf_comp's DPB pin on GP, as the
-* buffer was compensated before the Miller capacitor moved into DPB.
+* The core as in cells/jonbuf.spice, compensated as it was before the Miller
+* capacitor moved into the cascodes' sources: one 5.8 pF capacitor through
+* 100 Ohm from OUT to GP, drawn from the kit's devices here, and the P
+* cascodes' gates on PCAS itself.
 .subckt jonbuf_core_gp VDD VSS IBIAS INP INN OUT
 XBIAS VDD VSS IBIAS PTAIL PFOLD PCAS NCAS VSW jonbuf_bias
 XINPUT VDD VSS INP INN PTAIL VSW DPA DPB DNA DNB ISW jonbuf_input
 XSUM VDD VSS PFOLD PCAS NCAS DPA DPB DNA DNB GP ISW jonbuf_sum
-XCOMP VSS OUT GP jonbuf_comp
+XCC OUT CZ cap_cmim w=62u l=62u
+XRZ CZ GP VSS rppd w=2u l=0.5u
 XOUT VDD VSS VDD VSS GP OUT IBIAS PFOLD PCAS jonbuf_out
 CW1 GP VSS 40f
 CW2 OUT VSS 40f

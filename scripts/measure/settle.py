@@ -74,25 +74,31 @@ def finals_of(path, labels):
         raise MeasureError(f"{path} needs one value each of {', '.join(labels)}") from None
 
 
-def measure(folder):
-    final_high, final_low, final_top = finals_of(folder / "settle_final.txt", ["final_high", "final_low", "final_top"])
+def steps(folder):
+    """Settling and excursion of the rise and the fall about mid-supply."""
+    final_high, final_low = finals_of(folder / "settle_final.txt", ["final_high", "final_low"])
     wave = read_wave(folder / "settle_wave.txt", ["v(out)", "v(src)"])
     times = settling(wave["time"], wave["v(out)"], wave["v(src)"], final_high, final_low)
     (rise, _), (fall, _) = edges(wave["time"], wave["v(src)"])
-    moves = {
-        "rise": excursion(wave["time"], wave["v(out)"], rise, fall, final_high, final_low),
-        "fall": excursion(wave["time"], wave["v(out)"], fall, wave["time"][-1], final_low, final_high)}
+    return {"settle_rise_ns": times["rise"] * 1e9, "settle_fall_ns": times["fall"] * 1e9,
+            "excursion_rise_mv": 1e3 * excursion(wave["time"], wave["v(out)"], rise, fall, final_high, final_low),
+            "excursion_fall_mv": 1e3 * excursion(wave["time"], wave["v(out)"], fall, wave["time"][-1], final_low, final_high)}
 
-    top = read_wave(folder / "settle_top_wave.txt", ["v(out)", "v(src)"])
-    found = edges(top["time"], top["v(src)"])
+
+def top_step(folder):
+    """Excursion of the step that ends at VDD - 0.2 V, from the level that OUT holds before it."""
+    (final_top,) = finals_of(folder / "settle_final.txt", ["final_top"])
+    wave = read_wave(folder / "settle_top_wave.txt", ["v(out)", "v(src)"])
+    found = edges(wave["time"], wave["v(src)"])
     if [kind for _, kind in found] != ["rise"]:
         raise MeasureError(f"the step to the top has the edges {[kind for _, kind in found]}, not one rise")
-    top_start = found[0][0]
-    top_initial = top["v(out)"][max(index for index, time in enumerate(top["time"]) if time <= top_start)]
-    moves["top"] = excursion(top["time"], top["v(out)"], top_start, top["time"][-1], final_top, top_initial)
-    return {"settle_rise_ns": times["rise"] * 1e9, "settle_fall_ns": times["fall"] * 1e9,
-            "excursion_rise_mv": moves["rise"] * 1e3, "excursion_fall_mv": moves["fall"] * 1e3,
-            "excursion_top_mv": moves["top"] * 1e3}
+    start = found[0][0]
+    initial = wave["v(out)"][max(index for index, time in enumerate(wave["time"]) if time <= start)]
+    return 1e3 * excursion(wave["time"], wave["v(out)"], start, wave["time"][-1], final_top, initial)
+
+
+def measure(folder):
+    return steps(folder) | {"excursion_top_mv": top_step(folder)}
 
 
 if __name__ == "__main__":

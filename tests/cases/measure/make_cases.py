@@ -5,6 +5,9 @@ HERE = Path(__file__).resolve().parent
 STEP = 0.5
 LOW, HIGH = 0.35, 0.85
 RISE_AT, FALL_AT, END = 1e-6, 6e-6, 11e-6
+TOP_STEP = 0.2
+TOP_LOW, TOP_HIGH = 0.8, 1.0
+TOP_AT, TOP_END = 1e-6, 4e-6
 EDGE = 1e-9
 REFERENCE = 8e-4  # A
 INPUT = 1.0  # V
@@ -15,7 +18,7 @@ def times(end, marks):
     found, time = [], 0.0
     while time < end:
         found.append(time)
-        since = min((time - mark for mark in marks if time >= mark), default=math.inf)
+        since = min((time - mark for mark in marks if time >= mark - 1e-15), default=math.inf)
         time += 1e-9 if since < 400e-9 else 5e-9 if since < 2e-6 else 50e-9
         nxt = min((mark for mark in marks if mark > found[-1] + 1e-15), default=math.inf)
         if time > nxt:
@@ -40,8 +43,13 @@ def tailed(since, tail):
     return STEP * fast + 3e-3 * (math.exp(-since / tail) - fast)
 
 
-def settle_case(name, response, finals=(HIGH, LOW), end=END):
-    """response(seconds since the edge, 'rise' or 'fall') is the distance from the final value."""
+def clean_top(since):
+    return TOP_STEP * math.exp(-since / 20e-9)
+
+
+def settle_case(name, response, finals=(HIGH, LOW, TOP_HIGH), end=END, top=clean_top):
+    """response(seconds since the edge, 'rise' or 'fall') is the distance from the final value,
+    and top(seconds since the edge) that of the step to the top."""
     folder = HERE / name
     folder.mkdir(exist_ok=True)
     rows = []
@@ -54,7 +62,41 @@ def settle_case(name, response, finals=(HIGH, LOW), end=END):
             out = LOW + response(time - FALL_AT, "fall")
         rows.append((time, out, step_input(time)))
     write(folder / "settle_wave.txt", ["time", "v(out)", "v(src)"], rows)
-    (folder / "settle_final.txt").write_text(f"final_high {finals[0]}\nfinal_low {finals[1]}\n")
+    rows = []
+    for time in times(TOP_END, [TOP_AT]):
+        edge = min(1.0, max(0.0, (time - TOP_AT) / EDGE))
+        out = TOP_LOW if time < TOP_AT else TOP_HIGH - top(time - TOP_AT)
+        rows.append((time, out, TOP_LOW + TOP_STEP * edge))
+    write(folder / "settle_top_wave.txt", ["time", "v(out)", "v(src)"], rows)
+    (folder / "settle_final.txt").write_text(f"final_high {finals[0]}\nfinal_low {finals[1]}\nfinal_top {finals[2]}\n")
+
+
+def through(points, since):
+    """Distance from the final value, linear between (seconds, distance) points, then 20 ns back to zero."""
+    for (start, before), (stop, after) in zip(points, points[1:]):
+        if since <= stop:
+            return before + (after - before) * (since - start) / (stop - start)
+    last_time, last = points[-1]
+    return last * math.exp(-(since - last_time) / 20e-9)
+
+
+def ringing(since, kind):
+    """The rise overshoots by 20 mV at 50 ns and falls to 30 mV short at 60 ns; the fall is clean."""
+    if kind == "fall":
+        return STEP * math.exp(-since / 20e-9)
+    return through([(0, STEP), (50e-9, -20e-3), (60e-9, 30e-3)], since)
+
+
+def early_peak(since):
+    """The step to the top stops 8 mV short at 20 ns and falls back to 92 mV short at 30 ns."""
+    return through([(0, TOP_STEP), (20e-9, 8e-3), (30e-9, 92e-3)], since)
+
+
+def held_beyond(since, kind):
+    """The rise ends 5 mV above its final value and the fall 7 mV below, both without turning back."""
+    if kind == "rise":
+        return (STEP + 5e-3) * math.exp(-since / 20e-9) - 5e-3
+    return (STEP + 12e-3) * math.exp(-since / 20e-9) - 7e-3
 
 
 def startup_case(time, start, tau_out, tau_current):
@@ -119,6 +161,14 @@ def main():
     settle_case("settle_slow_tail", lambda since, _: tailed(since, 10e-6))
 
     settle_case("settle_one_edge", lambda since, _: STEP * math.exp(-since / 20e-9), end=5e-6)
+
+    # The rise's excursion is its 50 mV fall back, larger than its 20 mV
+    # overshoot, and the step to the top turns back 84 mV short of its final value.
+    settle_case("settle_ringing", ringing, top=early_peak)
+
+    # Each edge stops beyond its final value without turning back, so the
+    # excursion is the overshoot alone: 5 mV on the rise, 7 mV on the fall.
+    settle_case("settle_held_beyond", held_beyond)
 
     startup_set("startup_ramp_worst", {"ramp": (1e-6, 1e-6, 11e-6, 200e-9, 300e-9),
                                        "late_bias": (7e-6, 7e-6, 17e-6, 100e-9, 300e-9)})
