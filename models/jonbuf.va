@@ -1,4 +1,4 @@
-// jonbuf two-stage macromodel with cascoded Miller compensation, with parameters from the block benches.
+// jonbuf two-stage macromodel with split cascoded Miller compensation, with parameters from the block benches.
 //
 // No parameter has a usable default. Each defaults to UNSET, which lies
 // outside its range (or is excluded from it), so a card that leaves an entry
@@ -10,12 +10,12 @@
 `include "disciplines.vams"
 
 `define UNSET -1.0e30
-`define GBUFFER 1.0   // S, the cascode's input conductance, taken as ideal
+`define GBUFFER 1.0   // S, each cascode's input conductance, taken as ideal
 
 module jonbuf(vdd, vss, ibias, inp, inn, out);
     inout vdd, vss, ibias, inp, inn, out;
     electrical vdd, vss, ibias, inp, inn, out;
-    electrical gp, cz, dpb;
+    electrical gp, czn, dpb, czp, dnb;
 
     // INPUT AND FIRST STAGE
     parameter real vos = `UNSET from (-inf:inf) exclude `UNSET;  // input offset, V
@@ -30,9 +30,12 @@ module jonbuf(vdd, vss, ibias, inp, inn, out);
     parameter real c1 = `UNSET from [0:inf);        // capacitance at GP, F
 
     // COMPENSATION
-    parameter real cc = `UNSET from (0:inf);        // Miller capacitor, OUT to CZ, F
-    parameter real rz = `UNSET from [0:inf);        // series resistor, CZ to DPB, Ohm
-    parameter real hc = `UNSET from (0:inf);        // share of DPB's current that the cascode carries into GP
+    parameter real ccn = `UNSET from (0:inf);       // Miller capacitor, OUT to CZN, F
+    parameter real rzn = `UNSET from [0:inf);       // series resistor, CZN to DPB, Ohm
+    parameter real hcn = `UNSET from (0:inf);       // share of DPB's current that XMNC2 carries into GP
+    parameter real ccp = `UNSET from (0:inf);       // Miller capacitor, OUT to CZP, F
+    parameter real rzp = `UNSET from [0:inf);       // series resistor, CZP to DNB, Ohm
+    parameter real hcp = `UNSET from (0:inf);       // share of DNB's current that XMPC2 carries into GP
     parameter real cf = `UNSET from [0:inf);        // output block, GP to OUT, F
     parameter real gf = `UNSET from (-inf:inf) exclude `UNSET;   // output block, GP to OUT, S
 
@@ -74,8 +77,8 @@ module jonbuf(vdd, vss, ibias, inp, inn, out);
     analog begin
         defaulted = !$param_given(vos) + !$param_given(gm1) + !$param_given(gm1_low) + !$param_given(gm1_high)
             + !$param_given(level_low) + !$param_given(level_high) + !$param_given(i1max_rise) + !$param_given(i1max_fall)
-            + !$param_given(r1) + !$param_given(c1) + !$param_given(cc) + !$param_given(rz) + !$param_given(hc)
-            + !$param_given(cf)
+            + !$param_given(r1) + !$param_given(c1) + !$param_given(ccn) + !$param_given(rzn) + !$param_given(hcn)
+            + !$param_given(ccp) + !$param_given(rzp) + !$param_given(hcp) + !$param_given(cf)
             + !$param_given(gf) + !$param_given(gm2) + !$param_given(r2) + !$param_given(c2) + !$param_given(swing_low)
             + !$param_given(swing_high) + !$param_given(knee) + !$param_given(glimit) + !$param_given(iq) + !$param_given(iqo)
             + !$param_given(rbias);
@@ -103,15 +106,27 @@ module jonbuf(vdd, vss, ibias, inp, inn, out);
         // GP stays between the rails.
         I(gp, vss) <+ glimit * (ramp(V(gp) - V(vdd), knee) - ramp(V(vss) - V(gp), knee));
 
-        // Cascoded Miller path: OUT through cc and rz into DPB, held near AC
-        // ground by the cascode, which carries the current into GP.
-        if (rz > 0.0)
-            I(dpb, cz) <+ V(dpb, cz) / rz;
+        // Split Miller path: OUT through ccn and rzn into DPB and through ccp
+        // and rzp into DNB. Each node is held near AC ground by its cascode,
+        // which carries the current into GP. A current into DPB starves XMNC2
+        // and one into DNB feeds XMPC2, so both raise GP.
+        if (rzn > 0.0)
+            I(dpb, czn) <+ V(dpb, czn) / rzn;
         else
-            V(dpb, cz) <+ 0.0;
-        I(cz, out) <+ cc * ddt(V(cz, out));
+            V(dpb, czn) <+ 0.0;
+        I(czn, out) <+ ccn * ddt(V(czn, out));
         I(dpb, vss) <+ `GBUFFER * V(dpb, vss);
-        I(gp, vss) <+ -hc * `GBUFFER * V(dpb, vss);
+        I(gp, vss) <+ -hcn * `GBUFFER * V(dpb, vss);
+
+        if (rzp > 0.0)
+            I(dnb, czp) <+ V(dnb, czp) / rzp;
+        else
+            V(dnb, czp) <+ 0.0;
+        I(czp, out) <+ ccp * ddt(V(czp, out));
+        I(dnb, vss) <+ `GBUFFER * V(dnb, vss);
+        I(gp, vss) <+ -hcp * `GBUFFER * V(dnb, vss);
+
+        // Output block's own coupling
         I(gp, out) <+ cf * ddt(V(gp, out));
         I(gp, out) <+ gf * V(gp, out);
 

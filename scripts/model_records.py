@@ -286,7 +286,7 @@ def document(command, corners, records, model_status, seconds):
         "",
         "- input offset",
         "- first-stage gm1, which follows the input level through three measured points, with a current limit, into GP with its output resistance and capacitance",
-        "- Miller capacitor with its nulling resistor",
+        "- split Miller capacitor, each half with its nulling resistor into the source of a summing-stage cascode (DPB and DNB), carried into GP",
         "- output stage gm2 with its output resistance",
         "- rail limits",
         "- class-AB supply current",

@@ -31,11 +31,13 @@ needs_openvaf = needs("openvaf")
 
 BLOCK_FIGURES = {
     "iqo_ua": 270.0, "vbias_v": 0.36, "gm1_us": 650.0, "r1_mohm": 0.87, "csum_pf": 0.13, "cout_gp_pf": 0.5,
-    "gm1_low_us": 630.0, "gm1_high_us": 750.0, "cf_pf": 0.07, "gf_us": 0.0, "cc_pf": 5.8, "rz_kohm": 0.1, "hc_ratio": 0.98, "gm2_ms": 7.2, "r2_kohm": 4.4, "cout_out_pf": 3.5,
+    "gm1_low_us": 630.0, "gm1_high_us": 750.0, "cf_pf": 0.07, "gf_us": 0.0, "ccn_pf": 3.2, "rzn_kohm": 0.2, "hcn_ratio": 0.98,
+    "ccp_pf": 3.1, "rzp_kohm": 1.5, "hcp_ratio": 0.93, "gm2_ms": 7.2, "r2_kohm": 4.4, "cout_out_pf": 3.5,
     "i1max_rise_ua": 70.0, "i1max_fall_ua": 66.0, "iq_ua": 522.0, "swing_low_mv": 13.0, "swing_high_mv": 12.0,
     "offset_mid_mv": 0.34,
 }
 WIRES = {"GP": 40e-15, "OUT": 40e-15}
+MILLER_FIGURES = ["ccn_pf", "rzn_kohm", "hcn_ratio", "ccp_pf", "rzp_kohm", "hcp_ratio"]
 
 
 # PRINTED FIGURES
@@ -84,9 +86,12 @@ def test_parameters_convert_units_and_add_the_wire_loads():
     values = model.parameters(BLOCK_FIGURES, WIRES, 1.2)
     assert values["gm1"] == pytest.approx(650e-6)
     assert values["r1"] == pytest.approx(0.87e6)
-    assert values["cc"] == pytest.approx(5.8e-12)
-    assert values["hc"] == pytest.approx(0.98)
-    assert values["rz"] == pytest.approx(100)
+    assert values["ccn"] == pytest.approx(3.2e-12)
+    assert values["hcn"] == pytest.approx(0.98)
+    assert values["rzn"] == pytest.approx(200)
+    assert values["ccp"] == pytest.approx(3.1e-12)
+    assert values["hcp"] == pytest.approx(0.93)
+    assert values["rzp"] == pytest.approx(1500)
     assert values["c1"] == pytest.approx(0.63e-12 + 40e-15)
     assert values["c2"] == pytest.approx(3.5e-12 + 40e-15)
     assert values["vos"] == pytest.approx(0.34e-3)
@@ -98,6 +103,33 @@ def test_parameters_convert_units_and_add_the_wire_loads():
 def test_parameters_refuse_a_negative_output_resistance():
     with pytest.raises(MeasureError, match="r2_kohm"):
         model.parameters(BLOCK_FIGURES | {"r2_kohm": -3.9}, WIRES, 1.2)
+
+
+@pytest.mark.parametrize("name", ["ccn_pf", "hcn_ratio", "ccp_pf", "hcp_ratio"])
+def test_parameters_refuse_a_miller_branch_of_the_wrong_sign(name):
+    with pytest.raises(MeasureError, match=name):
+        model.parameters(BLOCK_FIGURES | {name: -BLOCK_FIGURES[name]}, WIRES, 1.2)
+
+
+@pytest.mark.parametrize("name", MILLER_FIGURES)
+def test_blocks_log_lacking_a_miller_figure_fails(name):
+    names = model.DECKS["blocks_ac"][1]
+    log = "".join(f"{other} = 1.0\n" for other in names if other != name)
+    with pytest.raises(MeasureError, match=rf"does not print {name}\b"):
+        model.printed(log, names, "the blocks_ac deck")
+
+
+@pytest.mark.parametrize("name", MILLER_FIGURES)
+def test_blocks_log_with_a_garbled_miller_figure_fails(name):
+    names = model.DECKS["blocks_ac"][1]
+    log = "".join(f"{other} = {'nan' if other == name else '1.0'}\n" for other in names)
+    with pytest.raises(MeasureError, match=name):
+        model.printed(log, names, "the blocks_ac deck")
+
+
+def test_series_resistors_below_zero_are_taken_as_zero():
+    values = model.parameters(BLOCK_FIGURES | {"rzn_kohm": -1e-4, "rzp_kohm": -2e-4}, WIRES, 1.2)
+    assert (values["rzn"], values["rzp"]) == (0.0, 0.0)
 
 
 def test_wire_loads_read_the_core():
@@ -127,7 +159,7 @@ def instances(text, subckt):
 def test_probed_core_equals_the_core():
     core = instances((ROOT / "cells" / "jonbuf.spice").read_text(), "jonbuf_core")
     probed = instances((ROOT / "benches" / "model" / "core_probed.sp").read_text(), "jonbuf_core_probed")
-    renamed = {"GP_SUM": "GP", "DPB_COMP": "DPB", "GP_OUT": "GP", "OUT_COMP": "OUT", "OUT_OUT": "OUT", "VDDO": "VDD"}
+    renamed = {"GP_SUM": "GP", "DPB_COMP": "DPB", "DNB_COMP": "DNB", "GP_OUT": "GP", "OUT_COMP": "OUT", "OUT_OUT": "OUT", "VDDO": "VDD"}
     probed = {name: [renamed.get(node.upper(), node.upper()) for node in nodes] for name, nodes in probed.items()}
     core = {name: [node.upper() for node in nodes] for name, nodes in core.items()}
     # The core's VSSO pin is VSS in the top cell.
@@ -157,22 +189,29 @@ def test_block_algebra_recovers_a_linear_core(tmp_path):
     names = model.DECKS["blocks_ac"][1]
     found = model.simulate("blocks_ac", model.with_includes(source, [HEADER]), tmp_path, names)
     expected = {"gm1_us": 650, "gm1_low_us": 650, "gm1_high_us": 650, "r1_mohm": 1 / (1 + 0.01), "csum_pf": 0.13, "cout_gp_pf": 0.5, "cf_pf": 0.07,
-                "gf_us": 0.02, "cc_pf": 5.8, "rz_kohm": 0.1, "hc_ratio": 1.15e-3 * 833.33, "gm2_ms": 7, "r2_kohm": 4.4,
-                "cout_out_pf": 3}
+                "gf_us": 0.02, "ccn_pf": 3.2, "rzn_kohm": 0.2, "hcn_ratio": 1.15e-3 * 833.33, "ccp_pf": 2.4, "rzp_kohm": 1.5,
+                "hcp_ratio": 0.6e-3 * 1.5e3, "gm2_ms": 7, "r2_kohm": 4.4, "cout_out_pf": 3}
     for name, value in expected.items():
         assert found[name] == pytest.approx(value, rel=0.01), name
 
 
+# ccn and ccp must be positive, so a branch left out takes 1 aF.
 @needs_ngspice
 @needs_openvaf
-def test_one_pole_model_crosses_at_gm1_over_cc(tmp_path):
-    values = model.parameters(BLOCK_FIGURES, WIRES, 1.2) | {
-        "gm1": 100e-6, "gm1_low": 100e-6, "gm1_high": 100e-6, "r1": 1e6, "cc": 10e-12, "rz": 0.0, "hc": 1.0,
+@pytest.mark.parametrize("miller", [
+    {"ccn": 10e-12, "hcn": 1.0, "ccp": 1e-18, "hcp": 1.0},
+    {"ccn": 1e-18, "hcn": 1.0, "ccp": 10e-12, "hcp": 0.5},
+    {"ccn": 6e-12, "hcn": 0.5, "ccp": 4e-12, "hcp": 1.0},
+], ids=["dpb", "dnb_half_share", "split"])
+def test_one_pole_model_crosses_at_gm1_over_the_carried_miller_capacitance(miller, tmp_path):
+    values = model.parameters(BLOCK_FIGURES, WIRES, 1.2) | miller | {
+        "gm1": 100e-6, "gm1_low": 100e-6, "gm1_high": 100e-6, "r1": 1e6, "rzn": 0.0, "rzp": 0.0,
         "c1": 0.0, "c2": 0.0, "cf": 0.0, "gf": 0.0,
         "gm2": 1.0, "r2": 1e3}
+    carried = miller["hcn"] * miller["ccn"] + miller["hcp"] * miller["ccp"]
     found = model.run_model(tmp_path, HEADER, model.model_card(values))
     assert found["defaulted"] == 0
-    assert found["ugf_mhz"] == pytest.approx(100e-6 / (2 * math.pi * 10e-12) / 1e6, rel=0.01)
+    assert found["ugf_mhz"] == pytest.approx(100e-6 / (2 * math.pi * carried) / 1e6, rel=0.01)
     assert found["gain_db"] == pytest.approx(20 * math.log10(100e-6 * 1e6 * 1.0 * (1e3 * 2e3 / 3e3)), abs=0.1)
     assert 85 < found["pm_deg"] <= 90.5
 
@@ -191,7 +230,7 @@ def test_failed_deck_is_refused(tmp_path):
 # the bench's own check and in the simulator.
 
 PARAMETERS = model.model_parameters()
-UGF_ENTRIES = ["gm1", "cc", "gm2", "r1", "r2"]  # those that set the loop gain and its crossing
+UGF_ENTRIES = ["gm1", "ccn", "hcn", "ccp", "hcp", "gm2", "r1", "r2"]  # those that set the loop gain and its crossing
 
 
 def full_card():
@@ -296,7 +335,8 @@ def test_compiled_model_stops_on_a_card_lacking_an_entry(name, compiled, tmp_pat
 def test_defaulted_entry_is_refused_even_with_a_usable_default(name, tmp_path):
     # A model copy whose parameter falls back to a typical value again: only the
     # model's own count of defaulted entries can then fail the bench.
-    typical = {"gm1": "650e-6", "cc": "5.8e-12", "gm2": "7e-3", "r1": "0.87e6", "r2": "4.4e3"}[name]
+    typical = {"gm1": "650e-6", "ccn": "3.2e-12", "hcn": "0.98", "ccp": "3.2e-12", "hcp": "0.93", "gm2": "7e-3", "r1": "0.87e6",
+               "r2": "4.4e3"}[name]
     text = model.MODEL.read_text()
     declaration = re.compile(rf"(parameter real {name} = )`UNSET")
     assert declaration.search(text), name

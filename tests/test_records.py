@@ -150,10 +150,12 @@ def test_model_follows_its_open_loop_gain_and_time_constant(model, tmp_path):
     values = card()
     load = values["r2"] * LOAD / (values["r2"] + LOAD)
     gain = values["gm1"] * values["r1"] * values["gm2"] * load
-    # With the Miller current carried into GP by the cascode, cc loads GP only
-    # through the output stage, so it enters the delay as hc cc / gm1 and at OUT.
-    delay = (values["hc"] * values["cc"] / values["gm1"] + values["r1"] * values["c1"] / gain
-             + load * (values["c2"] + CLOAD + values["cc"]) / gain)
+    # With the Miller currents carried into GP by the cascodes, ccn and ccp load
+    # GP only through the output stage, so they enter the delay as their
+    # carried share over gm1 and at OUT.
+    carried = values["hcn"] * values["ccn"] + values["hcp"] * values["ccp"]
+    delay = (carried / values["gm1"] + values["r1"] * values["c1"] / gain
+             + load * (values["c2"] + CLOAD + values["ccn"] + values["ccp"]) / gain)
 
     # The first stage's gm is held at its mid-supply value, so the records show
     # the loop alone, free of the distortion that gm's level dependence adds.
@@ -175,7 +177,8 @@ def test_model_follows_its_open_loop_gain_and_time_constant(model, tmp_path):
 def test_model_settles_no_faster_than_its_time_constant(model, tmp_path):
     values = card()
     found = model_records.run_record(tmp_path / "step", "settle", model, {"vdd": 1.2, "low": 0.35, "step": 0.5})
-    floor = 1e9 * values["cc"] / values["gm1"] * math.log(0.5 / 1e-3)
+    carried = values["hcn"] * values["ccn"] + values["hcp"] * values["ccp"]
+    floor = 1e9 * carried / values["gm1"] * math.log(0.5 / 1e-3)
     for edge in ("settle_rise_ns", "settle_fall_ns"):
         assert floor < found[edge] < model_records.SETTLE_LIMIT_NS
 

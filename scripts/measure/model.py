@@ -18,8 +18,8 @@ GLIMIT = 1.0  # S, conductance beyond a rail limit
 # Each deck and the figures that it must print
 DECKS = {
     "blocks_ac": ("benches/model/blocks_ac.sp",
-                  ["iqo_ua", "vbias_v", "gm1_us", "gm1_low_us", "gm1_high_us", "r1_mohm", "csum_pf", "cout_gp_pf", "cf_pf", "gf_us", "cc_pf",
-                   "rz_kohm", "hc_ratio", "gm2_ms", "r2_kohm", "cout_out_pf"]),
+                  ["iqo_ua", "vbias_v", "gm1_us", "gm1_low_us", "gm1_high_us", "r1_mohm", "csum_pf", "cout_gp_pf", "cf_pf", "gf_us",
+                   "ccn_pf", "rzn_kohm", "hcn_ratio", "ccp_pf", "rzp_kohm", "hcp_ratio", "gm2_ms", "r2_kohm", "cout_out_pf"]),
     "blocks_slew": ("benches/model/blocks_slew.sp", ["i1max_rise_ua", "i1max_fall_ua"]),
     "swing": ("benches/model/swing.sp", ["iq_ua", "swing_low_mv", "swing_high_mv"]),
     "offset": ("benches/offset.sp", ["offset_mid_mv"]),
@@ -66,8 +66,8 @@ def wire_loads(text):
 
 def parameters(figures, wires, supply):
     """The model's parameters, in SI units, from the block figures."""
-    positive = ["iqo_ua", "vbias_v", "gm1_us", "gm1_low_us", "gm1_high_us", "r1_mohm", "cc_pf", "hc_ratio", "gm2_ms", "r2_kohm", "i1max_rise_ua",
-                "i1max_fall_ua", "iq_ua", "swing_low_mv", "swing_high_mv"]
+    positive = ["iqo_ua", "vbias_v", "gm1_us", "gm1_low_us", "gm1_high_us", "r1_mohm", "ccn_pf", "hcn_ratio", "ccp_pf", "hcp_ratio", "gm2_ms",
+                "r2_kohm", "i1max_rise_ua", "i1max_fall_ua", "iq_ua", "swing_low_mv", "swing_high_mv"]
     if wrong := [name for name in positive if figures[name] <= 0]:
         raise MeasureError(f"the block benches give {', '.join(f'{name} = {figures[name]:g}' for name in wrong)}")
     return {
@@ -81,9 +81,12 @@ def parameters(figures, wires, supply):
         "i1max_fall": 1e-6 * figures["i1max_fall_ua"],
         "r1": 1e6 * figures["r1_mohm"],
         "c1": 1e-12 * (figures["csum_pf"] + figures["cout_gp_pf"]) + wires["GP"],
-        "cc": 1e-12 * figures["cc_pf"],
-        "rz": max(0.0, 1e3 * figures["rz_kohm"]),
-        "hc": figures["hc_ratio"],
+        "ccn": 1e-12 * figures["ccn_pf"],
+        "rzn": max(0.0, 1e3 * figures["rzn_kohm"]),
+        "hcn": figures["hcn_ratio"],
+        "ccp": 1e-12 * figures["ccp_pf"],
+        "rzp": max(0.0, 1e3 * figures["rzp_kohm"]),
+        "hcp": figures["hcp_ratio"],
         "cf": max(0.0, 1e-12 * figures["cf_pf"]),
         "gf": 1e-6 * figures["gf_us"],
         "gm2": 1e-3 * figures["gm2_ms"],

@@ -1,22 +1,29 @@
 * Linear stand-in for jonbuf_core_probed with known block admittances:
 * gm1 650 uS, summing-stage output 1 MOhm || 0.13 pF, output block GP pin
 * 100 MOhm || 0.5 pF with 0.07 pF and 50 MOhm to OUT, gm2 7 mS,
-* output 4.4 kOhm || 3 pF, Miller 5.8 pF with 100 Ohm into DPB, where
-* 833 Ohm || 0.4 pF and a cascode of 1.15 mA/V hand 0.958 of the current to GP.
-.subckt jonbuf_core_probed VDD VSS IBIAS INP INN OUT GP DPB
+* output 4.4 kOhm || 3 pF. Miller 3.2 pF with 200 Ohm into DPB, where
+* 833 Ohm || 0.4 pF and a cascode of 1.15 mA/V hand 0.958 of the current to GP,
+* and 2.4 pF with 1.5 kOhm into DNB, where 1.5 kOhm || 0.3 pF and a cascode
+* of 0.6 mA/V hand 0.9 of it to GP.
+.subckt jonbuf_core_probed VDD VSS IBIAS INP INN OUT GP DPB DNB
 RBIAS IBIAS VSS 36k
 
 * SUMMING STAGE
 GSUM GP_SUM VSS INP INN 650u
 RSUM GP_SUM VSS 1meg
 CSUM GP_SUM VSS 0.13p
-GCASC VSS GP_SUM DPB VSS 1.15m
+GCASCN VSS GP_SUM DPB VSS 1.15m
 RDPB DPB VSS 833.33
 CDPB DPB VSS 0.4p
+GCASCP VSS GP_SUM DNB VSS 0.6m
+RDNB DNB VSS 1.5k
+CDNB DNB VSS 0.3p
 
 * COMPENSATION
-RZ DPB_COMP CZ 100
-CC CZ OUT_COMP 5.8p
+RZN DPB_COMP CZN 200
+CCN CZN OUT_COMP 3.2p
+RZP DNB_COMP CZP 1.5k
+CCP CZP OUT_COMP 2.4p
 
 * OUTPUT BLOCK
 RGP GP_OUT VSS 100meg
@@ -30,7 +37,8 @@ RQ VDDO VSS 4.4k
 
 * AMMETERS
 VSUM GP_SUM GP 0
-VCOMP DPB_COMP DPB 0
+VCOMPN DPB_COMP DPB 0
+VCOMPP DNB_COMP DNB 0
 VCOMPOUT OUT_COMP OUT 0
 VOUTGP GP_OUT GP 0
 VOUTOUT OUT_OUT OUT 0

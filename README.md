@@ -90,7 +90,7 @@ The datasheet, doc/datasheet.md, lists these rows with the pins and operating co
 
 ## Model
 
-models/jonbuf.va is a two-stage macromodel with cascoded Miller compensation, for OpenVAF, with the cell's ports: offset, a first-stage gm1 that follows the input level, with a current limit, into GP with its resistance and capacitance, the Miller capacitor with its series resistor into DPB, from where the cascode carries the current into GP, an output stage gm2 with its output resistance, limits near each rail, and the class-AB supply current. Every parameter defaults to a value outside its range, so a card that leaves one out stops the model. The bench `model` (scripts/measure/model.py) runs block benches on the extracted transistors at each corner (benches/model/: the blocks' admittances in place with ammeters on their pins, the first-stage current limit from a step, the swing into 2 kOhm with the input at each rail, and the offset bench), writes the model's card, compiles the model and compares its unity-gain frequency at mid-supply with the transistors'. In the run above it is 17.75 MHz against 17.36 MHz at tt_1v20_27c and agrees within 5.0 % at every corner. doc/model.md gives the equations, every parameter at each corner and what the model leaves out. `make model-records` runs THD against frequency and amplitude and settling across the input range on the model at three corners (doc/model_records.md).
+models/jonbuf.va is a two-stage macromodel with split cascoded Miller compensation, for OpenVAF, with the cell's ports: offset, a first-stage gm1 that follows the input level, with a current limit, into GP with its resistance and capacitance, two Miller capacitors with their series resistors into DPB and DNB, from where the cascodes XMNC2 and XMPC2 carry the currents into GP, an output stage gm2 with its output resistance, limits near each rail, and the class-AB supply current. Every parameter defaults to a value outside its range, so a card that leaves one out stops the model. The bench `model` (scripts/measure/model.py) runs block benches on the extracted transistors at each corner (benches/model/: the blocks' admittances in place with ammeters on their pins, the first-stage current limit from a step, the swing into 2 kOhm with the input at each rail, and the offset bench), writes the model's card, compiles the model and compares its unity-gain frequency at mid-supply with the transistors'. In the run above, with the single Miller capacitor, it is 17.75 MHz against 17.36 MHz at tt_1v20_27c and agrees within 5.0 % at every corner. With the split capacitor it agrees within 4.5 % at tt_1v20_27c, ss_1v14_105c and ff_1v26_105c on the schematic (17.60 MHz against 18.43 MHz at tt_1v20_27c), and the extracted comparison waits for the redrawn jonbuf_comp. doc/model.md gives the equations, every parameter at each corner and what the model leaves out. `make model-records` runs THD against frequency and amplitude and settling across the input range on the model at three corners (doc/model_records.md). It runs on the extracted leaves, so doc/model_records.md still holds the records of the single-capacitor model.
 
 ## Layout
 
