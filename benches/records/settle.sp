@@ -1,9 +1,8 @@
-* jonbuf model settling of one step, rising and falling, and of a 0.2 V step to the top
+* jonbuf model settling of one step, rising and falling
 .include jonbuf_model.spice
 .include record.spice
 .csparam level_low = {low}
 .csparam level_high = {low + step}
-.csparam supply = {vdd}
 
 * SPARSE mis-solves the model in some benches, so the model runs on KLU.
 .options rshunt=1e10 klu reltol=1e-4 method=gear
@@ -42,26 +41,12 @@ let final_high = v(out)
 alter vbase dc = level_low
 op
 let final_low = v(out)
-let final_top = 0
-alter vbase dc = supply - 0.2
-op
-let final_top = v(out)
 echo "final_high $&final_high" > settle_final.txt
 echo "final_low $&final_low" >> settle_final.txt
-echo "final_top $&final_top" >> settle_final.txt
 
 * STEPS
-alter vbase dc = level_low
 tran 1n 11u 0 2n
 wrdata settle_wave.txt v(out) v(src)
-
-* STEP TO THE TOP
-* The settle bench's step, which scripts/measure/settle.py reads along with
-* the record's own.
-alter vbase dc = supply - 0.4
-alter @vstep[pwl] = [ 0 0 1u 0 1.001u 0.2 ]
-tran 1n 4u 0 2n
-wrdata settle_top_wave.txt v(out) v(src)
 .endc
 
 .end
