@@ -10,7 +10,7 @@ KIT ?= ihp-sg13g2
 KLAYOUT = mkdir -p build/tmp/$(@F) && TMPDIR=$(CURDIR)/build/tmp/$(@F) KLAYOUT_PATH=$(PDK_ROOT)/$(KIT)/libs.tech/klayout klayout -zz
 LAYOUTS := $(patsubst layout/%.py,%,$(wildcard layout/*.py))
 
-.PHONY: all tables gds layout-png plots datasheet sense-line crossings model-records bench typical offset300 review signoff layout-rules placement op-check test unit clean
+.PHONY: all tables gds layout-png plots datasheet sense-line iq-mismatch crossings model-records bench typical offset300 review signoff layout-rules placement op-check test unit clean
 
 all: tables
 
@@ -95,11 +95,22 @@ sense-line: gds
 	$(SENSE_LINE_RUN) > build/sense_line.log || echo "exit status $$?, a row missed or a run failed" >> build/sense_line.log
 	$(PYTHON) -m scripts.sense_line build/sense_line | tee build/sense_line.md
 
+# OUTPUT-STAGE CURRENT UNDER MISMATCH AT EACH END OF THE SUPPLY
+# The output_stage_current_mismatch row's 30 samples at 1.14, 1.2 and 1.26 V,
+# and 300 samples of the same, leaves extracted.
+IQ_MISMATCH_RUN := signoff sim signoff/jonbuf.toml iqout --corner tt_1v20_27c --at vdd=1.14,1.2,1.26 -j 6
+
+iq-mismatch: gds
+	@mkdir -p build
+	$(IQ_MISMATCH_RUN) --samples 30 --out build/iq_mismatch30 > build/iq_mismatch30.log || echo "exit status $$?, a row missed or a run failed" >> build/iq_mismatch30.log
+	$(IQ_MISMATCH_RUN) --samples 300 --out build/iq_mismatch300 > build/iq_mismatch300.log || echo "exit status $$?, a row missed or a run failed" >> build/iq_mismatch300.log
+	@grep -h "mismatch:" build/iq_mismatch30.log build/iq_mismatch300.log
+
 # CROSSINGS
 # The shortest benches at the corners beyond the sign-off five, outside CI.
 # Results are recorded in doc/crossings.md.
 CROSSINGS := ss_1v26_0c,ff_1v14_105c,ss_1v14_0c_bcs,ss_1v14_105c_bcs,ff_1v26_105c_wcs,ff_1v26_0c_wcs
-CROSSING_BENCHES := offset iqout loops track startup ac
+CROSSING_BENCHES := offset iqout loops track startup ac settle
 
 crossings: gds
 	@mkdir -p build/crossings

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed four times. The first review found R1 to R9, fixed in the plan before any design work, and the second (C1 to C4) was done by reading the plan and the specification. The third read the first cut as a design review (F1 to F5) and then reviewed the revised output stage, the FVF dynamic floating battery (R10 to R14). The fourth read the drawn core (F6 to F14), with a trial of cascoded Miller compensation (R15), and then reviewed the revised plan (R16 to R19). Each entry below gives the failing case, its severity, what the design does about it, and the run that covers it with that run's result.
+The plan was reviewed five times. The first review found R1 to R9, fixed in the plan before any design work, and the second (C1 to C4) was done by reading the plan and the specification. The third read the first cut as a design review (F1 to F5) and then reviewed the revised output stage, the FVF dynamic floating battery (R10 to R14). The fourth read the drawn core (F6 to F14), with a trial of cascoded Miller compensation (R15), and then reviewed the revised plan (R16 to R19). The fifth read the rising edge's ring (F15), with a trial of a split Miller capacitor (R25), and three smaller points (S1 to S3). Each entry below gives the failing case, its severity, what the design does about it, and the run that covers it with that run's result.
 
 The results of the first three reviews are from the sign-off run of the revision before the output-stage repairs (commit 61da462), and where the fourth review changed a fix, its own entry says so. The fourth review's results are from one ``signoff run -j 6 signoff/jonbuf.toml`` on the committed tree at every corner, with all five leaf blocks drawn and simulated from their extracted layouts. The review runs are ``make review`` (the review benches of signoff/jonbuf.toml run by ``signoff sim --schematic``, written up by scripts/review.py, results in doc/review/), so their operating points are from the schematic. The first-review entries that the battery change makes moot say so.
 
@@ -283,3 +283,50 @@ Fourth review
      - The ZN clamp follows GS, the level SN rests at, so it tracks ZN's operating level over the corners; GP and GN are not clamped, because GN rests only about 70 mV above what the sink needs at tt_1v20_27c.
      - rail_recovery_high at every corner
      - See F7: 317 ns at ss_1v14_0c, pending.
+
+Fifth review
+------------
+
+The fifth review's results are from one ``signoff run -j 6 signoff/jonbuf.toml`` on the revision with the split Miller capacitor, all five leaves extracted, unless an entry names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 10 24 18 20
+
+   * - Fault
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Run
+     - Result
+   * - F15
+     - The 0.5 V rising step overshoots by 36 mV and then falls 110 mV below its final value at ss_1v14_0c, and rings near 60 MHz; a 0.2 V step to VDD - 0.2 V moves back by up to 82 mV. Every settling row passes.
+     - Hazard in use
+     - XCC split into XCCN (3.2 pF, 200 Ohm into DPB) and XCCP (3.2 pF, 1.5 kOhm into DNB), and the P cascodes' gates on PCASF, PCAS through 200 kOhm and 3 pF to VSS (doc/failures/miller-edge-starvation.md). Rows excursion_rise, excursion_fall and excursion_top (at most 10 mV) on the settle bench, and the planted fault miller_half_into_dpb.
+     - settle at every corner; the faults check
+     - Excursions 0.23, 0.05 and 0.03 mV worst (at each corner 11 to 151 mV before, the same bench on the earlier design); the fault fails excursion_top at every corner.
+   * - R25
+     - The trial of the split capacitor left 56.9 deg with the sense line at ff_1v26_0c and 20.6 dB at 10 MHz, with an unexplained 1 kOhm zero and no extraction, start-up, rail, THD, mismatch or noise run.
+     - Margin too thin to sign off
+     - The zero of XRZP and XCCP sits on the pole that XCCP makes at DNB with XMPC2's gm + gmb, both at 33 MHz at tt_1v20_27c (review_poles). The sizes come from a sweep on the schematic (the failure note), which put 0.6 pF more into the Miller capacitance and 200 Ohm in XRZN.
+     - ac with and without the sense line, psrr, supply_step, startup, rail, thd, offset sigmas at every corner; datasheet_noise at tt_1v20_27c
+     - Phase margin 78.4 deg worst, 61.9 deg with the 150 Ohm line (ff_1v26_0c); UGF 12.1 MHz worst; PSRR 32.6 dB at 1 MHz and 19.0 dB at 10 MHz; supply step 6.8 mV; start-up 0.69 us; rail recovery 273 ns; THD -66.1 dB; offset sigmas 1.05, 0.98 and 1.14 mV; supply current 545 uA. Noise at 100 kHz 23.5 nV/rtHz on the schematic before and after, so the 200 kOhm filter adds none that shows.
+   * - S1
+     - The datasheet gave no limit on the far-end capacitance for sense lines longer than 150 Ohm. With 500 Ohm the margin falls to about 30 deg into 80 pF.
+     - Missing from the datasheet
+     - The datasheet's table of the largest far-end capacitance for 150, 300 and 500 Ohm that keeps 55 deg at ff_1v26_0c and ss_1v14_0c.
+     - ``make sense-line`` (ac over rline and cload, leaves extracted)
+     - 25 pF at 150 Ohm (57.6 and 70.3 deg), 15 pF at 300 Ohm (60.1 and 71.8 deg) and 15 pF at 500 Ohm (55.2 and 66.5 deg).
+   * - S2
+     - The output-stage current's mismatch figure did not name its supply.
+     - Missing from the datasheet
+     - The datasheet gives the 3 sigma range at 1.14, 1.2 and 1.26 V from one run, and from 300 samples.
+     - ``make iq-mismatch``
+     - See the datasheet. The row output_stage_current_mismatch is judged at 1.2 V.
+   * - S3
+     - The P tail XMPT sits just in triode with the input at VDD - 0.2 V, because SP rises as the switch takes the tail, and the tail falls from 56.2 uA at mid-supply to 52.9 uA at tt_1v20_27c.
+     - Minor, no row fails
+     - Not repaired. A wider switch would lower SP but moves the switch point inside the overlap, which is budgeted at ss_1v14_0c. The N pair's gm at the top of the range falls by the same 6 %, and every row at VDD - 0.2 V holds (offset_systematic_high 0.29 mV worst, UGF at the top 19.2 MHz at tt_1v20_27c).
+     - review_op at tt_1v20_27c, ss_1v14_0c and ff_1v26_105c (doc/review/)
+     - VDS - VDSsat of XMPT is -9 mV at tt_1v20_27c, 7 mV at ss_1v14_0c and -42 mV at ff_1v26_105c with VDD at 1.26 V (schematic).
+

@@ -38,8 +38,8 @@ HOLD_NS = 5000.0  # each edge's hold in the settle deck
 # From signoff run -j 6 signoff/jonbuf.toml, every leaf extracted, worst over
 # the five corners of signoff/jonbuf.limits.toml.
 TRANSISTOR_RUN = "signoff run -j 6 signoff/jonbuf.toml"
-TRANSISTOR_THD = {"typical": -69.3, "worst": -68.3, "where": "ff_1v26_105c"}  # dB
-TRANSISTOR_SETTLE = {"typical": 146.0, "worst": 164.0, "where": "ss_1v14_105c"}  # ns
+TRANSISTOR_THD = {"typical": -67.2, "worst": -66.1, "where": "ss_1v14_105c"}  # dB
+TRANSISTOR_SETTLE = {"typical": 114.0, "worst": 136.0, "where": "ss_1v14_105c"}  # ns
 
 
 # RUNS

@@ -229,7 +229,7 @@ def plot_all(curves, output):
 
     # PSRR
     shown, axis = figure()
-    axis.semilogx(curves["psrr"]["time"], curves["psrr"]["psrr_db"], label="Miller capacitor into DPB")
+    axis.semilogx(curves["psrr"]["time"], curves["psrr"]["psrr_db"], label="Miller capacitor split into DPB and DNB")
     axis.semilogx(curves["psrr_gp"]["time"], curves["psrr_gp"]["psrr_db"], "--", label="Miller capacitor on GP")
     axis.legend()
     axis.set_xlabel("frequency (Hz)")

@@ -46,3 +46,26 @@ The first crossing run read 10.3 % overshoot for the replica loop at ff_1v26_0c_
 ## What stays open
 
 The systematic offset misses its 0.5 mV target at four crossings, up to 2.17 mV at 0.2 V at ff_1v26_105c_wcs and 0.79 mV at mid-supply at ss_1v14_105c_bcs. It has the causes of doc/failures/systematic-offset.md, and the offset rows stay on signoff/pending. The tracking error follows it and reaches 2.17 mV at ff_1v26_105c_wcs, inside the 5 mV limit.
+
+## The split Miller capacitor
+
+The split Miller capacitor changed jonbuf_comp alone, which carries no DC current, so only the benches that see the loop's dynamics were run again at the crossings, with the redrawn leaf extracted:
+
+```
+signoff sim signoff/crossings/jonbuf_crossings.toml ac --corner ss_1v26_0c,ff_1v14_105c,ss_1v14_0c_bcs,ss_1v14_105c_bcs,ff_1v26_105c_wcs,ff_1v26_0c_wcs --samples 0 -j 6
+signoff sim signoff/crossings/jonbuf_crossings.toml settle --corner ss_1v26_0c,ff_1v14_105c,ss_1v14_0c_bcs,ss_1v14_105c_bcs,ff_1v26_105c_wcs,ff_1v26_0c_wcs --samples 0 -j 6
+```
+
+`make crossings` now runs the settle bench as well. The offset, iqout, loops, track and startup columns above were not run again.
+
+| Crossing | dc_gain (dB) | UGF (MHz) | PM (deg) | PM, 150 Ohm line (deg) | Settling rise / fall (ns) | Excursion rise / fall / top (mV) |
+|---|---|---|---|---|---|---|
+| ss_1v26_0c | 79.4 | 17.1 | 87.4 | 72.7 | 120 / 109 | 0.27 / 0.04 / 0.003 |
+| ff_1v14_105c | 71.5 | 16.4 | 78.5 | 65.1 | 111 / 87 | 0.08 / 0.02 / 0.03 |
+| ss_1v14_0c_bcs | 77.2 | 18.7 | 81.8 | 67.2 | 108 / 90 | 0.21 / 0.03 / 0.005 |
+| ss_1v14_105c_bcs | 69.3 | 14.4 | 79.4 | 67.6 | 126 / 97 | 0.18 / 0.002 / 0.005 |
+| ff_1v26_105c_wcs | 74.8 | 13.7 | 88.3 | 74.8 | 114 / 106 | 0.09 / 0.16 / 0.05 |
+| ff_1v26_0c_wcs | 80.1 | 18.5 | 88.9 | 71.8 | 105 / 99 | 0.28 / 0.12 / 0.01 |
+
+Every row that these benches carry holds at every crossing. The least margin with the sense line is 65.1 deg at ff_1v14_105c, above the 61.9 deg of the sign-off corner ff_1v26_0c.
+

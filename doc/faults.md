@@ -6,7 +6,8 @@ Each planted fault is a slip that could be made in the script of a drawn leaf. I
 |---|---|---|---|
 | input_pair_unit_swapped | signoff/jonbuf_input.toml | one XMN1 unit gated by INP | lvs |
 | fold_unit_swapped | signoff/jonbuf_sum.toml | one XMPS2 unit drained on DNA | lvs |
-| miller_cap_half_area | signoff/jonbuf.toml | XCC drawn at half its area | spec:phase_margin |
+| miller_cap_half_area | signoff/jonbuf.toml | XCCN and XCCP drawn at half their area | spec:phase_margin |
+| miller_half_into_dpb | signoff/jonbuf.toml | XRZP strapped to DPB, DNB left open | spec:excursion_top |
 | replica_resistor_two_segments | signoff/jonbuf.toml | RR ends after two segments | spec:output_stage_current |
 
 ## Circuit faults
@@ -16,21 +17,38 @@ Each circuit fault was checked in a copy of the committed tree with its patch ap
 ```
 signoff sim signoff/jonbuf.toml ac --corner tt_1v20_27c,ss_1v14_0c,ss_1v14_105c,ff_1v26_0c,ff_1v26_105c -j 3 --out build/fault_ac
 signoff sim signoff/jonbuf.toml iqout --corner tt_1v20_27c,ss_1v14_0c,ss_1v14_105c,ff_1v26_0c,ff_1v26_105c -j 3 --out build/fault_iq
+signoff sim signoff/jonbuf.toml settle --corner tt_1v20_27c,ss_1v14_0c,ss_1v14_105c,ff_1v26_0c,ff_1v26_105c -j 5 --out build/fault_settle
 ```
+
+The miller_cap_half_area and miller_half_into_dpb figures are from the revision with the split Miller capacitor (ac and settle above, `-j 5`), the replica_resistor_two_segments figures from the revision before it, which did not touch jonbuf_out.
 
 ### miller_cap_half_area
 
-XCC is drawn 43.84 um square in layout/jonbuf_comp.py, the side of half the area of the 62 um square, so the Miller capacitance falls from 5.8 pF to 2.9 pF. This is the figure cc of the Verilog-A model, and the model bench under the fault reads it as 2.89 pF at tt_1v20_27c (doc/model.md). With the Miller current taken into DPB, gm1 over cc still sets the crossing, so the loop crosses nearly twice as high, nearer the output pole, and the phase margin falls.
+XCCN and XCCP are drawn 32.67 um square in layout/jonbuf_comp.py, the side of half the area of the 46.2 um squares, so the Miller capacitance falls from 6.4 pF to 3.2 pF. These are the figures ccn and ccp of the Verilog-A model. The Miller currents still return through the cascodes, so gm1 over the carried capacitance sets the crossing, the loop crosses about twice as high, nearer the output pole, and the phase margin falls.
 
 | Corner | UGF clean (MHz) | UGF fault (MHz) | PM clean (deg) | PM fault (deg) |
 |---|---|---|---|---|
-| tt_1v20_27c | 16.3 | 32.0 | 80.0 | 54.0 |
-| ss_1v14_0c | 15.2 | 30.3 | 82.0 | 60.9 |
-| ss_1v14_105c | 11.7 | 22.8 | 81.2 | 61.5 |
-| ff_1v26_0c | 20.6 | 39.9 | 77.8 | 43.1 |
-| ff_1v26_105c | 16.6 | 31.1 | 76.5 | 47.7 |
+| tt_1v20_27c | 17.3 | 35.8 | 83.8 | 53.3 |
+| ss_1v14_0c | 15.8 | 32.5 | 87.6 | 62.2 |
+| ss_1v14_105c | 12.1 | 24.1 | 85.7 | 63.9 |
+| ff_1v26_0c | 22.2 | 46.5 | 79.3 | 36.4 |
+| ff_1v26_105c | 16.9 | 32.8 | 78.4 | 46.2 |
 
-The phase_margin row (at least 55 deg) fails at tt_1v20_27c, ff_1v26_0c and ff_1v26_105c, worst 43.1 deg. phase_margin_sense_line fails at every corner (32.4 deg at ff_1v26_0c).
+The phase_margin row (at least 55 deg) fails at tt_1v20_27c, ff_1v26_0c and ff_1v26_105c, worst 36.4 deg. phase_margin_sense_line fails at every corner (34.1 deg at ff_1v26_0c).
+
+### miller_half_into_dpb
+
+The far contact of XRZP is strapped on Metal3 to the DPB pin beside it, and the DNB pin is drawn as a pad that reaches nothing. Both halves of the Miller capacitor then enter DPB, as before the split, and a rising edge starves XMNC2 again (doc/failures/miller-edge-starvation.md). The schematic is not changed, and LVS of jonbuf_comp refuses the layout as well (`signoff run signoff/jonbuf_comp.toml --only lvs` in the copy finds one rppd end too many on DPB and one too few on DNB).
+
+| Corner | Rise clean (mV) | Rise fault (mV) | Top clean (mV) | Top fault (mV) |
+|---|---|---|---|---|
+| tt_1v20_27c | 0.23 | 50.2 | 0.004 | 109.8 |
+| ss_1v14_0c | 0.21 | 162.6 | 0.004 | 100.4 |
+| ss_1v14_105c | 0.22 | 37.6 | 0.005 | 32.2 |
+| ff_1v26_0c | 0.16 | 25.3 | 0.003 | 120.3 |
+| ff_1v26_105c | 0.05 | 4.4 | 0.028 | 25.5 |
+
+The excursion_top row (at most 10 mV) fails at every corner, and excursion_rise at four of them. The falling edge stays clean (0.23 mV at most).
 
 ### replica_resistor_two_segments
 
@@ -44,4 +62,4 @@ The B terminal of RR sits on segment 5 of the resistor array in layout/jonbuf_ou
 | ff_1v26_0c | +2.6 | +8.9 | -94.7 | -98.7 |
 | ff_1v26_105c | +4.6 | +10.5 | -94.4 | -96.4 |
 
-The output_stage_current row (within 15 %) fails at every corner and supply. The same run's faults check passed both faults.
+The output_stage_current row (within 15 %) fails at every corner and supply. The faults check of the sign-off run passed all three circuit faults.

@@ -17,7 +17,7 @@ The loop gain is then gm1 R1 gm2 (r2 || RL) at low frequency, and it crosses uni
 ## What the model leaves out
 
 - The cascodes' own input conductance at DPB and DNB. With XMNC2's (about 1.1 mS) in series with the single Miller path of the earlier revision, the model crossed unity at 24.9 MHz against the transistors' 17.3 MHz at tt_1v20_27c (doc/failures/cascode-model-conductance.md).
-- The pole at DNB that XCCP makes, against which XRZP's zero is placed (cells/jonbuf_comp.spice). The model has the zero of rzp and ccp near 33 MHz alone, so its phase leads the transistors' from about 3 MHz, while theirs stays within 2.5 deg of -90 deg up to 15 MHz. It keeps 11.6 to 12.4 deg more phase margin and crosses 1.6 to 4.5 % low at the three corners run.
+- The pole at DNB that XCCP makes, against which XRZP's zero is placed (cells/jonbuf_comp.spice). The model has the zero of rzp and ccp near 33 MHz alone, so its phase leads the transistors' from about 3 MHz, while theirs stays within 2.5 deg of -90 deg up to 15 MHz. It keeps 11.5 to 15.4 deg more phase margin and crosses 2.2 to 7.3 % low at the five corners, leaves extracted.
 - The inner poles of the blocks beyond the crossing. The transistors' phase passes -150 deg at 90 to 100 MHz, the model's near 300 MHz.
 
 We checked the DNB branch at tt_1v20_27c on hand-edited copies of the loop and model decks of the run under Agreement. With XRZP replaced by 1 Ohm the transistors cross at 16.06 MHz with 83.1 deg, and the model with rzp = 0 at 16.10 MHz with 89.0 deg, so most of the crossing error comes with rzp. Adding XMPC2's input resistance to rzp instead, as 2.2 or 3 kOhm, moves the model's crossing to 19.5 and 22.4 MHz, further from the transistors' 18.43 MHz, so the ideal buffer stays.
@@ -60,41 +60,35 @@ The bench then compiles the model with openvaf, writes the card, and runs benche
 
 ## Agreement
 
-jonbuf_comp's layout is being redrawn for the split capacitor, so these figures are from the schematic, one corner a run:
-
-```
-signoff sim signoff/jonbuf.toml model --corner tt_1v20_27c --schematic
-signoff sim signoff/jonbuf.toml model --corner ss_1v14_105c --schematic
-signoff sim signoff/jonbuf.toml model --corner ff_1v26_105c --schematic
-```
-
-The transistor columns are the cell jonbuf in benches/model/loop.sp, and the model columns the Verilog-A model with the parameters below it, at mid-supply. ss_1v14_0c and ff_1v26_0c were not run.
+These figures are from the model bench of the sign-off run of this revision, `signoff run -j 6 signoff/jonbuf.toml`, with every leaf extracted. The transistor columns are the cell jonbuf in benches/model/loop.sp, and the model columns the Verilog-A model with the parameters below it, at mid-supply.
 
 | Corner | UGF, transistors (MHz) | UGF, model (MHz) | Error (%) | DC gain, both (dB) | PM, transistors (deg) | PM, model (deg) |
 |---|---|---|---|---|---|---|
-| tt_1v20_27c | 18.43 | 17.60 | 4.5 | 77.9 | 90.0 | 101.5 |
-| ss_1v14_105c | 13.68 | 13.47 | 1.6 | 72.7 | 88.8 | 101.1 |
-| ff_1v26_105c | 17.75 | 17.11 | 3.6 | 73.3 | 86.8 | 98.4 |
+| tt_1v20_27c | 18.61 | 17.61 | 5.3 | 77.8 | 88.9 | 100.9 |
+| ss_1v14_0c | 18.67 | 18.26 | 2.2 | 77.4 | 88.2 | 103.6 |
+| ss_1v14_105c | 13.77 | 13.46 | 2.2 | 72.7 | 88.0 | 100.6 |
+| ff_1v26_0c | 22.27 | 20.64 | 7.3 | 80.0 | 88.3 | 99.8 |
+| ff_1v26_105c | 17.88 | 17.11 | 4.3 | 73.3 | 85.4 | 97.8 |
 
-model_ugf_agreement (at most 15 %) is met at the three corners, worst 4.5 % at tt_1v20_27c. With the single Miller path and every leaf extracted, the worst was 5.0 % over the five corners. The model's DC gain equals the transistors', because r1 and r2 are read in the same loop. Its loop gain stays within 0.35 dB of the transistors' up to 20 MHz, and its phase leads as described above.
+model_ugf_agreement (at most 15 %) is met at every corner, worst 7.3 % at ff_1v26_0c. With the single Miller capacitor the worst was 5.0 %. The model's DC gain equals the transistors', because r1 and r2 are read in the same loop. Its phase margin is 11.5 to 15.4 deg larger, as described above. On the schematic the same bench gave 4.5, 1.6 and 3.6 % at tt_1v20_27c, ss_1v14_105c and ff_1v26_105c (`signoff sim signoff/jonbuf.toml model --corner CORNER --schematic`).
 
 | Parameter | tt_1v20_27c | ss_1v14_105c | ff_1v26_105c |
 |---|---|---|---|
-| gm1 at 0.2 V, mid-supply, VDD - 0.2 V (uS) | 610, 650, 695 | 486, 549, 520 | 556, 581, 612 |
-| r1 (MOhm) | 1.21 | 0.95 | 0.86 |
-| c1 (pF) | 0.72 | 0.71 | 0.75 |
+| gm1 at 0.2 V, mid-supply, VDD - 0.2 V (uS) | 610, 650, 695 | 486, 549, 520 | 556, 581, 613 |
+| r1 (MOhm) | 1.20 | 0.94 | 0.85 |
+| c1 (pF) | 0.86 | 0.85 | 0.89 |
 | ccn, ccp (pF) | 3.21, 3.21 | 3.53, 3.53 | 2.89, 2.89 |
-| rzn, rzp (Ohm) | 203, 1484 | 220, 1644 | 186, 1357 |
+| rzn, rzp (Ohm) | 196, 1502 | 214, 1662 | 177, 1378 |
 | hcn, hcp | 0.984, 0.977 | 0.980, 0.967 | 0.975, 0.965 |
-| cf (pF) | 0.069 | 0.067 | 0.069 |
-| gm2 (mS) | 7.23 | 5.86 | 6.68 |
-| r2 (kOhm) | 4.43 | 4.83 | 4.64 |
-| c2 (pF) | 2.98 | 2.41 | 2.56 |
-| i1max_rise, i1max_fall (uA) | 86, 133 | 77, 117 | 93, 125 |
-| swing_low, swing_high (mV) | 13.5, 12.5 | 21.0, 16.8 | 43.3, 13.9 |
-| vos (mV) | 0.23 | 0.19 | 0.20 |
-| iq, iqo (uA) | 535, 271 | 512, 252 | 588, 298 |
+| cf (pF) | 0.068 | 0.066 | 0.067 |
+| gm2 (mS) | 7.23 | 5.86 | 6.69 |
+| r2 (kOhm) | 4.43 | 4.83 | 4.63 |
+| c2 (pF) | 3.43 | 2.83 | 2.95 |
+| i1max_rise, i1max_fall (uA) | 82, 127 | 73, 113 | 89, 119 |
+| swing_low, swing_high (mV) | 13.5, 12.5 | 21.0, 16.8 | 43.2, 13.9 |
+| vos (mV) | 0.23 | 0.19 | 0.21 |
+| iq, iqo (uA) | 535, 271 | 513, 252 | 589, 299 |
 
 ## Under the planted capacitor fault
 
-The circuit fault miller_cap_half_area draws XCC at half its area, and the split replaced XCC with XCCN and XCCP, so the fault waits for the redrawn jonbuf_comp. On the single-capacitor revision, with the leaves extracted (`signoff sim signoff/jonbuf.toml model --corner tt_1v20_27c,ff_1v26_105c -j 2`), the model bench read cc as 2.89 pF at tt_1v20_27c against 5.78 pF without the fault, and the model crossed at 33.97 MHz against the transistors' 34.82 MHz.
+The circuit fault miller_cap_half_area draws XCCN and XCCP at half their area. In a copy with the patch applied and the leaves extracted (`signoff sim signoff/jonbuf.toml model --corner tt_1v20_27c`), the model bench reads ccn and ccp as 1.61 pF each at tt_1v20_27c against 3.21 pF without the fault, and the model crosses at 34.65 MHz against the transistors' 39.13 MHz (11.4 %).

@@ -10,7 +10,7 @@ signoff sim signoff/jonbuf.toml model --corner tt_1v20_27c,ss_1v14_105c,ff_1v26_
 
 which writes the model card jonbuf_model.spice and compiles the model with OpenVAF into jonbuf.osdi. Each record is then one plain `ngspice -b deck.sp` of a deck in benches/records/ on the card of its corner, in a folder of its own under build/records/CORNER/. The decks hold the stated source (1 kOhm) and load (2 kOhm to mid-supply in parallel with 20 pF) in unity gain, and run with the sign-off configuration's rshunt=1e10, reltol=1e-4 and gear integration, on KLU, because SPARSE mis-solves the model in some benches. The records are not sign-off rows and gate nothing.
 
-`make model-records` took 125 s of wall time on 2 cores, from the model bench to this note, with build/gds up to date.
+`make model-records` took 90 s of wall time on 2 cores, from the model bench to this note, with build/gds up to date.
 
 ## What the model leaves out
 
@@ -18,7 +18,7 @@ The model is a two-stage macromodel with these parts:
 
 - input offset
 - first-stage gm1, which follows the input level through three measured points, with a current limit, into GP with its output resistance and capacitance
-- Miller capacitor with its nulling resistor
+- split Miller capacitor, each half with its nulling resistor into the source of a summing-stage cascode (DPB and DNB), carried into GP
 - output stage gm2 with its output resistance
 - rail limits
 - class-AB supply current
@@ -33,8 +33,8 @@ The transistor figures are the thd and settling rows of `signoff run -j 6 signof
 
 | Record | Specification | Model, tt_1v20_27c | Transistors, tt_1v20_27c | Model, worst | Transistors, worst |
 |---|---|---|---|---|---|
-| THD, 0.8 Vpp at 100 kHz | at most -55 dB | -74.7 dB | -69.3 dB | -72.5 dB at ss_1v14_105c | -68.3 dB at ff_1v26_105c |
-| Settling of the 0.5 V step at mid-supply, slower edge | at most 300 ns | 70 ns | 146 ns | 92 ns at ss_1v14_105c, rise | 164 ns at ss_1v14_105c |
+| THD, 0.8 Vpp at 100 kHz | at most -55 dB | -73.8 dB | -69.3 dB | -71.6 dB at ss_1v14_105c | -68.3 dB at ff_1v26_105c |
+| Settling of the 0.5 V step at mid-supply, slower edge | at most 300 ns | 88 ns | 146 ns | 115 ns at ss_1v14_105c, rise | 164 ns at ss_1v14_105c |
 
 ## Misses
 
@@ -50,25 +50,25 @@ THD in dB, from the model card of tt_1v20_27c:
 
 | Frequency | 0.2 Vpp | 0.4 Vpp | 0.8 Vpp | 1 Vpp |
 |---|---|---|---|---|
-| 10 kHz | -106.5 | -100.5 | -94.5 | -92.9 |
-| 20 kHz | -100.6 | -94.6 | -88.6 | -87.0 |
-| 50 kHz | -92.7 | -86.7 | -80.7 | -79.0 |
-| 100 kHz | -86.7 | -80.7 | -74.7 | -73.0 |
-| 200 kHz | -80.7 | -74.7 | -68.7 | -67.0 |
-| 500 kHz | -72.8 | -66.7 | -60.7 | -59.0 |
-| 1 MHz | -66.8 | -60.8 | -54.7 | -53.0 |
+| 10 kHz | -105.7 | -99.6 | -93.6 | -92.0 |
+| 20 kHz | -99.8 | -93.8 | -87.8 | -86.1 |
+| 50 kHz | -91.9 | -85.8 | -79.8 | -78.2 |
+| 100 kHz | -85.8 | -79.8 | -73.8 | -72.1 |
+| 200 kHz | -79.8 | -73.8 | -67.8 | -66.1 |
+| 500 kHz | -71.9 | -65.9 | -59.9 | -58.2 |
+| 1 MHz | -66.0 | -59.9 | -53.9 | -52.2 |
 
 Amplitude error and phase lag of the output against the source, from the model card of tt_1v20_27c:
 
 | Frequency | Error, 0.2 Vpp | Lag, 0.2 Vpp | Error, 1 Vpp | Lag, 1 Vpp |
 |---|---|---|---|---|
-| 10 kHz | -0.013 % | 0.03 deg | -0.013 % | 0.03 deg |
-| 20 kHz | -0.013 % | 0.06 deg | -0.013 % | 0.06 deg |
-| 50 kHz | -0.013 % | 0.16 deg | -0.013 % | 0.16 deg |
-| 100 kHz | -0.014 % | 0.32 deg | -0.014 % | 0.32 deg |
-| 200 kHz | -0.019 % | 0.65 deg | -0.019 % | 0.65 deg |
-| 500 kHz | -0.052 % | 1.62 deg | -0.052 % | 1.62 deg |
-| 1 MHz | -0.170 % | 3.24 deg | -0.173 % | 3.27 deg |
+| 10 kHz | -0.013 % | 0.04 deg | -0.013 % | 0.04 deg |
+| 20 kHz | -0.013 % | 0.07 deg | -0.013 % | 0.07 deg |
+| 50 kHz | -0.014 % | 0.18 deg | -0.014 % | 0.18 deg |
+| 100 kHz | -0.016 % | 0.36 deg | -0.016 % | 0.36 deg |
+| 200 kHz | -0.024 % | 0.72 deg | -0.024 % | 0.72 deg |
+| 500 kHz | -0.082 % | 1.79 deg | -0.082 % | 1.79 deg |
+| 1 MHz | -0.288 % | 3.57 deg | -0.293 % | 3.61 deg |
 
 ### ss_1v14_105c
 
@@ -76,25 +76,25 @@ THD in dB, from the model card of ss_1v14_105c:
 
 | Frequency | 0.2 Vpp | 0.4 Vpp | 0.8 Vpp | 1 Vpp |
 |---|---|---|---|---|
-| 10 kHz | -109.1 | -101.6 | -92.1 | -90.3 |
-| 20 kHz | -103.4 | -95.9 | -86.4 | -84.4 |
-| 50 kHz | -95.5 | -88.1 | -78.5 | -76.5 |
-| 100 kHz | -89.5 | -82.0 | -72.5 | -70.5 |
-| 200 kHz | -83.5 | -76.0 | -66.5 | -64.5 |
-| 500 kHz | -75.6 | -68.2 | -58.7 | -56.7 |
-| 1 MHz | -69.8 | -62.5 | -53.3 | -51.4 |
+| 10 kHz | -108.3 | -100.8 | -91.3 | -89.5 |
+| 20 kHz | -102.6 | -95.1 | -85.5 | -83.6 |
+| 50 kHz | -94.7 | -87.2 | -77.7 | -75.7 |
+| 100 kHz | -88.7 | -81.2 | -71.6 | -69.7 |
+| 200 kHz | -82.7 | -75.2 | -65.7 | -63.7 |
+| 500 kHz | -74.8 | -67.4 | -57.9 | -56.0 |
+| 1 MHz | -69.0 | -61.9 | -52.7 | -50.9 |
 
 Amplitude error and phase lag of the output against the source, from the model card of ss_1v14_105c:
 
 | Frequency | Error, 0.2 Vpp | Lag, 0.2 Vpp | Error, 1 Vpp | Lag, 1 Vpp |
 |---|---|---|---|---|
-| 10 kHz | -0.023 % | 0.04 deg | -0.025 % | 0.04 deg |
-| 20 kHz | -0.024 % | 0.08 deg | -0.025 % | 0.09 deg |
-| 50 kHz | -0.024 % | 0.21 deg | -0.026 % | 0.22 deg |
-| 100 kHz | -0.026 % | 0.42 deg | -0.028 % | 0.44 deg |
-| 200 kHz | -0.034 % | 0.84 deg | -0.037 % | 0.87 deg |
-| 500 kHz | -0.090 % | 2.10 deg | -0.101 % | 2.19 deg |
-| 1 MHz | -0.291 % | 4.21 deg | -0.333 % | 4.41 deg |
+| 10 kHz | -0.023 % | 0.05 deg | -0.025 % | 0.05 deg |
+| 20 kHz | -0.024 % | 0.09 deg | -0.025 % | 0.10 deg |
+| 50 kHz | -0.025 % | 0.23 deg | -0.027 % | 0.24 deg |
+| 100 kHz | -0.028 % | 0.46 deg | -0.030 % | 0.48 deg |
+| 200 kHz | -0.042 % | 0.93 deg | -0.046 % | 0.96 deg |
+| 500 kHz | -0.138 % | 2.32 deg | -0.153 % | 2.41 deg |
+| 1 MHz | -0.479 % | 4.62 deg | -0.543 % | 4.86 deg |
 
 ### ff_1v26_105c
 
@@ -102,25 +102,25 @@ THD in dB, from the model card of ff_1v26_105c:
 
 | Frequency | 0.2 Vpp | 0.4 Vpp | 0.8 Vpp | 1 Vpp |
 |---|---|---|---|---|
-| 10 kHz | -109.4 | -103.4 | -97.4 | -95.6 |
-| 20 kHz | -103.8 | -97.8 | -91.8 | -90.0 |
-| 50 kHz | -96.0 | -89.9 | -83.9 | -82.1 |
-| 100 kHz | -89.9 | -83.9 | -77.9 | -76.1 |
-| 200 kHz | -83.9 | -77.9 | -71.9 | -70.1 |
-| 500 kHz | -76.0 | -70.0 | -64.0 | -62.1 |
-| 1 MHz | -70.0 | -64.0 | -57.9 | -56.1 |
+| 10 kHz | -108.6 | -102.6 | -96.6 | -94.9 |
+| 20 kHz | -102.9 | -96.9 | -90.9 | -89.1 |
+| 50 kHz | -95.1 | -89.1 | -83.1 | -81.3 |
+| 100 kHz | -89.1 | -83.1 | -77.1 | -75.3 |
+| 200 kHz | -83.1 | -77.1 | -71.1 | -69.2 |
+| 500 kHz | -75.1 | -69.1 | -63.1 | -61.3 |
+| 1 MHz | -69.2 | -63.2 | -57.1 | -55.2 |
 
 Amplitude error and phase lag of the output against the source, from the model card of ff_1v26_105c:
 
 | Frequency | Error, 0.2 Vpp | Lag, 0.2 Vpp | Error, 1 Vpp | Lag, 1 Vpp |
 |---|---|---|---|---|
-| 10 kHz | -0.022 % | 0.03 deg | -0.022 % | 0.03 deg |
+| 10 kHz | -0.022 % | 0.04 deg | -0.022 % | 0.04 deg |
 | 20 kHz | -0.022 % | 0.07 deg | -0.022 % | 0.07 deg |
-| 50 kHz | -0.022 % | 0.16 deg | -0.022 % | 0.16 deg |
-| 100 kHz | -0.023 % | 0.33 deg | -0.023 % | 0.33 deg |
-| 200 kHz | -0.028 % | 0.65 deg | -0.028 % | 0.65 deg |
-| 500 kHz | -0.059 % | 1.63 deg | -0.059 % | 1.63 deg |
-| 1 MHz | -0.172 % | 3.25 deg | -0.173 % | 3.27 deg |
+| 50 kHz | -0.022 % | 0.18 deg | -0.022 % | 0.18 deg |
+| 100 kHz | -0.024 % | 0.36 deg | -0.024 % | 0.36 deg |
+| 200 kHz | -0.032 % | 0.72 deg | -0.032 % | 0.72 deg |
+| 500 kHz | -0.085 % | 1.79 deg | -0.085 % | 1.79 deg |
+| 1 MHz | -0.274 % | 3.58 deg | -0.277 % | 3.60 deg |
 
 ## Settling
 
@@ -132,18 +132,18 @@ Settling into 1 mV of the final value, from the model card of tt_1v20_27c:
 
 | Step | From | To | Rise | Fall |
 |---|---|---|---|---|
-| 0.1 V step at 0.35 V | 0.300 V | 0.400 V | 43 ns | 43 ns |
-| 0.2 V step at 0.35 V | 0.250 V | 0.450 V | 52 ns | 52 ns |
-| 0.5 V step at 0.35 V | 0.100 V | 0.600 V | 72 ns | 68 ns |
-| 0.1 V step at mid-supply | 0.550 V | 0.650 V | 42 ns | 42 ns |
-| 0.2 V step at mid-supply | 0.500 V | 0.700 V | 50 ns | 50 ns |
-| 0.5 V step at mid-supply | 0.350 V | 0.850 V | 70 ns | 67 ns |
-| 0.1 V step at 0.85 V | 0.800 V | 0.900 V | 40 ns | 40 ns |
-| 0.2 V step at 0.85 V | 0.750 V | 0.950 V | 48 ns | 48 ns |
-| 0.5 V step at 0.85 V | 0.600 V | 1.100 V | 69 ns | 65 ns |
-| 0.8 V step about mid-supply | 0.200 V | 1.000 V | 90 ns | 83 ns |
+| 0.1 V step at 0.35 V | 0.300 V | 0.400 V | 57 ns | 57 ns |
+| 0.2 V step at 0.35 V | 0.250 V | 0.450 V | 67 ns | 67 ns |
+| 0.5 V step at 0.35 V | 0.100 V | 0.600 V | 91 ns | 86 ns |
+| 0.1 V step at mid-supply | 0.550 V | 0.650 V | 55 ns | 55 ns |
+| 0.2 V step at mid-supply | 0.500 V | 0.700 V | 65 ns | 65 ns |
+| 0.5 V step at mid-supply | 0.350 V | 0.850 V | 88 ns | 84 ns |
+| 0.1 V step at 0.85 V | 0.800 V | 0.900 V | 53 ns | 53 ns |
+| 0.2 V step at 0.85 V | 0.750 V | 0.950 V | 63 ns | 63 ns |
+| 0.5 V step at 0.85 V | 0.600 V | 1.100 V | 87 ns | 82 ns |
+| 0.8 V step about mid-supply | 0.200 V | 1.000 V | 111 ns | 101 ns |
 
-The worst at tt_1v20_27c is 90 ns, the 0.8 V step about mid-supply, rise.
+The worst at tt_1v20_27c is 111 ns, the 0.8 V step about mid-supply, rise.
 
 ### ss_1v14_105c
 
@@ -151,18 +151,18 @@ Settling into 1 mV of the final value, from the model card of ss_1v14_105c:
 
 | Step | From | To | Rise | Fall |
 |---|---|---|---|---|
-| 0.1 V step at 0.35 V | 0.300 V | 0.400 V | 57 ns | 58 ns |
-| 0.2 V step at 0.35 V | 0.250 V | 0.450 V | 67 ns | 69 ns |
-| 0.5 V step at 0.35 V | 0.100 V | 0.600 V | 92 ns | 92 ns |
-| 0.1 V step at mid-supply | 0.520 V | 0.620 V | 55 ns | 54 ns |
-| 0.2 V step at mid-supply | 0.470 V | 0.670 V | 65 ns | 64 ns |
-| 0.5 V step at mid-supply | 0.320 V | 0.820 V | 92 ns | 87 ns |
-| 0.1 V step at 0.85 V | 0.800 V | 0.900 V | 57 ns | 55 ns |
-| 0.2 V step at 0.85 V | 0.750 V | 0.950 V | 69 ns | 64 ns |
-| 0.5 V step at 0.85 V | 0.600 V | 1.100 V | 95 ns | 83 ns |
-| 0.8 V step about mid-supply | 0.170 V | 0.970 V | 120 ns | 110 ns |
+| 0.1 V step at 0.35 V | 0.300 V | 0.400 V | 73 ns | 74 ns |
+| 0.2 V step at 0.35 V | 0.250 V | 0.450 V | 86 ns | 89 ns |
+| 0.5 V step at 0.35 V | 0.100 V | 0.600 V | 114 ns | 114 ns |
+| 0.1 V step at mid-supply | 0.520 V | 0.620 V | 71 ns | 71 ns |
+| 0.2 V step at mid-supply | 0.470 V | 0.670 V | 84 ns | 83 ns |
+| 0.5 V step at mid-supply | 0.320 V | 0.820 V | 115 ns | 108 ns |
+| 0.1 V step at 0.85 V | 0.800 V | 0.900 V | 73 ns | 71 ns |
+| 0.2 V step at 0.85 V | 0.750 V | 0.950 V | 88 ns | 83 ns |
+| 0.5 V step at 0.85 V | 0.600 V | 1.100 V | 118 ns | 104 ns |
+| 0.8 V step about mid-supply | 0.170 V | 0.970 V | 147 ns | 132 ns |
 
-The worst at ss_1v14_105c is 120 ns, the 0.8 V step about mid-supply, rise.
+The worst at ss_1v14_105c is 147 ns, the 0.8 V step about mid-supply, rise.
 
 ### ff_1v26_105c
 
@@ -170,17 +170,17 @@ Settling into 1 mV of the final value, from the model card of ff_1v26_105c:
 
 | Step | From | To | Rise | Fall |
 |---|---|---|---|---|
-| 0.1 V step at 0.35 V | 0.300 V | 0.400 V | 42 ns | 42 ns |
-| 0.2 V step at 0.35 V | 0.250 V | 0.450 V | 50 ns | 50 ns |
-| 0.5 V step at 0.35 V | 0.100 V | 0.600 V | 67 ns | 65 ns |
-| 0.1 V step at mid-supply | 0.580 V | 0.680 V | 41 ns | 41 ns |
-| 0.2 V step at mid-supply | 0.530 V | 0.730 V | 48 ns | 48 ns |
-| 0.5 V step at mid-supply | 0.380 V | 0.880 V | 66 ns | 64 ns |
-| 0.1 V step at 0.85 V | 0.800 V | 0.900 V | 40 ns | 40 ns |
-| 0.2 V step at 0.85 V | 0.750 V | 0.950 V | 47 ns | 47 ns |
-| 0.5 V step at 0.85 V | 0.600 V | 1.100 V | 65 ns | 63 ns |
-| 0.8 V step about mid-supply | 0.230 V | 1.030 V | 82 ns | 78 ns |
+| 0.1 V step at 0.35 V | 0.300 V | 0.400 V | 54 ns | 54 ns |
+| 0.2 V step at 0.35 V | 0.250 V | 0.450 V | 64 ns | 64 ns |
+| 0.5 V step at 0.35 V | 0.100 V | 0.600 V | 84 ns | 81 ns |
+| 0.1 V step at mid-supply | 0.580 V | 0.680 V | 53 ns | 53 ns |
+| 0.2 V step at mid-supply | 0.530 V | 0.730 V | 62 ns | 62 ns |
+| 0.5 V step at mid-supply | 0.380 V | 0.880 V | 82 ns | 80 ns |
+| 0.1 V step at 0.85 V | 0.800 V | 0.900 V | 51 ns | 52 ns |
+| 0.2 V step at 0.85 V | 0.750 V | 0.950 V | 61 ns | 61 ns |
+| 0.5 V step at 0.85 V | 0.600 V | 1.100 V | 81 ns | 78 ns |
+| 0.8 V step about mid-supply | 0.230 V | 1.030 V | 100 ns | 95 ns |
 
-The worst at ff_1v26_105c is 82 ns, the 0.8 V step about mid-supply, rise.
+The worst at ff_1v26_105c is 100 ns, the 0.8 V step about mid-supply, rise.
 
-The worst over every step and corner is 120 ns, at ss_1v14_105c, 0.8 V step about mid-supply, rise.
+The worst over every step and corner is 147 ns, at ss_1v14_105c, 0.8 V step about mid-supply, rise.

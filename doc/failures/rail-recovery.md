@@ -15,6 +15,7 @@ Figures below are from the rail bench, or the same stimulus in a probe deck, at 
 | YN held up by an NMOS from VDD with its gate on GNB | | 300 ns at ss_1v14_0c, taken back |
 | CB cut to 0.5 pF | | 303 ns, taken back |
 | summing cascodes 1 um long and twice as wide (doc/failures/systematic-offset.md) | 227 ns | 305 ns at ss_1v14_0c, 296 ns at tt |
+| split Miller capacitor into DPB and DNB (doc/failures/miller-edge-starvation.md), leaves extracted | 177 ns (ss_1v14_105c) | 273 ns (ss_1v14_0c) |
 
 ## Cause
 
@@ -22,4 +23,4 @@ Figures below are from the rail bench, or the same stimulus in a probe deck, at 
 - What remains at VDD is a battery overshoot. When GP rises, XMCN, driven from a clamped ZN above its operating point, pulls more than IB from GN, GP - GN overshoots by up to 60 mV, and CB recharges through RB with a 54 ns time constant. At ss_1v14_0c the follower bias is 0.23 uA, so YN comes back in about 0.5 us.
 - Longer and wider summing cascodes add capacitance at GP and in the mirror, and the recovery from VDD crept from 130 to 300 ns, while they cut the systematic offset.
 
-The remaining cases sit within a few ns of the 300 ns limit, so rail_recovery_high stays on the pending list with its best figure after these attempts.
+The remaining cases sat within a few ns of the 300 ns limit, and rail_recovery_high stayed on the pending list after these attempts. The split Miller capacitor, made for the rising edge's ring, also shortened the return from VDD. We have not traced which part of the change did it. The sign-off run of that revision (`signoff run -j 6 signoff/jonbuf.toml`, leaves extracted) gives 273 ns at ss_1v14_0c and 175 to 232 ns elsewhere, so the row is met and has left the pending list, with 27 ns to spare at the slow cold corner.

@@ -11,7 +11,7 @@ Every MOS device that ngspice holds is listed, sorted by instance. PMOS values a
 | XCORE.XBIAS.XMN1B | NMOS | 5.59 | 0.408 | 0.283 | 0.678 | 0.153 | 525 | 69.8 | 1.59 | 12.5 |  |
 | XCORE.XBIAS.XMN2A | NMOS | 5.55 | 0.408 | 0.283 | 0.652 | 0.153 | 500 | 69.5 | 1.62 | 12.5 |  |
 | XCORE.XBIAS.XMN2B | NMOS | 5.55 | 0.408 | 0.283 | 0.652 | 0.153 | 500 | 69.5 | 1.62 | 12.5 |  |
-| XCORE.XBIAS.XMN3A | NMOS | 5.21 | 0.408 | 0.283 | 0.455 | 0.153 | 303 | 66.7 | 1.90 | 12.8 |  |
+| XCORE.XBIAS.XMN3A | NMOS | 5.20 | 0.408 | 0.283 | 0.455 | 0.153 | 303 | 66.7 | 1.90 | 12.8 |  |
 | XCORE.XBIAS.XMN5A | NMOS | 5.37 | 0.408 | 0.283 | 0.546 | 0.153 | 394 | 68.0 | 1.76 | 12.7 |  |
 | XCORE.XBIAS.XMNBA | NMOS | 5.11 | 0.408 | 0.283 | 0.408 | 0.153 | 256 | 65.9 | 1.98 | 12.9 |  |
 | XCORE.XBIAS.XMNBB | NMOS | 5.11 | 0.408 | 0.283 | 0.408 | 0.153 | 256 | 65.9 | 1.98 | 12.9 |  |
@@ -147,32 +147,32 @@ Every MOS device that ngspice holds is listed, sorted by instance. PMOS values a
 | XCORE.XOUT.XMY2 | NMOS | 0.23 | 0.187 | 0.237 | 0.187 | 0.099 | 88 | 7.4 | 0.21 | 32.9 |  |
 | XCORE.XOUT.XMY3 | NMOS | 0.23 | 0.187 | 0.237 | 0.187 | 0.099 | 88 | 7.4 | 0.21 | 32.9 |  |
 | XCORE.XOUT.XMY4 | NMOS | 0.23 | 0.187 | 0.237 | 0.187 | 0.099 | 88 | 7.4 | 0.21 | 32.9 |  |
-| XCORE.XSUM.XMNC1 | NMOS | 37.63 | 0.306 | 0.310 | 0.145 | 0.104 | 41 | 1086.0 | 51.21 | 28.9 | LOW |
-| XCORE.XSUM.XMNC2 | NMOS | 37.70 | 0.303 | 0.310 | 0.224 | 0.103 | 121 | 1091.2 | 48.52 | 28.9 |  |
+| XCORE.XSUM.XMNC1 | NMOS | 37.64 | 0.306 | 0.310 | 0.145 | 0.104 | 41 | 1086.0 | 51.21 | 28.9 | LOW |
+| XCORE.XSUM.XMNC2 | NMOS | 37.70 | 0.303 | 0.310 | 0.224 | 0.103 | 121 | 1091.3 | 48.53 | 28.9 |  |
 | XCORE.XSUM.XMNS1A | NMOS | 32.19 | 0.484 | 0.245 | 0.339 | 0.220 | 119 | 264.3 | 8.46 | 8.2 |  |
 | XCORE.XSUM.XMNS1B | NMOS | 32.19 | 0.484 | 0.245 | 0.339 | 0.220 | 119 | 264.3 | 8.46 | 8.2 |  |
-| XCORE.XSUM.XMNS2A | NMOS | 32.22 | 0.484 | 0.245 | 0.342 | 0.220 | 122 | 264.5 | 8.41 | 8.2 |  |
-| XCORE.XSUM.XMNS2B | NMOS | 32.22 | 0.484 | 0.245 | 0.342 | 0.220 | 122 | 264.5 | 8.41 | 8.2 |  |
-| XCORE.XSUM.XMPC1 | PMOS | 37.63 | 0.505 | 0.446 | 0.477 | 0.120 | 356 | 709.2 | 4.02 | 18.8 |  |
-| XCORE.XSUM.XMPC2 | PMOS | 37.67 | 0.505 | 0.446 | 0.395 | 0.120 | 275 | 706.8 | 4.92 | 18.8 |  |
+| XCORE.XSUM.XMNS2A | NMOS | 32.22 | 0.484 | 0.245 | 0.342 | 0.220 | 122 | 264.5 | 8.42 | 8.2 |  |
+| XCORE.XSUM.XMNS2B | NMOS | 32.22 | 0.484 | 0.245 | 0.342 | 0.220 | 122 | 264.5 | 8.42 | 8.2 |  |
+| XCORE.XSUM.XMPC1 | PMOS | 37.64 | 0.505 | 0.446 | 0.477 | 0.120 | 356 | 709.2 | 4.02 | 18.8 |  |
+| XCORE.XSUM.XMPC2 | PMOS | 37.68 | 0.505 | 0.446 | 0.395 | 0.120 | 274 | 706.9 | 4.92 | 18.8 |  |
 | XCORE.XSUM.XMPJ1 | PMOS | 6.82 | 0.478 | 0.412 | 0.801 | 0.123 | 678 | 122.0 | 0.42 | 17.9 |  |
 | XCORE.XSUM.XMPJ2 | PMOS | 6.82 | 0.478 | 0.412 | 0.798 | 0.123 | 675 | 121.9 | 0.42 | 17.9 |  |
 | XCORE.XSUM.XMPK | PMOS | 6.64 | 0.478 | 0.412 | 0.478 | 0.123 | 355 | 118.7 | 0.70 | 17.9 |  |
-| XCORE.XSUM.XMPK1A | PMOS | 6.30 | 0.478 | 0.412 | 0.180 | 0.123 | 56 | 111.9 | 2.23 | 17.8 |  |
-| XCORE.XSUM.XMPK1B | PMOS | 6.30 | 0.478 | 0.412 | 0.180 | 0.123 | 56 | 111.9 | 2.23 | 17.8 |  |
-| XCORE.XSUM.XMPK1C | PMOS | 6.30 | 0.478 | 0.412 | 0.180 | 0.123 | 56 | 111.9 | 2.23 | 17.8 |  |
-| XCORE.XSUM.XMPK1D | PMOS | 6.30 | 0.478 | 0.412 | 0.180 | 0.123 | 56 | 111.9 | 2.23 | 17.8 |  |
-| XCORE.XSUM.XMPK1E | PMOS | 6.30 | 0.478 | 0.412 | 0.180 | 0.123 | 56 | 111.9 | 2.23 | 17.8 |  |
+| XCORE.XSUM.XMPK1A | PMOS | 6.30 | 0.478 | 0.412 | 0.180 | 0.123 | 57 | 111.9 | 2.23 | 17.8 |  |
+| XCORE.XSUM.XMPK1B | PMOS | 6.30 | 0.478 | 0.412 | 0.180 | 0.123 | 57 | 111.9 | 2.23 | 17.8 |  |
+| XCORE.XSUM.XMPK1C | PMOS | 6.30 | 0.478 | 0.412 | 0.180 | 0.123 | 57 | 111.9 | 2.23 | 17.8 |  |
+| XCORE.XSUM.XMPK1D | PMOS | 6.30 | 0.478 | 0.412 | 0.180 | 0.123 | 57 | 111.9 | 2.23 | 17.8 |  |
+| XCORE.XSUM.XMPK1E | PMOS | 6.30 | 0.478 | 0.412 | 0.180 | 0.123 | 57 | 111.9 | 2.23 | 17.8 |  |
 | XCORE.XSUM.XMPK2A | PMOS | 6.30 | 0.478 | 0.412 | 0.179 | 0.123 | 56 | 111.8 | 2.24 | 17.8 |  |
 | XCORE.XSUM.XMPK2B | PMOS | 6.30 | 0.478 | 0.412 | 0.179 | 0.123 | 56 | 111.8 | 2.24 | 17.8 |  |
 | XCORE.XSUM.XMPK2C | PMOS | 6.30 | 0.478 | 0.412 | 0.179 | 0.123 | 56 | 111.8 | 2.24 | 17.8 |  |
 | XCORE.XSUM.XMPK2D | PMOS | 6.30 | 0.478 | 0.412 | 0.179 | 0.123 | 56 | 111.8 | 2.24 | 17.8 |  |
 | XCORE.XSUM.XMPK2E | PMOS | 6.30 | 0.478 | 0.412 | 0.179 | 0.123 | 56 | 111.8 | 2.24 | 17.8 |  |
-| XCORE.XSUM.XMPS1A | PMOS | 7.49 | 0.488 | 0.412 | 0.180 | 0.127 | 52 | 125.2 | 2.78 | 16.7 |  |
-| XCORE.XSUM.XMPS1B | PMOS | 7.49 | 0.488 | 0.412 | 0.180 | 0.127 | 52 | 125.2 | 2.78 | 16.7 |  |
-| XCORE.XSUM.XMPS1C | PMOS | 7.49 | 0.488 | 0.412 | 0.180 | 0.127 | 52 | 125.2 | 2.78 | 16.7 |  |
-| XCORE.XSUM.XMPS1D | PMOS | 7.49 | 0.488 | 0.412 | 0.180 | 0.127 | 52 | 125.2 | 2.78 | 16.7 |  |
-| XCORE.XSUM.XMPS1E | PMOS | 7.49 | 0.488 | 0.412 | 0.180 | 0.127 | 52 | 125.2 | 2.78 | 16.7 |  |
+| XCORE.XSUM.XMPS1A | PMOS | 7.49 | 0.488 | 0.412 | 0.180 | 0.127 | 52 | 125.2 | 2.77 | 16.7 |  |
+| XCORE.XSUM.XMPS1B | PMOS | 7.49 | 0.488 | 0.412 | 0.180 | 0.127 | 52 | 125.2 | 2.77 | 16.7 |  |
+| XCORE.XSUM.XMPS1C | PMOS | 7.49 | 0.488 | 0.412 | 0.180 | 0.127 | 52 | 125.2 | 2.77 | 16.7 |  |
+| XCORE.XSUM.XMPS1D | PMOS | 7.49 | 0.488 | 0.412 | 0.180 | 0.127 | 52 | 125.2 | 2.77 | 16.7 |  |
+| XCORE.XSUM.XMPS1E | PMOS | 7.49 | 0.488 | 0.412 | 0.180 | 0.127 | 52 | 125.2 | 2.77 | 16.7 |  |
 | XCORE.XSUM.XMPS2A | PMOS | 7.49 | 0.488 | 0.412 | 0.179 | 0.127 | 52 | 125.1 | 2.79 | 16.7 |  |
 | XCORE.XSUM.XMPS2B | PMOS | 7.49 | 0.488 | 0.412 | 0.179 | 0.127 | 52 | 125.1 | 2.79 | 16.7 |  |
 | XCORE.XSUM.XMPS2C | PMOS | 7.49 | 0.488 | 0.412 | 0.179 | 0.127 | 52 | 125.1 | 2.79 | 16.7 |  |
@@ -186,6 +186,6 @@ Every MOS device that ngspice holds is listed, sorted by instance. PMOS values a
 | MOS devices | 172 |
 | Supply current, bias included (uA) | 677.3 |
 | OUT - INP (mV) | 0.09 |
-| Input capacitance on INN at 100 kHz (fF) | 353.5 |
+| Input capacitance on INN at 100 kHz (fF) | 353.0 |
 | Smallest VDS - VDSsat (mV) | 7 (XCORE.XINPUT.XMPT) |
 | Devices under 50 mV | XCORE.XINPUT.XMPT 7, XCORE.XOUT.XMPOA 38, XCORE.XOUT.XMPOB 38, XCORE.XOUT.XMPOC 38, XCORE.XOUT.XMPOD 38, XCORE.XOUT.XMRQC1 38, XCORE.XOUT.XMRQC2 38, XCORE.XOUT.XMRQC3 38, XCORE.XOUT.XMRQC4 38, XCORE.XSUM.XMNC1 41 |

@@ -27,10 +27,10 @@ Every MOS device that ngspice holds is listed, sorted by instance. PMOS values a
 | XCORE.XINPUT.XMN1B | NMOS | 8.71 | 0.388 | 0.357 | 0.399 | 0.111 | 289 | 195.5 | 8.31 | 22.4 |  |
 | XCORE.XINPUT.XMN1C | NMOS | 8.71 | 0.388 | 0.357 | 0.399 | 0.111 | 289 | 195.5 | 8.31 | 22.4 |  |
 | XCORE.XINPUT.XMN1D | NMOS | 8.71 | 0.388 | 0.357 | 0.399 | 0.111 | 289 | 195.5 | 8.31 | 22.4 |  |
-| XCORE.XINPUT.XMN2A | NMOS | 8.68 | 0.387 | 0.357 | 0.401 | 0.111 | 290 | 195.0 | 8.28 | 22.5 |  |
-| XCORE.XINPUT.XMN2B | NMOS | 8.68 | 0.387 | 0.357 | 0.401 | 0.111 | 290 | 195.0 | 8.28 | 22.5 |  |
-| XCORE.XINPUT.XMN2C | NMOS | 8.68 | 0.387 | 0.357 | 0.401 | 0.111 | 290 | 195.0 | 8.28 | 22.5 |  |
-| XCORE.XINPUT.XMN2D | NMOS | 8.68 | 0.387 | 0.357 | 0.401 | 0.111 | 290 | 195.0 | 8.28 | 22.5 |  |
+| XCORE.XINPUT.XMN2A | NMOS | 8.68 | 0.387 | 0.357 | 0.400 | 0.111 | 290 | 195.0 | 8.28 | 22.5 |  |
+| XCORE.XINPUT.XMN2B | NMOS | 8.68 | 0.387 | 0.357 | 0.400 | 0.111 | 290 | 195.0 | 8.28 | 22.5 |  |
+| XCORE.XINPUT.XMN2C | NMOS | 8.68 | 0.387 | 0.357 | 0.400 | 0.111 | 290 | 195.0 | 8.28 | 22.5 |  |
+| XCORE.XINPUT.XMN2D | NMOS | 8.68 | 0.387 | 0.357 | 0.400 | 0.111 | 290 | 195.0 | 8.28 | 22.5 |  |
 | XCORE.XINPUT.XMNK | NMOS | 7.37 | 0.289 | 0.274 | 0.776 | 0.108 | 668 | 171.9 | 3.83 | 23.3 |  |
 | XCORE.XINPUT.XMNMA | NMOS | 5.24 | 0.289 | 0.274 | 0.289 | 0.108 | 181 | 129.8 | 4.92 | 24.8 |  |
 | XCORE.XINPUT.XMNMB | NMOS | 5.24 | 0.289 | 0.274 | 0.289 | 0.108 | 181 | 129.8 | 4.92 | 24.8 |  |
@@ -148,7 +148,7 @@ Every MOS device that ngspice holds is listed, sorted by instance. PMOS values a
 | XCORE.XOUT.XMY3 | NMOS | 0.47 | 0.209 | 0.237 | 0.209 | 0.101 | 108 | 14.5 | 0.40 | 31.0 |  |
 | XCORE.XOUT.XMY4 | NMOS | 0.47 | 0.209 | 0.237 | 0.209 | 0.101 | 108 | 14.5 | 0.40 | 31.0 |  |
 | XCORE.XSUM.XMNC1 | NMOS | 39.21 | 0.309 | 0.311 | 0.136 | 0.104 | 32 | 1123.5 | 54.06 | 28.7 | LOW |
-| XCORE.XSUM.XMNC2 | NMOS | 39.35 | 0.302 | 0.312 | 0.318 | 0.103 | 214 | 1135.9 | 45.75 | 28.9 |  |
+| XCORE.XSUM.XMNC2 | NMOS | 39.35 | 0.302 | 0.312 | 0.318 | 0.103 | 214 | 1136.0 | 45.75 | 28.9 |  |
 | XCORE.XSUM.XMNS1A | NMOS | 33.81 | 0.489 | 0.245 | 0.353 | 0.223 | 130 | 271.9 | 8.54 | 8.0 |  |
 | XCORE.XSUM.XMNS1B | NMOS | 33.81 | 0.489 | 0.245 | 0.353 | 0.223 | 130 | 271.9 | 8.54 | 8.0 |  |
 | XCORE.XSUM.XMNS2A | NMOS | 33.87 | 0.489 | 0.245 | 0.360 | 0.223 | 137 | 272.2 | 8.44 | 8.0 |  |
@@ -168,16 +168,16 @@ Every MOS device that ngspice holds is listed, sorted by instance. PMOS values a
 | XCORE.XSUM.XMPK2C | PMOS | 7.00 | 0.484 | 0.412 | 0.187 | 0.126 | 61 | 120.0 | 2.37 | 17.1 |  |
 | XCORE.XSUM.XMPK2D | PMOS | 7.00 | 0.484 | 0.412 | 0.187 | 0.126 | 61 | 120.0 | 2.37 | 17.1 |  |
 | XCORE.XSUM.XMPK2E | PMOS | 7.00 | 0.484 | 0.412 | 0.187 | 0.126 | 61 | 120.0 | 2.37 | 17.1 |  |
-| XCORE.XSUM.XMPS1A | PMOS | 7.81 | 0.490 | 0.412 | 0.188 | 0.128 | 60 | 128.8 | 2.70 | 16.5 |  |
-| XCORE.XSUM.XMPS1B | PMOS | 7.81 | 0.490 | 0.412 | 0.188 | 0.128 | 60 | 128.8 | 2.70 | 16.5 |  |
-| XCORE.XSUM.XMPS1C | PMOS | 7.81 | 0.490 | 0.412 | 0.188 | 0.128 | 60 | 128.8 | 2.70 | 16.5 |  |
-| XCORE.XSUM.XMPS1D | PMOS | 7.81 | 0.490 | 0.412 | 0.188 | 0.128 | 60 | 128.8 | 2.70 | 16.5 |  |
-| XCORE.XSUM.XMPS1E | PMOS | 7.81 | 0.490 | 0.412 | 0.188 | 0.128 | 60 | 128.8 | 2.70 | 16.5 |  |
-| XCORE.XSUM.XMPS2A | PMOS | 7.81 | 0.490 | 0.412 | 0.187 | 0.128 | 58 | 128.8 | 2.72 | 16.5 |  |
-| XCORE.XSUM.XMPS2B | PMOS | 7.81 | 0.490 | 0.412 | 0.187 | 0.128 | 58 | 128.8 | 2.72 | 16.5 |  |
-| XCORE.XSUM.XMPS2C | PMOS | 7.81 | 0.490 | 0.412 | 0.187 | 0.128 | 58 | 128.8 | 2.72 | 16.5 |  |
-| XCORE.XSUM.XMPS2D | PMOS | 7.81 | 0.490 | 0.412 | 0.187 | 0.128 | 58 | 128.8 | 2.72 | 16.5 |  |
-| XCORE.XSUM.XMPS2E | PMOS | 7.81 | 0.490 | 0.412 | 0.187 | 0.128 | 58 | 128.8 | 2.72 | 16.5 |  |
+| XCORE.XSUM.XMPS1A | PMOS | 7.81 | 0.490 | 0.412 | 0.188 | 0.128 | 60 | 128.9 | 2.69 | 16.5 |  |
+| XCORE.XSUM.XMPS1B | PMOS | 7.81 | 0.490 | 0.412 | 0.188 | 0.128 | 60 | 128.9 | 2.69 | 16.5 |  |
+| XCORE.XSUM.XMPS1C | PMOS | 7.81 | 0.490 | 0.412 | 0.188 | 0.128 | 60 | 128.9 | 2.69 | 16.5 |  |
+| XCORE.XSUM.XMPS1D | PMOS | 7.81 | 0.490 | 0.412 | 0.188 | 0.128 | 60 | 128.9 | 2.69 | 16.5 |  |
+| XCORE.XSUM.XMPS1E | PMOS | 7.81 | 0.490 | 0.412 | 0.188 | 0.128 | 60 | 128.9 | 2.69 | 16.5 |  |
+| XCORE.XSUM.XMPS2A | PMOS | 7.81 | 0.490 | 0.412 | 0.187 | 0.128 | 59 | 128.8 | 2.72 | 16.5 |  |
+| XCORE.XSUM.XMPS2B | PMOS | 7.81 | 0.490 | 0.412 | 0.187 | 0.128 | 59 | 128.8 | 2.72 | 16.5 |  |
+| XCORE.XSUM.XMPS2C | PMOS | 7.81 | 0.490 | 0.412 | 0.187 | 0.128 | 59 | 128.8 | 2.72 | 16.5 |  |
+| XCORE.XSUM.XMPS2D | PMOS | 7.81 | 0.490 | 0.412 | 0.187 | 0.128 | 59 | 128.8 | 2.72 | 16.5 |  |
+| XCORE.XSUM.XMPS2E | PMOS | 7.81 | 0.490 | 0.412 | 0.187 | 0.128 | 59 | 128.8 | 2.72 | 16.5 |  |
 
 ## Summary
 
@@ -186,6 +186,6 @@ Every MOS device that ngspice holds is listed, sorted by instance. PMOS values a
 | MOS devices | 172 |
 | Supply current, bias included (uA) | 736.4 |
 | OUT - INP (mV) | 0.19 |
-| Input capacitance on INN at 100 kHz (fF) | 356.7 |
+| Input capacitance on INN at 100 kHz (fF) | 356.5 |
 | Smallest VDS - VDSsat (mV) | 12 (XCORE.XINPUT.XMPT) |
 | Devices under 50 mV | XCORE.XINPUT.XMPT 12, XCORE.XSUM.XMNC1 32, XCORE.XOUT.XMPOA 33, XCORE.XOUT.XMPOB 33, XCORE.XOUT.XMPOC 33, XCORE.XOUT.XMPOD 33 |

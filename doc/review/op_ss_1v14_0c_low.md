@@ -11,7 +11,7 @@ Every MOS device that ngspice holds is listed, sorted by instance. PMOS values a
 | XCORE.XBIAS.XMN1B | NMOS | 5.59 | 0.408 | 0.283 | 0.678 | 0.153 | 525 | 69.8 | 1.59 | 12.5 |  |
 | XCORE.XBIAS.XMN2A | NMOS | 5.55 | 0.408 | 0.283 | 0.652 | 0.153 | 500 | 69.5 | 1.62 | 12.5 |  |
 | XCORE.XBIAS.XMN2B | NMOS | 5.55 | 0.408 | 0.283 | 0.652 | 0.153 | 500 | 69.5 | 1.62 | 12.5 |  |
-| XCORE.XBIAS.XMN3A | NMOS | 5.21 | 0.408 | 0.283 | 0.455 | 0.153 | 303 | 66.7 | 1.90 | 12.8 |  |
+| XCORE.XBIAS.XMN3A | NMOS | 5.20 | 0.408 | 0.283 | 0.455 | 0.153 | 303 | 66.7 | 1.90 | 12.8 |  |
 | XCORE.XBIAS.XMN5A | NMOS | 5.37 | 0.408 | 0.283 | 0.546 | 0.153 | 394 | 68.0 | 1.76 | 12.7 |  |
 | XCORE.XBIAS.XMNBA | NMOS | 5.11 | 0.408 | 0.283 | 0.408 | 0.153 | 256 | 65.9 | 1.98 | 12.9 |  |
 | XCORE.XBIAS.XMNBB | NMOS | 5.11 | 0.408 | 0.283 | 0.408 | 0.153 | 256 | 65.9 | 1.98 | 12.9 |  |
@@ -61,7 +61,7 @@ Every MOS device that ngspice holds is listed, sorted by instance. PMOS values a
 | XCORE.XOUT.XMBN2 | PMOS | 2.29 | 0.488 | 0.412 | 0.619 | 0.128 | 492 | 38.5 | 0.18 | 16.8 |  |
 | XCORE.XOUT.XMBP1 | NMOS | 0.24 | 0.187 | 0.237 | 0.234 | 0.099 | 134 | 7.8 | 0.21 | 32.9 |  |
 | XCORE.XOUT.XMBP1C | NMOS | 0.24 | 0.305 | 0.342 | 0.443 | 0.101 | 342 | 7.3 | 0.25 | 30.9 |  |
-| XCORE.XOUT.XMBP2 | NMOS | 1.76 | 0.408 | 0.294 | 0.461 | 0.147 | 314 | 23.8 | 0.65 | 13.5 |  |
+| XCORE.XOUT.XMBP2 | NMOS | 1.76 | 0.408 | 0.294 | 0.460 | 0.147 | 314 | 23.8 | 0.65 | 13.5 |  |
 | XCORE.XOUT.XMCD | PMOS | 0.00 | 0.502 | 0.402 | 0.000 | 0.138 | -138 | 0.0 | 602.49 | n/a | capacitor |
 | XCORE.XOUT.XMCN | NMOS | 1.87 | 0.295 | 0.348 | 0.309 | 0.100 | 208 | 61.1 | 2.89 | 32.7 |  |
 | XCORE.XOUT.XMCP | PMOS | 1.89 | 0.447 | 0.459 | 0.263 | 0.101 | 162 | 54.4 | 0.42 | 28.8 |  |
@@ -73,9 +73,9 @@ Every MOS device that ngspice holds is listed, sorted by instance. PMOS values a
 | XCORE.XOUT.XMGIC | PMOS | 0.24 | 0.451 | 0.458 | 0.368 | 0.102 | 266 | 6.7 | 0.04 | 28.2 |  |
 | XCORE.XOUT.XMGS | NMOS | 0.47 | 0.209 | 0.237 | 0.209 | 0.101 | 108 | 14.5 | 0.40 | 31.0 |  |
 | XCORE.XOUT.XMIN | NMOS | 2.24 | 0.433 | 0.401 | 0.521 | 0.115 | 406 | 44.1 | 1.97 | 19.7 |  |
-| XCORE.XOUT.XMIP | PMOS | 1.73 | 0.464 | 0.422 | 0.679 | 0.116 | 564 | 35.7 | 0.21 | 20.7 |  |
+| XCORE.XOUT.XMIP | PMOS | 1.73 | 0.464 | 0.422 | 0.680 | 0.116 | 564 | 35.7 | 0.21 | 20.7 |  |
 | XCORE.XOUT.XMKN | PMOS | 0.05 | 0.312 | 0.421 | 0.521 | 0.095 | 426 | 1.8 | 0.00 | 34.4 |  |
-| XCORE.XOUT.XMKP | NMOS | 0.03 | 0.307 | 0.410 | 0.679 | 0.099 | 581 | 1.1 | 0.03 | 35.1 |  |
+| XCORE.XOUT.XMKP | NMOS | 0.03 | 0.307 | 0.410 | 0.680 | 0.099 | 581 | 1.1 | 0.03 | 35.1 |  |
 | XCORE.XOUT.XMNOA | NMOS | 84.02 | 0.534 | 0.413 | 0.200 | 0.152 | 49 | 1106.0 | 93.02 | 13.2 | LOW |
 | XCORE.XOUT.XMNOB | NMOS | 84.02 | 0.534 | 0.413 | 0.200 | 0.152 | 49 | 1106.0 | 93.02 | 13.2 | LOW |
 | XCORE.XOUT.XMNOC | NMOS | 72.01 | 0.534 | 0.413 | 0.200 | 0.152 | 49 | 948.0 | 79.73 | 13.2 | LOW |
@@ -153,8 +153,8 @@ Every MOS device that ngspice holds is listed, sorted by instance. PMOS values a
 | XCORE.XSUM.XMNS1B | NMOS | 32.75 | 0.486 | 0.245 | 0.339 | 0.221 | 118 | 266.9 | 8.57 | 8.1 |  |
 | XCORE.XSUM.XMNS2A | NMOS | 32.80 | 0.486 | 0.245 | 0.345 | 0.221 | 124 | 267.2 | 8.48 | 8.1 |  |
 | XCORE.XSUM.XMNS2B | NMOS | 32.80 | 0.486 | 0.245 | 0.345 | 0.221 | 124 | 267.2 | 8.48 | 8.1 |  |
-| XCORE.XSUM.XMPC1 | PMOS | 37.46 | 0.505 | 0.446 | 0.474 | 0.120 | 354 | 706.8 | 4.02 | 18.9 |  |
-| XCORE.XSUM.XMPC2 | PMOS | 37.44 | 0.506 | 0.446 | 0.317 | 0.120 | 196 | 700.5 | 6.23 | 18.7 |  |
+| XCORE.XSUM.XMPC1 | PMOS | 37.46 | 0.505 | 0.446 | 0.474 | 0.120 | 354 | 706.9 | 4.02 | 18.9 |  |
+| XCORE.XSUM.XMPC2 | PMOS | 37.44 | 0.506 | 0.446 | 0.317 | 0.120 | 196 | 700.5 | 6.24 | 18.7 |  |
 | XCORE.XSUM.XMPJ1 | PMOS | 0.00 | 0.212 | 0.410 | 0.801 | 0.093 | 708 | 0.1 | 0.00 | 35.0 |  |
 | XCORE.XSUM.XMPJ2 | PMOS | 0.00 | 0.212 | 0.410 | 0.795 | 0.093 | 702 | 0.1 | 0.00 | 35.0 |  |
 | XCORE.XSUM.XMPK | PMOS | 0.00 | 0.212 | 0.411 | 0.212 | 0.093 | 119 | 0.1 | 0.00 | 35.0 |  |
@@ -173,11 +173,11 @@ Every MOS device that ngspice holds is listed, sorted by instance. PMOS values a
 | XCORE.XSUM.XMPS1C | PMOS | 7.49 | 0.488 | 0.412 | 0.180 | 0.127 | 52 | 125.2 | 2.77 | 16.7 |  |
 | XCORE.XSUM.XMPS1D | PMOS | 7.49 | 0.488 | 0.412 | 0.180 | 0.127 | 52 | 125.2 | 2.77 | 16.7 |  |
 | XCORE.XSUM.XMPS1E | PMOS | 7.49 | 0.488 | 0.412 | 0.180 | 0.127 | 52 | 125.2 | 2.77 | 16.7 |  |
-| XCORE.XSUM.XMPS2A | PMOS | 7.49 | 0.488 | 0.412 | 0.179 | 0.127 | 51 | 125.1 | 2.80 | 16.7 |  |
-| XCORE.XSUM.XMPS2B | PMOS | 7.49 | 0.488 | 0.412 | 0.179 | 0.127 | 51 | 125.1 | 2.80 | 16.7 |  |
-| XCORE.XSUM.XMPS2C | PMOS | 7.49 | 0.488 | 0.412 | 0.179 | 0.127 | 51 | 125.1 | 2.80 | 16.7 |  |
-| XCORE.XSUM.XMPS2D | PMOS | 7.49 | 0.488 | 0.412 | 0.179 | 0.127 | 51 | 125.1 | 2.80 | 16.7 |  |
-| XCORE.XSUM.XMPS2E | PMOS | 7.49 | 0.488 | 0.412 | 0.179 | 0.127 | 51 | 125.1 | 2.80 | 16.7 |  |
+| XCORE.XSUM.XMPS2A | PMOS | 7.49 | 0.488 | 0.412 | 0.179 | 0.127 | 52 | 125.1 | 2.79 | 16.7 |  |
+| XCORE.XSUM.XMPS2B | PMOS | 7.49 | 0.488 | 0.412 | 0.179 | 0.127 | 52 | 125.1 | 2.79 | 16.7 |  |
+| XCORE.XSUM.XMPS2C | PMOS | 7.49 | 0.488 | 0.412 | 0.179 | 0.127 | 52 | 125.1 | 2.79 | 16.7 |  |
+| XCORE.XSUM.XMPS2D | PMOS | 7.49 | 0.488 | 0.412 | 0.179 | 0.127 | 52 | 125.1 | 2.79 | 16.7 |  |
+| XCORE.XSUM.XMPS2E | PMOS | 7.49 | 0.488 | 0.412 | 0.179 | 0.127 | 52 | 125.1 | 2.79 | 16.7 |  |
 
 ## Summary
 
@@ -186,6 +186,6 @@ Every MOS device that ngspice holds is listed, sorted by instance. PMOS values a
 | MOS devices | 172 |
 | Supply current, bias included (uA) | 382.8 |
 | OUT - INP (mV) | 0.21 |
-| Input capacitance on INN at 100 kHz (fF) | 298.5 |
+| Input capacitance on INN at 100 kHz (fF) | 297.0 |
 | Smallest VDS - VDSsat (mV) | -95 (XCORE.XINPUT.XMNMA) |
 | Devices under 50 mV | XCORE.XINPUT.XMNMA -95, XCORE.XINPUT.XMNMB -95, XCORE.XOUT.XMRQC1 38, XCORE.XOUT.XMRQC2 38, XCORE.XOUT.XMRQC3 38, XCORE.XOUT.XMRQC4 38, XCORE.XSUM.XMNC1 43, XCORE.XOUT.XMNOA 49, XCORE.XOUT.XMNOB 49, XCORE.XOUT.XMNOC 49, XCORE.XOUT.XMNOD 49 |

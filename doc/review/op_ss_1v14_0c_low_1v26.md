@@ -27,10 +27,10 @@ Every MOS device that ngspice holds is listed, sorted by instance. PMOS values a
 | XCORE.XINPUT.XMN1B | NMOS | 0.00 | 0.024 | 0.310 | 0.895 | 0.098 | 797 | 0.0 | 0.00 | 35.4 |  |
 | XCORE.XINPUT.XMN1C | NMOS | 0.00 | 0.024 | 0.310 | 0.895 | 0.098 | 797 | 0.0 | 0.00 | 35.4 |  |
 | XCORE.XINPUT.XMN1D | NMOS | 0.00 | 0.024 | 0.310 | 0.895 | 0.098 | 797 | 0.0 | 0.00 | 35.4 |  |
-| XCORE.XINPUT.XMN2A | NMOS | 0.00 | 0.023 | 0.310 | 0.897 | 0.098 | 798 | 0.0 | 0.00 | 35.4 |  |
-| XCORE.XINPUT.XMN2B | NMOS | 0.00 | 0.023 | 0.310 | 0.897 | 0.098 | 798 | 0.0 | 0.00 | 35.4 |  |
-| XCORE.XINPUT.XMN2C | NMOS | 0.00 | 0.023 | 0.310 | 0.897 | 0.098 | 798 | 0.0 | 0.00 | 35.4 |  |
-| XCORE.XINPUT.XMN2D | NMOS | 0.00 | 0.023 | 0.310 | 0.897 | 0.098 | 798 | 0.0 | 0.00 | 35.4 |  |
+| XCORE.XINPUT.XMN2A | NMOS | 0.00 | 0.023 | 0.310 | 0.896 | 0.098 | 798 | 0.0 | 0.00 | 35.4 |  |
+| XCORE.XINPUT.XMN2B | NMOS | 0.00 | 0.023 | 0.310 | 0.896 | 0.098 | 798 | 0.0 | 0.00 | 35.4 |  |
+| XCORE.XINPUT.XMN2C | NMOS | 0.00 | 0.023 | 0.310 | 0.896 | 0.098 | 798 | 0.0 | 0.00 | 35.4 |  |
+| XCORE.XINPUT.XMN2D | NMOS | 0.00 | 0.023 | 0.310 | 0.896 | 0.098 | 798 | 0.0 | 0.00 | 35.4 |  |
 | XCORE.XINPUT.XMNK | NMOS | 0.00 | 0.000 | 0.274 | 1.046 | 0.098 | 948 | 0.0 | 0.00 | 35.1 |  |
 | XCORE.XINPUT.XMNMA | NMOS | 0.00 | 0.000 | 0.274 | 0.000 | 0.098 | -98 | 0.0 | 0.01 | 34.6 | LOW |
 | XCORE.XINPUT.XMNMB | NMOS | 0.00 | 0.000 | 0.274 | 0.000 | 0.098 | -98 | 0.0 | 0.01 | 34.6 | LOW |
@@ -66,7 +66,7 @@ Every MOS device that ngspice holds is listed, sorted by instance. PMOS values a
 | XCORE.XOUT.XMCN | NMOS | 3.80 | 0.319 | 0.348 | 0.309 | 0.102 | 208 | 115.8 | 5.64 | 30.5 |  |
 | XCORE.XOUT.XMCP | PMOS | 3.85 | 0.471 | 0.457 | 0.276 | 0.107 | 169 | 96.0 | 1.01 | 24.9 |  |
 | XCORE.XOUT.XMFN | NMOS | 0.48 | 0.339 | 0.341 | 0.202 | 0.105 | 98 | 13.2 | 0.62 | 27.4 |  |
-| XCORE.XOUT.XMFP | PMOS | 0.48 | 0.477 | 0.456 | 0.248 | 0.109 | 139 | 11.5 | 0.14 | 23.8 |  |
+| XCORE.XOUT.XMFP | PMOS | 0.48 | 0.477 | 0.456 | 0.247 | 0.109 | 139 | 11.5 | 0.14 | 23.8 |  |
 | XCORE.XOUT.XMGB | NMOS | 0.72 | 0.347 | 0.341 | 0.347 | 0.106 | 241 | 18.3 | 0.74 | 25.3 |  |
 | XCORE.XOUT.XMGF | PMOS | 0.24 | 0.490 | 0.413 | 0.690 | 0.128 | 562 | 4.1 | 0.01 | 16.9 |  |
 | XCORE.XOUT.XMGI | PMOS | 0.48 | 0.396 | 0.412 | 0.221 | 0.099 | 122 | 13.9 | 0.07 | 28.8 |  |
@@ -147,14 +147,14 @@ Every MOS device that ngspice holds is listed, sorted by instance. PMOS values a
 | XCORE.XOUT.XMY2 | NMOS | 0.47 | 0.209 | 0.237 | 0.209 | 0.101 | 108 | 14.5 | 0.40 | 31.0 |  |
 | XCORE.XOUT.XMY3 | NMOS | 0.47 | 0.209 | 0.237 | 0.209 | 0.101 | 108 | 14.5 | 0.40 | 31.0 |  |
 | XCORE.XOUT.XMY4 | NMOS | 0.47 | 0.209 | 0.237 | 0.209 | 0.101 | 108 | 14.5 | 0.40 | 31.0 |  |
-| XCORE.XSUM.XMNC1 | NMOS | 39.07 | 0.309 | 0.311 | 0.138 | 0.104 | 34 | 1120.3 | 53.71 | 28.7 | LOW |
-| XCORE.XSUM.XMNC2 | NMOS | 39.10 | 0.299 | 0.312 | 0.402 | 0.103 | 299 | 1135.0 | 40.90 | 29.0 |  |
+| XCORE.XSUM.XMNC1 | NMOS | 39.07 | 0.309 | 0.311 | 0.138 | 0.104 | 34 | 1120.3 | 53.72 | 28.7 | LOW |
+| XCORE.XSUM.XMNC2 | NMOS | 39.10 | 0.299 | 0.312 | 0.402 | 0.103 | 299 | 1135.1 | 40.90 | 29.0 |  |
 | XCORE.XSUM.XMNS1A | NMOS | 34.35 | 0.491 | 0.245 | 0.353 | 0.225 | 129 | 274.3 | 8.63 | 8.0 |  |
 | XCORE.XSUM.XMNS1B | NMOS | 34.35 | 0.491 | 0.245 | 0.353 | 0.225 | 129 | 274.3 | 8.63 | 8.0 |  |
 | XCORE.XSUM.XMNS2A | NMOS | 34.44 | 0.491 | 0.245 | 0.364 | 0.225 | 139 | 274.8 | 8.49 | 8.0 |  |
 | XCORE.XSUM.XMNS2B | NMOS | 34.44 | 0.491 | 0.245 | 0.364 | 0.225 | 139 | 274.8 | 8.49 | 8.0 |  |
-| XCORE.XSUM.XMPC1 | PMOS | 39.07 | 0.508 | 0.447 | 0.581 | 0.121 | 460 | 729.7 | 3.41 | 18.7 |  |
-| XCORE.XSUM.XMPC2 | PMOS | 39.05 | 0.509 | 0.447 | 0.308 | 0.121 | 187 | 719.7 | 6.75 | 18.4 |  |
+| XCORE.XSUM.XMPC1 | PMOS | 39.07 | 0.508 | 0.447 | 0.580 | 0.121 | 460 | 729.7 | 3.41 | 18.7 |  |
+| XCORE.XSUM.XMPC2 | PMOS | 39.05 | 0.509 | 0.447 | 0.308 | 0.121 | 186 | 719.7 | 6.75 | 18.4 |  |
 | XCORE.XSUM.XMPJ1 | PMOS | 0.00 | 0.214 | 0.410 | 0.907 | 0.093 | 813 | 0.1 | 0.00 | 35.0 |  |
 | XCORE.XSUM.XMPJ2 | PMOS | 0.00 | 0.214 | 0.410 | 0.896 | 0.093 | 803 | 0.1 | 0.00 | 35.0 |  |
 | XCORE.XSUM.XMPK | PMOS | 0.00 | 0.214 | 0.411 | 0.214 | 0.093 | 121 | 0.1 | 0.00 | 35.0 |  |
@@ -186,6 +186,6 @@ Every MOS device that ngspice holds is listed, sorted by instance. PMOS values a
 | MOS devices | 172 |
 | Supply current, bias included (uA) | 399.3 |
 | OUT - INP (mV) | 0.33 |
-| Input capacitance on INN at 100 kHz (fF) | 300.3 |
+| Input capacitance on INN at 100 kHz (fF) | 298.9 |
 | Smallest VDS - VDSsat (mV) | -98 (XCORE.XINPUT.XMNMA) |
 | Devices under 50 mV | XCORE.XINPUT.XMNMA -98, XCORE.XINPUT.XMNMB -98, XCORE.XSUM.XMNC1 34, XCORE.XOUT.XMNOA 45, XCORE.XOUT.XMNOB 45, XCORE.XOUT.XMNOC 45, XCORE.XOUT.XMNOD 45 |

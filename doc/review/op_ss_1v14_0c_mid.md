@@ -11,7 +11,7 @@ Every MOS device that ngspice holds is listed, sorted by instance. PMOS values a
 | XCORE.XBIAS.XMN1B | NMOS | 5.59 | 0.408 | 0.283 | 0.678 | 0.153 | 525 | 69.8 | 1.59 | 12.5 |  |
 | XCORE.XBIAS.XMN2A | NMOS | 5.55 | 0.408 | 0.283 | 0.652 | 0.153 | 500 | 69.5 | 1.62 | 12.5 |  |
 | XCORE.XBIAS.XMN2B | NMOS | 5.55 | 0.408 | 0.283 | 0.652 | 0.153 | 500 | 69.5 | 1.62 | 12.5 |  |
-| XCORE.XBIAS.XMN3A | NMOS | 5.21 | 0.408 | 0.283 | 0.455 | 0.153 | 303 | 66.7 | 1.90 | 12.8 |  |
+| XCORE.XBIAS.XMN3A | NMOS | 5.20 | 0.408 | 0.283 | 0.455 | 0.153 | 303 | 66.7 | 1.90 | 12.8 |  |
 | XCORE.XBIAS.XMN5A | NMOS | 5.37 | 0.408 | 0.283 | 0.546 | 0.153 | 394 | 68.0 | 1.76 | 12.7 |  |
 | XCORE.XBIAS.XMNBA | NMOS | 5.11 | 0.408 | 0.283 | 0.408 | 0.153 | 256 | 65.9 | 1.98 | 12.9 |  |
 | XCORE.XBIAS.XMNBB | NMOS | 5.11 | 0.408 | 0.283 | 0.408 | 0.153 | 256 | 65.9 | 1.98 | 12.9 |  |
@@ -147,32 +147,32 @@ Every MOS device that ngspice holds is listed, sorted by instance. PMOS values a
 | XCORE.XOUT.XMY2 | NMOS | 0.23 | 0.187 | 0.237 | 0.187 | 0.099 | 88 | 7.4 | 0.21 | 32.9 |  |
 | XCORE.XOUT.XMY3 | NMOS | 0.23 | 0.187 | 0.237 | 0.187 | 0.099 | 88 | 7.4 | 0.21 | 32.9 |  |
 | XCORE.XOUT.XMY4 | NMOS | 0.23 | 0.187 | 0.237 | 0.187 | 0.099 | 88 | 7.4 | 0.21 | 32.9 |  |
-| XCORE.XSUM.XMNC1 | NMOS | 41.75 | 0.309 | 0.309 | 0.156 | 0.104 | 51 | 1184.4 | 55.46 | 28.4 |  |
-| XCORE.XSUM.XMNC2 | NMOS | 41.80 | 0.304 | 0.310 | 0.264 | 0.104 | 160 | 1190.8 | 50.97 | 28.5 |  |
+| XCORE.XSUM.XMNC1 | NMOS | 41.75 | 0.309 | 0.309 | 0.156 | 0.104 | 51 | 1184.4 | 55.47 | 28.4 |  |
+| XCORE.XSUM.XMNC2 | NMOS | 41.80 | 0.304 | 0.310 | 0.264 | 0.104 | 160 | 1190.9 | 50.97 | 28.5 |  |
 | XCORE.XSUM.XMNS1A | NMOS | 34.22 | 0.491 | 0.245 | 0.336 | 0.225 | 111 | 273.5 | 8.91 | 8.0 |  |
 | XCORE.XSUM.XMNS1B | NMOS | 34.22 | 0.491 | 0.245 | 0.336 | 0.225 | 111 | 273.5 | 8.91 | 8.0 |  |
 | XCORE.XSUM.XMNS2A | NMOS | 34.26 | 0.491 | 0.245 | 0.340 | 0.225 | 116 | 273.7 | 8.84 | 8.0 |  |
 | XCORE.XSUM.XMNS2B | NMOS | 34.26 | 0.491 | 0.245 | 0.340 | 0.225 | 116 | 273.7 | 8.84 | 8.0 |  |
 | XCORE.XSUM.XMPC1 | PMOS | 41.75 | 0.510 | 0.445 | 0.474 | 0.122 | 351 | 759.5 | 4.51 | 18.2 |  |
-| XCORE.XSUM.XMPC2 | PMOS | 41.77 | 0.510 | 0.445 | 0.362 | 0.123 | 239 | 755.4 | 6.05 | 18.1 |  |
+| XCORE.XSUM.XMPC2 | PMOS | 41.77 | 0.510 | 0.445 | 0.362 | 0.123 | 239 | 755.5 | 6.05 | 18.1 |  |
 | XCORE.XSUM.XMPJ1 | PMOS | 3.65 | 0.446 | 0.412 | 0.804 | 0.111 | 693 | 79.9 | 0.21 | 21.9 |  |
 | XCORE.XSUM.XMPJ2 | PMOS | 3.65 | 0.446 | 0.412 | 0.800 | 0.111 | 688 | 79.8 | 0.22 | 21.9 |  |
 | XCORE.XSUM.XMPK | PMOS | 3.55 | 0.446 | 0.412 | 0.446 | 0.111 | 335 | 77.4 | 0.38 | 21.8 |  |
-| XCORE.XSUM.XMPK1A | PMOS | 3.39 | 0.446 | 0.412 | 0.175 | 0.111 | 63 | 73.1 | 1.07 | 21.6 |  |
-| XCORE.XSUM.XMPK1B | PMOS | 3.39 | 0.446 | 0.412 | 0.175 | 0.111 | 63 | 73.1 | 1.07 | 21.6 |  |
-| XCORE.XSUM.XMPK1C | PMOS | 3.39 | 0.446 | 0.412 | 0.175 | 0.111 | 63 | 73.1 | 1.07 | 21.6 |  |
-| XCORE.XSUM.XMPK1D | PMOS | 3.39 | 0.446 | 0.412 | 0.175 | 0.111 | 63 | 73.1 | 1.07 | 21.6 |  |
-| XCORE.XSUM.XMPK1E | PMOS | 3.39 | 0.446 | 0.412 | 0.175 | 0.111 | 63 | 73.1 | 1.07 | 21.6 |  |
+| XCORE.XSUM.XMPK1A | PMOS | 3.39 | 0.446 | 0.412 | 0.175 | 0.111 | 64 | 73.2 | 1.06 | 21.6 |  |
+| XCORE.XSUM.XMPK1B | PMOS | 3.39 | 0.446 | 0.412 | 0.175 | 0.111 | 64 | 73.2 | 1.06 | 21.6 |  |
+| XCORE.XSUM.XMPK1C | PMOS | 3.39 | 0.446 | 0.412 | 0.175 | 0.111 | 64 | 73.2 | 1.06 | 21.6 |  |
+| XCORE.XSUM.XMPK1D | PMOS | 3.39 | 0.446 | 0.412 | 0.175 | 0.111 | 64 | 73.2 | 1.06 | 21.6 |  |
+| XCORE.XSUM.XMPK1E | PMOS | 3.39 | 0.446 | 0.412 | 0.175 | 0.111 | 64 | 73.2 | 1.06 | 21.6 |  |
 | XCORE.XSUM.XMPK2A | PMOS | 3.39 | 0.446 | 0.412 | 0.174 | 0.111 | 63 | 73.1 | 1.07 | 21.6 |  |
 | XCORE.XSUM.XMPK2B | PMOS | 3.39 | 0.446 | 0.412 | 0.174 | 0.111 | 63 | 73.1 | 1.07 | 21.6 |  |
 | XCORE.XSUM.XMPK2C | PMOS | 3.39 | 0.446 | 0.412 | 0.174 | 0.111 | 63 | 73.1 | 1.07 | 21.6 |  |
 | XCORE.XSUM.XMPK2D | PMOS | 3.39 | 0.446 | 0.412 | 0.174 | 0.111 | 63 | 73.1 | 1.07 | 21.6 |  |
 | XCORE.XSUM.XMPK2E | PMOS | 3.39 | 0.446 | 0.412 | 0.174 | 0.111 | 63 | 73.1 | 1.07 | 21.6 |  |
-| XCORE.XSUM.XMPS1A | PMOS | 7.48 | 0.488 | 0.412 | 0.175 | 0.127 | 47 | 124.9 | 2.92 | 16.7 | LOW |
-| XCORE.XSUM.XMPS1B | PMOS | 7.48 | 0.488 | 0.412 | 0.175 | 0.127 | 47 | 124.9 | 2.92 | 16.7 | LOW |
-| XCORE.XSUM.XMPS1C | PMOS | 7.48 | 0.488 | 0.412 | 0.175 | 0.127 | 47 | 124.9 | 2.92 | 16.7 | LOW |
-| XCORE.XSUM.XMPS1D | PMOS | 7.48 | 0.488 | 0.412 | 0.175 | 0.127 | 47 | 124.9 | 2.92 | 16.7 | LOW |
-| XCORE.XSUM.XMPS1E | PMOS | 7.48 | 0.488 | 0.412 | 0.175 | 0.127 | 47 | 124.9 | 2.92 | 16.7 | LOW |
+| XCORE.XSUM.XMPS1A | PMOS | 7.48 | 0.488 | 0.412 | 0.175 | 0.127 | 47 | 124.9 | 2.91 | 16.7 | LOW |
+| XCORE.XSUM.XMPS1B | PMOS | 7.48 | 0.488 | 0.412 | 0.175 | 0.127 | 47 | 124.9 | 2.91 | 16.7 | LOW |
+| XCORE.XSUM.XMPS1C | PMOS | 7.48 | 0.488 | 0.412 | 0.175 | 0.127 | 47 | 124.9 | 2.91 | 16.7 | LOW |
+| XCORE.XSUM.XMPS1D | PMOS | 7.48 | 0.488 | 0.412 | 0.175 | 0.127 | 47 | 124.9 | 2.91 | 16.7 | LOW |
+| XCORE.XSUM.XMPS1E | PMOS | 7.48 | 0.488 | 0.412 | 0.175 | 0.127 | 47 | 124.9 | 2.91 | 16.7 | LOW |
 | XCORE.XSUM.XMPS2A | PMOS | 7.47 | 0.488 | 0.412 | 0.174 | 0.127 | 47 | 124.8 | 2.94 | 16.7 | LOW |
 | XCORE.XSUM.XMPS2B | PMOS | 7.47 | 0.488 | 0.412 | 0.174 | 0.127 | 47 | 124.8 | 2.94 | 16.7 | LOW |
 | XCORE.XSUM.XMPS2C | PMOS | 7.47 | 0.488 | 0.412 | 0.174 | 0.127 | 47 | 124.8 | 2.94 | 16.7 | LOW |
@@ -186,6 +186,6 @@ Every MOS device that ngspice holds is listed, sorted by instance. PMOS values a
 | MOS devices | 172 |
 | Supply current, bias included (uA) | 531.8 |
 | OUT - INP (mV) | 0.12 |
-| Input capacitance on INN at 100 kHz (fF) | 367.4 |
+| Input capacitance on INN at 100 kHz (fF) | 367.0 |
 | Smallest VDS - VDSsat (mV) | 38 (XCORE.XOUT.XMRQC1) |
 | Devices under 50 mV | XCORE.XOUT.XMRQC1 38, XCORE.XOUT.XMRQC2 38, XCORE.XOUT.XMRQC3 38, XCORE.XOUT.XMRQC4 38, XCORE.XINPUT.XMPT 39, XCORE.XSUM.XMPS2A 47, XCORE.XSUM.XMPS2B 47, XCORE.XSUM.XMPS2C 47, XCORE.XSUM.XMPS2D 47, XCORE.XSUM.XMPS2E 47, XCORE.XSUM.XMPS1A 47, XCORE.XSUM.XMPS1B 47, XCORE.XSUM.XMPS1C 47, XCORE.XSUM.XMPS1D 47, XCORE.XSUM.XMPS1E 47 |

@@ -23,10 +23,10 @@ Every MOS device that ngspice holds is listed, sorted by instance. PMOS values a
 | XCORE.XBIAS.XMPFC | PMOS | 3.89 | 0.432 | 0.354 | 0.432 | 0.138 | 294 | 60.7 | 0.42 | 15.6 |  |
 | XCORE.XBIAS.XMPT | PMOS | 11.74 | 0.404 | 0.366 | 0.404 | 0.125 | 279 | 227.9 | 2.10 | 19.4 |  |
 | XCORE.XBIAS.XMPW | PMOS | 5.68 | 0.402 | 0.366 | 0.402 | 0.125 | 278 | 111.3 | 1.02 | 19.6 |  |
-| XCORE.XINPUT.XMN1A | NMOS | 9.17 | 0.331 | 0.296 | 0.355 | 0.123 | 232 | 187.7 | 8.73 | 20.5 |  |
-| XCORE.XINPUT.XMN1B | NMOS | 9.17 | 0.331 | 0.296 | 0.355 | 0.123 | 232 | 187.7 | 8.73 | 20.5 |  |
-| XCORE.XINPUT.XMN1C | NMOS | 9.17 | 0.331 | 0.296 | 0.355 | 0.123 | 232 | 187.7 | 8.73 | 20.5 |  |
-| XCORE.XINPUT.XMN1D | NMOS | 9.17 | 0.331 | 0.296 | 0.355 | 0.123 | 232 | 187.7 | 8.73 | 20.5 |  |
+| XCORE.XINPUT.XMN1A | NMOS | 9.17 | 0.331 | 0.296 | 0.354 | 0.123 | 232 | 187.7 | 8.73 | 20.5 |  |
+| XCORE.XINPUT.XMN1B | NMOS | 9.17 | 0.331 | 0.296 | 0.354 | 0.123 | 232 | 187.7 | 8.73 | 20.5 |  |
+| XCORE.XINPUT.XMN1C | NMOS | 9.17 | 0.331 | 0.296 | 0.354 | 0.123 | 232 | 187.7 | 8.73 | 20.5 |  |
+| XCORE.XINPUT.XMN1D | NMOS | 9.17 | 0.331 | 0.296 | 0.354 | 0.123 | 232 | 187.7 | 8.73 | 20.5 |  |
 | XCORE.XINPUT.XMN2A | NMOS | 9.14 | 0.331 | 0.296 | 0.356 | 0.123 | 233 | 187.2 | 8.69 | 20.5 |  |
 | XCORE.XINPUT.XMN2B | NMOS | 9.14 | 0.331 | 0.296 | 0.356 | 0.123 | 233 | 187.2 | 8.69 | 20.5 |  |
 | XCORE.XINPUT.XMN2C | NMOS | 9.14 | 0.331 | 0.296 | 0.356 | 0.123 | 233 | 187.2 | 8.69 | 20.5 |  |
@@ -104,10 +104,10 @@ Every MOS device that ngspice holds is listed, sorted by instance. PMOS values a
 | XCORE.XOUT.XMRP2 | PMOS | 0.68 | 0.344 | 0.353 | 0.198 | 0.111 | 87 | 17.1 | 0.12 | 25.0 |  |
 | XCORE.XOUT.XMRP3 | PMOS | 0.68 | 0.344 | 0.353 | 0.198 | 0.111 | 87 | 17.1 | 0.12 | 25.0 |  |
 | XCORE.XOUT.XMRP4 | PMOS | 0.68 | 0.344 | 0.353 | 0.198 | 0.111 | 87 | 17.1 | 0.12 | 25.0 |  |
-| XCORE.XOUT.XMRPC1 | PMOS | 0.68 | 0.426 | 0.395 | 0.288 | 0.123 | 164 | 13.9 | 0.17 | 20.3 |  |
-| XCORE.XOUT.XMRPC2 | PMOS | 0.68 | 0.426 | 0.395 | 0.288 | 0.123 | 164 | 13.9 | 0.17 | 20.3 |  |
-| XCORE.XOUT.XMRPC3 | PMOS | 0.68 | 0.426 | 0.395 | 0.288 | 0.123 | 164 | 13.9 | 0.17 | 20.3 |  |
-| XCORE.XOUT.XMRPC4 | PMOS | 0.68 | 0.426 | 0.395 | 0.288 | 0.123 | 164 | 13.9 | 0.17 | 20.3 |  |
+| XCORE.XOUT.XMRPC1 | PMOS | 0.68 | 0.426 | 0.395 | 0.287 | 0.123 | 164 | 13.9 | 0.17 | 20.3 |  |
+| XCORE.XOUT.XMRPC2 | PMOS | 0.68 | 0.426 | 0.395 | 0.287 | 0.123 | 164 | 13.9 | 0.17 | 20.3 |  |
+| XCORE.XOUT.XMRPC3 | PMOS | 0.68 | 0.426 | 0.395 | 0.287 | 0.123 | 164 | 13.9 | 0.17 | 20.3 |  |
+| XCORE.XOUT.XMRPC4 | PMOS | 0.68 | 0.426 | 0.395 | 0.287 | 0.123 | 164 | 13.9 | 0.17 | 20.3 |  |
 | XCORE.XOUT.XMRQ1 | NMOS | 0.68 | 0.163 | 0.183 | 0.201 | 0.112 | 89 | 18.5 | 0.54 | 27.0 |  |
 | XCORE.XOUT.XMRQ2 | NMOS | 0.68 | 0.163 | 0.183 | 0.201 | 0.112 | 89 | 18.5 | 0.54 | 27.0 |  |
 | XCORE.XOUT.XMRQ3 | NMOS | 0.68 | 0.163 | 0.183 | 0.201 | 0.112 | 89 | 18.5 | 0.54 | 27.0 |  |
@@ -147,13 +147,13 @@ Every MOS device that ngspice holds is listed, sorted by instance. PMOS values a
 | XCORE.XOUT.XMY2 | NMOS | 0.66 | 0.163 | 0.183 | 0.163 | 0.112 | 51 | 18.0 | 0.54 | 27.1 |  |
 | XCORE.XOUT.XMY3 | NMOS | 0.66 | 0.163 | 0.183 | 0.163 | 0.112 | 51 | 18.0 | 0.54 | 27.1 |  |
 | XCORE.XOUT.XMY4 | NMOS | 0.66 | 0.163 | 0.183 | 0.163 | 0.112 | 51 | 18.0 | 0.54 | 27.1 |  |
-| XCORE.XSUM.XMNC1 | NMOS | 39.83 | 0.244 | 0.249 | 0.125 | 0.115 | 11 | 1041.2 | 57.38 | 26.1 | LOW |
+| XCORE.XSUM.XMNC1 | NMOS | 39.83 | 0.244 | 0.249 | 0.125 | 0.115 | 11 | 1041.3 | 57.38 | 26.1 | LOW |
 | XCORE.XSUM.XMNC2 | NMOS | 40.01 | 0.235 | 0.250 | 0.338 | 0.113 | 225 | 1055.0 | 42.72 | 26.4 |  |
-| XCORE.XSUM.XMNS1A | NMOS | 34.47 | 0.455 | 0.191 | 0.329 | 0.242 | 87 | 255.1 | 8.90 | 7.4 |  |
-| XCORE.XSUM.XMNS1B | NMOS | 34.47 | 0.455 | 0.191 | 0.329 | 0.242 | 87 | 255.1 | 8.90 | 7.4 |  |
+| XCORE.XSUM.XMNS1A | NMOS | 34.48 | 0.455 | 0.191 | 0.329 | 0.242 | 87 | 255.1 | 8.90 | 7.4 |  |
+| XCORE.XSUM.XMNS1B | NMOS | 34.48 | 0.455 | 0.191 | 0.329 | 0.242 | 87 | 255.1 | 8.90 | 7.4 |  |
 | XCORE.XSUM.XMNS2A | NMOS | 34.55 | 0.455 | 0.191 | 0.338 | 0.242 | 96 | 255.6 | 8.70 | 7.4 |  |
 | XCORE.XSUM.XMNS2B | NMOS | 34.55 | 0.455 | 0.191 | 0.338 | 0.242 | 96 | 255.6 | 8.70 | 7.4 |  |
-| XCORE.XSUM.XMPC1 | PMOS | 39.83 | 0.448 | 0.387 | 0.569 | 0.131 | 438 | 696.4 | 3.23 | 17.5 |  |
+| XCORE.XSUM.XMPC1 | PMOS | 39.84 | 0.448 | 0.387 | 0.569 | 0.131 | 438 | 696.4 | 3.23 | 17.5 |  |
 | XCORE.XSUM.XMPC2 | PMOS | 39.92 | 0.449 | 0.387 | 0.349 | 0.131 | 217 | 690.7 | 5.50 | 17.3 |  |
 | XCORE.XSUM.XMPJ1 | PMOS | 7.98 | 0.428 | 0.354 | 0.871 | 0.136 | 734 | 127.9 | 0.42 | 16.0 |  |
 | XCORE.XSUM.XMPJ2 | PMOS | 7.98 | 0.428 | 0.354 | 0.862 | 0.136 | 726 | 127.9 | 0.42 | 16.0 |  |
@@ -163,11 +163,11 @@ Every MOS device that ngspice holds is listed, sorted by instance. PMOS values a
 | XCORE.XSUM.XMPK1C | PMOS | 7.38 | 0.428 | 0.354 | 0.176 | 0.136 | 40 | 117.1 | 2.81 | 15.9 | LOW |
 | XCORE.XSUM.XMPK1D | PMOS | 7.38 | 0.428 | 0.354 | 0.176 | 0.136 | 40 | 117.1 | 2.81 | 15.9 | LOW |
 | XCORE.XSUM.XMPK1E | PMOS | 7.38 | 0.428 | 0.354 | 0.176 | 0.136 | 40 | 117.1 | 2.81 | 15.9 | LOW |
-| XCORE.XSUM.XMPK2A | PMOS | 7.37 | 0.428 | 0.354 | 0.175 | 0.136 | 39 | 117.0 | 2.86 | 15.9 | LOW |
-| XCORE.XSUM.XMPK2B | PMOS | 7.37 | 0.428 | 0.354 | 0.175 | 0.136 | 39 | 117.0 | 2.86 | 15.9 | LOW |
-| XCORE.XSUM.XMPK2C | PMOS | 7.37 | 0.428 | 0.354 | 0.175 | 0.136 | 39 | 117.0 | 2.86 | 15.9 | LOW |
-| XCORE.XSUM.XMPK2D | PMOS | 7.37 | 0.428 | 0.354 | 0.175 | 0.136 | 39 | 117.0 | 2.86 | 15.9 | LOW |
-| XCORE.XSUM.XMPK2E | PMOS | 7.37 | 0.428 | 0.354 | 0.175 | 0.136 | 39 | 117.0 | 2.86 | 15.9 | LOW |
+| XCORE.XSUM.XMPK2A | PMOS | 7.37 | 0.428 | 0.354 | 0.175 | 0.136 | 39 | 117.0 | 2.85 | 15.9 | LOW |
+| XCORE.XSUM.XMPK2B | PMOS | 7.37 | 0.428 | 0.354 | 0.175 | 0.136 | 39 | 117.0 | 2.85 | 15.9 | LOW |
+| XCORE.XSUM.XMPK2C | PMOS | 7.37 | 0.428 | 0.354 | 0.175 | 0.136 | 39 | 117.0 | 2.85 | 15.9 | LOW |
+| XCORE.XSUM.XMPK2D | PMOS | 7.37 | 0.428 | 0.354 | 0.175 | 0.136 | 39 | 117.0 | 2.85 | 15.9 | LOW |
+| XCORE.XSUM.XMPK2E | PMOS | 7.37 | 0.428 | 0.354 | 0.175 | 0.136 | 39 | 117.0 | 2.85 | 15.9 | LOW |
 | XCORE.XSUM.XMPS1A | PMOS | 7.93 | 0.432 | 0.354 | 0.176 | 0.138 | 38 | 122.7 | 3.11 | 15.5 | LOW |
 | XCORE.XSUM.XMPS1B | PMOS | 7.93 | 0.432 | 0.354 | 0.176 | 0.138 | 38 | 122.7 | 3.11 | 15.5 | LOW |
 | XCORE.XSUM.XMPS1C | PMOS | 7.93 | 0.432 | 0.354 | 0.176 | 0.138 | 38 | 122.7 | 3.11 | 15.5 | LOW |
@@ -184,8 +184,8 @@ Every MOS device that ngspice holds is listed, sorted by instance. PMOS values a
 | Figure | Value |
 | --- | --- |
 | MOS devices | 172 |
-| Supply current, bias included (uA) | 746.2 |
+| Supply current, bias included (uA) | 746.3 |
 | OUT - INP (mV) | 0.23 |
-| Input capacitance on INN at 100 kHz (fF) | 366.3 |
+| Input capacitance on INN at 100 kHz (fF) | 365.4 |
 | Smallest VDS - VDSsat (mV) | -9 (XCORE.XINPUT.XMPT) |
 | Devices under 50 mV | XCORE.XINPUT.XMPT -9, XCORE.XSUM.XMNC1 11, XCORE.XOUT.XMPOA 23, XCORE.XOUT.XMPOB 23, XCORE.XOUT.XMPOC 23, XCORE.XOUT.XMPOD 23, XCORE.XOUT.XMRQC1 25, XCORE.XOUT.XMRQC2 25, XCORE.XOUT.XMRQC3 25, XCORE.XOUT.XMRQC4 25, XCORE.XSUM.XMPS2A 37, XCORE.XSUM.XMPS2B 37, XCORE.XSUM.XMPS2C 37, XCORE.XSUM.XMPS2D 37, XCORE.XSUM.XMPS2E 37, XCORE.XSUM.XMPS1A 38, XCORE.XSUM.XMPS1B 38, XCORE.XSUM.XMPS1C 38, XCORE.XSUM.XMPS1D 38, XCORE.XSUM.XMPS1E 38, XCORE.XSUM.XMPK2A 39, XCORE.XSUM.XMPK2B 39, XCORE.XSUM.XMPK2C 39, XCORE.XSUM.XMPK2D 39, XCORE.XSUM.XMPK2E 39, XCORE.XSUM.XMPK1A 40, XCORE.XSUM.XMPK1B 40, XCORE.XSUM.XMPK1C 40, XCORE.XSUM.XMPK1D 40, XCORE.XSUM.XMPK1E 40 |

@@ -104,10 +104,10 @@ Every MOS device that ngspice holds is listed, sorted by instance. PMOS values a
 | XCORE.XOUT.XMRP2 | PMOS | 0.68 | 0.344 | 0.353 | 0.198 | 0.111 | 87 | 17.1 | 0.12 | 25.0 |  |
 | XCORE.XOUT.XMRP3 | PMOS | 0.68 | 0.344 | 0.353 | 0.198 | 0.111 | 87 | 17.1 | 0.12 | 25.0 |  |
 | XCORE.XOUT.XMRP4 | PMOS | 0.68 | 0.344 | 0.353 | 0.198 | 0.111 | 87 | 17.1 | 0.12 | 25.0 |  |
-| XCORE.XOUT.XMRPC1 | PMOS | 0.68 | 0.426 | 0.395 | 0.288 | 0.123 | 164 | 13.9 | 0.17 | 20.3 |  |
-| XCORE.XOUT.XMRPC2 | PMOS | 0.68 | 0.426 | 0.395 | 0.288 | 0.123 | 164 | 13.9 | 0.17 | 20.3 |  |
-| XCORE.XOUT.XMRPC3 | PMOS | 0.68 | 0.426 | 0.395 | 0.288 | 0.123 | 164 | 13.9 | 0.17 | 20.3 |  |
-| XCORE.XOUT.XMRPC4 | PMOS | 0.68 | 0.426 | 0.395 | 0.288 | 0.123 | 164 | 13.9 | 0.17 | 20.3 |  |
+| XCORE.XOUT.XMRPC1 | PMOS | 0.68 | 0.426 | 0.395 | 0.287 | 0.123 | 164 | 13.9 | 0.17 | 20.3 |  |
+| XCORE.XOUT.XMRPC2 | PMOS | 0.68 | 0.426 | 0.395 | 0.287 | 0.123 | 164 | 13.9 | 0.17 | 20.3 |  |
+| XCORE.XOUT.XMRPC3 | PMOS | 0.68 | 0.426 | 0.395 | 0.287 | 0.123 | 164 | 13.9 | 0.17 | 20.3 |  |
+| XCORE.XOUT.XMRPC4 | PMOS | 0.68 | 0.426 | 0.395 | 0.287 | 0.123 | 164 | 13.9 | 0.17 | 20.3 |  |
 | XCORE.XOUT.XMRQ1 | NMOS | 0.68 | 0.163 | 0.183 | 0.201 | 0.112 | 89 | 18.5 | 0.54 | 27.0 |  |
 | XCORE.XOUT.XMRQ2 | NMOS | 0.68 | 0.163 | 0.183 | 0.201 | 0.112 | 89 | 18.5 | 0.54 | 27.0 |  |
 | XCORE.XOUT.XMRQ3 | NMOS | 0.68 | 0.163 | 0.183 | 0.201 | 0.112 | 89 | 18.5 | 0.54 | 27.0 |  |
@@ -149,20 +149,20 @@ Every MOS device that ngspice holds is listed, sorted by instance. PMOS values a
 | XCORE.XOUT.XMY4 | NMOS | 0.66 | 0.163 | 0.183 | 0.163 | 0.112 | 51 | 18.0 | 0.54 | 27.1 |  |
 | XCORE.XSUM.XMNC1 | NMOS | 40.70 | 0.245 | 0.249 | 0.126 | 0.115 | 12 | 1060.3 | 58.07 | 26.1 | LOW |
 | XCORE.XSUM.XMNC2 | NMOS | 40.78 | 0.235 | 0.250 | 0.379 | 0.113 | 265 | 1073.9 | 41.30 | 26.3 |  |
-| XCORE.XSUM.XMNS1A | NMOS | 34.56 | 0.455 | 0.191 | 0.329 | 0.243 | 86 | 255.4 | 8.94 | 7.4 |  |
-| XCORE.XSUM.XMNS1B | NMOS | 34.56 | 0.455 | 0.191 | 0.329 | 0.243 | 86 | 255.4 | 8.94 | 7.4 |  |
-| XCORE.XSUM.XMNS2A | NMOS | 34.65 | 0.455 | 0.191 | 0.339 | 0.243 | 96 | 256.0 | 8.70 | 7.4 |  |
-| XCORE.XSUM.XMNS2B | NMOS | 34.65 | 0.455 | 0.191 | 0.339 | 0.243 | 96 | 256.0 | 8.70 | 7.4 |  |
-| XCORE.XSUM.XMPC1 | PMOS | 40.70 | 0.449 | 0.387 | 0.570 | 0.131 | 439 | 706.5 | 3.30 | 17.4 |  |
-| XCORE.XSUM.XMPC2 | PMOS | 40.69 | 0.450 | 0.387 | 0.309 | 0.132 | 177 | 697.8 | 6.46 | 17.1 |  |
+| XCORE.XSUM.XMNS1A | NMOS | 34.57 | 0.455 | 0.191 | 0.329 | 0.243 | 86 | 255.4 | 8.94 | 7.4 |  |
+| XCORE.XSUM.XMNS1B | NMOS | 34.57 | 0.455 | 0.191 | 0.329 | 0.243 | 86 | 255.4 | 8.94 | 7.4 |  |
+| XCORE.XSUM.XMNS2A | NMOS | 34.66 | 0.455 | 0.191 | 0.339 | 0.243 | 96 | 256.0 | 8.70 | 7.4 |  |
+| XCORE.XSUM.XMNS2B | NMOS | 34.66 | 0.455 | 0.191 | 0.339 | 0.243 | 96 | 256.0 | 8.70 | 7.4 |  |
+| XCORE.XSUM.XMPC1 | PMOS | 40.70 | 0.449 | 0.387 | 0.570 | 0.131 | 438 | 706.6 | 3.30 | 17.4 |  |
+| XCORE.XSUM.XMPC2 | PMOS | 40.70 | 0.450 | 0.387 | 0.309 | 0.132 | 177 | 697.8 | 6.46 | 17.1 |  |
 | XCORE.XSUM.XMPJ1 | PMOS | 0.85 | 0.324 | 0.353 | 0.871 | 0.108 | 764 | 23.4 | 0.03 | 27.5 |  |
 | XCORE.XSUM.XMPJ2 | PMOS | 0.85 | 0.324 | 0.353 | 0.861 | 0.108 | 754 | 23.4 | 0.03 | 27.5 |  |
 | XCORE.XSUM.XMPK | PMOS | 0.83 | 0.324 | 0.353 | 0.324 | 0.108 | 216 | 22.5 | 0.07 | 27.2 |  |
-| XCORE.XSUM.XMPK1A | PMOS | 0.81 | 0.324 | 0.353 | 0.175 | 0.108 | 68 | 22.0 | 0.15 | 27.0 |  |
-| XCORE.XSUM.XMPK1B | PMOS | 0.81 | 0.324 | 0.353 | 0.175 | 0.108 | 68 | 22.0 | 0.15 | 27.0 |  |
-| XCORE.XSUM.XMPK1C | PMOS | 0.81 | 0.324 | 0.353 | 0.175 | 0.108 | 68 | 22.0 | 0.15 | 27.0 |  |
-| XCORE.XSUM.XMPK1D | PMOS | 0.81 | 0.324 | 0.353 | 0.175 | 0.108 | 68 | 22.0 | 0.15 | 27.0 |  |
-| XCORE.XSUM.XMPK1E | PMOS | 0.81 | 0.324 | 0.353 | 0.175 | 0.108 | 68 | 22.0 | 0.15 | 27.0 |  |
+| XCORE.XSUM.XMPK1A | PMOS | 0.81 | 0.324 | 0.353 | 0.175 | 0.108 | 68 | 22.0 | 0.14 | 27.0 |  |
+| XCORE.XSUM.XMPK1B | PMOS | 0.81 | 0.324 | 0.353 | 0.175 | 0.108 | 68 | 22.0 | 0.14 | 27.0 |  |
+| XCORE.XSUM.XMPK1C | PMOS | 0.81 | 0.324 | 0.353 | 0.175 | 0.108 | 68 | 22.0 | 0.14 | 27.0 |  |
+| XCORE.XSUM.XMPK1D | PMOS | 0.81 | 0.324 | 0.353 | 0.175 | 0.108 | 68 | 22.0 | 0.14 | 27.0 |  |
+| XCORE.XSUM.XMPK1E | PMOS | 0.81 | 0.324 | 0.353 | 0.175 | 0.108 | 68 | 22.0 | 0.14 | 27.0 |  |
 | XCORE.XSUM.XMPK2A | PMOS | 0.81 | 0.324 | 0.353 | 0.174 | 0.108 | 66 | 22.0 | 0.15 | 27.0 |  |
 | XCORE.XSUM.XMPK2B | PMOS | 0.81 | 0.324 | 0.353 | 0.174 | 0.108 | 66 | 22.0 | 0.15 | 27.0 |  |
 | XCORE.XSUM.XMPK2C | PMOS | 0.81 | 0.324 | 0.353 | 0.174 | 0.108 | 66 | 22.0 | 0.15 | 27.0 |  |
@@ -186,6 +186,6 @@ Every MOS device that ngspice holds is listed, sorted by instance. PMOS values a
 | MOS devices | 172 |
 | Supply current, bias included (uA) | 544.6 |
 | OUT - INP (mV) | 0.23 |
-| Input capacitance on INN at 100 kHz (fF) | 322.6 |
+| Input capacitance on INN at 100 kHz (fF) | 321.3 |
 | Smallest VDS - VDSsat (mV) | 12 (XCORE.XSUM.XMNC1) |
 | Devices under 50 mV | XCORE.XSUM.XMNC1 12, XCORE.XOUT.XMRQC1 25, XCORE.XOUT.XMRQC2 25, XCORE.XOUT.XMRQC3 25, XCORE.XOUT.XMRQC4 25, XCORE.XINPUT.XMNMA 32, XCORE.XINPUT.XMNMB 32, XCORE.XSUM.XMPS2A 36, XCORE.XSUM.XMPS2B 36, XCORE.XSUM.XMPS2C 36, XCORE.XSUM.XMPS2D 36, XCORE.XSUM.XMPS2E 36, XCORE.XSUM.XMPS1A 37, XCORE.XSUM.XMPS1B 37, XCORE.XSUM.XMPS1C 37, XCORE.XSUM.XMPS1D 37, XCORE.XSUM.XMPS1E 37 |

@@ -8,36 +8,36 @@ The loop is broken at INN by 1 GH from OUT, INN is driven through 1 F, and the l
 
 | Input | A0 (dB) | UGF (MHz) | PM (deg) |
 | --- | --- | --- | --- |
-| 0.2 V | 67.3 | 11.68 | 82.4 |
-| mid-supply (0.570 V) | 72.7 | 12.93 | 83.4 |
-| VDD - 0.2 V (0.940 V) | 68.5 | 13.24 | 92.9 |
+| 0.2 V | 67.3 | 12.02 | 90.8 |
+| mid-supply (0.570 V) | 72.7 | 13.66 | 88.8 |
+| VDD - 0.2 V (0.940 V) | 68.5 | 12.58 | 86.5 |
 
 ## Input at 0.2 V
 
 | Net | Conductance | g (uS) | C (fF) | Pole (MHz) | Pole / UGF |
 | --- | --- | --- | --- | --- | --- |
-| Fold node DNA | gm + gmb of XSUM.XMPC1 | 672.3 | 506.3 | 211.3 | 18.09 |
-| Fold node DNB | gm + gmb of XSUM.XMPC2 | 664.0 | 508.1 | 208.0 | 17.80 |
-| Fold node DPA | gm + gmb of XSUM.XMNC1 | 899.3 | 403.2 | 355.0 | 30.38 |
-| Fold node DPB | gm + gmb of XSUM.XMNC2 | 901.9 | 797.6 | 180.0 | 15.40 |
-| Mirror node XL | gm of XSUM.XMNS1 | 387.2 | 1012.3 | 60.9 | 5.21 |
+| Fold node DNA | gm + gmb of XSUM.XMPC1 | 672.3 | 637.4 | 167.9 | 13.97 |
+| Fold node DNB | gm + gmb of XSUM.XMPC2 | 664.0 | 644.4 | 164.0 | 13.65 |
+| Fold node DPA | gm + gmb of XSUM.XMNC1 | 899.3 | 398.8 | 358.9 | 29.87 |
+| Fold node DPB | gm + gmb of XSUM.XMNC2 | 901.9 | 526.1 | 272.8 | 22.70 |
+| Mirror node XL | gm of XSUM.XMNS1 | 387.2 | 1015.4 | 60.7 | 5.05 |
 
 ## Input at mid-supply (0.570 V)
 
 | Net | Conductance | g (uS) | C (fF) | Pole (MHz) | Pole / UGF |
 | --- | --- | --- | --- | --- | --- |
-| Fold node DNA | gm + gmb of XSUM.XMPC1 | 695.4 | 509.4 | 217.3 | 16.81 |
-| Fold node DNB | gm + gmb of XSUM.XMPC2 | 690.2 | 510.5 | 215.2 | 16.64 |
-| Fold node DPA | gm + gmb of XSUM.XMNC1 | 936.6 | 401.5 | 371.2 | 28.72 |
-| Fold node DPB | gm + gmb of XSUM.XMNC2 | 938.9 | 799.1 | 187.0 | 14.47 |
-| Mirror node XL | gm of XSUM.XMNS1 | 389.9 | 1013.9 | 61.2 | 4.73 |
+| Fold node DNA | gm + gmb of XSUM.XMPC1 | 695.4 | 643.9 | 171.9 | 12.58 |
+| Fold node DNB | gm + gmb of XSUM.XMPC2 | 690.2 | 649.7 | 169.1 | 12.38 |
+| Fold node DPA | gm + gmb of XSUM.XMNC1 | 936.6 | 396.7 | 375.8 | 27.51 |
+| Fold node DPB | gm + gmb of XSUM.XMNC2 | 939.0 | 527.4 | 283.4 | 20.74 |
+| Mirror node XL | gm of XSUM.XMNS1 | 389.9 | 1016.8 | 61.0 | 4.47 |
 
 ## Input at VDD - 0.2 V (0.940 V)
 
 | Net | Conductance | g (uS) | C (fF) | Pole (MHz) | Pole / UGF |
 | --- | --- | --- | --- | --- | --- |
-| Fold node DNA | gm + gmb of XSUM.XMPC1 | 674.5 | 514.0 | 208.9 | 15.78 |
-| Fold node DNB | gm + gmb of XSUM.XMPC2 | 671.6 | 513.4 | 208.2 | 15.73 |
-| Fold node DPA | gm + gmb of XSUM.XMNC1 | 902.7 | 392.9 | 365.6 | 27.62 |
-| Fold node DPB | gm + gmb of XSUM.XMNC2 | 906.2 | 793.1 | 181.8 | 13.74 |
-| Mirror node XL | gm of XSUM.XMNS1 | 384.8 | 1011.1 | 60.6 | 4.58 |
+| Fold node DNA | gm + gmb of XSUM.XMPC1 | 674.6 | 646.3 | 166.1 | 13.20 |
+| Fold node DNB | gm + gmb of XSUM.XMPC2 | 671.7 | 649.9 | 164.5 | 13.07 |
+| Fold node DPA | gm + gmb of XSUM.XMNC1 | 902.7 | 388.1 | 370.2 | 29.42 |
+| Fold node DPB | gm + gmb of XSUM.XMNC2 | 906.2 | 521.4 | 276.6 | 21.98 |
+| Mirror node XL | gm of XSUM.XMNS1 | 384.8 | 1014.0 | 60.4 | 4.80 |

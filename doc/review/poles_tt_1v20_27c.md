@@ -8,36 +8,36 @@ The loop is broken at INN by 1 GH from OUT, INN is driven through 1 F, and the l
 
 | Input | A0 (dB) | UGF (MHz) | PM (deg) |
 | --- | --- | --- | --- |
-| 0.2 V | 73.3 | 16.26 | 81.4 |
-| mid-supply (0.600 V) | 77.9 | 17.24 | 82.5 |
-| VDD - 0.2 V (1.000 V) | 73.9 | 19.94 | 89.6 |
+| 0.2 V | 73.3 | 17.21 | 90.9 |
+| mid-supply (0.600 V) | 77.9 | 18.41 | 90.0 |
+| VDD - 0.2 V (1.000 V) | 73.9 | 19.09 | 84.7 |
 
 ## Input at 0.2 V
 
 | Net | Conductance | g (uS) | C (fF) | Pole (MHz) | Pole / UGF |
 | --- | --- | --- | --- | --- | --- |
-| Fold node DNA | gm + gmb of XSUM.XMPC1 | 815.4 | 509.9 | 254.5 | 15.65 |
-| Fold node DNB | gm + gmb of XSUM.XMPC2 | 802.3 | 512.4 | 249.2 | 15.32 |
-| Fold node DPA | gm + gmb of XSUM.XMNC1 | 1149.4 | 397.9 | 459.8 | 28.28 |
-| Fold node DPB | gm + gmb of XSUM.XMNC2 | 1161.0 | 858.1 | 215.3 | 13.24 |
-| Mirror node XL | gm of XSUM.XMNS1 | 513.9 | 1018.2 | 80.3 | 4.94 |
+| Fold node DNA | gm + gmb of XSUM.XMPC1 | 815.4 | 654.5 | 198.3 | 11.52 |
+| Fold node DNB | gm + gmb of XSUM.XMPC2 | 802.3 | 664.4 | 192.2 | 11.17 |
+| Fold node DPA | gm + gmb of XSUM.XMNC1 | 1149.5 | 393.2 | 465.3 | 27.04 |
+| Fold node DPB | gm + gmb of XSUM.XMNC2 | 1161.0 | 560.1 | 329.9 | 19.17 |
+| Mirror node XL | gm of XSUM.XMNS1 | 513.9 | 1022.3 | 80.0 | 4.65 |
 
 ## Input at mid-supply (0.600 V)
 
 | Net | Conductance | g (uS) | C (fF) | Pole (MHz) | Pole / UGF |
 | --- | --- | --- | --- | --- | --- |
-| Fold node DNA | gm + gmb of XSUM.XMPC1 | 829.7 | 511.2 | 258.3 | 14.98 |
-| Fold node DNB | gm + gmb of XSUM.XMPC2 | 819.6 | 513.1 | 254.2 | 14.74 |
-| Fold node DPA | gm + gmb of XSUM.XMNC1 | 1174.3 | 394.5 | 473.7 | 27.48 |
-| Fold node DPB | gm + gmb of XSUM.XMNC2 | 1184.8 | 857.3 | 220.0 | 12.76 |
-| Mirror node XL | gm of XSUM.XMNS1 | 510.9 | 1017.1 | 79.9 | 4.64 |
+| Fold node DNA | gm + gmb of XSUM.XMPC1 | 829.7 | 657.9 | 200.7 | 10.90 |
+| Fold node DNB | gm + gmb of XSUM.XMPC2 | 819.6 | 666.7 | 195.7 | 10.63 |
+| Fold node DPA | gm + gmb of XSUM.XMNC1 | 1174.3 | 389.5 | 479.8 | 26.07 |
+| Fold node DPB | gm + gmb of XSUM.XMNC2 | 1184.8 | 559.2 | 337.2 | 18.32 |
+| Mirror node XL | gm of XSUM.XMNS1 | 510.9 | 1021.0 | 79.6 | 4.33 |
 
 ## Input at VDD - 0.2 V (1.000 V)
 
 | Net | Conductance | g (uS) | C (fF) | Pole (MHz) | Pole / UGF |
 | --- | --- | --- | --- | --- | --- |
-| Fold node DNA | gm + gmb of XSUM.XMPC1 | 817.7 | 516.3 | 252.0 | 12.64 |
-| Fold node DNB | gm + gmb of XSUM.XMPC2 | 811.2 | 516.8 | 249.8 | 12.53 |
-| Fold node DPA | gm + gmb of XSUM.XMNC1 | 1153.2 | 387.7 | 473.4 | 23.74 |
-| Fold node DPB | gm + gmb of XSUM.XMNC2 | 1164.5 | 851.4 | 217.7 | 10.92 |
-| Mirror node XL | gm of XSUM.XMNS1 | 510.2 | 1016.0 | 79.9 | 4.01 |
+| Fold node DNA | gm + gmb of XSUM.XMPC1 | 817.7 | 662.3 | 196.5 | 10.29 |
+| Fold node DNB | gm + gmb of XSUM.XMPC2 | 811.2 | 668.9 | 193.0 | 10.11 |
+| Fold node DPA | gm + gmb of XSUM.XMNC1 | 1153.3 | 382.7 | 479.7 | 25.12 |
+| Fold node DPB | gm + gmb of XSUM.XMNC2 | 1164.6 | 553.1 | 335.1 | 17.55 |
+| Mirror node XL | gm of XSUM.XMNS1 | 510.2 | 1020.0 | 79.6 | 4.17 |
