@@ -322,7 +322,7 @@ The fifth review's results are from one ``signoff run -j 6 signoff/jonbuf.toml``
      - Missing from the datasheet
      - The datasheet gives the 3 sigma range at 1.14, 1.2 and 1.26 V from one run, and from 300 samples.
      - ``make iq-mismatch``
-     - See the datasheet. The row output_stage_current_mismatch is judged at 1.2 V.
+     - Mean and 3 sigma over 300 samples: -13.2 to +7.4 % at 1.14 V, -11.1 to +11.5 % at 1.2 V and -9.2 to +15.6 % at 1.26 V. The row is judged at 1.2 V and met; the upper edge at 1.26 V lies above 15 %, which the datasheet states. Not repaired in this revision.
    * - S3
      - The P tail XMPT sits just in triode with the input at VDD - 0.2 V, because SP rises as the switch takes the tail, and the tail falls from 56.2 uA at mid-supply to 52.9 uA at tt_1v20_27c.
      - Minor, no row fails

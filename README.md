@@ -87,7 +87,7 @@ Every binding row is met at every corner with every block extracted, and so are 
 
 The supply current is 545 uA at mid-supply at tt_1v20_27c, which leaves 55 uA under the 600 uA limit for the trims. With the input at VDD - 0.2 V it is 639 uA, because the N pair draws its tail from VDD through the fold-node copies; the datasheet gives its curve against the input level. The split Miller capacitor took the rising edge's ring from up to 151 mV to 0.23 mV and the recovery from an input held at VDD from 317 to 273 ns, at a cost of 3 to 7 dB of supply rejection at 1 and 10 MHz and 2.4 mV more output move in a supply step (doc/failures/miller-edge-starvation.md).
 
-Outside CI: 300 mismatch samples of the offset bench at tt_1v20_27c (the command of `make offset300` with -j 6, extracted, on the revision before the split Miller capacitor, which carries no DC current) give sigmas of 0.85, 0.80 and 1.14 mV before trim, against a root-sum-square budget of 0.84, 0.78 and 1.05 mV (doc/datasheet.md, Offset error budget). The nominal offset against temperature at each input level, which a trim at 27 C cannot follow, is in doc/failures/systematic-offset.md (schematic). doc/crossings.md gives the shortest benches at the corners beyond the sign-off five, and the ac and settle benches there with the split Miller capacitor (extracted). The largest far-end capacitance for sense lines of 150, 300 and 500 Ohm is in the datasheet (`make sense-line`, extracted).
+Outside CI: 300 mismatch samples of the offset bench at tt_1v20_27c (the command of `make offset300` with -j 6, extracted) give sigmas of 0.86, 0.81 and 1.15 mV before trim, against a root-sum-square budget of 0.84, 0.78 and 1.05 mV (doc/datasheet.md, Offset error budget). The nominal offset against temperature at each input level, which a trim at 27 C cannot follow, is in doc/failures/systematic-offset.md (schematic). doc/crossings.md gives the shortest benches at the corners beyond the sign-off five, and the ac and settle benches there with the split Miller capacitor (extracted). The largest far-end capacitance for sense lines of 150, 300 and 500 Ohm, and the output-stage current under mismatch at 1.14, 1.2 and 1.26 V over 30 and 300 samples, are in the datasheet (`make sense-line` and `make iq-mismatch`, extracted). At 1.26 V the latter's upper 3 sigma edge is +15.6 %, above the 15 % that the row holds at 1.2 V.
 
 The datasheet, doc/datasheet.md, lists these rows with the pins and operating conditions and adds the main curves at the typical corner (`make datasheet`).
 

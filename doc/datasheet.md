@@ -147,6 +147,18 @@ At low frequencies the density falls as 1/sqrt(f), where flicker noise dominates
 
 The five drawn leaf blocks, jonbuf_bias, jonbuf_input, jonbuf_sum, jonbuf_comp and jonbuf_out, read from build/gds/ and placed side by side in one KLayout view by scripts/core_png.py (`make datasheet`). This is not a layout of jonbuf. The wires between the blocks are not drawn, and the top cell is a schematic with estimated wire loads between the blocks (cells/jonbuf.spice), so the spacing and order in the picture mean nothing.
 
+## Output-stage current under mismatch
+
+The output devices' current follows 27 times the reference through the replicas, so mismatch between each replica and its output device, and in the battery's IB copies, spreads it from part to part. The table gives the mean and 3 sigma of its error against 270 uA at tt_1v20_27c, input at mid-supply, at each end of the supply and at 1.2 V, where the row output_stage_current_mismatch (3 sigma within 15 %) is judged. Both runs use fixed seeds with the leaves extracted, and are made by `make iq-mismatch`, which runs `signoff sim signoff/jonbuf.toml iqout --corner tt_1v20_27c --at vdd=1.14,1.2,1.26 -j 6` with `--samples 30` and with `--samples 300`.
+
+| Supply | 30 samples, mean +- 3 sigma | 300 samples, mean +- 3 sigma | Sigma, 300 samples |
+|---|---|---|---|
+| 1.14 V | -14.4 % to +8.0 % | -13.2 % to +7.4 % | 3.4 % |
+| 1.2 V | -12.3 % to +12.0 % | -11.1 % to +11.5 % | 3.8 % |
+| 1.26 V | -10.3 % to +16.0 % | -9.2 % to +15.6 % | 4.1 % |
+
+The mean follows the supply as the nominal figure does (-2.8 % and +3.2 % at 1.14 and 1.26 V, output_stage_current above), and the spread grows with it. At 1.26 V the upper 3 sigma edge lies above 15 %, which the row does not judge because it holds the typical supply. The revision before the split Miller capacitor gave -9.5 % to +10.2 % at 1.2 V over its 30 samples. The split adds no DC path, but its seven added devices change the fixed-seed draws of the others, so the 30 samples are a different set, and the 300-sample figures are the better estimate.
+
 ## Sense line and far-end capacitance
 
 INN may be tied to the far end of a sense line, with the load there. The line's resistance and the far-end capacitance then add a pole inside the loop, and the margin falls as either grows. The table gives, for each line resistance, the largest far-end capacitance of the runs that keeps a phase margin of 55 deg at ff_1v26_0c and at ss_1v14_0c, the two corners that bound the margin, worst over inputs from 0.2 V to VDD - 0.2 V. The far-end load is 2 kOhm to mid-supply in parallel with the capacitance. The runs are the ac bench with the leaves extracted over a grid of 10 to 80 pF (`make sense-line`, which runs `signoff sim signoff/jonbuf.toml ac --corner ff_1v26_0c,ss_1v14_0c --at rline=150,300,500 --at cload=10p,15p,20p,25p,30p,40p,60p,80p -j 6 --out build/sense_line`, and tabulates with scripts/sense_line.py). The line is four RC sections of 0.2 um Metal3 with 0.45 fF of its own for each Ohm, 68 fF for 150 Ohm (benches/ac.sp).
@@ -211,8 +223,8 @@ The offset bench at tt_1v20_27c gives these sigmas, with every block extracted, 
 
 | Input level | Budget, root sum square (mV) | 30 samples (mV) | 300 samples (mV) | Limit (mV) |
 |---|---|---|---|---|
-| 0.2 V | 0.84 | 1.04 | 0.85 | 3 |
-| Mid-supply | 0.78 | 0.97 | 0.80 | 3 |
-| VDD - 0.2 V | 1.05 | 1.11 | 1.14 | 3 |
+| 0.2 V | 0.84 | 1.05 | 0.86 | 3 |
+| Mid-supply | 0.78 | 0.98 | 0.81 | 3 |
+| VDD - 0.2 V | 1.05 | 1.14 | 1.15 | 3 |
 
-Every level is inside the 1.3 mV that the budget allows, and the 300-sample sigmas lie within 9 % of the root sum square of the contributors. The 30-sample sigmas sit 5 to 24 % above them, inside the spread of a 30-sample estimate.
+Every level is inside the 1.3 mV that the budget allows, and the 300-sample sigmas lie within 10 % of the root sum square of the contributors. The 30-sample sigmas sit 9 to 26 % above them, inside the spread of a 30-sample estimate.

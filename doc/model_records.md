@@ -10,7 +10,7 @@ signoff sim signoff/jonbuf.toml model --corner tt_1v20_27c,ss_1v14_105c,ff_1v26_
 
 which writes the model card jonbuf_model.spice and compiles the model with OpenVAF into jonbuf.osdi. Each record is then one plain `ngspice -b deck.sp` of a deck in benches/records/ on the card of its corner, in a folder of its own under build/records/CORNER/. The decks hold the stated source (1 kOhm) and load (2 kOhm to mid-supply in parallel with 20 pF) in unity gain, and run with the sign-off configuration's rshunt=1e10, reltol=1e-4 and gear integration, on KLU, because SPARSE mis-solves the model in some benches. The records are not sign-off rows and gate nothing.
 
-`make model-records` took 90 s of wall time on 2 cores, from the model bench to this note, with build/gds up to date.
+`make model-records` took 95 s of wall time on 2 cores, from the model bench to this note, with build/gds up to date.
 
 ## What the model leaves out
 
@@ -33,8 +33,8 @@ The transistor figures are the thd and settling rows of `signoff run -j 6 signof
 
 | Record | Specification | Model, tt_1v20_27c | Transistors, tt_1v20_27c | Model, worst | Transistors, worst |
 |---|---|---|---|---|---|
-| THD, 0.8 Vpp at 100 kHz | at most -55 dB | -73.8 dB | -69.3 dB | -71.6 dB at ss_1v14_105c | -68.3 dB at ff_1v26_105c |
-| Settling of the 0.5 V step at mid-supply, slower edge | at most 300 ns | 88 ns | 146 ns | 115 ns at ss_1v14_105c, rise | 164 ns at ss_1v14_105c |
+| THD, 0.8 Vpp at 100 kHz | at most -55 dB | -73.8 dB | -67.2 dB | -71.6 dB at ss_1v14_105c | -66.1 dB at ss_1v14_105c |
+| Settling of the 0.5 V step at mid-supply, slower edge | at most 300 ns | 88 ns | 114 ns | 115 ns at ss_1v14_105c, rise | 136 ns at ss_1v14_105c |
 
 ## Misses
 
