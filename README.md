@@ -112,12 +112,12 @@ Each drawn block is a short KLayout script in layout/ that places the kit's devi
 | LVS (parallel units and series segments merged, shorted dummies dropped) | 33 devices, 11 ports | 31 devices, 11 ports | 9 devices, 6 ports | 22 devices, 8 ports | 97 devices, 9 ports |
 | Area | 7361 um2 | 6369 um2 | 8417 um2 | 7889 um2 | 50611 um2 |
 | Wiring capacitance | 284 fF | 401 fF | 128 fF | 274 fF | 2285 fF |
-| tracking_drawn, tt_1v20_27c | 0.40 mV | 0.40 mV | 0.40 mV | 0.40 mV | 0.39 mV |
-| tracking_drawn, ss_1v14_0c | 0.22 mV | 0.22 mV | 0.22 mV | 0.22 mV | 0.22 mV |
-| tracking_drawn, ff_1v26_105c | 0.95 mV | 0.95 mV | 0.95 mV | 0.95 mV | 0.85 mV |
+| tracking_drawn, tt_1v20_27c | 0.39 mV | 0.39 mV | 0.39 mV | 0.39 mV | 0.39 mV |
+| tracking_drawn, ss_1v14_0c | 0.21 mV | 0.21 mV | 0.21 mV | 0.21 mV | 0.22 mV |
+| tracking_drawn, ff_1v26_105c | 0.85 mV | 0.85 mV | 0.85 mV | 0.85 mV | 0.85 mV |
 | Planted layout fault | input_pair_unit_swapped, caught by LVS | fold_unit_swapped, caught by LVS | | | |
 
-The figures of this table are from `signoff run -j 2 signoff/jonbuf_LEAF.toml` (jonbuf_out's with -j 3) on each block as drawn now, each ending in SIGNOFF PASS. Each configuration simulates the other four blocks from their schematics, so the tracking figures are nearly equal.
+The figures of this table are from the `signoff run` of each signoff/jonbuf_LEAF.toml in the `.ci/run` below, on each block as drawn now, each ending in SIGNOFF PASS. Each configuration simulates the other four blocks from their schematics, so the tracking figures are nearly equal.
 
 ![jonbuf_input](doc/layout/jonbuf_input.png)
 ![jonbuf_sum](doc/layout/jonbuf_sum.png)
@@ -139,7 +139,7 @@ Pass the tests (gm/ID tables, the unit tests, every GDS built and measured by th
 make test
 ```
 
-Other targets: `make tables` (gm/ID tables), `make gds` (every drawn block), `make layout-png` (the pictures in doc/layout/), `make layout-rules` (the project's own measurement of LU.b and wide-metal spacing on every GDS in build/gds/), `make placement` (centroids and replica rows read from the tags of the built GDS), `make bench BENCH=settle CORNER=ss_1v14_105c` (one bench at one corner), `make offset300` (300 mismatch samples), `make sense-line` (the datasheet's sense-line table), `make iq-mismatch` (the output-stage current under mismatch at 1.14, 1.2 and 1.26 V), `make review` (the design-review benches through `signoff sim`, results in doc/review/), `make crossings` (the shortest benches at the crossings, doc/crossings.md), `make model-records` (THD and settling records on the Verilog-A model at three corners, doc/model_records.md), `make plots`, `make datasheet` (the datasheet's curves in doc/plots/) and `make signoff`. `.ci/run` on a clean clone with an empty HOME (commit 79c1c1a, before a README-only commit) took 10 min 9 s on 8 cores, of which `make test` took 608 s: the unit tests 57 s, and most of the rest the six `signoff run`s, of which the whole one of signoff/jonbuf.toml ran its rows in 357 s and its two planted faults in 117 s. It ended with SIGNOFF OPEN for signoff/jonbuf.toml, SIGNOFF PASS for the five leaf configurations, a passing placement and operating-point check, and signoff/pending printed.
+Other targets: `make tables` (gm/ID tables), `make gds` (every drawn block), `make layout-png` (the pictures in doc/layout/), `make layout-rules` (the project's own measurement of LU.b and wide-metal spacing on every GDS in build/gds/), `make placement` (centroids and replica rows read from the tags of the built GDS), `make bench BENCH=settle CORNER=ss_1v14_105c` (one bench at one corner), `make offset300` (300 mismatch samples), `make sense-line` (the datasheet's sense-line table), `make iq-mismatch` (the output-stage current under mismatch at 1.14, 1.2 and 1.26 V), `make review` (the design-review benches through `signoff sim`, results in doc/review/), `make crossings` (the shortest benches at the crossings, doc/crossings.md), `make model-records` (THD and settling records on the Verilog-A model at three corners, doc/model_records.md), `make plots`, `make datasheet` (the datasheet's curves in doc/plots/) and `make signoff`. `.ci/run` on a clean clone with an empty HOME (commit 115e7d0, before a README-only commit) took 10 min 23 s on 8 cores, of which `make test` took 621 s: the unit tests 56 s, and most of the rest the six `signoff run`s, of which the whole one of signoff/jonbuf.toml ran its rows in 344 s and its three planted faults in 157 s. It ended with SIGNOFF OPEN for signoff/jonbuf.toml, SIGNOFF PASS for the five leaf configurations, a passing placement and operating-point check, and signoff/pending printed. Its figures for signoff/jonbuf.toml equal those of the Results above.
 
 ## Tools
 
