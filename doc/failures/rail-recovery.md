@@ -23,4 +23,4 @@ Figures below are from the rail bench, or the same stimulus in a probe deck, at 
 - What remains at VDD is a battery overshoot. When GP rises, XMCN, driven from a clamped ZN above its operating point, pulls more than IB from GN, GP - GN overshoots by up to 60 mV, and CB recharges through RB with a 54 ns time constant. At ss_1v14_0c the follower bias is 0.23 uA, so YN comes back in about 0.5 us.
 - Longer and wider summing cascodes add capacitance at GP and in the mirror, and the recovery from VDD crept from 130 to 300 ns, while they cut the systematic offset.
 
-The remaining cases sat within a few ns of the 300 ns limit, and rail_recovery_high stayed on the pending list after these attempts. The split Miller capacitor, made for the rising edge's ring, also shortened the return from VDD. We have not traced which part of the change did it. The sign-off run of that revision (`signoff run -j 6 signoff/jonbuf.toml`, leaves extracted) gives 273 ns at ss_1v14_0c and 175 to 232 ns elsewhere, so the row is met and has left the pending list, with 27 ns to spare at the slow cold corner.
+The remaining cases sat within a few ns of the 300 ns limit, and rail_recovery_high stayed on the pending list after these attempts. The split Miller capacitor, made for the rising edge's ring, also shortened the return from VDD. We have not traced which part of the change did it. The sign-off run of that revision (`signoff run -j 6 signoff/jonbuf.toml`, leaves extracted) gives 273 ns at ss_1v14_0c and 175 to 232 ns elsewhere, so the row is met and has left the pending list, with 27 ns to spare at the slow cold corner. Its waveforms in that run still show the battery's recharge: on the step back from VDD, OUT passes its final value and turns back from 1.0 mV (ff_1v26_105c) to 5.3 mV (ss_1v14_0c) below it, then returns with the RB*CB time constant. The step back from 0 V passes by 0.2 mV at most. No row judges that excursion, and the settle bench's excursion rows cover the 0.5 V and top steps only.
