@@ -329,4 +329,10 @@ The fifth review's results are from one ``signoff run -j 6 signoff/jonbuf.toml``
      - Not repaired. A wider switch would lower SP but moves the switch point inside the overlap, which is budgeted at ss_1v14_0c. The N pair's gm at the top of the range falls by the same 6 %, and every row at VDD - 0.2 V holds (offset_systematic_high 0.29 mV worst, UGF at the top 19.2 MHz at tt_1v20_27c).
      - review_op at tt_1v20_27c, ss_1v14_0c and ff_1v26_105c (doc/review/)
      - VDS - VDSsat of XMPT is -9 mV at tt_1v20_27c, 7 mV at ss_1v14_0c and -42 mV at ff_1v26_105c with VDD at 1.26 V (schematic).
+   * - S4
+     - The dc_gain row named no output level; it holds at mid-supply alone.
+     - Missing from the datasheet
+     - Row renamed "dc_gain, output at mid-supply"; Loop gain gives 0.2 V.
+     - ac at ff_1v26_105c
+     - 64.5 dB at 0.2 V, 73.3 at mid-supply, extracted.
 

@@ -44,7 +44,7 @@ Every figure below is from one `signoff run -j 6 signoff/jonbuf.toml` on the com
 
 | Row | Limit | tt_1v20_27c | Worst | Where | Status |
 |---|---|---|---|---|---|
-| dc_gain | at least 65 dB | 77.8 dB | 72.7 dB | ss_1v14_105c | met |
+| dc_gain, output at mid-supply | at least 65 dB | 77.8 dB | 72.7 dB | ss_1v14_105c | met |
 | unity_gain_frequency | at least 8 MHz | 17.3 MHz | 12.1 MHz | ss_1v14_105c | met |
 | phase_margin | at least 55 deg | 83.8 deg | 78.4 deg | ff_1v26_105c | met |
 | offset_sigma_low | at most 3 mV | 1.05 mV |  |  | met |
